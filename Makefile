@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest signoff lane slicer-path write-driver channel plots clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+lane:
+	signoff sim signoff/chrono_slice.toml lane_quiet --corner tt
+
+slicer-path:
+	signoff sim signoff/chrono_slice.toml slicer_path --corner ss
+
+write-driver:
+	signoff sim signoff/chrono_slice.toml write_driver --corner tt
+
+channel:
+	$(PYTHON) channel/build_channel.py
+
+clean:
+	rm -rf build .pytest_cache

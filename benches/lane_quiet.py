@@ -1,0 +1,116 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chrono_slice import characterise, eye, lane, ngspice, prbs, waveform  # noqa: E402
+
+BIT_RATE = 1.6e9
+UI = 1 / BIT_RATE
+PREAMBLE = 16
+PATTERN = 200          # PRBS7 bits after the preamble, so at least 127 are compared after the pipeline fills
+START = 4e-9
+
+
+def derive_codes(corner, header, netlist, folder):
+    """Codes from this corner's own front-end, DAC and clock-path runs, until the logic trains them on the model."""
+    low, high = characterise.pad_levels(corner, UI, header, netlist, folder)
+    codes = lane.Codes(vref=characterise.vref_code((low + high) / 2, corner.vddq))
+    pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
+    lsb, _ = characterise.dac_step(corner, pulse.common_mode, header, netlist, folder)
+
+    # Each phase's comparators sit at the slicer-input centre plus and minus h1
+    for k in lane.PHASES:
+        codes.trims[(k, "a")] = int(np.clip(round(31.5 + (pulse.centre + pulse.h1) / lsb), 0, 63))
+        codes.trims[(k, "b")] = int(np.clip(round(31.5 + (pulse.centre - pulse.h1) / lsb), 0, 63))
+
+    # CKS lands on the main cursor, one whole number of UI away where the clock path is long
+    first = characterise.clock_delay(corner, codes, UI, header, netlist, folder)
+    last = characterise.clock_delay(corner, lane.Codes(vref=codes.vref, delay=63, trims=codes.trims), UI, header, netlist, folder)
+    step = (last - first) / 63
+    wanted = (pulse.phase - 0.5 * UI - first) % UI
+    codes.delay = int(np.clip(round(wanted / step), 0, 63))
+    return codes, pulse, lsb, step
+
+
+def received_bits(table, vdd):
+    clock = waveform.crossings(table["time"], table["v(clk200)"], vdd / 2, "rise")
+    words = [[int(np.interp(t, table["time"], table[f"v(q{b})"]) > vdd / 2) for b in range(8)] for t in clock]
+    return prbs.bits_from_words(words), clock
+
+
+def main():
+    corner = lane.Corner.from_environment()
+    header, netlist = ngspice.corner_files()
+    folder = ngspice.run_folder()
+
+    codes, pulse, lsb, step = derive_codes(corner, header, netlist, folder)
+
+    # LANE RUN
+    sent = np.concatenate([np.ones(PREAMBLE, dtype=np.uint8), prbs.prbs(7, PATTERN)])
+    edges = len(sent) + 2
+    stimulus = lane.Stimulus(list(sent), START, UI, strobe_first=0, strobe_edges=edges, rst_release=START - 1e-9)
+    stop = START + (len(sent) + 1) * UI
+    saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS,
+             *(f"v(q{b})" for b in range(8)), "v(clk200)", "i(vvdd)", "i(vsense_wd_core)", "i(vsense_rx)", "v(vddq_die)"]
+    text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist)
+    ngspice.run(text, folder, "lane")
+    table = waveform.read_table(folder / "lane.txt")
+    time = table["time"]
+
+    # ERRORS
+    received, clock = received_bits(table, corner.vdd)
+    # The first two words hold the retimer's power-up state and the last one may be cut by the end of the run
+    received = received[16:-8]
+    match = prbs.align(received, sent)
+    after = np.arange(len(received)) + match.shift >= PREAMBLE
+    errors = int(np.count_nonzero(received[after] != sent[np.arange(len(received))[after] + match.shift]))
+    bits = int(np.count_nonzero(after))
+
+    # ENERGY
+    window = (START + PREAMBLE * UI, START + len(sent) * UI)
+    vdd = np.full_like(time, corner.vdd)
+    core = -table["i(vvdd)"] - table["i(vsense_wd_core)"]
+    branches = [(vdd, core), (table["v(vddq_die)"], table["i(vsense_rx)"])]
+    power = waveform.average_power(time, branches, *window)
+
+    # SLICER-INPUT EYE AT THE MATCHING H1 THRESHOLD
+    x = table["v(xlane.sp)"] - table["v(xlane.sn)"]
+    h1_used = (codes.trims[(0, "a")] - codes.trims[(0, "b")]) / 2 * lsb
+    first = START + pulse.phase - 0.5 * UI
+    inside = (time >= window[0]) & (time <= window[1])
+    opening = eye.fold_eye(time[inside], x[inside], sent, UI, first, h1=h1_used)
+    instants = np.concatenate([waveform.crossings(time, table[name], corner.vdd / 2, "rise") for name in characterise.CKS])
+    instants = instants[(instants >= window[0]) & (instants <= window[1])]
+    offset = eye.sampling_offset_ui(instants, opening, UI, first)
+
+    # DQS CROSSING AT THE PAD
+    difference = table["v(dqs)"] - table["v(dqsb)"]
+    crossing_times = waveform.crossings(time, difference, 0.0)
+    crossing_times = crossing_times[crossing_times >= window[0]]
+    crossing = float(np.mean(np.interp(crossing_times, time, table["v(dqs)"])))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
+    print(f"bit_rate_gbps = {BIT_RATE / 1e9:g}")
+    print(f"energy_pj_per_bit = {waveform.energy_per_bit(power, BIT_RATE) * 1e12:.4g}")
+    print(f"sampling_offset_ui = {offset:.4g}")
+    print(f"eye_height_mv = {opening.height * 1e3:.4g}")
+    print(f"eye_width_ui = {opening.width_ui:.4g}")
+    print(f"dqs_crossing_v = {crossing:.4g}")
+    print(f"h1_mv = {pulse.h1 * 1e3:.4g}")
+    print(f"dac_lsb_mv = {lsb * 1e3:.4g}")
+    print(f"delay_step_ps = {step * 1e12:.4g}")
+    print(f"vref_code = {codes.vref}")
+    print(f"delay_code = {codes.delay}")
+    print(f"trim_plus_code = {codes.trims[(0, 'a')]}")
+    print(f"trim_minus_code = {codes.trims[(0, 'b')]}")
+    print(f"ngspice_cpu_s = {cpu:.4g}")
+
+
+if __name__ == "__main__":
+    main()

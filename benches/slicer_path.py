@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chrono_slice import lane, ngspice, prbs, waveform  # noqa: E402
+
+UI = 625e-12
+INPUT = 20e-3            # differential input at the comparator pins
+COMMON_MODE = 1.2        # input stage output common mode
+SOURCE_OHM = 500.0       # input stage output resistance
+WARM_UP = 8              # strobe edges before the data pattern
+PATTERN = 48
+START = 2e-9
+PHASES = lane.PHASES
+
+
+def deck(corner, header, netlist, edges, data_points, table, saves, stop):
+    first_edge = START + 0.5 * UI
+    dqs, dqsb = lane.strobe_pwl(first_edge, edges, UI, corner.vddq)
+    level = lambda bit: corner.vdd * bit
+    lines = ["* slicer path", f'.include "{header}"', f'.include "{netlist}"', "",
+             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", ""]
+
+    # STROBE FROM THE DRAM DRIVERS
+    for name, points in (("dqs", dqs), ("dqsb", dqsb)):
+        lines += [f"Vdram_{name} {name}_src 0 {lane.pwl(points)}", f"Rdram_{name} {name}_src {name} {lane.DRIVER_OHM:g}",
+                  f"Cpad_{name} {name} 0 200f", f"Xterm_{name} {name} odt_en vddq 0 termination"]
+
+    # CONTROLS
+    controls = {"odt_en": 1, "ai_en": 1, "force_en": 0, "force_sel": 0}
+    controls |= {f"delay_code{b}": 0 for b in range(6)}
+    controls |= {f"trim_a{b}": v for b, v in enumerate(lane.code_bits(32))}
+    controls |= {f"trim_b{b}": v for b, v in enumerate(lane.code_bits(31))}
+    for port, bit in controls.items():
+        lines += [f"V{port} {port}_set 0 {level(bit):g}", f"R{port} {port}_set {port} {lane.CONTROL_OHM:g}"]
+    release = START
+    lines += [f"Vrst rst_set 0 {lane.pwl([(0, corner.vdd), (release, corner.vdd), (release + 100e-12, 0)])}",
+              f"Rrst rst_set rst {lane.CONTROL_OHM:g}"]
+
+    # SLICER INPUT
+    inp = [(t, COMMON_MODE + v / 2) for t, v in data_points]
+    inn = [(t, COMMON_MODE - v / 2) for t, v in data_points]
+    lines += [f"Vinp inp_set 0 {lane.pwl(inp)}", f"Rinp inp_set inp {SOURCE_OHM:g}",
+              f"Vinn inn_set 0 {lane.pwl(inn)}", f"Rinn inn_set inn {SOURCE_OHM:g}", ""]
+
+    # CLOCK PATH
+    delay = " ".join(f"delay_code{b}" for b in range(6))
+    lines += ["Xstrobe dqs dqsb ck_rx ckb_rx vdd 0 strobe_rx",
+              f"Xdelay ck_rx ckb_rx {delay} ck ckb vdd 0 strobe_delay",
+              "Xdivider ck ckb ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
+              "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen", ""]
+
+    # SLICERS WITH THEIR LOADS
+    trims = {side: " ".join(f"trim_{side}{b}" for b in range(6)) for side in lane.SIDES}
+    for k in PHASES:
+        for side in lane.SIDES:
+            lines.append(f"Xslicer{k}{side} inp inn ckl{k} cks{k} ai_en {trims[side]} {side}{k}p {side}{k}n vdd 0 strongarm")
+        lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
+    lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
+
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(saves), f"tran 2p {stop:.6g} 0 2p", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cks_edges(table, vdd):
+    """Rising CKS edges of every phase, as (time, phase), in time order."""
+    edges = [(t, k) for k in PHASES for t in waveform.crossings(table["time"], table[f"v(cks{k})"], vdd / 2, "rise")]
+    return sorted(edges)
+
+
+def main():
+    corner = lane.Corner.from_environment()
+    header, netlist = ngspice.corner_files()
+    folder = ngspice.run_folder()
+    saves = [*(f"v(cks{k})" for k in PHASES), *(f"v(ckl{k})" for k in PHASES), *(f"v(d{k})" for k in PHASES), "v(inp)", "v(inn)"]
+
+    # CLOCK PATH ALONE, TO PLACE THE DATA
+    edges = WARM_UP + 8
+    stop = START + (edges + 2) * UI
+    quiet = [(0.0, INPUT)]
+    ngspice.run(deck(corner, header, netlist, edges, quiet, "clock.txt", saves, stop), folder, "clock")
+    clock = cks_edges(waveform.read_table(folder / "clock.txt"), corner.vdd)
+    launches = START + 0.5 * UI + UI * np.arange(1, edges)
+    count = min(len(clock), len(launches))
+    if count < edges // 2:
+        raise ngspice.SimulationError(f"{len(clock)} CKS edges for {edges} strobe edges")
+    latency = float(np.mean([t for t, _ in clock[:count]] - launches[:count]))
+
+    # DATA PATTERN, ONE BIT PER CKS EDGE, CHANGING HALF A UI BEFORE EACH EDGE
+    bits = np.concatenate([np.ones(WARM_UP, dtype=np.uint8), prbs.prbs(7, PATTERN)])
+    edges = len(bits) + 2
+    instants = START + 0.5 * UI + UI * (1 + np.arange(len(bits))) + latency
+    points = [(0.0, INPUT)]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            t = instants[n] - 0.5 * UI
+            points += [(t - 25e-12, INPUT * (2 * bits[n - 1] - 1.0)), (t + 25e-12, INPUT * (2 * bits[n] - 1.0))]
+    stop = instants[-1] + 2 * UI
+    ngspice.run(deck(corner, header, netlist, edges, points, "path.txt", saves, stop), folder, "path")
+    table = waveform.read_table(folder / "path.txt")
+    time = table["time"]
+
+    # DELAY FROM CKS AT THE COMPARATOR PIN TO Q, PER CASE
+    clock = cks_edges(table, corner.vdd)
+    if len(clock) < len(bits):
+        raise ngspice.SimulationError(f"{len(clock)} CKS edges for {len(bits)} bits")
+    worst = {}
+    inputs = []
+    spread = []
+    for n, (t, k) in enumerate(clock[:len(bits)]):
+        if n < WARM_UP or bits[n] == bits[n - 4]:
+            continue
+        edge = "rise" if bits[n] else "fall"
+        q = waveform.crossings(time, table[f"v(d{k})"], corner.vdd / 2, edge)
+        later = q[(q > t) & (q < t + 4 * UI)]
+        if not later.size:
+            raise ngspice.SimulationError(f"bit {n} on phase {k}: q never settled to {bits[n]}")
+        case = (int(bits[n - 1]), int(bits[n]))
+        worst[case] = max(worst.get(case, 0.0), float(later[0] - t))
+        inputs.append(abs(np.interp(t - 20e-12, time, table["v(inp)"] - table["v(inn)"])))
+        ckl = waveform.crossings(time, table[f"v(ckl{k})"], corner.vdd / 2, "rise")
+        spread.append(float(ckl[np.argmin(abs(ckl - t))] - t))
+    if len(worst) != 4:
+        raise ngspice.SimulationError(f"only the cases {sorted(worst)} of previous and current bit were measured")
+
+    print(f"delay_ps = {max(worst.values()) * 1e12:.4g}")
+    print(f"input_mv = {max(inputs) * 1e3:.4g}")
+    print(f"cks_to_ckl_ps = {max(spread, key=abs) * 1e12:.4g}")
+    for (previous, current), value in sorted(worst.items()):
+        side = "plus" if previous else "minus"
+        print(f"delay_{side}_h1_{'one' if current else 'zero'}_ps = {value * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    main()

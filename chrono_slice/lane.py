@@ -1,0 +1,142 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LANE = ROOT / "circuits" / "lane.sp"
+TRACE = ROOT / "channel" / "trace.sp"
+
+DRIVER_OHM = 34.0
+DRAM_LOAD = "1p"
+EDGE = 80e-12          # DRAM driver 0-100% edge
+CONTROL_OHM = 200.0    # register output driving a static control
+PHASES = range(4)
+SIDES = "ab"
+
+
+def lane_ports(path=LANE):
+    text = Path(path).read_text()
+    found = re.search(r"(?ms)^\.subckt\s+lane\b(.*?)\n(?!\+)", text)
+    if not found:
+        raise ValueError(f"{path} has no .subckt lane")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def code_bits(code, width=6):
+    if not 0 <= code < 1 << width:
+        raise ValueError(f"code {code} is outside 0..{(1 << width) - 1}")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddq: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]))
+        except KeyError as missing:
+            raise RuntimeError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+
+
+@dataclass
+class Codes:
+    vref: int = 0
+    delay: int = 0
+    boost: int = 0
+    ai_en: int = 1
+    trims: dict = field(default_factory=lambda: {(k, side): 32 - (side == "b") for k in PHASES for side in SIDES})
+
+    def levels(self):
+        """Logic level of every code and enable port of the lane."""
+        levels = {"odt_en": 1, "oe": 0, "din": 0, "cal_short": 0, "force_en": 0, "force_sel": 0, "ai_en": self.ai_en,
+                  "boost0": self.boost & 1, "boost1": self.boost >> 1 & 1}
+        levels |= {f"vref_code{b}": v for b, v in enumerate(code_bits(self.vref))}
+        levels |= {f"delay_code{b}": v for b, v in enumerate(code_bits(self.delay))}
+        for (k, side), code in self.trims.items():
+            levels |= {f"trim{k}{side}{b}": v for b, v in enumerate(code_bits(code))}
+        return levels
+
+
+def nrz_pwl(bits, start, ui, high, low=0.0, edge=EDGE):
+    """Points of an NRZ waveform whose bit n starts its edge at start + n*ui."""
+    level = lambda bit: high if bit else low
+    points = [(0.0, level(bits[0]))]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            t = start + n * ui
+            points += [(t, level(bits[n - 1])), (t + edge, level(bits[n]))]
+    return points
+
+
+def pwl(points):
+    body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"PWL({body})"
+
+
+def strobe_pwl(first_edge, edges, ui, high, edge=EDGE):
+    """DQS and DQS# idle high, then toggling: DQS falls on the first edge and the pair is complementary after it."""
+    dqs = [1] + [n % 2 for n in range(edges)]
+    dqsb = [1, 1] + [1 - n % 2 for n in range(1, edges)]
+    return nrz_pwl(dqs, first_edge - ui, ui, high, edge=edge), nrz_pwl(dqsb, first_edge - ui, ui, high, edge=edge)
+
+
+@dataclass
+class Stimulus:
+    """DQ bit n launched at start + n*ui; DQS edges a quarter strobe period late, from strobe_first."""
+
+    dq_bits: list
+    start: float
+    ui: float
+    strobe_first: int
+    strobe_edges: int
+    rst_release: float
+
+    @property
+    def first_edge(self):
+        return self.start + (self.strobe_first + 0.5) * self.ui
+
+
+def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, max_step=None):
+    """A whole-lane transient: DRAM drivers, three board traces, the lane top and its codes."""
+    high = corner.vddq
+    dqs, dqsb = strobe_pwl(stimulus.first_edge, stimulus.strobe_edges, stimulus.ui, high)
+    dq = nrz_pwl(stimulus.dq_bits, stimulus.start, stimulus.ui, high)
+    step = max_step or stimulus.ui / 50
+
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{LANE}"', f'.include "{TRACE}"', ""]
+    lines += ["* BOARD SUPPLIES", "Vvddq vddq_board 0 {vddq}", "Vvdd vdd 0 {vdd}", ""]
+    lines += ["* BRANCH SENSES",
+              "Vsense_rx vddq_die vddq_rx 0", "Vsense_term vddq_die vddq_term 0", "Vsense_wd vddq_die vddq_wd 0",
+              "Vsense_agg vddq_die vddq_agg 0", "Vsense_wd_core vdd vdd_wd 0", ""]
+
+    lines += ["* DRAM DRIVERS AND TRACES"]
+    for name, points in (("dq", dq), ("dqs", dqs), ("dqsb", dqsb)):
+        lines += [f"Vdram_{name} dram_{name}_src 0 {pwl(points)}",
+                  f"Rdram_{name} dram_{name}_src dram_{name} {DRIVER_OHM:g}",
+                  f"Cdram_{name} dram_{name} 0 {DRAM_LOAD}",
+                  f"Xtrace_{name} dram_{name} {name} 0 trace"]
+    lines.append("")
+
+    lines += ["* CONTROLS"]
+    for port, level in codes.levels().items():
+        lines += [f"V{port} {port}_set 0 {corner.vdd * level:g}", f"R{port} {port}_set {port} {CONTROL_OHM:g}"]
+    release = stimulus.rst_release
+    lines += [f"Vrst rst_set 0 {pwl([(0, corner.vdd), (release, corner.vdd), (release + 100e-12, 0)])}",
+              f"Rrst rst_set rst {CONTROL_OHM:g}"]
+    lines += ["* Neighbour drivers held high, so no current flows in their terminations"]
+    lines += [f"Vagg{n} agg{n} vss_die {high:g}" for n in range(1, 8)]
+    lines.append("")
+
+    nodes = {"vss_board": "0"}
+    lines += ["Xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " lane", ""]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(saves),
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              f"wrdata {table} " + " ".join(saves),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
