@@ -51,9 +51,10 @@ def main():
 
     # LANE RUN
     sent = np.concatenate([np.ones(PREAMBLE, dtype=np.uint8), prbs.prbs(7, PATTERN)])
-    edges = len(sent) + 2
+    edges = len(sent)
     stimulus = lane.Stimulus(list(sent), START, UI, strobe_first=0, strobe_edges=edges, rst_release=START - 1e-9)
-    stop = START + (len(sent) + 1) * UI
+    # Leave time for the board trace and for the retimer to hand out the last words
+    stop = START + (len(sent) + 20) * UI + pulse.phase
     saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS,
              *(f"v(q{b})" for b in range(8)), "v(clk200)", "i(vvdd)", "i(vsense_wd_core)", "i(vsense_rx)", "v(vddq_die)"]
     text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist)
@@ -71,7 +72,8 @@ def main():
     bits = int(np.count_nonzero(after))
 
     # ENERGY
-    window = (START + PREAMBLE * UI, START + len(sent) * UI)
+    # Bits as they reach the slicer input, after the board trace
+    window = (START + PREAMBLE * UI + pulse.phase, START + len(sent) * UI + pulse.phase)
     vdd = np.full_like(time, corner.vdd)
     core = -table["i(vvdd)"] - table["i(vsense_wd_core)"]
     branches = [(vdd, core), (table["v(vddq_die)"], table["i(vsense_rx)"])]

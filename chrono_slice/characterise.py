@@ -7,7 +7,8 @@ from . import lane, ngspice, waveform
 SLICER_IN = ["v(xlane.sp)", "v(xlane.sn)"]
 CKS = [f"v(xlane.cks{k})" for k in lane.PHASES]
 VREF_LOW, VREF_SPAN = 0.50, 0.45
-RUN = 20               # bits of a long run, enough to settle the channel
+RUN = 20               # bits of a long run, enough to settle the channel and longer than its delay
+TRACE_ALLOWANCE = 10e-9
 
 
 def level_at(table, name, t):
@@ -55,7 +56,8 @@ def pulse_response(corner, codes, ui, header, netlist, folder):
 
     high, low = at(RUN - 1, 0.5 * ui), at(3 * RUN, 0.5 * ui)
     zero_at, one_at = RUN, 2 * RUN + 1 + RUN
-    offsets = np.linspace(0, 3 * ui, 301)
+    # Search past the board trace's delay, which is several UI
+    offsets = np.arange(0, RUN * ui, ui / 100)
     pulse = ((high - at(zero_at, offsets)) + (at(one_at, offsets) - low)) / 4
     peak = offsets[int(np.argmax(pulse))]
     h1 = ((high - at(zero_at + 1, peak)) + (at(one_at + 1, peak) - low)) / 4
@@ -68,8 +70,8 @@ def pad_levels(corner, ui, header, netlist, folder):
     bits = [1] * RUN + [0] * RUN
     start = 2e-9
     stimulus = lane.Stimulus(bits, start, ui, strobe_first=0, strobe_edges=0, rst_release=1e-3)
-    table = _run("levels", corner, lane.Codes(), stimulus, start + (len(bits) + 1) * ui, ["v(dq)"], header, netlist, folder)
-    return level_at(table, "v(dq)", start + (RUN - 0.5) * ui), level_at(table, "v(dq)", start + (2 * RUN + 0.5) * ui)
+    table = _run("levels", corner, lane.Codes(), stimulus, start + len(bits) * ui + TRACE_ALLOWANCE, ["v(dq)"], header, netlist, folder)
+    return level_at(table, "v(dq)", start + len(bits) * ui + TRACE_ALLOWANCE), level_at(table, "v(dq)", start + RUN * ui)
 
 
 def clock_delay(corner, codes, ui, header, netlist, folder, edges=16):
@@ -77,7 +79,7 @@ def clock_delay(corner, codes, ui, header, netlist, folder, edges=16):
     start = 2e-9
     stimulus = lane.Stimulus([1] * (edges + 8), start, ui, strobe_first=1, strobe_edges=edges, rst_release=start)
     name = f"clock{codes.delay}"
-    table = _run(name, corner, codes, stimulus, start + (edges + 8) * ui, CKS, header, netlist, folder)
+    table = _run(name, corner, codes, stimulus, start + (edges + 8) * ui + TRACE_ALLOWANCE, CKS, header, netlist, folder)
     rising = np.sort(np.concatenate([waveform.crossings(table["time"], table[name_], corner.vdd / 2, "rise") for name_ in CKS]))
     # DQS falls on the first edge, so every odd edge after it is a ck rising edge and every even one a ckb rising edge
     launches = stimulus.first_edge + ui * np.arange(1, edges)
