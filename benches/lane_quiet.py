@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chrono_slice import characterise, eye, lane, ngspice, prbs, waveform  # noqa: E402
+from chrono_slice import characterise, eye, lane, ngspice, prbs, trim, waveform  # noqa: E402
 
 BIT_RATE = 1.6e9
 UI = 1 / BIT_RATE
@@ -22,10 +22,10 @@ def derive_codes(corner, header, netlist, folder):
     pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
     lsb, _ = characterise.dac_step(corner, pulse.common_mode, header, netlist, folder)
 
-    # Each phase's comparators sit at the slicer-input centre plus and minus h1
+    # Each phase's comparators sit at the thresholds after a 1 and after a 0, offset trims at the DAC's zero
     for k in lane.PHASES:
-        codes.trims[(k, "a")] = int(np.clip(round(31.5 + (pulse.centre + pulse.h1) / lsb), 0, 63))
-        codes.trims[(k, "b")] = int(np.clip(round(31.5 + (pulse.centre - pulse.h1) / lsb), 0, 63))
+        codes.trims[(k, "a")] = int(np.clip(round(trim.ZERO_CODE + pulse.threshold_plus / lsb), 0, 63))
+        codes.trims[(k, "b")] = int(np.clip(round(trim.ZERO_CODE + pulse.threshold_minus / lsb), 0, 63))
 
     # CKS lands on the main cursor, one whole number of UI away where the clock path is long
     first = characterise.clock_delay(corner, codes, UI, header, netlist, folder)
@@ -105,6 +105,8 @@ def main():
     print(f"eye_width_ui = {opening.width_ui:.4g}")
     print(f"dqs_crossing_v = {crossing:.4g}")
     print(f"h1_mv = {pulse.h1 * 1e3:.4g}")
+    print(f"threshold_plus_mv = {pulse.threshold_plus * 1e3:.4g}")
+    print(f"threshold_minus_mv = {pulse.threshold_minus * 1e3:.4g}")
     print(f"dac_lsb_mv = {lsb * 1e3:.4g}")
     print(f"delay_step_ps = {step * 1e12:.4g}")
     print(f"vref_code = {codes.vref}")

@@ -22,15 +22,27 @@ def vref_code(target, vddq):
 
 @dataclass
 class Pulse:
-    """Slicer-input response, differential, in volts; phase is launch to main cursor in seconds."""
+    """Slicer-input levels, differential, in volts, at the main cursor; phase runs from launch to that cursor."""
 
-    centre: float
+    high: float            # long run of ones
+    low: float             # long run of zeros
+    zero_after_one: float
+    one_after_zero: float
     common_mode: float
-    h0: float
-    h1: float
     phase: float
-    pad_low: float
-    pad_high: float
+
+    @property
+    def threshold_plus(self):
+        """Decision threshold after a 1, midway between the levels that follow a 1."""
+        return (self.high + self.zero_after_one) / 2
+
+    @property
+    def threshold_minus(self):
+        return (self.one_after_zero + self.low) / 2
+
+    @property
+    def h1(self):
+        return (self.threshold_plus - self.threshold_minus) / 2
 
 
 def _run(name, corner, codes, stimulus, stop, saves, header, netlist, folder):
@@ -41,7 +53,11 @@ def _run(name, corner, codes, stimulus, stop, saves, header, netlist, folder):
 
 
 def pulse_response(corner, codes, ui, header, netlist, folder):
-    """Isolated 0 in ones and isolated 1 in zeros, strobe idle, at the Vref code given."""
+    """Isolated 0 in ones and isolated 1 in zeros, strobe idle, at the Vref code given.
+
+    The input stage compresses, so the DFE thresholds come from the levels after each history rather than from a
+    pulse scaled as if it were linear.
+    """
     bits = [1] * RUN + [0] + [1] * RUN + [0] * RUN + [1] + [0] * RUN
     start = 2e-9
     stimulus = lane.Stimulus(bits, start, ui, strobe_first=0, strobe_edges=0, rst_release=1e-3)
@@ -58,12 +74,11 @@ def pulse_response(corner, codes, ui, header, netlist, folder):
     zero_at, one_at = RUN, 2 * RUN + 1 + RUN
     # Search past the board trace's delay, which is several UI
     offsets = np.arange(0, RUN * ui, ui / 100)
-    pulse = ((high - at(zero_at, offsets)) + (at(one_at, offsets) - low)) / 4
-    peak = offsets[int(np.argmax(pulse))]
-    h1 = ((high - at(zero_at + 1, peak)) + (at(one_at + 1, peak) - low)) / 4
-    return Pulse(centre=(high + low) / 2, common_mode=float(np.interp(start + (RUN - 1) * ui, time, cm)),
-                 h0=float(pulse.max()), h1=float(h1), phase=float(peak),
-                 pad_low=level_at(table, "v(dq)", start + (3 * RUN) * ui), pad_high=level_at(table, "v(dq)", start + (RUN - 1) * ui))
+    pulse = (high - at(zero_at, offsets)) + (at(one_at, offsets) - low)
+    peak = float(offsets[int(np.argmax(pulse))])
+    return Pulse(high=float(high), low=float(low), zero_after_one=float(at(zero_at, peak)),
+                 one_after_zero=float(at(one_at, peak)), common_mode=float(np.interp(start + (RUN - 1) * ui, time, cm)),
+                 phase=peak)
 
 
 def pad_levels(corner, ui, header, netlist, folder):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2 below. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run.
+The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,23 @@ The plan was reviewed before any design work by readers who had no part in it an
      - medium
      - Not built yet. The lane benches at other corners must use the single h1 and boost codes that the datasheet gives, or training must sweep h1 under the PRBS check.
      - Aggressor lane bench at every corner with the datasheet's codes. Not built yet; ``lane_quiet`` runs at tt only.
+   * - R3.1
+     - The clock path is 0.4 to 0.8 UI late at delay code 0, so after read centring every strobe edge samples the next bit. With a preamble that has no strobe edge, bit 0 of a burst is never sliced, and bit 1 is sliced with the preset level as its history instead of bit 0.
+     - high
+     - A read must carry a toggling preamble of at least one strobe period with DQ idle before bit 0, so the first CKS samples an idle UI and the preset is exact. The datasheet and the training guide must state it.
+     - ``lane_quiet`` runs a 16 UI toggling preamble with DQ idle. A read after an idle gap that starts 0, 1 with the shortest preamble is not built yet.
+   * - R3.2
+     - While rst holds the divider (ph180 = ph270 = 1) and the pair idles (ckb high), cks3 and ckl3 stay high, so phase 3's first stages conduct through the whole gap and its latch never resets. A stale 0 held there fights the mux_sr preset and wins at release.
+     - medium
+     - iq_divider holds all four phases low while rst is high, so every cks and ckl is low and every comparator sits in reset. The logic asserts rst between reads.
+     - Clock-path check with rst held and the pair idle: every cks and ckl low, and q0 to q3 at 1 after release. Not run yet.
+   * - R3.3
+     - lane_quiet took its h1 trims from one pulse response, which the compressing input stage does not give: a 0 in ones and a 1 in zeros give different h1, and neither is the midpoint of the levels after each history.
+     - medium
+     - The thresholds after a 1 and after a 0 are taken as midpoints of the slicer-input levels that follow each history (steady ones and an isolated 0, steady zeros and an isolated 1), then converted with the measured DAC step.
+     - ``lane_quiet`` prints ``threshold_plus_mv`` and ``threshold_minus_mv`` beside the codes it derives; run at tt.
+   * - R3.4
+     - With threshold = (code - 31.5) LSB no code gives zero, so forming the trims as 32 plus or minus h shifts both thresholds half an LSB the same way.
+     - low
+     - Each trim code is rounded from 31.5 plus its own threshold over the LSB.
+     - ``lane_quiet`` derives its codes this way; run at tt.
