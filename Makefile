@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane slicer-path write-driver channel plots clean
+.PHONY: test pytest signoff lane slicer-path write-driver input-dc channel clean
 
 test: pytest signoff
 
@@ -19,6 +19,9 @@ slicer-path:
 
 write-driver:
 	signoff sim signoff/chrono_slice.toml write_driver --corner tt
+
+input-dc:
+	signoff sim signoff/chrono_slice.toml input_stage_dc --corner ss,tt,ff
 
 channel:
 	$(PYTHON) channel/build_channel.py
