@@ -61,7 +61,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
     lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
 
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saves), f"tran 2p {stop:.6g} 0 2p", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -129,7 +129,7 @@ def dac_step(corner, common_mode, header, netlist, folder, low_code=8, high_code
         lines += [f"V{name}{b} t{name}{b} 0 {corner.vdd * level:g}" for b, level in enumerate(lane.code_bits(code))]
         lines.append(f"X{name} inp inn ckl cks ai_en {bits} {name}_p {name}_n vdd 0 strongarm")
     saves = ["v(inp)", "v(inn)", "v(low_n)", "v(high_n)"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saves), f"tran 5p {stop:.6g}", "wrdata dac.txt " + " ".join(saves), ".endc", ".end", ""]
     ngspice.run("\n".join(lines), folder, "dac")
     table = waveform.read_table(folder / "dac.txt")

@@ -74,7 +74,7 @@ def nrz_pwl(bits, start, ui, high, low=0.0, edge=EDGE):
 
 
 def pwl(points):
-    body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    body = " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
     return f"PWL({body})"
 
 
@@ -134,7 +134,8 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
 
     nodes = {"vss_board": "0"}
     lines += ["Xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " lane", ""]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    # KLU factors the lane's twelve thousand equations several times faster than the default solver
+    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saves),
               f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {table} " + " ".join(saves),

@@ -13,9 +13,13 @@ Xna out a stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 Xnb stack1 b stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static decode, minimum size
 Xnc stack2 c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static decode, minimum size
 .ends
-.subckt vref_ladder_switch a b on off vddq vss wn=4 wp=8
-Xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ low threshold lets the taps near 0.9 V settle within 100 ns
-Xp a off b vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ twice the NMOS, carries the upper taps where the NMOS is off
+.subckt vref_ladder_tap a b on off vddq vss
+Xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold lets the taps near 0.9 V settle within 100 ns
+Xp a off b vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS, carries the upper taps where the NMOS is off
+.ends
+.subckt vref_ladder_group a b on off vddq vss
+Xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the tap switch, one in every path
+Xp a off b vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the tap PMOS
 .ends
 .subckt vref_ladder_unit a b
 Xr a b sky130_fd_pr__res_generic_po w=1 l=1.93 $ 93 ohm, 140 units hold the string near 0.25 mW
@@ -134,80 +138,80 @@ Xunit63 tap62 tap63 vref_ladder_unit
 Xtop tap63 vddq sky130_fd_pr__res_generic_po w=1 l=13.51 $ 7 units long, puts tap63 at 0.95 of vddq
 
 * TAP SWITCHES
-Xtap0 tap0 group0 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap1 tap1 group0 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap2 tap2 group0 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap3 tap3 group0 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap4 tap4 group0 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap5 tap5 group0 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap6 tap6 group0 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap7 tap7 group0 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap8 tap8 group1 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap9 tap9 group1 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap10 tap10 group1 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap11 tap11 group1 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap12 tap12 group1 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap13 tap13 group1 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap14 tap14 group1 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap15 tap15 group1 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap16 tap16 group2 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap17 tap17 group2 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap18 tap18 group2 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap19 tap19 group2 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap20 tap20 group2 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap21 tap21 group2 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap22 tap22 group2 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap23 tap23 group2 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap24 tap24 group3 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap25 tap25 group3 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap26 tap26 group3 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap27 tap27 group3 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap28 tap28 group3 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap29 tap29 group3 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap30 tap30 group3 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap31 tap31 group3 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap32 tap32 group4 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap33 tap33 group4 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap34 tap34 group4 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap35 tap35 group4 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap36 tap36 group4 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap37 tap37 group4 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap38 tap38 group4 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap39 tap39 group4 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap40 tap40 group5 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap41 tap41 group5 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap42 tap42 group5 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap43 tap43 group5 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap44 tap44 group5 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap45 tap45 group5 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap46 tap46 group5 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap47 tap47 group5 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap48 tap48 group6 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap49 tap49 group6 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap50 tap50 group6 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap51 tap51 group6 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap52 tap52 group6 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap53 tap53 group6 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap54 tap54 group6 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap55 tap55 group6 fine7 fine_b7 vddq vss vref_ladder_switch
-Xtap56 tap56 group7 fine0 fine_b0 vddq vss vref_ladder_switch
-Xtap57 tap57 group7 fine1 fine_b1 vddq vss vref_ladder_switch
-Xtap58 tap58 group7 fine2 fine_b2 vddq vss vref_ladder_switch
-Xtap59 tap59 group7 fine3 fine_b3 vddq vss vref_ladder_switch
-Xtap60 tap60 group7 fine4 fine_b4 vddq vss vref_ladder_switch
-Xtap61 tap61 group7 fine5 fine_b5 vddq vss vref_ladder_switch
-Xtap62 tap62 group7 fine6 fine_b6 vddq vss vref_ladder_switch
-Xtap63 tap63 group7 fine7 fine_b7 vddq vss vref_ladder_switch
+Xtap0 tap0 group0 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap1 tap1 group0 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap2 tap2 group0 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap3 tap3 group0 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap4 tap4 group0 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap5 tap5 group0 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap6 tap6 group0 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap7 tap7 group0 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap8 tap8 group1 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap9 tap9 group1 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap10 tap10 group1 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap11 tap11 group1 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap12 tap12 group1 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap13 tap13 group1 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap14 tap14 group1 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap15 tap15 group1 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap16 tap16 group2 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap17 tap17 group2 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap18 tap18 group2 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap19 tap19 group2 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap20 tap20 group2 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap21 tap21 group2 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap22 tap22 group2 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap23 tap23 group2 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap24 tap24 group3 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap25 tap25 group3 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap26 tap26 group3 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap27 tap27 group3 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap28 tap28 group3 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap29 tap29 group3 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap30 tap30 group3 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap31 tap31 group3 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap32 tap32 group4 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap33 tap33 group4 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap34 tap34 group4 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap35 tap35 group4 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap36 tap36 group4 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap37 tap37 group4 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap38 tap38 group4 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap39 tap39 group4 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap40 tap40 group5 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap41 tap41 group5 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap42 tap42 group5 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap43 tap43 group5 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap44 tap44 group5 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap45 tap45 group5 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap46 tap46 group5 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap47 tap47 group5 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap48 tap48 group6 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap49 tap49 group6 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap50 tap50 group6 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap51 tap51 group6 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap52 tap52 group6 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap53 tap53 group6 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap54 tap54 group6 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap55 tap55 group6 fine7 fine_b7 vddq vss vref_ladder_tap
+Xtap56 tap56 group7 fine0 fine_b0 vddq vss vref_ladder_tap
+Xtap57 tap57 group7 fine1 fine_b1 vddq vss vref_ladder_tap
+Xtap58 tap58 group7 fine2 fine_b2 vddq vss vref_ladder_tap
+Xtap59 tap59 group7 fine3 fine_b3 vddq vss vref_ladder_tap
+Xtap60 tap60 group7 fine4 fine_b4 vddq vss vref_ladder_tap
+Xtap61 tap61 group7 fine5 fine_b5 vddq vss vref_ladder_tap
+Xtap62 tap62 group7 fine6 fine_b6 vddq vss vref_ladder_tap
+Xtap63 tap63 group7 fine7 fine_b7 vddq vss vref_ladder_tap
 
 * GROUP SWITCHES
-Xgroup0 group0 vref coarse0 coarse_b0 vddq vss vref_ladder_switch wn=8 wp=16 $ twice the tap switch, one in every path
-Xgroup1 group1 vref coarse1 coarse_b1 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup2 group2 vref coarse2 coarse_b2 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup3 group3 vref coarse3 coarse_b3 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup4 group4 vref coarse4 coarse_b4 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup5 group5 vref coarse5 coarse_b5 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup6 group6 vref coarse6 coarse_b6 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
-Xgroup7 group7 vref coarse7 coarse_b7 vddq vss vref_ladder_switch wn=8 wp=16 $ as group0
+Xgroup0 group0 vref coarse0 coarse_b0 vddq vss vref_ladder_group $ twice the tap switch, one in every path
+Xgroup1 group1 vref coarse1 coarse_b1 vddq vss vref_ladder_group $ as group0
+Xgroup2 group2 vref coarse2 coarse_b2 vddq vss vref_ladder_group $ as group0
+Xgroup3 group3 vref coarse3 coarse_b3 vddq vss vref_ladder_group $ as group0
+Xgroup4 group4 vref coarse4 coarse_b4 vddq vss vref_ladder_group $ as group0
+Xgroup5 group5 vref coarse5 coarse_b5 vddq vss vref_ladder_group $ as group0
+Xgroup6 group6 vref coarse6 coarse_b6 vddq vss vref_ladder_group $ as group0
+Xgroup7 group7 vref coarse7 coarse_b7 vddq vss vref_ladder_group $ as group0
 
 * DECAP
 * The split matches a tap near 0.7 of vddq, so vref follows supply bounce as the pad does.

@@ -26,3 +26,9 @@ Retimer
 -------
 
 - Symptom: a first retimer testbench ran for over ten CPU minutes. Cause: the whole standard-cell library was parsed every run, every node was saved and the step was 5 ps. Fix: only the cells in use, only the needed vectors, a 20 ps step; a case now takes about three minutes.
+
+Lane simulation
+---------------
+
+- Symptom: a lane deck spent over two minutes in ngspice's subcircuit expansion before its first time point, and four Vref ladders alone took 23 s against 2.2 s for one. Cause: a subcircuit with parameters (the tap switch took its widths as parameters) is expanded once per instance, and the expansion grows with the square of the instances. Fix: every subcircuit of a block is plain, with fixed sizes; the Vref ladder's switch became two fixed subcircuits, and the expansion now takes about 6 s for the whole lane.
+- Symptom: the lane's operating point took 36 s and 571 iterations with the default solver. Cause: 12,000 equations factored by SPARSE. Fix: the lane decks select KLU, which brings an iteration from 63 ms to 16 ms.
