@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane slicer-path write-driver input-dc channel clean
+.PHONY: test pytest signoff lane eye slicer-path write-driver input-dc channel clean
 
 test: pytest signoff
 
@@ -13,6 +13,10 @@ signoff:
 
 lane:
 	signoff sim signoff/chrono_slice.toml lane_quiet --corner tt
+
+eye:
+	$(PYTHON) doc/plot_eye.py build/signoff/chrono_slice.sim.lane_quiet/spec/lane_quiet/tt \
+		--title "Slicer input, quiet lane, tt, schematic (lane_quiet)" --output doc/eye_quiet_tt.png
 
 slicer-path:
 	signoff sim signoff/chrono_slice.toml slicer_path --corner ss

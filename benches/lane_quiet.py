@@ -1,5 +1,7 @@
+import json
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,10 +19,23 @@ START = 4e-9
 
 def derive_codes(corner, header, netlist, folder):
     """Codes from this corner's own front-end, DAC and clock-path runs, until the logic trains them on the model."""
-    low, high = characterise.pad_levels(corner, UI, header, netlist, folder)
-    codes = lane.Codes(vref=characterise.vref_code((low + high) / 2, corner.vddq))
-    pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
-    lsb, _ = characterise.dac_step(corner, pulse.common_mode, header, netlist, folder)
+    # The clock-path runs hold DQ idle, so they need none of the other codes and run beside the front-end chain
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        early = pool.submit(characterise.clock_delay, corner, lane.Codes(delay=0), UI, header, netlist, folder)
+        late = pool.submit(characterise.clock_delay, corner, lane.Codes(delay=63), UI, header, netlist, folder)
+
+        low, high = characterise.pad_levels(corner, UI, header, netlist, folder)
+        codes = lane.Codes(vref=characterise.vref_code((low + high) / 2, corner.vddq))
+        pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
+
+        # The input stage compresses the high level, so Vref moves until the two DFE thresholds straddle zero
+        gain = (pulse.high - pulse.low) / (high - low)
+        centred = characterise.vref_volts(codes.vref, corner.vddq) + pulse.centre / gain
+        codes.vref = characterise.vref_code(centred, corner.vddq)
+        pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
+
+        lsb, _ = characterise.dac_step(corner, pulse.common_mode, header, netlist, folder)
+        first, last = early.result(), late.result()
 
     # Each phase's comparators sit at the thresholds after a 1 and after a 0, offset trims at the DAC's zero
     for k in lane.PHASES:
@@ -28,8 +43,6 @@ def derive_codes(corner, header, netlist, folder):
         codes.trims[(k, "b")] = int(np.clip(round(trim.ZERO_CODE + pulse.threshold_minus / lsb), 0, 63))
 
     # CKS lands on the main cursor, one whole number of UI away where the clock path is long
-    first = characterise.clock_delay(corner, codes, UI, header, netlist, folder)
-    last = characterise.clock_delay(corner, lane.Codes(vref=codes.vref, delay=63, trims=codes.trims), UI, header, netlist, folder)
     step = (last - first) / 63
     wanted = (pulse.phase - 0.5 * UI - first) % UI
     codes.delay = int(np.clip(round(wanted / step), 0, 63))
@@ -39,7 +52,7 @@ def derive_codes(corner, header, netlist, folder):
 def received_bits(table, vdd):
     clock = waveform.crossings(table["time"], table["v(clk200)"], vdd / 2, "rise")
     words = [[int(np.interp(t, table["time"], table[f"v(q{b})"]) > vdd / 2) for b in range(8)] for t in clock]
-    return prbs.bits_from_words(words), clock
+    return prbs.bits_from_words(words)
 
 
 def main():
@@ -55,7 +68,7 @@ def main():
     stimulus = lane.Stimulus(list(sent), START, UI, strobe_first=0, strobe_edges=edges, rst_release=START - 1e-9)
     # Leave time for the board trace and for the retimer to hand out the last words
     stop = START + (len(sent) + 20) * UI + pulse.phase
-    saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS,
+    saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS, *characterise.CKL,
              *(f"v(q{b})" for b in range(8)), "v(clk200)", "i(vvdd)", "i(vsense_wd_core)", "i(vsense_rx)", "v(vddq_die)"]
     text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist)
     ngspice.run(text, folder, "lane")
@@ -63,13 +76,10 @@ def main():
     time = table["time"]
 
     # ERRORS
-    received, clock = received_bits(table, corner.vdd)
+    received = received_bits(table, corner.vdd)
     # The first two words hold the retimer's power-up state and the last one may be cut by the end of the run
     received = received[16:-8]
-    match = prbs.align(received, sent)
-    after = np.arange(len(received)) + match.shift >= PREAMBLE
-    errors = int(np.count_nonzero(received[after] != sent[np.arange(len(received))[after] + match.shift]))
-    bits = int(np.count_nonzero(after))
+    errors, bits = prbs.bit_errors(received, sent, PREAMBLE)
 
     # ENERGY
     # Bits as they reach the slicer input, after the board trace
@@ -88,12 +98,20 @@ def main():
     instants = np.concatenate([waveform.crossings(time, table[name], corner.vdd / 2, "rise") for name in characterise.CKS])
     instants = instants[(instants >= window[0]) & (instants <= window[1])]
     offset = eye.sampling_offset_ui(instants, opening, UI, first)
+    # Folding window and thresholds beside lane.txt, for doc/plot_eye.py
+    thresholds_mv = [(codes.trims[(0, side)] - trim.ZERO_CODE) * lsb * 1e3 for side in lane.SIDES]
+    (folder / "eye.json").write_text(json.dumps({"ui": UI, "centre": first + opening.centre_ui * UI, "from": window[0],
+                                                 "to": window[1], "thresholds_mv": thresholds_mv}))
 
     # DQS CROSSING AT THE PAD
     difference = table["v(dqs)"] - table["v(dqsb)"]
     crossing_times = waveform.crossings(time, difference, 0.0)
     crossing_times = crossing_times[crossing_times >= window[0]]
     crossing = float(np.mean(np.interp(crossing_times, time, table["v(dqs)"])))
+
+    # COMPARATOR CLOCKS WHILE RST IS HELD
+    held = (time >= 1e-9) & (time <= stimulus.rst_release)
+    reset_clock = max(float(table[name][held].max()) for name in characterise.CKS + characterise.CKL)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"errors = {errors}")
@@ -104,6 +122,7 @@ def main():
     print(f"eye_height_mv = {opening.height * 1e3:.4g}")
     print(f"eye_width_ui = {opening.width_ui:.4g}")
     print(f"dqs_crossing_v = {crossing:.4g}")
+    print(f"reset_clock_max_v = {reset_clock:.4g}")
     print(f"h1_mv = {pulse.h1 * 1e3:.4g}")
     print(f"threshold_plus_mv = {pulse.threshold_plus * 1e3:.4g}")
     print(f"threshold_minus_mv = {pulse.threshold_minus * 1e3:.4g}")

@@ -5,10 +5,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chrono_slice import lane, ngspice, prbs, waveform  # noqa: E402
+from chrono_slice import lane, ngspice, prbs, slicer, waveform  # noqa: E402
 
 UI = 625e-12
-INPUT = 20e-3            # differential input at the comparator pins
+INPUT = 19.5e-3          # differential input at the comparator pins, under 20 mV with kickback
 COMMON_MODE = 1.2        # input stage output common mode
 SOURCE_OHM = 500.0       # input stage output resistance
 WARM_UP = 8              # strobe edges before the data pattern
@@ -30,7 +30,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
                   f"Cpad_{name} {name} 0 200f", f"Xterm_{name} {name} odt_en vddq 0 termination"]
 
     # CONTROLS
-    controls = {"odt_en": 1, "ai_en": 1, "force_en": 0, "force_sel": 0}
+    controls = {"odt_en": 1, "ai_en": 1, "force_en": 0, "force_sel": 0, "flush_ck": 0, "flush_en": 0}
     controls |= {f"delay_code{b}": 0 for b in range(6)}
     controls |= {f"trim_a{b}": v for b, v in enumerate(lane.code_bits(32))}
     controls |= {f"trim_b{b}": v for b, v in enumerate(lane.code_bits(31))}
@@ -50,7 +50,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
     delay = " ".join(f"delay_code{b}" for b in range(6))
     lines += ["Xstrobe dqs dqsb ck_rx ckb_rx vdd 0 strobe_rx",
               f"Xdelay ck_rx ckb_rx {delay} ck ckb vdd 0 strobe_delay",
-              "Xdivider ck ckb ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
+              "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
               "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen", ""]
 
     # SLICERS WITH THEIR LOADS
@@ -61,8 +61,8 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
     lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
 
-    lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(saves), f"tran 2p {stop:.6g} 0 2p", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
+    lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              "save " + " ".join(saves), f"tran 5p {stop:.6g} 0 5p", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -106,31 +106,16 @@ def main():
 
     # DELAY FROM CKS AT THE COMPARATOR PIN TO Q, PER CASE
     clock = cks_edges(table, corner.vdd)
-    if len(clock) < len(bits):
-        raise ngspice.SimulationError(f"{len(clock)} CKS edges for {len(bits)} bits")
-    worst = {}
-    inputs = []
-    spread = []
-    for n, (t, k) in enumerate(clock[:len(bits)]):
-        if n < WARM_UP or bits[n] == bits[n - 4]:
-            continue
-        edge = "rise" if bits[n] else "fall"
-        q = waveform.crossings(time, table[f"v(d{k})"], corner.vdd / 2, edge)
-        later = q[(q > t) & (q < t + 4 * UI)]
-        if not later.size:
-            raise ngspice.SimulationError(f"bit {n} on phase {k}: q never settled to {bits[n]}")
-        case = (int(bits[n - 1]), int(bits[n]))
-        worst[case] = max(worst.get(case, 0.0), float(later[0] - t))
-        inputs.append(abs(np.interp(t - 20e-12, time, table["v(inp)"] - table["v(inn)"])))
-        ckl = waveform.crossings(time, table[f"v(ckl{k})"], corner.vdd / 2, "rise")
-        spread.append(float(ckl[np.argmin(abs(ckl - t))] - t))
-    if len(worst) != 4:
-        raise ngspice.SimulationError(f"only the cases {sorted(worst)} of previous and current bit were measured")
+    q_by_phase = {k: table[f"v(d{k})"] for k in PHASES}
+    ckl_by_phase = {k: table[f"v(ckl{k})"] for k in PHASES}
+    delays = slicer.decision_delays(time, q_by_phase, clock, bits, UI, corner.vdd, WARM_UP)
+    input_peak = slicer.largest_input(time, table["v(inp)"] - table["v(inn)"], clock, bits, WARM_UP)
+    spread = slicer.cks_to_ckl(time, ckl_by_phase, clock, bits, corner.vdd, WARM_UP)
 
-    print(f"delay_ps = {max(worst.values()) * 1e12:.4g}")
-    print(f"input_mv = {max(inputs) * 1e3:.4g}")
-    print(f"cks_to_ckl_ps = {max(spread, key=abs) * 1e12:.4g}")
-    for (previous, current), value in sorted(worst.items()):
+    print(f"delay_ps = {slicer.worst_delay(delays) * 1e12:.4g}")
+    print(f"input_mv = {input_peak * 1e3:.4g}")
+    print(f"cks_to_ckl_ps = {spread * 1e12:.4g}")
+    for (previous, current), value in sorted(delays.items()):
         side = "plus" if previous else "minus"
         print(f"delay_{side}_h1_{'one' if current else 'zero'}_ps = {value * 1e12:.4g}")
 

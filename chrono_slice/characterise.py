@@ -6,9 +6,11 @@ from . import lane, ngspice, waveform
 
 SLICER_IN = ["v(xlane.sp)", "v(xlane.sn)"]
 CKS = [f"v(xlane.cks{k})" for k in lane.PHASES]
+CKL = [f"v(xlane.ckl{k})" for k in lane.PHASES]
 VREF_LOW, VREF_SPAN = 0.50, 0.45
 RUN = 20               # bits of a long run, enough to settle the channel and longer than its delay
 TRACE_ALLOWANCE = 10e-9
+FRONT_END_STEP = 0.1   # UI; with the strobe idle only the smooth front end moves
 
 
 def level_at(table, name, t):
@@ -18,6 +20,10 @@ def level_at(table, name, t):
 def vref_code(target, vddq):
     code = round((target / vddq - VREF_LOW) / VREF_SPAN * 63)
     return int(min(max(code, 0), 63))
+
+
+def vref_volts(code, vddq):
+    return (VREF_LOW + VREF_SPAN * code / 63) * vddq
 
 
 @dataclass
@@ -41,13 +47,18 @@ class Pulse:
         return (self.one_after_zero + self.low) / 2
 
     @property
+    def centre(self):
+        """Midpoint of the two DFE thresholds, which a centred Vref puts at zero."""
+        return (self.threshold_plus + self.threshold_minus) / 2
+
+    @property
     def h1(self):
         return (self.threshold_plus - self.threshold_minus) / 2
 
 
-def _run(name, corner, codes, stimulus, stop, saves, header, netlist, folder):
+def _run(name, corner, codes, stimulus, stop, saves, header, netlist, folder, max_step=None):
     table = f"{name}.txt"
-    text = lane.deck(name, corner, codes, stimulus, stop, saves, table, header, netlist)
+    text = lane.deck(name, corner, codes, stimulus, stop, saves, table, header, netlist, max_step)
     ngspice.run(text, folder, name)
     return waveform.read_table(folder / table)
 
@@ -62,7 +73,7 @@ def pulse_response(corner, codes, ui, header, netlist, folder):
     start = 2e-9
     stimulus = lane.Stimulus(bits, start, ui, strobe_first=0, strobe_edges=0, rst_release=1e-3)
     table = _run("pulse", corner, codes, stimulus, start + (len(bits) + 2) * ui, ["v(dq)"] + SLICER_IN,
-                 header, netlist, folder)
+                 header, netlist, folder, FRONT_END_STEP * ui)
     time = table["time"]
     x = table["v(xlane.sp)"] - table["v(xlane.sn)"]
     cm = (table["v(xlane.sp)"] + table["v(xlane.sn)"]) / 2
@@ -85,7 +96,8 @@ def pad_levels(corner, ui, header, netlist, folder):
     bits = [1] * RUN + [0] * RUN
     start = 2e-9
     stimulus = lane.Stimulus(bits, start, ui, strobe_first=0, strobe_edges=0, rst_release=1e-3)
-    table = _run("levels", corner, lane.Codes(), stimulus, start + len(bits) * ui + TRACE_ALLOWANCE, ["v(dq)"], header, netlist, folder)
+    table = _run("levels", corner, lane.Codes(), stimulus, start + len(bits) * ui + TRACE_ALLOWANCE, ["v(dq)"], header, netlist,
+                 folder, FRONT_END_STEP * ui)
     return level_at(table, "v(dq)", start + len(bits) * ui + TRACE_ALLOWANCE), level_at(table, "v(dq)", start + RUN * ui)
 
 
@@ -104,7 +116,7 @@ def clock_delay(corner, codes, ui, header, netlist, folder, edges=16):
     return float(np.mean(rising[:count] - launches[:count]))
 
 
-def dac_step(corner, common_mode, header, netlist, folder, low_code=8, high_code=56, cycles=250, span=0.25):
+def dac_step(corner, common_mode, header, netlist, folder, low_code=16, high_code=48, cycles=250, span=0.25):
     """Threshold of two strongarms at two trim codes against a slow differential ramp; returns (LSB, thresholds)."""
     period, cks_width, ckl_width = 2.5e-9, 0.625e-9, 1.9e-9
     edge = 50e-12
@@ -128,8 +140,11 @@ def dac_step(corner, common_mode, header, netlist, folder, low_code=8, high_code
         bits = " ".join(f"t{name}{b}" for b in range(6))
         lines += [f"V{name}{b} t{name}{b} 0 {corner.vdd * level:g}" for b, level in enumerate(lane.code_bits(code))]
         lines.append(f"X{name} inp inn ckl cks ai_en {bits} {name}_p {name}_n vdd 0 strongarm")
+    # Both comparators drive a mux_sr, their load in the lane
+    lines += ["Vselect select 0 {vdd}", "Vforce force 0 0", "Vrst rst 0 0",
+              "Xmux low_p low_n high_p high_n select force force rst q qb vdd 0 mux_sr"]
     saves = ["v(inp)", "v(inn)", "v(low_n)", "v(high_n)"]
-    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(saves), f"tran 5p {stop:.6g}", "wrdata dac.txt " + " ".join(saves), ".endc", ".end", ""]
     ngspice.run("\n".join(lines), folder, "dac")
     table = waveform.read_table(folder / "dac.txt")

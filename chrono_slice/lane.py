@@ -53,7 +53,8 @@ class Codes:
 
     def levels(self):
         """Logic level of every code and enable port of the lane."""
-        levels = {"odt_en": 1, "oe": 0, "din": 0, "cal_short": 0, "force_en": 0, "force_sel": 0, "ai_en": self.ai_en,
+        levels = {"odt_en": 1, "oe": 0, "din": 0, "cal_short": 0, "force_en": 0, "force_sel": 0, "flush_ck": 0, "flush_en": 0,
+                  "ai_en": self.ai_en,
                   "boost0": self.boost & 1, "boost1": self.boost >> 1 & 1}
         levels |= {f"vref_code{b}": v for b, v in enumerate(code_bits(self.vref))}
         levels |= {f"delay_code{b}": v for b, v in enumerate(code_bits(self.delay))}
@@ -106,7 +107,7 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
     high = corner.vddq
     dqs, dqsb = strobe_pwl(stimulus.first_edge, stimulus.strobe_edges, stimulus.ui, high)
     dq = nrz_pwl(stimulus.dq_bits, stimulus.start, stimulus.ui, high)
-    step = max_step or stimulus.ui / 50
+    step = max_step or stimulus.ui / 25
 
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{LANE}"', f'.include "{TRACE}"', ""]
     lines += ["* BOARD SUPPLIES", "Vvddq vddq_board 0 {vddq}", "Vvdd vdd 0 {vdd}", ""]
@@ -134,8 +135,9 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
 
     nodes = {"vss_board": "0"}
     lines += ["Xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " lane", ""]
-    # KLU factors the lane's twelve thousand equations several times faster than the default solver
-    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    # KLU factors the lane's twelve thousand equations several times faster than the default solver.
+    # ngspice steps by under a femtosecond at some breakpoints, so seven printed digits would repeat a time.
+    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(saves),
               f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {table} " + " ".join(saves),

@@ -66,6 +66,22 @@ def align(received, sent, min_bits=16, max_error_ratio=0.25):
     return Alignment(shift=shift, errors=worst, bits=length)
 
 
+def bit_errors(received, sent, preamble):
+    """Errors and bits compared where received lines up with sent at or past the preamble."""
+    received = _check_bits("received", received)
+    sent = _check_bits("sent", sent)
+    if not (isinstance(preamble, (int, np.integer)) and 0 <= preamble <= sent.size):
+        raise ValueError(f"preamble must be a whole number of bits within sent, not {preamble}")
+    match = align(received, sent)
+
+    index = np.arange(received.size) + match.shift
+    after = index >= preamble
+    if not after.any():
+        raise ValueError(f"received lines up with sent at {match.shift}, inside the {preamble}-bit preamble")
+    errors = int(np.count_nonzero(received[after] != sent[index[after]]))
+    return errors, int(np.count_nonzero(after))
+
+
 def bits_from_words(words, width=8):
     """Serial bits from words whose bit 0 (q0) is the earliest."""
     stream = []

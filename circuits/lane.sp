@@ -1,5 +1,5 @@
 .subckt lane dq dqs dqsb vddq_board vss_board vddq_die vss_die vddq_rx vddq_term vddq_wd vdd_wd vddq_agg vdd
-+ odt_en oe din boost0 boost1 cal_short ai_en rst force_en force_sel vref_code0 vref_code1 vref_code2
++ odt_en oe din boost0 boost1 cal_short ai_en rst force_en force_sel flush_ck flush_en vref_code0 vref_code1 vref_code2
 + vref_code3 vref_code4 vref_code5 delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5
 + trim0a0 trim0a1 trim0a2 trim0a3 trim0a4 trim0a5 trim0b0 trim0b1 trim0b2 trim0b3 trim0b4 trim0b5 trim1a0
 + trim1a1 trim1a2 trim1a3 trim1a4 trim1a5 trim1b0 trim1b1 trim1b2 trim1b3 trim1b4 trim1b5 trim2a0 trim2a1
@@ -43,7 +43,7 @@ Xterm_dqs dqs odt_en vddq_term vss_die termination
 Xterm_dqsb dqsb odt_en vddq_term vss_die termination
 Xstrobe dqs dqsb ck_rx ckb_rx vdd vss_die strobe_rx
 Xdelay ck_rx ckb_rx delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5 ck ckb vdd vss_die strobe_delay
-Xdivider ck ckb ph0 ph90 ph180 ph270 rst vdd vss_die iq_divider
+Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd vss_die iq_divider
 Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd vss_die phase_gen
 
 * RETIMER

@@ -22,6 +22,15 @@ Pad-side blocks
 - Symptom: a Vref step from code 63 to 0 took 123 ns at tt and 167 ns at ss. Cause: weak tap switches near 0.9 V and 3.3 kohm of string at tap 0. Fix: wider lvt tap switches and 2.0 pF of decap, giving 84 ns at ss.
 - Symptom: the write driver deck printed a figure with no value. Cause: the second operating point replaced the plot that held the first vector. Fix: each figure is printed right after its own operating point.
 
+Comparator
+----------
+
+- Symptom: the trim-step run found one comparator always deciding 1 and the other always 0 over a 250 mV input ramp, at trim codes 16 and 48. Cause: the latch's coupling devices took their gates straight from the first-stage nodes, so the latch conducted the moment ckl rose and resolved within about 60 ps on the reset-level difference that the trim current leaves across the precharge devices, before the input pair had moved. One code shifted the threshold by tens of millivolts and a 10 mV input could not flip it at mid-code. Fix: the coupling devices are driven through inverters from the first-stage nodes, so the latch regenerates only after one side has fallen past about 1.1 V, and the active-inductor load was cut to 2 um so the first stage settles near 0.85 V, below that threshold.
+- Symptom: with the release inverters in, the 20 mV decision took 349 ps at tt. Cause: 120 uA of tail current against the first-stage capacitance. Fix: a tail of twice the width and a wider release pull-up, giving 224 ps at tt and 266 ps at ss in a bench-clocked deck.
+- Symptom: with the trim units switched off while cks was low, codes 0 and 63 moved the threshold by only 5 and 8 mV, and in the wrong direction. Cause: the units' inner nodes float up while off, so the first 150 ps of unit current only discharges them, while the steering switches add their capacitance to the side they select. Fix: the units run all the time, as in the first cut, and the mirror ratio went from 1:16 to 1:4 for about 0.9 uA a unit. The threshold is now monotonic in the code. The reference was then raised so the range covers h1 (114 mV at tt) with room for mismatch: the step is 4.6, 5.0 and 5.7 mV at ss, tt and ff.
+- Symptom: the slicer path bench at ss measured 842 ps whenever the previous bit had changed, against about 430 ps otherwise, and each slow decision made the next phase slower. Cause: the select gate of mux_sr had 0.42 um series pull-downs driving about 40 fF of stack gates, so select settled about 560 ps after the previous bit, well after the comparators had decided. Fix: the select gate and its inverter were widened to 1.5 um series pull-downs and 3 um pull-ups; select now settles within 30 ps of CKS and every case takes 396 to 434 ps at ss.
+- Symptom: the slicer path bench printed an input of 20.2 mV for a 20 mV setting. Cause: comparator kickback through the 500 ohm source. Fix: the bench drives 19.5 mV, which keeps the printed input under the 20 mV of the row and errs toward a longer delay.
+
 Retimer
 -------
 
@@ -32,3 +41,4 @@ Lane simulation
 
 - Symptom: a lane deck spent over two minutes in ngspice's subcircuit expansion before its first time point, and four Vref ladders alone took 23 s against 2.2 s for one. Cause: a subcircuit with parameters (the tap switch took its widths as parameters) is expanded once per instance, and the expansion grows with the square of the instances. Fix: every subcircuit of a block is plain, with fixed sizes; the Vref ladder's switch became two fixed subcircuits, and the expansion now takes about 6 s for the whole lane.
 - Symptom: the lane's operating point took 36 s and 571 iterations with the default solver. Cause: 12,000 equations factored by SPARSE. Fix: the lane decks select KLU, which brings an iteration from 63 ms to 16 ms.
+- Symptom: a lane run stopped in the table reader with "time does not increase". Cause: ngspice took sub-femtosecond steps at a breakpoint near 68 ns, and seven printed digits wrote the same time twice. Fix: the decks print twelve digits.

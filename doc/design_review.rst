@@ -16,17 +16,17 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The strobe passes four or five CMOS stages that the data never sees, about 0.53 UI late at tt and 0.4 to 0.8 UI over the corners, so a fixed design samples near the next data crossing.
      - high
      - 6-bit strobe_delay after strobe_rx, set by read centring in the logic, wrapping to the next bit; bit slip in the deserialiser.
-     - ``lane_quiet`` prints ``sampling_offset_ui`` (CKS instant against the slicer-input eye centre) with codes derived from its own clock-path and front-end runs; run at tt. The logic's read-centring case is not built yet.
+     - ``lane_quiet`` prints ``sampling_offset_ui`` (CKS instant against the slicer-input eye centre) with codes derived from its own clock-path and front-end runs: 0.023 UI at tt on the schematic. The logic's read-centring case is not built yet.
    * - 2
      - CKL taken from the divider lags CKS by 120 to 250 ps at ss, so the comparator path measured from CKS is 680 to 810 ps.
      - high
      - CKL = CKS OR current phase, so both rise on the strobe edge.
-     - ``slicer_path`` is clocked through strobe_rx, strobe_delay, iq_divider and phase_gen, measures from CKS at the comparator pin and prints ``cks_to_ckl_ps``; run at ss.
+     - ``slicer_path`` is clocked through strobe_rx, strobe_delay, iq_divider and phase_gen, measures from CKS at the comparator pin and prints ``cks_to_ckl_ps``: 13 ps at ss on the schematic.
    * - 3
      - A NAND S-R latch makes q fall only after qb rises, about 190 ps at ss, so the path is about 630 ps before extraction.
      - high
      - S-R latch with direct set and reset on q and qb, q buffered; schematic budget 500 ps.
-     - ``slicer_path`` prints the worst of both input signs and both h1 sides; run at ss on the schematic. The extracted run waits for the layout.
+     - ``slicer_path`` prints the worst of both input signs and both h1 sides: 437 ps at ss on the schematic. The extracted run waits for the layout.
    * - 4
      - Seven aggressors step about 176 mA at ff through 0.3 nH in VDDQ and VSS; 1 nF of plain decap rings near 200 MHz with Q of 15 to 60, and PRBS15 builds the ring about 3x.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - An 8 mV DAC step leaves only 4 mV of the 12 mV offset limit for DNL, vote noise and the shift between cal_short and live data, because a plain binary search can stop a whole LSB away.
      - medium
      - LSB at most 6 mV, DAC zero half an LSB below code 32 so the search rounds; h1 range at least h1 plus 4 sigma.
-     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget must therefore carry up to 6 mV from the search; this stays open for ``slicer_offset``. ``lane_quiet`` prints the measured ``dac_lsb_mv``. The mid-code DNL print of ``slicer_offset`` is not built yet.
+     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget must therefore carry up to 6 mV from the search; this stays open for ``slicer_offset``. ``lane_quiet`` prints the measured ``dac_lsb_mv``: 5.0 mV at tt on the schematic. The mid-code DNL print of ``slicer_offset`` is not built yet.
    * - 9
      - Unterminated strobe pads cross near 0.86 V at ss and overshoot, and an idle pair toggles strobe_rx on noise and advances the divider.
      - medium
      - DQS and DQS# terminated like DQ; strobe_rx with a small built-in offset; iq_divider rst held until the preamble.
-     - ``lane_quiet`` prints ``dqs_crossing_v`` at tt; its clock-path runs start from an idle, terminated pair and check that every strobe edge gives one CKS edge. The every-corner print waits for the aggressor lane bench.
+     - ``lane_quiet`` prints ``dqs_crossing_v``: 1.32 V at tt on the schematic. Its clock-path runs start from an idle, terminated pair and check that every strobe edge gives one CKS edge. The every-corner print waits for the aggressor lane bench.
    * - 10
      - About 50 mV of rail moves CKS by about 40 ps at ss in step with the aggressors, and the model added SSN as voltage only.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - While rst holds the divider (ph180 = ph270 = 1) and the pair idles (ckb high), cks3 and ckl3 stay high, so phase 3's first stages conduct through the whole gap and its latch never resets. A stale 0 held there fights the mux_sr preset and wins at release.
      - medium
      - iq_divider holds all four phases low while rst is high, so every cks and ckl is low and every comparator sits in reset. The logic asserts rst between reads.
-     - Clock-path check with rst held and the pair idle: every cks and ckl low, and q0 to q3 at 1 after release. Not run yet.
+     - ``lane_quiet`` prints ``reset_clock_max_v``, the highest cks or ckl while rst is held with the pair idle; not run yet. The check that q0 to q3 read 1 after release belongs to the lane case of finding R2.4 and is not built yet.
    * - R3.3
      - lane_quiet took its h1 trims from one pulse response, which the compressing input stage does not give: a 0 in ones and a 1 in zeros give different h1, and neither is the midpoint of the levels after each history.
      - medium

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -15,28 +17,24 @@ from chrono_slice import waveform  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Eye of the slicer input from a lane run folder")
-    parser.add_argument("folder", type=Path, help="run folder of lane_quiet (holds lane.txt and lane.log)")
-    parser.add_argument("--ui", type=float, default=625e-12)
-    parser.add_argument("--centre", type=float, required=True, help="absolute time of one eye centre, seconds")
-    parser.add_argument("--from", dest="start", type=float, required=True, help="first time to fold, seconds")
-    parser.add_argument("--to", dest="stop", type=float, required=True, help="last time to fold, seconds")
-    parser.add_argument("--threshold", type=float, action="append", default=[], help="a slicer threshold in mV")
+    parser.add_argument("folder", type=Path, help="run folder of lane_quiet (holds lane.txt and eye.json)")
     parser.add_argument("--title", required=True)
     parser.add_argument("--output", type=Path, required=True)
     args = parser.parse_args()
 
+    fold = json.loads((args.folder / "eye.json").read_text())
     table = waveform.read_table(args.folder / "lane.txt")
     time = table["time"]
     value = (table["v(xlane.sp)"] - table["v(xlane.sn)"]) * 1e3
-    grid = np.arange(args.start, args.stop, args.ui / 100)
+    grid = np.arange(fold["from"], fold["to"], fold["ui"] / 100)
     trace = np.interp(grid, time, value)
-    phase = ((grid - args.centre) / args.ui + 1.0) % 2.0 - 1.0
+    phase = ((grid - fold["centre"]) / fold["ui"] + 1.0) % 2.0 - 1.0
 
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
     for segment_phase, segment in zip(np.split(phase, breaks), np.split(trace, breaks)):
         axes.plot(segment_phase, segment, color="tab:blue", linewidth=0.6, alpha=0.5)
-    for level in args.threshold:
+    for level in fold["thresholds_mv"]:
         axes.axhline(level, color="tab:red", linewidth=0.8, linestyle="--")
     axes.set_xlim(-1, 1)
     axes.set_xlabel("time from the eye centre (UI)")
@@ -44,7 +42,11 @@ def main():
     axes.set_title(args.title, fontsize=10)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.output)
+
+    # A 64-colour palette keeps the committed plot small
+    figure.canvas.draw()
+    image = Image.frombuffer("RGBA", figure.canvas.get_width_height(), figure.canvas.buffer_rgba())
+    image.convert("RGB").quantize(colors=64).save(args.output, optimize=True)
 
 
 if __name__ == "__main__":

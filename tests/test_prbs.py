@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from chrono_slice.prbs import align, bits_from_words, prbs
+from chrono_slice.prbs import align, bit_errors, bits_from_words, prbs
 
 
 # PRBS
@@ -77,6 +77,51 @@ def test_align_rejects():
         align(sent[:15], sent)
     with pytest.raises(ValueError, match="fewer"):
         align(sent, sent[:100])
+
+
+# BIT ERRORS
+
+PREAMBLE = 16
+SENT = np.concatenate([np.ones(PREAMBLE, dtype=np.uint8), prbs(7, 200)])
+
+
+def test_bit_errors_counts_planted_errors():
+    received = SENT[30:180].copy()
+    received[[0, 41, 42, 149]] ^= 1
+    assert bit_errors(received, SENT, PREAMBLE) == (4, 150)
+
+
+def test_bit_errors_skips_the_preamble():
+    # Received bit 6 meets sent bit 16, the first one past the preamble
+    received = SENT[10:160].copy()
+    received[[2, 5]] ^= 1
+    assert bit_errors(received, SENT, PREAMBLE) == (0, 144)
+    received[[6, 100, 149]] ^= 1
+    assert bit_errors(received, SENT, PREAMBLE) == (3, 144)
+
+
+def test_bit_errors_rejects():
+    received = SENT[30:180]
+    with pytest.raises(ValueError, match="no lock"):
+        bit_errors(1 - received, SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="at least"):
+        bit_errors(np.array([], dtype=np.uint8), SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="at least"):
+        bit_errors(received[:10], SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="fewer"):
+        bit_errors(received, SENT[:100], PREAMBLE)
+    with pytest.raises(ValueError, match="other than"):
+        bit_errors(np.where(np.arange(150) == 70, np.nan, received), SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="other than"):
+        bit_errors(np.where(np.arange(150) == 70, 2, received), SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="1-D"):
+        bit_errors(received.reshape(10, 15), SENT, PREAMBLE)
+    with pytest.raises(ValueError, match="preamble"):
+        bit_errors(received, SENT, -1)
+    with pytest.raises(ValueError, match="preamble"):
+        bit_errors(received, SENT, 16.5)
+    with pytest.raises(ValueError, match="inside"):
+        bit_errors(np.ones(PREAMBLE, dtype=np.uint8), SENT, PREAMBLE)
 
 
 # WORDS
