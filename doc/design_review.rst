@@ -41,7 +41,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - At ss the pad's low level is 0.65 V, leaving about 0.1 V for a tail, so the input stage compresses on every edge and a single pulse response mispredicts the eye.
      - medium
      - nfet_01v8_lvt pair with resistor tails; the model takes rising and falling pulse responses and a de Bruijn response.
-     - ``benches/input_stage_dc.sp`` prints the compression points against the pad levels at ss and ff (``make input-dc``). The model replay is not built yet.
+     - ``benches/input_stage_dc.sp`` prints the compression points against the pad levels (``make input-dc``), on the schematic: at ss the 1 dB points are 0.95 and 1.42 V against pad levels of 0.71 and 1.71 V, and at ff 0.93 and 1.50 V against 0.78 and 1.89 V, so both levels are compressed and the lane benches take their DFE thresholds from the levels after each history. The model replay is not built yet.
    * - 7
      - The lane has no mismatch, so codes found on the model come back near 32 and a slip in code routing or in the force_sel sense passes every row; the 0.8 Gb/s mode changes each offset.
      - medium
