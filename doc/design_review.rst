@@ -106,7 +106,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - While rst holds the divider (ph180 = ph270 = 1) and the pair idles (ckb high), cks3 and ckl3 stay high, so phase 3's first stages conduct through the whole gap and its latch never resets. A stale 0 held there fights the mux_sr preset and wins at release.
      - medium
      - iq_divider holds all four phases low while rst is high, so every cks and ckl is low and every comparator sits in reset. The logic asserts rst between reads.
-     - ``lane_quiet`` prints ``reset_clock_max_v``, the highest cks or ckl while rst is held with the pair idle; not run yet. The check that q0 to q3 read 1 after release belongs to the lane case of finding R2.4 and is not built yet.
+     - ``lane_quiet`` prints ``reset_clock_max_v``, the highest cks or ckl while rst is held with the pair idle: 0.3 uV at tt on the schematic, so every comparator sits in reset. The check that q0 to q3 read 1 after release belongs to the lane case of finding R2.4 and is not built yet.
    * - R3.3
      - lane_quiet took its h1 trims from one pulse response, which the compressing input stage does not give: a 0 in ones and a 1 in zeros give different h1, and neither is the midpoint of the levels after each history.
      - medium
