@@ -20,7 +20,7 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet and the link model is not built yet. Each was printed by the bench named in the table, at the corner given, on this commit. `signoff run signoff/chrono_slice.toml`, which CI makes, runs the same benches, and `make lane`, `make slicer-path` and `make write-driver` run one each. The quiet lane carries 184 bits of PRBS7 after a 16-bit preamble, so it proves error-free transfer over those bits and no error rate.
+Every figure below comes from the schematic, because no block is drawn yet and the link model is not built yet. Each was printed by the bench named in the table, at the corner given, on this commit. `signoff run signoff/chrono_slice.toml`, which CI makes, runs the same benches, and `make lane`, `make slicer-path` and `make write-driver` run one each. The quiet lane sends 200 bits of PRBS7 after a 16-bit preamble and compares 184 of them at the retimer's output, so it shows error-free transfer over those bits and no error rate.
 
 | Row of the specification | Limit | Figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The same runs print figures that no row of this release judges yet:
 
 ![Slicer-input eye, quiet lane at tt](doc/eye_quiet_tt.png)
 
-The eye is drawn by `doc/plot_eye.py` from the slicer-input waveform that lane_quiet writes in its run folder; the dashed lines are the two DFE thresholds.
+The eye is drawn by `doc/plot_eye.py` from the slicer-input waveform that lane_quiet writes in its run folder (`make eye`). The dashed lines are the two DFE thresholds.
 
 Until the logic trains them on the model, lane_quiet derives its codes from its own runs at its corner, and no code is typed in. Vref first sits midway between the pad levels and then moves until the thresholds after a 1 and after a 0 straddle zero. The h1 trims are those thresholds, read from the slicer-input levels that follow each history, over the DAC step measured on two comparators. The strobe delay code comes from the clock-path delay measured at codes 0 and 63 and the front end's cursor phase, and the offset trims stay at the DAC's zero because the lane run has no mismatch. signoff/pending carries this as `trained_codes`.
 
