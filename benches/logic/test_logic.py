@@ -1,0 +1,453 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+from chrono_slice.model import LinkModel, synthetic_figures
+from harness import (BITS, CONTROL, FRONT_END, INVERT, MODE, ORDER15, PHASES, READ, SIDES, SKIP_H1, TRIM, Bench,
+                     Lane, comparator, earliest_window, sweep, widest_window, word_bits)
+
+CHECKS = Path(os.environ.get("LOGIC_CHECKS", "logic_checks.jsonl"))
+SEED = 7
+SKEWS = [0.0, 0.03, -0.02, 0.04, -0.04, 0.01, 0.02, -0.03]   # UI, bit to bit
+CODE_TOLERANCE = 2            # codes between a trained centre and the model's, for noise at the window edges
+OUTPUTS = ["reg_read_data", "read_request", "read_pattern", "read_length", "word_valid", "word", "training",
+           "strobe_delay_code", "vref_code", "trim_code", "boost", "ai_en", "odt_en", "cal_short", "force_en",
+           "force_sel", "rate", "divider_rst", "flush_en", "flush_ck"]
+
+
+class Checks:
+    """Appends every check of a case to the bench's record."""
+
+    def __init__(self, case):
+        self.case = case
+
+    def expect(self, name, ok, detail=""):
+        with CHECKS.open("a") as record:
+            record.write(json.dumps({"case": self.case, "check": name, "ok": bool(ok), "detail": str(detail)}) + "\n")
+        return bool(ok)
+
+    def near(self, name, value, wanted, tolerance=CODE_TOLERANCE):
+        ok = wanted is not None and abs(value - wanted) <= tolerance
+        return self.expect(name, ok, f"{value} against {wanted}")
+
+    def record(self, name, value):
+        with CHECKS.open("a") as record:
+            record.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
+
+
+def tt_model():
+    return LinkModel.synthetic(seed=SEED)
+
+
+def stepped_model(step):
+    """The synthetic model with another strobe delay step, so that two whole windows fit in the range."""
+    figures = synthetic_figures()
+    figures.clock_delay = np.array([figures.clock_delay[0], figures.clock_delay[0] + 63 * step])
+    return LinkModel(figures, tt_model().offsets)
+
+
+def lanes(model, **options):
+    """The lane the logic trains on, and a noise-free copy with the same comparators for the expected codes."""
+    lane = Lane(model, seed=SEED, skews=SKEWS, **options)
+    quiet = Lane(model, seed=SEED, skews=SKEWS, **options)
+    quiet.noise = False
+    return lane, quiet
+
+
+# EXPECTED CODES FROM THE MODEL
+
+def codes_for(delay, vref, calibration, h1):
+    vref = vref if isinstance(vref, list) else [vref] * BITS
+    trims = [[{"a": min(calibration[b][(k, "a")] + h1, 63), "b": max(calibration[b][(k, "b")] - h1, 0)}
+              for k in range(PHASES)] for b in range(BITS)]
+    return {"delay": delay, "vref": vref, "trims": trims, "cal_short": 0, "force_en": 0, "force_sel": 0}
+
+
+def passes(quiet, codes_of_value, values, hold_off=4, length=8):
+    """Noise-free pass of every DQ bit at every value, shape (values, bits)."""
+    table = []
+    for value in values:
+        codes = codes_of_value(value)
+        _, _, prediction = quiet.read_words(codes, quiet.burst("prbs7", length), (hold_off, length))
+        table.append([state == "pass" for state in prediction])
+    return np.array(table)
+
+
+def agreement(check, reads, stages):
+    """Every training read whose outcome the model is sure of must come out that way in the logic."""
+    for stage in stages:
+        compared, disagree = 0, []
+        for read in sweep(reads, stage):
+            for b, state in enumerate(read["prediction"]):
+                if state is None:
+                    continue
+                compared += 1
+                if (state == "pass") != read["passed"][b]:
+                    disagree.append((read["code"], b))
+        check.expect(f"{stage} reads agree with the model", compared > 0 and not disagree,
+                     f"{compared} compared, disagree at {disagree[:6]}")
+
+
+def status_flags(check, status, passed, **raised):
+    """Status after training: passed as given, the named flags raised and every other flag low."""
+    check.expect("training ended", status["done"] == 1 and status["busy"] == 0, status)
+    check.expect("passed" if passed else "failed", status["passed"] == int(passed), status)
+    for name in ("no_strobe", "no_lock", "no_window", "no_slip", "run_timeout", "fifo_overflow", "cal_flagged",
+                 "trim_overflow"):
+        wanted = raised.get(name, 0)
+        check.expect(f"{name} is {wanted}", status[name] == wanted, status)
+
+
+def calibration_checks(check, lane, result, skip=()):
+    """Each calibration code is the search's floor for the comparator's offset, give or take a vote."""
+    lsb = lane.model.lsb
+    for b in range(BITS):
+        for k in range(PHASES):
+            for s, side in enumerate(SIDES):
+                if (b, k, side) in skip:
+                    continue
+                # Decides 1 with the inputs shorted while (code - 31.5) * lsb lies below -offset
+                wanted = int(np.clip(np.ceil(31.5 - lane.offsets[b, k, s] / lsb) - 1, 0, 63))
+                check.near(f"calibration bit {b} phase {k}{side}", result["calibration"][b][(k, side)], wanted, 1)
+
+
+def trim_checks(check, result):
+    h1 = result["h1"]
+    for b in range(BITS):
+        cal = result["calibration"][b]
+        ok = all(result["trims"][b][(k, "a")] == min(cal[(k, "a")] + h1, 63) and
+                 result["trims"][b][(k, "b")] == max(cal[(k, "b")] - h1, 0) for k in range(PHASES))
+        check.expect(f"trims of bit {b} are calibration plus and minus h1", ok, result["trims"][b])
+
+
+def slip_checks(check, lane, result):
+    wanted = lane.expected_slip(result["delay"])
+    for b in range(BITS):
+        check.expect(f"slip of bit {b}", result["slip"][b] == wanted[b], f"{result['slip'][b]} against {wanted[b]}")
+
+
+def centring_checks(check, quiet, bench, result, h1_start, vref_start):
+    """Both centrings, the Vref and h1 sweeps and the wrap against the model's noise-free sweeps."""
+    cal = result["calibration"]
+    first_reads = sweep(bench.reads, "vref")
+    first = first_reads[0]["delay"] if first_reads else None
+    opening = passes(quiet, lambda d: codes_for(d, vref_start, cal, h1_start), range(64)).all(axis=1)
+    wanted_first = earliest_window(opening)
+    check.near("first centring", first if first is not None else -99, wanted_first and wanted_first[0])
+
+    vref = passes(quiet, lambda v: codes_for(first, v, cal, h1_start), range(64))
+    for b in range(BITS):
+        check.near(f"vref of bit {b}", result["vref"][b], widest_window(vref[:, b]))
+
+    if sweep(bench.reads, "h1"):
+        def saturates(h):
+            return any(cal[b][(k, "a")] + h > 63 or cal[b][(k, "b")] < h for b in range(BITS) for k in range(PHASES))
+        table = passes(quiet, lambda h: codes_for(first, result["vref"], cal, h), range(64)).all(axis=1)
+        table &= np.array([not saturates(h) for h in range(64)])
+        check.near("h1", result["h1"], widest_window(table))
+
+    final = passes(quiet, lambda d: codes_for(d, result["vref"], cal, result["h1"]), range(64)).all(axis=1)
+    wanted = earliest_window(final)
+    check.near("final delay", result["delay"], wanted[0] if wanted else first)
+    check.expect("wrap", result["wrap"] == int(np.floor(quiet.model.sampling_instant_ui(result["delay"]) +
+                                                        quiet.clock_shift)),
+                 f"{result['wrap']} at delay {result['delay']}")
+    return first
+
+
+# CASES
+
+async def start(dut, lane):
+    bench = Bench(dut, lane)
+    await bench.reset()
+    bench.start()
+    return bench
+
+
+@cocotb.test()
+async def reset_with_clk200_still(dut):
+    """Every output is known during and after reset, with clk200 never toggling."""
+    check = Checks("reset")
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk_ctrl, 3)
+    unknown = [name for name in OUTPUTS if not getattr(dut.dut, name).value.is_resolvable]
+    await FallingEdge(dut.clk_ctrl)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk_ctrl, 20)
+    unknown += [name for name in OUTPUTS if not getattr(dut.dut, name).value.is_resolvable]
+
+    # Every register address reads back known
+    for address in range(256):
+        await FallingEdge(dut.clk_ctrl)
+        dut.reg_address.value = address
+        await RisingEdge(dut.clk_ctrl)
+        if not dut.reg_read_data.value.is_resolvable:
+            unknown.append(f"reg_read_data at {address:#04x}")
+    check.record("reset_unknown_outputs", len(unknown))
+    check.expect("no unknown output", not unknown, unknown)
+    check.expect("clk200 held still", int(dut.clk200.value) == 0)
+    check.expect("divider held in reset", int(dut.divider_rst.value) == 1)
+    check.expect("flush off", int(dut.flush_en.value) == 0 and int(dut.flush_ck.value) == 0)
+    check.expect("no read requested", int(dut.read_request.value) == 0)
+
+
+@cocotb.test()
+async def model_tables(dut):
+    """The bench's vectorised slicer input is the model's own slicer_input."""
+    check = Checks("model")
+    model = tt_model()
+    lane = Lane(model)
+    rng = np.random.default_rng(SEED)
+    for trial in range(12):
+        bits = np.concatenate((np.ones(48, dtype=np.int64), rng.integers(0, 2, 40)))
+        position, vref = float(rng.uniform(0, 1)), int(rng.integers(0, 64))
+        index = bits.size - 1 - int(rng.integers(0, 8))
+        mine = lane.slicer_inputs(bits, np.array([index]), position, vref)[0]
+        theirs = model.slicer_input(bits[:index + 1], position, vref)
+        check.expect(f"slicer input {trial}", abs(mine - theirs) < 1e-9, f"{mine} against {theirs}")
+
+
+@cocotb.test()
+async def normal_training(dut):
+    """Eight bits with their own offsets and skews train to the model's centre, then carry clean data."""
+    check = Checks("normal")
+    lane, quiet = lanes(tt_model())
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if not check.expect("training ended", result is not None):
+        return
+    status_flags(check, result["status"], passed=True)
+    check.expect("calibration done", result["status"]["cal_done"] == 1)
+    calibration_checks(check, lane, result)
+    trim_checks(check, result)
+    centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
+    slip_checks(check, lane, result)
+    agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
+
+    # CLEAN PRBS THROUGH THE TRAINED LOGIC
+    for name, control, pattern, invert in (("PRBS7", 0, "prbs7", False), ("PRBS15", ORDER15, "prbs15", False),
+                                           ("inverted PRBS7", INVERT, "prbs7", True)):
+        await bench.write(CONTROL, control)
+        burst = lane.burst(pattern, 8)
+        await bench.mission_read(1 - burst if invert else burst)
+        await ClockCycles(dut.clk_ctrl, 8)
+        for b in range(BITS):
+            value = await bench.read(0x20 + b)
+            check.expect(f"{name} bit {b} error-free and locked", value == 0x8000, f"{value:#06x}")
+
+    # The checker must see an inverted PRBS when not told, and planted errors
+    await bench.write(CONTROL, 0)
+    await bench.mission_read(1 - lane.burst("prbs7", 8))
+    await ClockCycles(dut.clk_ctrl, 8)
+    check.expect("inverted PRBS7 fails without the invert bit", (await bench.read(0x20)) & 0x3FF > 0)
+    burst = lane.burst("prbs7", 8)
+    burst[2, [60, 90]] ^= 1
+    await bench.mission_read(burst)
+    await ClockCycles(dut.clk_ctrl, 8)
+    errors = (await bench.read(0x20 + 2)) & 0x3FF
+    check.expect("two planted errors counted", 2 <= errors <= 6, errors)
+    check.expect("no error on the other bits", (await bench.read(0x20 + 3)) & 0x3FF == 0)
+
+    # MISSION WORDS THROUGH THE FIFO
+    bench.words.clear()
+    burst = lane.burst("prbs7", 4)
+    await bench.write(READ, 4 << 8 | 4)
+    await bench.mission_read(burst)
+    await ClockCycles(dut.clk_ctrl, 12)
+    check.expect("four mission words", len(bench.words) == 4, len(bench.words))
+    for b in range(BITS):
+        received = [word[b] for word in bench.words]
+        sent = [sum(int(bit) << i for i, bit in enumerate(burst[b, 16 * n:16 * n + 16])) for n in range(4)]
+        check.expect(f"mission words of bit {b}", received == sent, f"{received} against {sent}")
+
+    # ONE FINITE 8-BIT READ, THEN THE STROBE STOPS
+    bench.words.clear()
+    await bench.write(READ, 4 << 8 | 1)
+    eight = lane.rng.integers(0, 2, (BITS, 8))
+    flush = RiseCounter(dut.flush_ck)
+    await bench.mission_read(eight)
+    await ClockCycles(dut.clk_ctrl, 12)
+    flushes = flush.stop()
+    check.expect("one word from the 8-bit read", len(bench.words) == 1, len(bench.words))
+    for b in range(BITS):
+        got = word_bits(bench.words[0][b])[:8] if bench.words else None
+        check.expect(f"all 8 bits of bit {b} reach the FIFO", got == list(eight[b]), f"{got} against {list(eight[b])}")
+    check.expect("flush clock ran for the pipeline", flushes >= 16, flushes)
+    check.expect("divider back in reset", int(dut.divider_rst.value) == 1 and int(dut.flush_en.value) == 0)
+    await bench.write(READ, 4 << 8 | 8)
+
+    # REGISTERS
+    await bench.write(TRIM + 8 * 5 + comparator(1, "b"), 7)
+    check.expect("trim override read back", await bench.read(TRIM + 8 * 5 + comparator(1, "b")) == 7)
+    value = int(dut.trim_code.value) >> 6 * (8 * 5 + comparator(1, "b")) & 63
+    check.expect("trim override reaches the lane", value == 7, value)
+    await bench.write(FRONT_END, 1 << 2 | 2)
+    check.expect("boost from its register", int(dut.boost.value) == 2)
+    status = await bench.status()
+    check.expect("a boost write keeps the calibration", status["cal_done"] == 1 and status["passed"] == 1, status)
+    await bench.write(MODE, 1)
+    status = await bench.status()
+    check.expect("an ai_en write clears the calibration", status["cal_done"] == 0 and status["passed"] == 0, status)
+    bench.stop()
+
+
+class RiseCounter:
+    def __init__(self, signal):
+        self.count = 0
+        self.task = cocotb.start_soon(self._run(signal))
+
+    async def _run(self, signal):
+        while True:
+            await RisingEdge(signal)
+            self.count += 1
+
+    def stop(self):
+        self.task.cancel()
+        return self.count
+
+
+@cocotb.test()
+async def rate_write_clears_calibration(dut):
+    check = Checks("rate")
+    lane, _ = lanes(tt_model())
+    bench = await start(dut, lane)
+    result = await bench.train(control=SKIP_H1, h1_start=10)
+    check.expect("trained", result is not None and result["status"]["cal_done"] == 1, result and result["status"])
+    check.expect("h1 kept from its register with the sweep skipped", result is not None and result["h1"] == 10)
+    await bench.write(MODE, 1 << 1 | 1)
+    status = await bench.status()
+    check.expect("a rate write clears the calibration", status["cal_done"] == 0, status)
+    check.expect("rate reaches the lane", int(dut.rate.value) == 1 and int(dut.ai_en.value) == 1)
+    bench.stop()
+
+
+@cocotb.test()
+async def eye_widens_between_centrings(dut):
+    """A narrow first eye picks the window of the next bit; the trained eye is clipped there, so the second
+    centring moves the delay by a whole UI, and the slip set afterwards must follow it."""
+    check = Checks("widening")
+    model = stepped_model(24e-12)
+    lane, quiet = lanes(model)
+    lane.clock_shift = quiet.clock_shift = 0.3
+    bench = await start(dut, lane)
+    result = await bench.train(control=SKIP_H1, h1_start=0, vref_start=52)
+    if not check.expect("training ended", result is not None):
+        return
+    status_flags(check, result["status"], passed=True)
+    first = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=52)
+    moved = abs(result["delay"] - first) * 24e-12 / model.ui if first is not None else 0.0
+    check.expect("delay moved by more than half a UI", moved > 0.5, f"{moved:.2f} UI")
+    check.expect("wrap 2 after the second centring", result["wrap"] == 2, result["wrap"])
+    slip_checks(check, lane, result)
+    agreement(check, bench.reads, ("centre", "vref", "recentre"))
+    bench.stop()
+
+
+@cocotb.test()
+async def comparator_beyond_dac(dut):
+    """One comparator's offset lies beyond the DAC: it is flagged, and calibration still ends."""
+    check = Checks("flagged")
+    lane, _ = lanes(tt_model())
+    lane.offsets[3, 2, 0] = 0.6
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if not check.expect("training ended", result is not None):
+        return
+    status = result["status"]
+    check.expect("calibration done", status["cal_done"] == 1, status)
+    check.expect("cal_flagged", status["cal_flagged"] == 1, status)
+    wanted = [1 << comparator(2, "a") if b == 3 else 0 for b in range(BITS)]
+    check.expect("exactly that comparator flagged", result["flags"] == wanted, result["flags"])
+    check.expect("its search ended at the rail", result["calibration"][3][(2, "a")] == 0,
+                 result["calibration"][3][(2, "a")])
+    calibration_checks(check, lane, result, skip={(3, 2, "a")})
+    check.expect("training fails on the broken comparator", status["passed"] == 0 and status["no_window"] == 1,
+                 status)
+    bench.stop()
+
+
+@cocotb.test()
+async def strobe_stops(dut):
+    """The strobe stops in the middle of the first centring, then never arrives at all."""
+    check = Checks("strobe")
+    lane, _ = lanes(tt_model())
+    lane.strobe_reads = 40
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if check.expect("training ended after the strobe stopped", result is not None):
+        status_flags(check, result["status"], passed=False, no_strobe=1)
+        check.expect("stopped in read centring", result["status"]["stage"] == "centre", result["status"])
+    check.expect("divider back in reset", int(dut.divider_rst.value) == 1 and int(dut.flush_en.value) == 0)
+
+    lane.strobe_reads, lane.reads = 0, 1
+    result = await bench.train()
+    if check.expect("training ended with no strobe", result is not None):
+        status_flags(check, result["status"], passed=False, no_strobe=1)
+        check.expect("stopped in calibration", result["status"]["stage"] == "calibration", result["status"])
+    check.expect("no calibration left running", int(dut.dut.cal_busy.value) == 0)
+    check.expect("no read left requested", int(dut.read_request.value) == 0)
+    bench.stop()
+
+
+@cocotb.test()
+async def dead_lines(dut):
+    """An all-zero line passes the PRBS prediction but not the run-length rule; a stuck-high one never locks."""
+    check = Checks("lines")
+    lane, _ = lanes(tt_model())
+    lane.line = ["zero"] * BITS
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if check.expect("training ended on all-zero lines", result is not None):
+        status_flags(check, result["status"], passed=False, no_window=1)
+
+    lane.line = ["data"] * BITS
+    lane.line[6] = "high"
+    result = await bench.train()
+    if check.expect("training ended on a stuck-high line", result is not None):
+        status_flags(check, result["status"], passed=False, no_window=1, no_lock=1)
+    bench.stop()
+
+
+@cocotb.test()
+async def wraps_and_recentring(dut):
+    """Bits wrap by different whole UI; the slip is found for each, and again after a clock-path drift."""
+    check = Checks("wraps")
+    wraps = [0, 1, 2, 0, 1, 2, 1, 0]
+    lane, quiet = lanes(tt_model(), wraps=wraps)
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if not check.expect("training ended", result is not None):
+        return
+    status_flags(check, result["status"], passed=True)
+    slip_checks(check, lane, result)
+    check.expect("slips differ", len(set(result["slip"])) == 3, result["slip"])
+
+    # No drift: the delay barely moves and no known word is read
+    again = await bench.recentre()
+    check.expect("recentring ended", again is not None and again["status"]["passed"] == 1, again and again["status"])
+    check.expect("slip kept when the delay stays", not any(read["pattern"] == "known" for read in bench.reads))
+
+    # The clock path drifts by 0.6 UI, so the centre moves by more than half a UI
+    lane.clock_shift = quiet.clock_shift = 0.6
+    again = await bench.recentre()
+    if check.expect("recentring after drift ended", again is not None):
+        check.expect("recentring after drift passed", again["status"]["passed"] == 1, again["status"])
+        check.expect("slip set again", any(read["pattern"] == "known" for read in bench.reads))
+        slip_checks(check, lane, again)
+    bench.stop()
+
+
+@cocotb.test()
+async def run_timeout(dut):
+    check = Checks("run")
+    lane, _ = lanes(tt_model())
+    bench = await start(dut, lane)
+    result = await bench.train(run_timeout=12)
+    if check.expect("training ended at the run time-out", result is not None):
+        status_flags(check, result["status"], passed=False, run_timeout=1)
+    check.expect("no calibration left running", int(dut.dut.cal_busy.value) == 0)
+    bench.stop()

@@ -1,0 +1,701 @@
+// Training sequencer: offset calibration, read centring, Vref training, h1 sweep, centring again and bit slip.
+module rx_train #(
+  parameter int Bits      = 8,
+  parameter int ErrorBits = 10
+) (
+  input  logic                      clk,             // clk_ctrl
+  input  logic                      rst_n,
+
+  // Commands and settings
+  input  logic                      train,           // one-cycle pulses
+  input  logic                      recentre,
+  input  logic                      mode_written,
+  input  logic                      skip_h1,
+  input  logic [5:0]                h1_start,
+  input  logic [4:0]                run_timeout,     // the whole run ends after 2^run_timeout cycles
+  input  logic [15:0]               known_word,
+  input  logic [7:0]                read_length,
+  input  logic [5:0]                half_ui_codes,
+
+  // Reads
+  output logic                      read_start,
+  output logic                      read_known,      // known word, else PRBS
+  input  logic                      read_busy,
+  input  logic                      read_done,
+  input  logic                      read_timed_out,
+  input  logic [Bits*ErrorBits-1:0] error_count,
+  input  logic [Bits-1:0]           lock,
+  input  logic [Bits*4-1:0]         vote_one,
+  input  logic                      word_valid,
+  input  logic [Bits*16-1:0]        word,
+
+  // Offset calibration, one per DQ bit
+  output logic                      cal_start,
+  input  logic [Bits-1:0]           cal_busy,
+  input  logic [Bits-1:0]           cal_finished,
+  input  logic [Bits*24-1:0]        cal_trial,
+  input  logic [Bits-1:0]           cal_vote_request,
+  output logic                      cal_vote_done,
+  output logic [Bits*4-1:0]         cal_vote_one,
+  input  logic [Bits*4-1:0]         cal_flagged,
+  output logic                      calibrating,     // trims of side cal_side come from cal_trial
+  output logic                      cal_side,        // 0: side a (+h1), 1: side b (-h1)
+  output logic                      cal_short,
+  output logic                      force_en,
+  output logic                      force_sel,       // 1 selects side a
+
+  // Register loads
+  output logic                      load_delay,
+  output logic [5:0]                new_delay,
+  output logic [Bits-1:0]           load_vref,
+  output logic [Bits*6-1:0]         new_vref,
+  output logic                      load_h1,
+  output logic [5:0]                new_h1,
+  output logic                      load_trims,
+  output logic [Bits*48-1:0]        new_trims,
+  output logic                      load_slip,
+  output logic [Bits*4-1:0]         new_slip,
+
+  // Results
+  output logic [15:0]               status,
+  output logic [1:0]                wrap,
+  output logic [Bits*48-1:0]        cal_code,        // (8b + 2k + side) * 6
+  output logic [Bits*8-1:0]         flagged
+);
+
+  typedef enum logic [4:0] {
+    StIdle,
+    StCalStart,
+    StCalWait,
+    StCalRead,
+    StCalDrain,
+    StCalEnd,
+    StCentre,
+    StCentreRead,
+    StCentreEnd,
+    StVref,
+    StVrefRead,
+    StVrefEnd,
+    StH1,
+    StH1Read,
+    StH1End,
+    StTrims,
+    StSlip,
+    StSlipRead,
+    StSlipSettle,
+    StSlipJudge,
+    StDone,
+    StFail
+  } state_e;
+
+  typedef enum logic [2:0] {
+    StageIdle,
+    StageCalibration,
+    StageCentre,
+    StageVref,
+    StageH1,
+    StageRecentre,
+    StageSlip,
+    StageFinished
+  } stage_e;
+
+  state_e              state_q, state_d;
+  stage_e              stage_q, stage_d;
+  logic [5:0]          code_q, code_d;
+  logic                second_q, second_d;       // in the second centring, or a recentring
+  logic                only_centre_q, only_centre_d;
+  logic                side_q, side_d;
+  logic [Bits-1:0]     finished_q, finished_d;
+  logic [Bits*48-1:0]  cal_q, cal_d;
+  logic [Bits*8-1:0]   flagged_q, flagged_d;
+  logic [5:0]          h1_q, h1_d;
+  logic [Bits-1:0]     lock_seen_q, lock_seen_d;
+  logic [Bits*4-1:0]   slip_q, slip_d;
+  logic [Bits-1:0]     mismatch_q, mismatch_d;
+  logic [8:0]          words_q, words_d;
+  logic [3:0]          tries_q, tries_d;
+  logic [2:0]          settle_q, settle_d;
+  logic [5:0]          slip_delay_q, slip_delay_d;   // delay and wrap at which the slip was set
+  logic [1:0]          slip_wrap_q, slip_wrap_d;
+  logic [5:0]          delay_q, delay_d;
+  logic [1:0]          wrap_q, wrap_d;
+  logic [31:0]         run_timer_q;
+  logic                run_expired;
+
+  // Status flags
+  logic busy, done_q, done_d, passed_q, passed_d, cal_done_q, cal_done_d, overflow_q, overflow_d;
+  logic no_strobe_q, no_strobe_d, no_lock_q, no_lock_d, no_window_q, no_window_d;
+  logic no_slip_q, no_slip_d, run_out_q, run_out_d;
+
+  // Sweep engines
+  logic             centre_clear, centre_step, centre_found;
+  logic [5:0]       centre_code;
+  logic [1:0]       centre_wrap;
+  logic             vref_clear, vref_step;
+  logic [Bits-1:0]  vref_found;
+  logic [Bits*6-1:0] vref_centre;
+  logic             h1_clear, h1_step, h1_found;
+  logic [5:0]       h1_centre;
+  logic [Bits-1:0]  bit_pass;
+  logic             byte_pass;
+  logic             h1_pass;         // a code whose trims saturate cannot place both thresholds
+  logic             kept_pass_q, kept_pass_d;
+
+  // PASS OF ONE READ
+  always_comb begin
+    for (int b = 0; b < Bits; b++) begin
+      bit_pass[b] = lock[b] && error_count[ErrorBits*b +: ErrorBits] == '0;
+    end
+  end
+  assign byte_pass = &bit_pass;
+
+  read_centre u_centre (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .clear  (centre_clear),
+    .step   (centre_step),
+    .code   (code_q),
+    .pass   (byte_pass),
+    .found  (centre_found),
+    .centre (centre_code),
+    .wrap   (centre_wrap)
+  );
+
+  vref_train #(.Bits(Bits)) u_vref (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .clear  (vref_clear),
+    .step   (vref_step),
+    .code   (code_q),
+    .pass   (bit_pass),
+    .found  (vref_found),
+    .centre (vref_centre)
+  );
+
+  window_search u_h1 (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .clear  (h1_clear),
+    .step   (h1_step),
+    .code   (code_q),
+    .pass   (h1_pass),
+    .found  (h1_found),
+    .centre (h1_centre)
+  );
+
+  // TRIMS FROM CALIBRATION AND H1
+  function automatic logic [Bits*48-1:0] trims_for(logic [Bits*48-1:0] cal, logic [5:0] h1);
+    logic [Bits*48-1:0] trims;
+    logic [6:0]         plus;
+    logic [6:0]         minus;
+    for (int c = 0; c < Bits * 4; c++) begin
+      plus  = 7'(cal[12*c +: 6]) + 7'(h1);
+      minus = 7'(cal[12*c + 6 +: 6]) - 7'(h1);
+      trims[12*c +: 6]     = plus[6] ? 6'd63 : plus[5:0];
+      trims[12*c + 6 +: 6] = minus[6] ? 6'd0 : minus[5:0];
+    end
+    return trims;
+  endfunction
+
+  function automatic logic saturates(logic [Bits*48-1:0] cal, logic [5:0] h1);
+    logic any;
+    any = 1'b0;
+    for (int c = 0; c < Bits * 4; c++) begin
+      if (7'(cal[12*c +: 6]) + 7'(h1) > 7'd63) any = 1'b1;
+      if (cal[12*c + 6 +: 6] < h1) any = 1'b1;
+    end
+    return any;
+  endfunction
+
+  // Trims follow the trial code during the h1 sweep and the kept h1 otherwise
+  logic [5:0]         h1_applied;
+  logic [Bits*48-1:0] trims_applied;
+  logic               saturated;
+
+  assign h1_applied    = state_q == StH1 || state_q == StH1Read ? code_q : h1_q;
+  assign trims_applied = trims_for(cal_q, h1_applied);
+  assign saturated     = saturates(cal_q, h1_applied);
+
+  // RUN TIME-OUT
+  assign run_expired = run_timer_q[run_timeout];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) run_timer_q <= '0;
+    else if (!busy) run_timer_q <= '0;
+    else if (!run_expired) run_timer_q <= run_timer_q + 1'b1;
+  end
+
+  // NEXT STATE
+  always_comb begin
+    logic       ended;        // the read in flight has ended, one way or the other
+    logic [6:0] moved;
+
+    state_d       = state_q;
+    stage_d       = stage_q;
+    code_d        = code_q;
+    second_d      = second_q;
+    only_centre_d = only_centre_q;
+    side_d        = side_q;
+    finished_d    = finished_q;
+    cal_d         = cal_q;
+    flagged_d     = flagged_q;
+    h1_d          = h1_q;
+    lock_seen_d   = lock_seen_q;
+    slip_d        = slip_q;
+    mismatch_d    = mismatch_q;
+    words_d       = words_q;
+    tries_d       = tries_q;
+    settle_d      = settle_q;
+    slip_delay_d  = slip_delay_q;
+    slip_wrap_d   = slip_wrap_q;
+    delay_d       = delay_q;
+    wrap_d        = wrap_q;
+    done_d        = done_q;
+    passed_d      = passed_q;
+    cal_done_d    = cal_done_q && !mode_written;
+    overflow_d    = overflow_q;
+    no_strobe_d   = no_strobe_q;
+    no_lock_d     = no_lock_q;
+    no_window_d   = no_window_q;
+    no_slip_d     = no_slip_q;
+    run_out_d     = run_out_q;
+
+    read_start    = 1'b0;
+    read_known    = 1'b0;
+    cal_start     = 1'b0;
+    cal_vote_done = 1'b0;
+    centre_clear  = 1'b0;
+    centre_step   = 1'b0;
+    vref_clear    = 1'b0;
+    vref_step     = 1'b0;
+    h1_clear      = 1'b0;
+    h1_step       = 1'b0;
+    h1_pass       = 1'b0;
+    kept_pass_d   = kept_pass_q;
+    load_delay    = 1'b0;
+    new_delay     = code_q;
+    load_vref     = '0;
+    new_vref      = {Bits{code_q}};
+    load_h1       = 1'b0;
+    new_h1        = h1_q;
+    load_trims    = 1'b0;
+    new_trims     = trims_applied;
+    load_slip     = 1'b0;
+    new_slip      = slip_q;
+
+    ended = read_done || read_timed_out;
+    moved = delay_q > slip_delay_q ? 7'(delay_q - slip_delay_q) : 7'(slip_delay_q - delay_q);
+
+    case (state_q)
+      StIdle: begin
+        if (train) begin
+          state_d     = StCalStart;
+          stage_d     = StageCalibration;
+          side_d      = 1'b0;
+          second_d    = 1'b0;
+          h1_d        = h1_start;
+          cal_done_d  = 1'b0;
+        end else if (recentre) begin
+          state_d       = StCentre;
+          stage_d       = StageRecentre;
+          second_d      = 1'b1;
+          only_centre_d = 1'b1;
+          code_d        = '0;
+          centre_clear  = 1'b1;
+          lock_seen_d   = '0;
+        end
+        if (train || recentre) begin
+          only_centre_d = recentre && !train;
+          done_d        = 1'b0;
+          passed_d      = 1'b0;
+          overflow_d    = 1'b0;
+          no_strobe_d   = 1'b0;
+          no_lock_d     = 1'b0;
+          no_window_d   = 1'b0;
+          no_slip_d     = 1'b0;
+          run_out_d     = 1'b0;
+        end
+      end
+
+      // OFFSET CALIBRATION
+      StCalStart: begin
+        cal_start  = 1'b1;
+        finished_d = '0;
+        state_d    = StCalWait;
+      end
+
+      StCalWait: begin
+        for (int b = 0; b < Bits; b++) begin
+          if (cal_finished[b]) begin
+            finished_d[b] = 1'b1;
+            for (int k = 0; k < 4; k++) begin
+              cal_d[6 * (8*b + 2*k + side_q) +: 6] = cal_trial[24*b + 6*k +: 6];
+              flagged_d[8*b + 2*k + side_q]        = cal_flagged[4*b + k];
+            end
+          end
+        end
+        if (&finished_d) begin
+          if (side_q == 1'b0) begin
+            side_d  = 1'b1;
+            state_d = StCalStart;
+          end else begin
+            state_d = StCalEnd;
+          end
+        end else if (run_expired) begin
+          run_out_d = 1'b1;
+          state_d   = StCalDrain;
+        end else if (&cal_vote_request) begin
+          read_start = 1'b1;
+          state_d    = StCalRead;
+        end
+      end
+
+      StCalRead: begin
+        if (read_done) begin
+          cal_vote_done = 1'b1;
+          state_d       = StCalWait;
+        end else if (read_timed_out) begin
+          no_strobe_d = 1'b1;
+          state_d     = StCalDrain;
+        end
+      end
+
+      // Every search is run to its end without reads, so no offset_cal is left waiting for a vote
+      StCalDrain: begin
+        cal_vote_done = |cal_vote_request;
+        if (cal_busy == '0) state_d = StFail;
+      end
+
+      StCalEnd: begin
+        cal_done_d   = 1'b1;
+        load_trims   = 1'b1;
+        stage_d      = StageCentre;
+        code_d       = '0;
+        centre_clear = 1'b1;
+        lock_seen_d  = '0;
+        state_d      = StCentre;
+      end
+
+      // READ CENTRING
+      StCentre: begin
+        load_delay = 1'b1;
+        read_start = 1'b1;
+        state_d    = StCentreRead;
+      end
+
+      StCentreRead: begin
+        if (ended) begin
+          centre_step = read_done;
+          lock_seen_d = lock_seen_q | (read_done ? lock : '0);
+          if (code_q == delay_q) kept_pass_d = read_done && byte_pass;
+          code_d      = code_q + 1'b1;
+          if (read_timed_out) begin
+            no_strobe_d = 1'b1;
+            state_d     = StFail;
+          end else if (run_expired) begin
+            run_out_d = 1'b1;
+            state_d   = StFail;
+          end else if (code_q == 6'd63) begin
+            state_d = StCentreEnd;
+          end else begin
+            state_d = StCentre;
+          end
+        end
+      end
+
+      // With the DFE running, an eye can stay open through the crossings, so a later centring that finds
+      // no window keeps the delay found before, as long as that code still passes
+      StCentreEnd: begin
+        if (!centre_found && !(second_q && kept_pass_q)) begin
+          no_window_d = 1'b1;
+          no_lock_d   = lock_seen_q != '1;
+          state_d     = StFail;
+        end else begin
+          if (centre_found) begin
+            delay_d = centre_code;
+            wrap_d  = centre_wrap;
+          end
+          load_delay = 1'b1;
+          new_delay  = delay_d;
+          code_d     = '0;
+          if (!second_q) begin
+            stage_d    = StageVref;
+            vref_clear = 1'b1;
+            state_d    = StVref;
+          end else if (!only_centre_q) begin
+            stage_d = StageSlip;
+            state_d = StSlip;
+          end else begin
+            // A later centring that moves the delay by more than half a UI, or changes the wrap, samples
+            // other bits of the burst, so the slip is set again
+            moved = delay_d > slip_delay_q ? 7'(delay_d - slip_delay_q) : 7'(slip_delay_q - delay_d);
+            if (moved > 7'(half_ui_codes) || wrap_d != slip_wrap_q) begin
+              stage_d = StageSlip;
+              state_d = StSlip;
+            end else begin
+              state_d = StDone;
+            end
+          end
+        end
+      end
+
+      // VREF TRAINING
+      StVref: begin
+        load_vref  = '1;
+        read_start = 1'b1;
+        state_d    = StVrefRead;
+      end
+
+      StVrefRead: begin
+        if (ended) begin
+          vref_step = read_done;
+          code_d    = code_q + 1'b1;
+          if (read_timed_out) begin
+            no_strobe_d = 1'b1;
+            state_d     = StFail;
+          end else if (run_expired) begin
+            run_out_d = 1'b1;
+            state_d   = StFail;
+          end else if (code_q == 6'd63) begin
+            state_d = StVrefEnd;
+          end else begin
+            state_d = StVref;
+          end
+        end
+      end
+
+      StVrefEnd: begin
+        new_vref = vref_centre;
+        if (vref_found != '1) begin
+          no_window_d = 1'b1;
+          state_d     = StFail;
+        end else begin
+          load_vref = '1;
+          code_d    = '0;
+          if (skip_h1) begin
+            state_d = StTrims;
+          end else begin
+            stage_d  = StageH1;
+            h1_clear = 1'b1;
+            state_d  = StH1;
+          end
+        end
+      end
+
+      // H1 SWEEP
+      StH1: begin
+        load_trims = 1'b1;
+        read_start = 1'b1;
+        state_d    = StH1Read;
+      end
+
+      StH1Read: begin
+        if (ended) begin
+          h1_step = read_done;
+          h1_pass = byte_pass && !saturated;
+          code_d  = code_q + 1'b1;
+          if (read_timed_out) begin
+            no_strobe_d = 1'b1;
+            state_d     = StFail;
+          end else if (run_expired) begin
+            run_out_d = 1'b1;
+            state_d   = StFail;
+          end else if (code_q == 6'd63) begin
+            state_d = StH1End;
+          end else begin
+            state_d = StH1;
+          end
+        end
+      end
+
+      StH1End: begin
+        if (!h1_found) begin
+          no_window_d = 1'b1;
+          state_d     = StFail;
+        end else begin
+          h1_d    = h1_centre;
+          state_d = StTrims;
+        end
+      end
+
+      StTrims: begin
+        load_trims   = 1'b1;
+        load_h1      = 1'b1;
+        overflow_d   = saturated;
+        stage_d      = StageRecentre;
+        second_d     = 1'b1;
+        code_d       = '0;
+        centre_clear = 1'b1;
+        lock_seen_d  = '0;
+        state_d      = StCentre;
+      end
+
+      // BIT SLIP
+      StSlip: begin
+        slip_d     = '0;
+        tries_d    = '0;
+        load_slip  = 1'b1;
+        new_slip   = '0;
+        mismatch_d = '0;
+        words_d    = '0;
+        read_start = 1'b1;
+        read_known = 1'b1;
+        state_d    = StSlipRead;
+      end
+
+      StSlipRead: begin
+        read_known = 1'b1;
+        if (read_timed_out) begin
+          no_strobe_d = 1'b1;
+          state_d     = StFail;
+        end else if (read_done) begin
+          settle_d = '0;
+          state_d  = StSlipSettle;
+        end
+      end
+
+      // The last words may cross a cycle or two after the results
+      StSlipSettle: begin
+        settle_d = settle_q + 1'b1;
+        if (words_q >= 9'(read_length) || settle_q == '1) state_d = StSlipJudge;
+      end
+
+      StSlipJudge: begin
+        if (words_q != 9'(read_length)) mismatch_d = '1;
+        if (mismatch_d == '0) begin
+          slip_delay_d = delay_q;
+          slip_wrap_d  = wrap_q;
+          state_d      = StDone;
+        end else if (tries_q == 4'd15) begin
+          no_slip_d = 1'b1;
+          state_d   = StFail;
+        end else if (run_expired) begin
+          run_out_d = 1'b1;
+          state_d   = StFail;
+        end else begin
+          for (int b = 0; b < Bits; b++) begin
+            if (mismatch_d[b]) slip_d[4*b +: 4] = slip_q[4*b +: 4] + 1'b1;
+          end
+          tries_d    = tries_q + 1'b1;
+          load_slip  = 1'b1;
+          new_slip   = slip_d;
+          mismatch_d = '0;
+          words_d    = '0;
+          read_start = 1'b1;
+          read_known = 1'b1;
+          state_d    = StSlipRead;
+        end
+      end
+
+      StDone: begin
+        done_d   = 1'b1;
+        passed_d = 1'b1;
+        stage_d  = StageFinished;
+        state_d  = StIdle;
+      end
+
+      StFail: begin
+        done_d   = 1'b1;
+        passed_d = 1'b0;
+        state_d  = StIdle;
+      end
+
+      default: state_d = StIdle;
+    endcase
+
+    // Known-word comparison, every word of the read
+    if (state_q == StSlipRead || state_q == StSlipSettle) begin
+      if (word_valid) begin
+        words_d = words_q + 1'b1;
+        for (int b = 0; b < Bits; b++) begin
+          if (word[16*b +: 16] != known_word) mismatch_d[b] = 1'b1;
+        end
+      end
+    end
+
+    if (mode_written) passed_d = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q       <= StIdle;
+      stage_q       <= StageIdle;
+      code_q        <= '0;
+      second_q      <= 1'b0;
+      only_centre_q <= 1'b0;
+      side_q        <= 1'b0;
+      finished_q    <= '0;
+      cal_q         <= {(Bits * 4){6'd31, 6'd32}};
+      flagged_q     <= '0;
+      h1_q          <= '0;
+      lock_seen_q   <= '0;
+      kept_pass_q   <= 1'b0;
+      slip_q        <= '0;
+      mismatch_q    <= '0;
+      words_q       <= '0;
+      tries_q       <= '0;
+      settle_q      <= '0;
+      slip_delay_q  <= '0;
+      slip_wrap_q   <= '0;
+      delay_q       <= '0;
+      wrap_q        <= '0;
+      done_q        <= 1'b0;
+      passed_q      <= 1'b0;
+      cal_done_q    <= 1'b0;
+      overflow_q    <= 1'b0;
+      no_strobe_q   <= 1'b0;
+      no_lock_q     <= 1'b0;
+      no_window_q   <= 1'b0;
+      no_slip_q     <= 1'b0;
+      run_out_q     <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      stage_q       <= stage_d;
+      code_q        <= code_d;
+      second_q      <= second_d;
+      only_centre_q <= only_centre_d;
+      side_q        <= side_d;
+      finished_q    <= finished_d;
+      cal_q         <= cal_d;
+      flagged_q     <= flagged_d;
+      h1_q          <= h1_d;
+      lock_seen_q   <= lock_seen_d;
+      kept_pass_q   <= kept_pass_d;
+      slip_q        <= slip_d;
+      mismatch_q    <= mismatch_d;
+      words_q       <= words_d;
+      tries_q       <= tries_d;
+      settle_q      <= settle_d;
+      slip_delay_q  <= slip_delay_d;
+      slip_wrap_q   <= slip_wrap_d;
+      delay_q       <= delay_d;
+      wrap_q        <= wrap_d;
+      done_q        <= done_d;
+      passed_q      <= passed_d;
+      cal_done_q    <= cal_done_d;
+      overflow_q    <= overflow_d;
+      no_strobe_q   <= no_strobe_d;
+      no_lock_q     <= no_lock_d;
+      no_window_q   <= no_window_d;
+      no_slip_q     <= no_slip_d;
+      run_out_q     <= run_out_d;
+    end
+  end
+
+  // OUTPUTS
+  assign busy          = state_q != StIdle;
+  assign calibrating   = state_q == StCalStart || state_q == StCalWait || state_q == StCalRead ||
+                         state_q == StCalDrain;
+  assign cal_side      = side_q;
+  assign cal_short     = calibrating;
+  assign force_en      = calibrating;
+  assign force_sel     = !side_q;
+  assign cal_vote_one  = vote_one;
+  assign wrap          = wrap_q;
+  assign cal_code      = cal_q;
+  assign flagged       = flagged_q;
+
+  assign status = {2'b00, stage_q, run_out_q, no_slip_q, no_window_q, no_lock_q, no_strobe_q, overflow_q,
+                   |flagged_q, cal_done_q, passed_q, done_q, busy};
+
+endmodule
