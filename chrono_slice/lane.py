@@ -86,6 +86,34 @@ def strobe_pwl(first_edge, edges, ui, high, edge=EDGE):
     return nrz_pwl(dqs, first_edge - ui, ui, high, edge=edge), nrz_pwl(dqsb, first_edge - ui, ui, high, edge=edge)
 
 
+def strobe_bursts(bursts, start, ui, high, edge=EDGE):
+    """DQS and DQS# for reads between idle gaps; burst (first, edges) puts edge k at start + (first + k + 0.5)*ui.
+
+    Each burst leaves idle as strobe_pwl does and holds its last state for one UI of postamble before the pair
+    returns to idle high. The last edge must drive DQS low, because from DQS high the return to idle is a crossing
+    that strobe_rx would take for a clock edge.
+    """
+    states = {}
+    previous_end = 0
+    for first, edges in sorted(bursts):
+        if edges < 1 or edges % 2 == 0:
+            raise ValueError(f"a burst needs an odd number of edges to end with DQS low, not {edges}")
+        if first < previous_end:
+            raise ValueError(f"the burst from slot {first} starts before the one before it has returned to idle")
+        for k in range(edges):
+            states[first + k] = (k % 2, 1 - k % 2 if k else 1)
+        previous_end = first + edges + 1
+    slots = max(states) + 2 if states else 1
+    dqs = [1] + [states.get(n, (1, 1))[0] for n in range(slots)]
+    dqsb = [1] + [states.get(n, (1, 1))[1] for n in range(slots)]
+    return nrz_pwl(dqs, start - 0.5 * ui, ui, high, edge=edge), nrz_pwl(dqsb, start - 0.5 * ui, ui, high, edge=edge)
+
+
+def clock_pwl(first_rise, cycles, period, high, edge=EDGE):
+    """A clock that idles low and runs `cycles` periods from its first rising edge, ending low."""
+    return nrz_pwl([0] + [1, 0] * cycles, first_rise - period / 2, period / 2, high, edge=edge)
+
+
 @dataclass
 class Stimulus:
     """DQ bit n launched at start + n*ui; DQS edges a quarter strobe period late, from strobe_first."""
@@ -96,6 +124,9 @@ class Stimulus:
     strobe_first: int
     strobe_edges: int
     rst_release: float
+    aggressor_bits: list = None    # all seven neighbours together, bit n launched with DQ bit n; None holds them high
+    strobe: tuple = None           # (DQS, DQS#) points in place of the single burst
+    controls: dict = field(default_factory=dict)   # port -> points in place of its level (rst, flush_en, flush_ck)
 
     @property
     def first_edge(self):
@@ -105,7 +136,10 @@ class Stimulus:
 def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, max_step=None):
     """A whole-lane transient: DRAM drivers, three board traces, the lane top and its codes."""
     high = corner.vddq
-    dqs, dqsb = strobe_pwl(stimulus.first_edge, stimulus.strobe_edges, stimulus.ui, high)
+    if stimulus.strobe:
+        dqs, dqsb = stimulus.strobe
+    else:
+        dqs, dqsb = strobe_pwl(stimulus.first_edge, stimulus.strobe_edges, stimulus.ui, high)
     dq = nrz_pwl(stimulus.dq_bits, stimulus.start, stimulus.ui, high)
     step = max_step or stimulus.ui / 25
 
@@ -124,13 +158,22 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
     lines.append("")
 
     lines += ["* CONTROLS"]
+    unknown = set(stimulus.controls) - set(codes.levels()) - {"rst"}
+    if unknown:
+        raise ValueError(f"no control port named {sorted(unknown)}")
     for port, level in codes.levels().items():
-        lines += [f"V{port} {port}_set 0 {corner.vdd * level:g}", f"R{port} {port}_set {port} {CONTROL_OHM:g}"]
+        source = pwl(stimulus.controls[port]) if port in stimulus.controls else f"{corner.vdd * level:g}"
+        lines += [f"V{port} {port}_set 0 {source}", f"R{port} {port}_set {port} {CONTROL_OHM:g}"]
     release = stimulus.rst_release
-    lines += [f"Vrst rst_set 0 {pwl([(0, corner.vdd), (release, corner.vdd), (release + 100e-12, 0)])}",
-              f"Rrst rst_set rst {CONTROL_OHM:g}"]
-    lines += ["* Neighbour drivers held high, so no current flows in their terminations"]
-    lines += [f"Vagg{n} agg{n} vss_die {high:g}" for n in range(1, 8)]
+    rst = stimulus.controls.get("rst", [(0, corner.vdd), (release, corner.vdd), (release + 100e-12, 0)])
+    lines += [f"Vrst rst_set 0 {pwl(rst)}", f"Rrst rst_set rst {CONTROL_OHM:g}"]
+    if stimulus.aggressor_bits is None:
+        lines += ["* Neighbour drivers held high, so no current flows in their terminations"]
+        lines += [f"Vagg{n} agg{n} vss_die {high:g}" for n in range(1, 8)]
+    else:
+        neighbours = pwl(nrz_pwl(stimulus.aggressor_bits, stimulus.start, stimulus.ui, high))
+        lines += ["* NEIGHBOUR DRIVERS"]
+        lines += [f"Vagg{n} agg{n} vss_die {neighbours}" for n in range(1, 8)]
     lines.append("")
 
     nodes = {"vss_board": "0"}

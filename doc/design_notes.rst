@@ -42,3 +42,11 @@ Lane simulation
 - Symptom: a lane deck spent over two minutes in ngspice's subcircuit expansion before its first time point, and four Vref ladders alone took 23 s against 2.2 s for one. Cause: a subcircuit with parameters (the tap switch took its widths as parameters) is expanded once per instance, and the expansion grows with the square of the instances. Fix: every subcircuit of a block is plain, with fixed sizes; the Vref ladder's switch became two fixed subcircuits, and the expansion now takes about 6 s for the whole lane.
 - Symptom: the lane's operating point took 36 s and 571 iterations with the default solver. Cause: 12,000 equations factored by SPARSE. Fix: the lane decks select KLU, which brings an iteration from 63 ms to 16 ms.
 - Symptom: a lane run stopped in the table reader with "time does not increase". Cause: ngspice took sub-femtosecond steps at a breakpoint near 68 ns, and seven printed digits wrote the same time twice. Fix: the decks print twelve digits.
+
+Logic
+-----
+
+- Symptom: in the logic bench every training result arrived one read late, and calibration codes came out two steps off. Cause: the read settings crossed into the clk200 domain through a two-flop synchroniser, which only updates on clk200 edges, so the first edges of each read still saw the previous read's settings (a length of 0 after reset). Fix: the settings cross through sync_static, a named crossing with no flops, which is safe because they change only while the divider holds clk200 still.
+- Symptom: the second read centring passed at every delay code on the model. Cause: with h1 applied, the loop-unrolled DFE decides correctly even at the data crossing, because h1 exceeds the ISI there. Fix: a later centring that finds no unclipped window keeps the earlier delay, provided that code still passes.
+- Symptom: on a wide eye the h1 sweep picked code 31 and the final trims saturated. Cause: the passing h1 window ran into the end of the DAC range. Fix: an h1 code whose final trims saturate counts as failing. On an eye wider than the DAC range the window is still clipped at code 0, so the chosen h1 sits above the eye's own h1 (14 codes against 52 mV on the synthetic model). Any code inside the window passes the PRBS check.
+- Symptom: the clk200-side flops stayed unknown in the logic bench. Cause: the bench started rst_n low, so the asynchronous reset never saw an edge in Icarus. Fix: the bench starts rst_n high and then pulls it low. The RTL did not change.
