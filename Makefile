@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane eye slicer-path write-driver input-dc channel clean
+.PHONY: test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
+	figures bathtub training-plot clean
 
 test: pytest signoff
 
@@ -12,7 +13,34 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lane:
+	signoff sim signoff/chrono_slice.toml lane --corner ss,tt,ff
+
+lane-quiet:
 	signoff sim signoff/chrono_slice.toml lane_quiet --corner tt
+
+model:
+	signoff sim signoff/chrono_slice.toml model --corner ss,tt,ff
+
+logic:
+	signoff sim signoff/chrono_slice.toml logic --corner tt
+
+slicer-offset:
+	signoff sim signoff/chrono_slice.toml slicer_offset --corner tt
+
+# The logic bench trains on these tt block figures; remake them after a change to the data path
+figures:
+	signoff sim signoff/chrono_slice.toml model --corner tt
+	$(PYTHON) -c "from chrono_slice import link; link.write_figures('tests/cases/block_figures_tt.json')"
+
+bathtub:
+	for corner in tt ss ff; do \
+		signoff sim signoff/chrono_slice.toml model --corner $$corner && \
+		$(PYTHON) doc/plot_bathtub.py build/signoff/chrono_slice.sim.model/spec/model/$$corner \
+			--title "Bathtub at $$corner, link model from schematic block runs (model)" --output doc/bathtub_$$corner.png || exit 1; \
+	done
+
+training-plot:
+	$(PYTHON) doc/plot_training.py
 
 eye:
 	$(PYTHON) doc/plot_eye.py build/signoff/chrono_slice.sim.lane_quiet/spec/lane_quiet/tt \

@@ -1,52 +1,19 @@
 import json
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chrono_slice import characterise, eye, lane, ngspice, prbs, trim, waveform  # noqa: E402
+from chrono_slice import characterise, eye, lane, link, ngspice, prbs, trim, waveform  # noqa: E402
 
 BIT_RATE = 1.6e9
 UI = 1 / BIT_RATE
 PREAMBLE = 16
 PATTERN = 200          # PRBS7 bits after the preamble, so at least 127 are compared after the pipeline fills
 START = 4e-9
-
-
-def derive_codes(corner, header, netlist, folder):
-    """Codes from this corner's own front-end, DAC and clock-path runs, until the logic trains them on the model."""
-    # The clock-path runs hold DQ idle, so they need none of the other codes and run beside the front-end chain
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        early = pool.submit(characterise.clock_delay, corner, lane.Codes(delay=0), UI, header, netlist, folder)
-        late = pool.submit(characterise.clock_delay, corner, lane.Codes(delay=63), UI, header, netlist, folder)
-
-        low, high = characterise.pad_levels(corner, UI, header, netlist, folder)
-        codes = lane.Codes(vref=characterise.vref_code((low + high) / 2, corner.vddq))
-        pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
-
-        # The input stage compresses the high level, so Vref moves until the two DFE thresholds straddle zero
-        gain = (pulse.high - pulse.low) / (high - low)
-        centred = characterise.vref_volts(codes.vref, corner.vddq) + pulse.centre / gain
-        codes.vref = characterise.vref_code(centred, corner.vddq)
-        pulse = characterise.pulse_response(corner, codes, UI, header, netlist, folder)
-
-        lsb, _ = characterise.dac_step(corner, pulse.common_mode, header, netlist, folder)
-        first, last = early.result(), late.result()
-
-    # Each phase's comparators sit at the thresholds after a 1 and after a 0, offset trims at the DAC's zero
-    for k in lane.PHASES:
-        codes.trims[(k, "a")] = int(np.clip(round(trim.ZERO_CODE + pulse.threshold_plus / lsb), 0, 63))
-        codes.trims[(k, "b")] = int(np.clip(round(trim.ZERO_CODE + pulse.threshold_minus / lsb), 0, 63))
-
-    # CKS lands on the main cursor, one whole number of UI away where the clock path is long
-    step = (last - first) / 63
-    wanted = (pulse.phase - 0.5 * UI - first) % UI
-    codes.delay = int(np.clip(round(wanted / step), 0, 63))
-    return codes, pulse, lsb, step
 
 
 def received_bits(table, vdd):
@@ -60,14 +27,19 @@ def main():
     header, netlist = ngspice.corner_files()
     folder = ngspice.run_folder()
 
-    codes, pulse, lsb, step = derive_codes(corner, header, netlist, folder)
+    # Codes that the logic trained on this corner's model
+    stage = link.model_stage(corner, header, netlist, folder)
+    codes, model = stage.codes, stage.model
+    figures = model.figures
+    lsb, phase = figures.lsb, figures.cursor_delay
+    step = (figures.clock_delay[-1] - figures.clock_delay[0]) / (figures.clock_codes[-1] - figures.clock_codes[0])
 
     # LANE RUN
     sent = np.concatenate([np.ones(PREAMBLE, dtype=np.uint8), prbs.prbs(7, PATTERN)])
     edges = len(sent)
     stimulus = lane.Stimulus(list(sent), START, UI, strobe_first=0, strobe_edges=edges, rst_release=START - 1e-9)
     # Leave time for the board trace and for the retimer to hand out the last words
-    stop = START + (len(sent) + 20) * UI + pulse.phase
+    stop = START + (len(sent) + 20) * UI + phase
     saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS, *characterise.CKL,
              *(f"v(q{b})" for b in range(8)), "v(clk200)", "i(vvdd)", "i(vsense_wd_core)", "i(vsense_rx)", "v(vddq_die)"]
     text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist)
@@ -83,7 +55,7 @@ def main():
 
     # ENERGY
     # Bits as they reach the slicer input, after the board trace
-    window = (START + PREAMBLE * UI + pulse.phase, START + len(sent) * UI + pulse.phase)
+    window = (START + PREAMBLE * UI + phase, START + len(sent) * UI + phase)
     vdd = np.full_like(time, corner.vdd)
     core = -table["i(vvdd)"] - table["i(vsense_wd_core)"]
     branches = [(vdd, core), (table["v(vddq_die)"], table["i(vsense_rx)"])]
@@ -92,14 +64,15 @@ def main():
     # SLICER-INPUT EYE AT THE MATCHING H1 THRESHOLD
     x = table["v(xlane.sp)"] - table["v(xlane.sn)"]
     h1_used = (codes.trims[(0, "a")] - codes.trims[(0, "b")]) / 2 * lsb
-    first = START + pulse.phase - 0.5 * UI
+    first = START + phase - 0.5 * UI
     inside = (time >= window[0]) & (time <= window[1])
     opening = eye.fold_eye(time[inside], x[inside], sent, UI, first, h1=h1_used)
     instants = np.concatenate([waveform.crossings(time, table[name], corner.vdd / 2, "rise") for name in characterise.CKS])
     instants = instants[(instants >= window[0]) & (instants <= window[1])]
     offset = eye.sampling_offset_ui(instants, opening, UI, first)
     # Folding window and thresholds beside lane.txt, for doc/plot_eye.py
-    thresholds_mv = [(codes.trims[(0, side)] - trim.ZERO_CODE) * lsb * 1e3 for side in lane.SIDES]
+    thresholds_mv = [(model.offsets[0, n] + (codes.trims[(0, side)] - trim.ZERO_CODE) * lsb) * 1e3
+                     for n, side in enumerate(lane.SIDES)]
     (folder / "eye.json").write_text(json.dumps({"ui": UI, "centre": first + opening.centre_ui * UI, "from": window[0],
                                                  "to": window[1], "thresholds_mv": thresholds_mv}))
 
@@ -123,9 +96,10 @@ def main():
     print(f"eye_width_ui = {opening.width_ui:.4g}")
     print(f"dqs_crossing_v = {crossing:.4g}")
     print(f"reset_clock_max_v = {reset_clock:.4g}")
-    print(f"h1_mv = {pulse.h1 * 1e3:.4g}")
-    print(f"threshold_plus_mv = {pulse.threshold_plus * 1e3:.4g}")
-    print(f"threshold_minus_mv = {pulse.threshold_minus * 1e3:.4g}")
+    print(f"h1_mv = {model.h1 * 1e3:.4g}")
+    print(f"threshold_plus_mv = {model.threshold_plus * 1e3:.4g}")
+    print(f"threshold_minus_mv = {model.threshold_minus * 1e3:.4g}")
+    print(f"h1_code = {stage.trained.h1}")
     print(f"dac_lsb_mv = {lsb * 1e3:.4g}")
     print(f"delay_step_ps = {step * 1e12:.4g}")
     print(f"vref_code = {codes.vref}")

@@ -19,12 +19,12 @@ IDLE_LEAD = 8          # idle-high bits put ahead of the pattern when aligning, 
 
 # READ PROTOCOL CASE
 # Read A ends on PRBS7's runs of seven ones and six zeros, so zeros sit in the latches when rst comes.
-# Read B continues from the last of those zeros, so it starts 0, 1. With the preamble both reads end on
-# divider step 6 of the retimer's eight, the longest way out: the last bit reaches the logic 14 steps later.
-PREAMBLE = 5           # shortest read preamble: one UI of DQS driven low, then two strobe periods of toggling
+# Read B continues from the last of those zeros, so it starts 0, 1. At ss the trained CKS samples 4 UI after
+# its own strobe edge and the first edge after rst fires none, so two preamble periods lose bit 0 of read B.
+PREAMBLE = 7           # shortest read preamble: one UI of DQS driven low, then three strobe periods of toggling
 _PRBS7 = prbs.prbs(7, 127)
-READ_A = np.roll(_PRBS7, 13)[:26]
-READ_B = _PRBS7[12:30]
+READ_A = np.roll(_PRBS7, 11)[:24]
+READ_B = _PRBS7[12:28]
 TRACE_DELAY = 5e-9     # board trace, DRAM pin to pad
 FLUSH_WAIT = 10e-9     # last strobe launch to flush_en; the strobe reaches the divider about 7 ns after launch
 FLUSH_LEAD = 0.5e-9    # flush_en to the first flush_ck edge and last flush_ck edge to rst

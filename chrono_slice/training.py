@@ -12,7 +12,7 @@ TOP = "lane_tb"
 @dataclass
 class Trained:
     delay: int            # strobe delay code, shared by the byte
-    wrap: int             # whole UI between a strobe edge and the bit it samples, from read centring
+    wrap: int             # windows from code 0 up to the chosen one, from read centring (relative whole UI)
     vref: list            # Vref code of each DQ bit
     calibration: list     # per DQ bit, {(k, side): code} from offset calibration
     trims: list           # per DQ bit, {(k, side): code} calibration plus or minus h1, saturated

@@ -5,10 +5,13 @@ Xcalp cal_b cal_short vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as
 Xcaln cal_b cal_short vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static control, minimum size
 
 * LOADS
-Xloadp1 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ two legs give 545 ohm, 1.24 V common mode at 1 mA
-Xloadp2 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ second leg
-Xloadn1 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ matches outp
-Xloadn2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ matches outp
+* The loads hang from one shared header, so it carries common-mode current only and leaves the differential gain alone.
+* It drops about 8 mV at 2 mA, which lowers the common mode by the same amount.
+Xheader load_top cal_short vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=64 ad=116 as=119.6 pd=418.6 ps=431.6 $ about 4 ohm, cuts the load current during calibration
+Xloadp1 load_top outp vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ two legs give 545 ohm, 1.24 V common mode at 1 mA
+Xloadp2 load_top outp vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ second leg
+Xloadn1 load_top outn vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ matches outp
+Xloadn2 load_top outn vss sky130_fd_pr__res_high_po w=1.41 l=3.53 $ matches outp
 Cwirep outp vss 20f $ wire to eight comparators
 Cwiren outn vss 20f $ wire to eight comparators
 
@@ -44,21 +47,22 @@ Xsw1n sourcen boost1 boost1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8
 Xcap1a boost1p boost1n sky130_fd_pr__cap_mim_m3_1 w=14.66 l=14.66 $ 0.44 pF, half of the boost1 step
 Xcap1b boost1n boost1p sky130_fd_pr__cap_mim_m3_1 w=14.66 l=14.66 $ other half, reversed
 
-* CALIBRATION DUMMIES
-* Each dummy copies one balanced branch with its gate on vref, so the loads keep their current and common mode during calibration.
-Xdumcascp outp cal_short dummy_drainp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ narrower than the main cascode to save output capacitance
-Xdumcascn outn cal_short dummy_drainn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches outp
-Xdummyp dummy_drainp vref dummy_sourcep vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the pair device
-Xdummyn dummy_drainn vref dummy_sourcen vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the pair device
-Xdumtailp1 dummy_sourcep dummy_tailp vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
-Xdumtailp2 dummy_sourcep dummy_tailp vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
-Xdumtailn1 dummy_sourcen dummy_tailn vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
-Xdumtailn2 dummy_sourcen dummy_tailn vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
-Xdumswp dummy_tailp cal_short vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the tail switch
-Xdumswn dummy_tailn cal_short vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the tail switch
+* COMMON-MODE REPLICA
+* During calibration the header and the cascodes are off, so no current flows in the loads and any load or tail
+* mismatch leaves the outputs alone. The clamps then tie both outputs to this copy of one live branch, which
+* sets the common mode the comparators see in operation. The clamps carry no DC current, so their resistance adds no error.
+Xrep_load1 vdd common_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.58 $ load plus twice the header drop
+Xrep_load2 vdd common_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.58 $ second leg
+Xrep_casc common_ref cal_short rep_drain vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the cascode
+Xrep_pair rep_drain vref rep_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the pair device
+Xrep_tail1 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
+Xrep_tail2 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
+Xrep_switch rep_tail cal_short vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the tail switch, off in operation
 
-* OUTPUT SHORT
-Xshortn outp cal_short outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak near 1.2 V, the PMOS carries the short
-Xshortp outp cal_b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 500 ohm, enough because the pair is cut off
+* OUTPUT CLAMPS
+Xclamp_pp outp cal_b common_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, settles a comparator kick in 150 ps
+Xclamp_pn outn cal_b common_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xclamp_pp
+Xclamp_np outp cal_short common_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the PMOS at the fast corner
+Xclamp_nn outn cal_short common_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xclamp_np
 
 .ends

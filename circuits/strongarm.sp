@@ -35,15 +35,23 @@ Xpull_up_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.
 Xpull_up_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches Xpull_up_p
 
 * RESET
-Xreset_p outp ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; back to vdd within 300 ps of ckl falling at ss
-Xreset_n outn ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; matches Xreset_p
+* CKL is low for only 0.6 ns at 1.6 Gb/s. The equalisers clear what the resets leave of the last decision within that time,
+* because a residue of about 90 mV on the outputs made the comparator favour its last decision by up to 25 mV.
+Xreset_p outp ckl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; back to vdd within 300 ps of ckl falling at ss
+Xreset_n outn ckl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches Xreset_p
 Xreset_latch_p latch_p ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; clears the stack so no decision carries over
 Xreset_latch_n latch_n ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches Xreset_latch_p
+Xequal_out outp ckl outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under 2 mV left between the outputs at ss
+Xequal_latch latch_p ckl latch_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same size as the latch resets
 Cwire_p outp vss 5f ; wire estimate to the mux
 Cwire_n outn vss 5f ; wire estimate to the mux
 
 * TRIM BIAS
-Xbias_r vdd cascode_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 ; about 4.4 uA of reference, LSB 4.6 mV at ss to 5.7 mV at ff
+* With ai_en low the active inductors are off and the same trim current moves the threshold further, so the fast
+* leg is switched off and the reference drops by about a third to keep the step under 6 mV.
+Xbias_r vdd cascode_bias vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.3 ; reference with ai_en low, LSB 4.7 mV at ss to 7.5 mV at ff
+Xbias_fast_r vdd bias_fast vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 ; adds up to the former 4.4 uA with ai_en high, LSB 4.5 mV at ss to 6.8 mV at ff
+Xbias_fast_switch bias_fast ai_off cascode_bias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static control, minimum size
 Xcascode_diode cascode_bias cascode_bias source_bias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; puts the cascode gates about 0.65 V above the units
 Xsource_diode source_bias source_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 ; four units, so each unit carries a quarter of the reference
 Xcascode_decap vss cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 fF against kick from the steering nodes

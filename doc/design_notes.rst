@@ -21,6 +21,7 @@ Pad-side blocks
 - Symptom: with only the tails switched off during calibration, 22 mV appeared between the outputs on every pad edge. Cause: the floating sources coupled each edge through the pair. Fix: the cascode also cuts the pair from the loads, leaving 0.13 mV.
 - Symptom: a Vref step from code 63 to 0 took 123 ns at tt and 167 ns at ss. Cause: weak tap switches near 0.9 V and 3.3 kohm of string at tap 0. Fix: wider lvt tap switches and 2.0 pF of decap, giving 84 ns at ss.
 - Symptom: the write driver deck printed a figure with no value. Cause: the second operating point replaced the plot that held the first vector. Fix: each figure is printed right after its own operating point.
+- Symptom: under mismatch, cal_short left up to 8.9 mV between the comparator inputs while the pad toggled. Cause: the dummies and the load mismatch drove different currents through a short of about 500 ohm, and a plain short would have needed about 28 ohm, which cut the front end's bandwidth. Fix: during calibration a shared PMOS header switches the loads off, a replica branch sets the common mode, and two clamps of about 1 kohm tie both outputs to it with no DC current. The residual is 0.5 to 0.6 mV, and the front-end bandwidth rose from 2.7 to 3.1 GHz at tt, because less capacitance hangs on the outputs.
 
 Comparator
 ----------
@@ -30,6 +31,8 @@ Comparator
 - Symptom: with the trim units switched off while cks was low, codes 0 and 63 moved the threshold by only 5 and 8 mV, and in the wrong direction. Cause: the units' inner nodes float up while off, so the first 150 ps of unit current only discharges them, while the steering switches add their capacitance to the side they select. Fix: the units run all the time, as in the first cut, and the mirror ratio went from 1:16 to 1:4 for about 0.9 uA a unit. The threshold is now monotonic in the code. The reference was then raised so the range covers h1 (114 mV at tt) with room for mismatch: the step is 4.6, 5.0 and 5.7 mV at ss, tt and ff.
 - Symptom: the slicer path bench at ss measured 842 ps whenever the previous bit had changed, against about 430 ps otherwise, and each slow decision made the next phase slower. Cause: the select gate of mux_sr had 0.42 um series pull-downs driving about 40 fF of stack gates, so select settled about 560 ps after the previous bit, well after the comparators had decided. Fix: the select gate and its inverter were widened to 1.5 um series pull-downs and 3 um pull-ups; select now settles within 30 ps of CKS and every case takes 396 to 434 ps at ss.
 - Symptom: the slicer path bench printed an input of 20.2 mV for a 20 mV setting. Cause: comparator kickback through the 500 ohm source. Fix: the bench drives 19.5 mV, which keeps the printed input under the 20 mV of the row and errs toward a longer delay.
+- Symptom: a comparator's threshold after a 0 sat 12 to 25 mV above its threshold after a 1, so slicer_offset read 21 mV on one mismatch sample. Cause: CKL is low for only 0.6 ns at 1.6 Gb/s, and 60 to 90 mV of the last decision was still across outp and outn at the next CKS edge. Fix: equalisers gated by ckl across the outputs and across the latch nodes, and output resets of 1 um. The difference is now 0.4 to 1.0 mV with ai_en high and 1.6 to 3.4 mV with ai_en low on four mismatch samples, and slicer_path at ss went from 437 to 423 ps.
+- Symptom: with ai_en low the trim step was 8.6 to 9.2 mV at tt. Cause: without the active-inductor load the same trim current moves the threshold further. Fix: the trim reference is split into two xhigh_po legs, and ai_en low switches one off. The step is 4.6, 5.2 and 6.8 mV at ss, tt and ff with ai_en high, and 4.7, 5.5 and 7.5 mV with ai_en low. The ff step stays above the plan's 6 mV, as it already was in this bench setup, because the reference follows the resistor corner.
 
 Retimer
 -------
@@ -50,3 +53,21 @@ Logic
 - Symptom: the second read centring passed at every delay code on the model. Cause: with h1 applied, the loop-unrolled DFE decides correctly even at the data crossing, because h1 exceeds the ISI there. Fix: a later centring that finds no unclipped window keeps the earlier delay, provided that code still passes.
 - Symptom: on a wide eye the h1 sweep picked code 31 and the final trims saturated. Cause: the passing h1 window ran into the end of the DAC range. Fix: an h1 code whose final trims saturate counts as failing. On an eye wider than the DAC range the window is still clipped at code 0, so the chosen h1 sits above the eye's own h1 (14 codes against 52 mV on the synthetic model). Any code inside the window passes the PRBS check.
 - Symptom: the clk200-side flops stayed unknown in the logic bench. Cause: the bench started rst_n low, so the asynchronous reset never saw an edge in Icarus. Fix: the bench starts rst_n high and then pulls it low. The RTL did not change.
+
+Link model and aggressor lane
+-----------------------------
+
+- Symptom: the clock-path delay from characterise.clock_delay read one UI long (7.88 ns against 7.26 ns at ss, code 0). Cause: it paired the first CKS edge with the first strobe crossing, and the first crossing after rst fires none. Fix: the model's block runs pair each CKS edge with the launch two crossings later, checked by counting 214 CKS edges for 216 strobe edges.
+- Symptom: the trim-step deck put the comparator's systematic offset at +17 to +20 mV, while the lane's own clocks gave 0 to +5 mV. Cause: the deck's bench clocks differ from phase_gen's edges. Fix: the model takes only the step from that deck and measures the offset in the lane with trim ladders.
+- Symptom: under cal_short the comparator offset differs from its live offset by 0.5 to 1 LSB at tt and 2 to 3 LSB at ss. Cause: the calibration dummies hold the slicer input at 1.55 V, against 1.24 V with live data. Fix: none yet. The model carries the difference in its residual offset (7.8 mV at tt, 13.3 mV at ss).
+- Symptom: the model stage at ff stopped with no window, and at tt a model with a larger decap also did. Cause: the eye is so wide that a PRBS7 sweep fails on one or a few codes only, so the range holds one closed region, or a closed region falls between two codes. Fix: see the read-centring note under Logic.
+- Symptom: in the lane, bit 0 of a read after an idle gap came out wrong at ss (1 error in 18 bits). Cause: the trained CKS lands 4 UI after its own strobe edge at ss, and the first edge after rst fires none, so two preamble periods give no sampling edge for bit 0. Fix: a read carries three strobe periods of preamble, which passes at ss, tt and ff.
+- Symptom: CKS1 and CKS3 fired during every flush (14 edges over two flushes). Cause: phase_gen gates CKS with ckb, which idles high while the divider runs from flush_ck. Fix: none needed, because the comparators then sample the idle bus and no read bit changes (0 errors in 26 flushed bits). The review table records it under C5.
+- Symptom: the flush check fired because flush_en rose while the last strobe edge was still on its way. Cause: that edge reaches the divider about 7 ns after its launch at the DRAM. Fix: the flush starts at least 20 ns after the controller ends the read, and lasts at least 7 flush_ck periods, the retimer's depth for a burst that ends with DQS low.
+
+Offset calibration bench
+------------------------
+
+- Symptom: d_cosim garbled the sequencer's outputs and then hung. Cause: a port wider than 32 bits. Fix: the outputs are split into two ports, each mapped MSB first to its node list.
+- Symptom: a second transient in the same deck failed with "This VVP simulation has already run and can not be reused". Cause: an Icarus simulation under d_cosim runs once. Fix: calibration and the residual measurement (a level search of the pad) run in one transient.
+- Symptom: the sequencer never left reset. Cause: its inputs start at 0 and rst_n started low, so the asynchronous reset saw no edge. Fix: rst_n starts high, falls and is released.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run.
+The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, or from the link model built from schematic block runs where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The strobe passes four or five CMOS stages that the data never sees, about 0.53 UI late at tt and 0.4 to 0.8 UI over the corners, so a fixed design samples near the next data crossing.
      - high
      - 6-bit strobe_delay after strobe_rx, set by read centring in the logic, wrapping to the next bit; bit slip in the deserialiser.
-     - ``lane_quiet`` prints ``sampling_offset_ui`` (CKS instant against the slicer-input eye centre) with codes derived from its own clock-path and front-end runs: 0.023 UI at tt on the schematic. The logic's read-centring case is not built yet.
+     - ``lane`` prints ``sampling_offset_ui`` on codes that the logic trained on the corner's model: -0.103 UI at ss and -0.084 UI at tt on the schematic. The logic bench checks read centring against the model's eye centre.
    * - 2
      - CKL taken from the divider lags CKS by 120 to 250 ps at ss, so the comparator path measured from CKS is 680 to 810 ps.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Seven aggressors step about 176 mA at ff through 0.3 nH in VDDQ and VSS; 1 nF of plain decap rings near 200 MHz with Q of 15 to 60, and PRBS15 builds the ring about 3x.
      - high
      - Damped decap (series R near sqrt(L/C)), Vref decap split between VDDQ and VSS, aggressor noise superposed over PRBS15 in the model, worst 127-bit segment played in the lane.
-     - Model bench ``ssn_peak_mv`` and ``ssn_q`` at every corner. Not run: the model and the aggressor lane bench are not built yet.
+     - ``model`` prints ``ssn_peak_mv`` and ``ssn_q``: 64 mV and 0.98 at tt, 61 mV and 0.76 at ss (model from schematic block runs). ``lane`` plays the worst 127-bit segment with all seven aggressors and passes at ss and tt; its die-supply noise is 237 mV peak to peak at ss. A damping resistor drawn ten times too small (planted fault) lowers the margin at ss from 0.33 UI to 0.
    * - 5
      - With the logic clocked from the strobe, time-outs never fire before the first read and registers stay unknown at power-up.
      - high
      - Free-running clk_ctrl with asynchronous reset for registers, sequencers and time-outs; clk200 only for the deserialiser, checkers and counters.
-     - Logic bench case that stops clk200 mid-sweep; Icarus reset test with clk200 held still. Not run: the logic is not built yet.
+     - ``logic`` stops clk200 in the middle of a sweep and before any read (the time-out fires and the status names it) and runs the Icarus reset test with clk200 held still: 0 unknown outputs, 379 checks, 0 failures.
    * - 6
      - At ss the pad's low level is 0.65 V, leaving about 0.1 V for a tail, so the input stage compresses on every edge and a single pulse response mispredicts the eye.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The lane has no mismatch, so codes found on the model come back near 32 and a slip in code routing or in the force_sel sense passes every row; the 0.8 Gb/s mode changes each offset.
      - medium
      - slicer_offset trims through offset_cal itself on every mismatch sample, ai_en high and low; a write to ai_en or the rate clears the calibration status.
-     - ``slicer_offset`` row with a planted force_sel swap. Not run: offset_cal is not built yet.
+     - ``slicer_offset`` trims one phase's comparators through offset_cal in Icarus (d_cosim), behind input_stage with the pad toggling, with ai_en high and low. ``logic`` clears the calibration status on a write to ai_en or the rate. The planted force_sel swap is not built, because force_sel comes from the deck's own sequencer in slicer_offset.
    * - 8
      - An 8 mV DAC step leaves only 4 mV of the 12 mV offset limit for DNL, vote noise and the shift between cal_short and live data, because a plain binary search can stop a whole LSB away.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - About 50 mV of rail moves CKS by about 40 ps at ss in step with the aggressors, and the model added SSN as voltage only.
      - medium
      - The aggressor bench records the CKS edge shift and the model carries it as deterministic jitter; local decap at phase_gen.
-     - Lane bench CKS spread against the model. Not run: the aggressor lane bench and the model are not built yet.
+     - ``lane`` prints the measured CKS spread under the aggressors beside the model's shift at the trained code: 122 ps peak to peak against a model shift of 61 ps at ss, 131 ps against 66 ps at tt. Both are twice the plan's 0.05 UI, and the model carries the measured shift into ``timing_margin_ui``.
    * - 11
      - q and clk200 leave on the same edge, and the logic's clock tree lands the capture edge just after q changes; the retimer dividers could start on opposite edges.
      - medium
@@ -70,43 +70,43 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R2.1
      - An isolated 8-bit read leaves its last bits in the retimer and deserialiser when the strobe stops, since every stage after the slicer runs from the strobe and the postamble gives about half a cycle.
      - high
-     - Not built yet. The logic must feed the divider a flush clock for the pipeline's depth after the last strobe edge and before rst, and a test must check one finite read with a stopped strobe at the FIFO output.
-     - Logic bench case with one finite read. Not built yet.
+     - The logic drives flush_en and flush_ck after the last strobe edge for the flush register's periods (16 by default; the transistor retimer empties in 7), then asserts rst.
+     - ``logic`` reads one finite 8-bit read with the strobe stopped after it and finds all 8 bits at the FIFO. ``lane`` flushes one finite read through the transistor retimer with 7 flush_ck periods: 0 errors in 26 bits at ss, tt and ff.
    * - R2.2
      - At ss each edge samples the next bit after read centring, and a self-synchronising PRBS checker passes at all 16 slip values, so training cannot choose the bit slip.
      - high
-     - Not built yet. After the final centring, training must read a known word whose rotations all differ and step each bit's slip until it matches, with a time-out.
-     - Logic bench case with serial data at several wraps. Not built yet.
+     - After the last read centring, training reads a known word whose 16 rotations all differ (0x11b7) and steps each bit's slip until it matches, with a time-out; a later centring that moves the delay by more than half a UI sets the slip again.
+     - ``logic`` plays serial data at wraps 0, 1 and 2 and recentres after 0.6 UI of clock drift; the slip is found each time.
    * - R2.3
      - Calibration runs during reads, so the pad carries data while cal_short is on, and an input pair that still steers its current leaves about 23 mV between outp and outn.
      - high
      - input_stage isolates the pair from the loads during cal_short and feeds both loads equal currents from matched sinks.
-     - ``cal_short`` bench with a toggling pad (residual at most 1 mV). The slicer_offset deck must also hold input_stage, its switch and a toggling pad; not built yet.
+     - ``slicer_offset`` holds input_stage with cal_short on and a 34 ohm driver toggling the pad. Without mismatch the comparator inputs stay within 0.3 mV; on two mismatch samples they differed by 8.9 and 1.7 mV, because the short is about 500 ohm across 272 ohm loads.
    * - R2.4
      - A read that ends with 0 leaves it in the S-R latch, so the first bit of the next read, after an idle (high) bus, is sliced with the wrong h1 threshold and loses 2 x h1 of margin.
      - high
      - mux_sr has an rst port that presets q to 1, the idle level, while rst is held.
-     - Not run yet as a lane case: a read that follows an idle gap and a final 0.
+     - ``lane`` runs a read that ends in 0, asserts rst over an idle gap and starts the next read with 0, 1. With two preamble periods bit 0 was lost at ss (1 error in 18 bits). With three it passes at ss, tt and ff.
    * - R2.5
      - A DQ line that returns only zeros passes training, because a self-synchronising checker predicts 0 from 0 and every delay and Vref code passes.
      - high
-     - Not built yet. prbs_check must count an error whenever a run of zeros reaches the PRBS order.
-     - Logic bench case with an all-zero serial input that must fail training. Not built yet.
+     - prbs_check counts an error whenever a run of equal bits is longer than the PRBS order, held off over the idle-high preamble.
+     - ``logic`` drives an all-zero line and a stuck-high line, and training fails on each; clean PRBS7, PRBS15 and inverted PRBS7 pass with no error.
    * - R2.6
      - Training does not find the h1 code, so a lane bench that derives h1 at its own corner uses a code that a chip could not know.
      - medium
-     - Not built yet. The lane benches at other corners must use the single h1 and boost codes that the datasheet gives, or training must sweep h1 under the PRBS check.
-     - Aggressor lane bench at every corner with the datasheet's codes. Not built yet; ``lane_quiet`` runs at tt only.
+     - Training sweeps h1 under the PRBS check at its trained delay and Vref; the register value is its start and can override it.
+     - ``model`` and ``lane`` use the h1 code that training found on each corner's model (15 at tt, 14 at ss), with boost at its one register value (0).
    * - R3.1
      - The clock path is 0.4 to 0.8 UI late at delay code 0, so after read centring every strobe edge samples the next bit. With a preamble that has no strobe edge, bit 0 of a burst is never sliced, and bit 1 is sliced with the preset level as its history instead of bit 0.
      - high
-     - A read must carry a toggling preamble of at least one strobe period with DQ idle before bit 0, so the first CKS samples an idle UI and the preset is exact. The datasheet and the training guide must state it.
-     - ``lane_quiet`` runs a 16 UI toggling preamble with DQ idle. A read after an idle gap that starts 0, 1 with the shortest preamble is not built yet.
+     - A read carries a toggling preamble of three strobe periods with DQ idle high before bit 0. The plan's two periods served a wrap of up to 3 UI, and ss needs 4.
+     - ``lane``'s read after an idle gap: the trained CKS at ss lands 4 UI after its own strobe edge, so two periods of preamble left bit 0 unsampled (1 error in 18 bits). A read now carries three strobe periods of preamble, and the case passes at ss, tt and ff.
    * - R3.2
      - While rst holds the divider (ph180 = ph270 = 1) and the pair idles (ckb high), cks3 and ckl3 stay high, so phase 3's first stages conduct through the whole gap and its latch never resets. A stale 0 held there fights the mux_sr preset and wins at release.
      - medium
      - iq_divider holds all four phases low while rst is high, so every cks and ckl is low and every comparator sits in reset. The logic asserts rst between reads.
-     - ``lane_quiet`` prints ``reset_clock_max_v``, the highest cks or ckl while rst is held with the pair idle: 0.3 uV at tt on the schematic, so every comparator sits in reset. The check that q0 to q3 read 1 after release belongs to the lane case of finding R2.4 and is not built yet.
+     - ``lane_quiet`` prints ``reset_clock_max_v`` (0.3 uV at tt). ``lane``'s idle-gap case checks that every mux_sr output reads 1 after rst; at ss the last four sampling edges of a read already see the idle bus, so no latch holds a 0 there, and tt and ff each check one.
    * - R3.3
      - lane_quiet took its h1 trims from one pulse response, which the compressing input stage does not give: a 0 in ones and a 1 in zeros give different h1, and neither is the midpoint of the levels after each history.
      - medium
@@ -117,3 +117,28 @@ The plan was reviewed before any design work by readers who had no part in it an
      - low
      - Each trim code is rounded from 31.5 plus its own threshold over the LSB.
      - ``lane_quiet`` derives its codes this way; run at tt.
+   * - C1
+     - A run-length rule that fires when a run reaches the PRBS order flags every clean period, because a maximal-length sequence holds one run as long as its order.
+     - high
+     - Error only when a run is longer than the order, held off over the idle-high preamble.
+     - ``logic``: clean PRBS7 and PRBS15 pass with zero errors, an all-zero and a stuck-high line fail training. The planted fault that fires at the order is caught (32 failed checks).
+   * - C2
+     - At ss code 0 already samples late, so the widest window is clipped at the start of the range and a one-period preamble gives a single sampling edge before bit 0.
+     - high
+     - Read centring takes the earliest unclipped window, ties to the lower code, and reports w; a read carries a preamble of three strobe periods (see R3.1).
+     - ``logic`` reports w; ``lane``'s idle-gap case at ss with the shortest preamble.
+   * - C3
+     - A slip set before the last centring is wrong once the eye widens and the centre moves by a whole UI.
+     - high
+     - The slip is set after the last centring, and again when a centring moves the delay by more than half a UI.
+     - ``logic`` case with an eye that widens between the two centrings.
+   * - C4
+     - The CKS shift from SSN, taken before training, belongs to a shorter path than the trained one.
+     - medium
+     - The CKS-edge response is taken at the trained delay code: train, then measure, then compute the margin.
+     - ``model`` measures the shift at the trained code (68 ps at tt, 64 ps at ss); the model refuses any other code.
+   * - C5
+     - The flush clock had no way into the divider, so an isolated read still lost its last word.
+     - medium
+     - iq_divider takes flush_ck and flush_en; the divider alone switches to it.
+     - ``logic`` finite-read case; ``lane`` flushes one read through the transistor retimer (0 errors in 26 bits at every corner). CKS1 and CKS3 fire during the flush, because phase_gen gates with ckb, which idles high; the comparators then sample the idle bus, which changes no read bit.

@@ -101,13 +101,13 @@ Registers
      - [7:0] words a read (8), [11:8] hold-off in retimer words (4)
    * - 0x07
      - flush
-     - [7:0] flush clock periods (16), [12:8] run time-out as a power of two of clk_ctrl cycles (20)
+     - [7:0] flush clock periods (16), [12:8] run time-out as a power of two of clk_ctrl cycles (20), [15:13] flush wait in clk_ctrl cycles (2)
    * - 0x08
      - known word
      - [15:0] word for the bit slip, all 16 rotations distinct (0x11b7)
    * - 0x09
      - half UI
-     - [5:0] delay codes in half a UI, for recentring (20)
+     - [5:0] delay codes in half a UI, which bound the centre of a clipped window (20)
    * - 0x10 + b
      - Vref
      - [5:0] Vref code of DQ bit b (32)
@@ -132,11 +132,13 @@ Status bits: [0] busy, [1] done, [2] passed, [3] cal_done, [4] a comparator is f
 Read protocol
 -------------
 
-Training raises ``read_request`` with the pattern and length. The controller answers with ``read_active``, and the logic releases ``divider_rst`` on the next cycle. The controller starts the strobe once the reset is low. The read carries a toggling preamble of two strobe periods with DQ idle high, then the burst. Because the first strobe edge after release fires no CKS, the trained delay can wrap by up to three UI and the DFE history still starts on idle bits.
+Training raises ``read_request`` with the pattern and length. The controller answers with ``read_active``, and the logic releases ``divider_rst`` on the next cycle. The controller starts the strobe once the reset is low. The read carries a toggling preamble of three strobe periods with DQ idle high, then the burst.
 
-After the last strobe edge the controller drops ``read_active``. The logic then raises ``flush_en`` with ``flush_ck`` low, toggles ``flush_ck`` for the flush register's periods (each clk_ctrl cycle is half a period), lowers ``flush_en`` with ``flush_ck`` low and asserts ``divider_rst`` again. The flush moves the last words through retimer and deserialiser, so every bit of a finite read reaches the FIFO. A read that the controller starts on its own, outside training, follows the same protocol and delivers read-length words of every DQ bit through the FIFO, the first one starting at bit 0 of the burst.
+The first strobe edge after release fires no CKS, and the CKS that an edge fires samples a bit w whole UI later than the edge's own bit. In the link model of the schematic w is 3 at tt and 4 at ss at the trained code, and a straight line through ss codes 0 and 28 reaches 5 at code 63. With six preamble edges the first CKS still samples an idle bit, or bit 0 with the mux preset to 1 as its history, as long as w is 5 or less. In the schematic ss lane a two-period preamble lost bit 0 of a read after an idle gap (1 error in 18 bits), and three periods gave none.
 
-On the clk200 side a read is counted in retimer words from the release. The checker and the vote counters start at the hold-off, the checker stops after twice the read length, and the results cross back once that word is counted. Word k of the deserialiser is bits ``16k + slip`` to ``16k + slip + 15`` of the captured stream. With the two-period preamble and one retimer word of latency, the slip that starts word 0 at burst bit 0 is 12 minus the wrap.
+After the last strobe edge the controller drops ``read_active``. That edge reaches the divider about 7 ns after its launch, and an edge that arrives under ``flush_en`` would clock the divider out of turn. The logic therefore waits the flush wait (2 cycles, 20 ns) after it first samples ``read_active`` low. It then raises ``flush_en`` with ``flush_ck`` low, toggles ``flush_ck`` for the flush register's periods (each clk_ctrl cycle is half a period), lowers ``flush_en`` with ``flush_ck`` low and asserts ``divider_rst`` again. The transistor retimer and deserialiser empty after 7 periods at every corner (a burst that ends with DQS low is the worst case), so the flush length must stay at 7 or more, and the default is 16. A read that the controller starts on its own, outside training, follows the same protocol and delivers read-length words of every DQ bit through the FIFO, the first one starting at bit 0 of the burst.
+
+On the clk200 side a read is counted in retimer words from the release. The checker and the vote counters start at the hold-off, the checker stops after twice the read length, and the results cross back once that word is counted. The PRBS15 checker needs 15 bits of burst ahead of its first checked word, so the hold-off must be at least 4 words with the three-period preamble and one retimer word of latency. Word k of the deserialiser is bits ``16k + slip`` to ``16k + slip + 15`` of the captured stream, so the slip that starts word 0 at burst bit 0 is 14 minus w.
 
 Training
 --------
@@ -144,19 +146,29 @@ Training
 A write of 1 to control bit 0 runs, in order:
 
 - Offset calibration. With ``cal_short``, ``force_en`` and each side in turn forced, the eight ``offset_cal`` instances search all four phases at once. Each trial code is one read, and the vote counters take the majority of the first 15 decisions of each phase. The search floors, so the residual offset lies between 0 and one LSB. A comparator whose search ends at a rail is flagged, and calibration still ends.
-- Read centring over the 64 delay codes at the h1 register's code. A code passes when every bit locks with no error. The centre of the earliest window that neither end of the range clips is taken, ties to the lower code, and runs of fewer than two codes are ignored. The clock path puts code 0 between the closing edge of one eye and the centre of the next, so the first window belongs to the next bit and the wrap is one plus the windows before the chosen one.
+- Read centring over the 64 delay codes at the h1 register's code. A code passes when every bit locks with no error, and runs of fewer than two passing codes are ignored. The centre of the earliest window that neither end of the range clips is taken. When every window touches an end, as at ff where the range is about 1.3 UI and holds one crossing, the widest window is taken instead, ties to the lower code. A clipped window wider than a UI still hides a crossing that fell between two codes, so its centre is placed no further than the half-UI register from its unclipped edge. The wrap register counts windows from code 0, the first as 1, so it tells the relative whole UI of the chosen window and not w itself.
 - Vref training, every bit at once over the 64 codes, at the centre of each bit's widest passing window.
 - The h1 sweep over the 64 codes, at the centre of the widest passing window. A code whose trims saturate counts as failing. The final trim is the calibration code plus h1 on side a and minus h1 on side b, saturated, with status bit 5 when any saturates. Control bit 2 skips the sweep and keeps the h1 register.
-- Read centring again. With the DFE running, an eye can stay open through the crossings. A centring that then finds no window keeps the earlier delay as long as that code still passes.
-- The bit slip. Every bit reads the known word from slip 0 and steps its own slip after each read in which any of its words differs, up to 16 reads.
+- Read centring again. With the DFE running, an eye can stay open through the crossings. A centring that then finds no unclipped window keeps the earlier delay as long as that code still passes, and otherwise takes the widest window as above.
+- The bit slip. Every bit reads the known word from its present slip and steps its own slip, modulo 16, after each read in which any of its words differs, up to 16 reads.
 
-Control bit 1 runs read centring alone and sets the slip again when the delay moves by more than the half-UI register or the wrap changes. The whole run ends after the run time-out, and a sequencer never waits on clk200 without the read time-out behind it.
+Control bit 1 runs read centring alone and then the slip search, so an unchanged slip costs one known-word read. A drift of the clock path by more than half a UI can move the sampled bit while the delay moves by less than half a UI and the wrap register stays the same, which is why the slip is always checked. The whole run ends after the run time-out, and a sequencer never waits on clk200 without the read time-out behind it.
 
-The trace below comes from ``doc/plot_training.py``: the RTL trained in Icarus on ``LinkModel.synthetic()`` (model, no transistor run). The second centring passes at every code on this model, so the delay of the first is kept.
+The trace below comes from ``doc/plot_training.py``: the RTL trained in Icarus on the link model of the tt block figures in ``tests/cases/block_figures_tt.json`` (model built from the schematic's tt model bench). The first centring fails only at code 10, because the crossing near code 49 falls between two codes, so the widest window is bounded by half a UI from code 11 and code 31 is chosen (wrap 2). The runner leaves the half-UI register at its reset value of 20 codes at every corner, as a chip's firmware would, because it has no measure of the delay step (19 codes to half a UI at tt). Vref comes out at 31 or 32, h1 at 15 and every slip at 11. The same runner on the tt figures with a 1.3 UI range (the ff geometry, codes 0 to 36 and 42 to 63 passing) chooses code 19 with wrap 1 and slip 12.
 
 .. image:: training_trace.png
 
 Verification
 ------------
 
-``benches/logic.py`` runs the cases of ``benches/logic/test_logic.py`` against ``LinkModel.synthetic()``, with per-bit offsets (8 mV rms, fixed seed) and skews. It checks the calibration codes against each comparator's offset within one code, the centring, Vref and h1 codes against the model's noise-free sweeps within two codes, the wrap and every slip exactly, and that every read whose outcome the model is sure of comes out that way in the logic. It also covers clean PRBS7, PRBS15 and inverted PRBS7, one finite 8-bit read, a comparator beyond the DAC's range, a strobe that stops or never arrives, all-zero and stuck-high lines, bits with different wraps and a recentring after clock drift, writes to the mode register, the run time-out and a reset with clk200 held still. ``tests/faults/logic_run_length.patch`` makes the run-length rule fire at the PRBS order, and the bench fails on it.
+``benches/logic.py`` runs the cases of ``benches/logic/test_logic.py`` against the link model of the tt block figures, with per-bit offsets (8 mV rms, fixed seed) and skews. The stand-in for strobe, divider and retimer plays the three-period preamble, delays every strobe edge by 7 ns on its way to the divider and counts any edge that arrives under ``flush_en``, any change of ``flush_en`` while the strobe or ``flush_ck`` is high, and any ``flush_en`` that rises less than 20 ns after ``read_active`` falls. The bench checks the calibration codes against each comparator's offset within one code, the centring, Vref and h1 codes against the model's noise-free sweeps within two codes, the wrap and every slip exactly, and that every read whose outcome the model is sure of comes out that way in the logic.
+
+It also covers clean PRBS7, PRBS15 and inverted PRBS7, one finite 8-bit read, a flush without its wait, a comparator beyond the DAC's range, a strobe that stops or never arrives, all-zero and stuck-high lines, writes to the mode register, the run time-out and a reset with clk200 held still. Three cases need a geometry that the tt model does not have:
+
+- bits whose w runs from 0 to 4 and from 1 to 5 after a 0.6 UI drift of the clock path, with a recentring before and after the drift,
+- an eye that widens between the two centrings (the synthetic model with 24 ps codes), so that the second centring moves the delay by a whole UI,
+- the ff geometry, a 1.3 UI range with one crossing inside, where the chosen delay must lie within four codes of the centre of its eye.
+
+A further case trains eight equal bits with no skew on the tt model. Its first sweep steps over the crossing near code 49, and the delay must come from the half-UI bound and lie within four codes of the eye centre.
+
+``tests/faults/logic_run_length.patch`` makes the run-length rule fire at the PRBS order, and the bench fails on it.

@@ -12,8 +12,10 @@ from PIL import Image  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from chrono_slice import training  # noqa: E402
+from chrono_slice import link, training  # noqa: E402
 from chrono_slice.model import LinkModel  # noqa: E402
+
+FIGURES = ROOT / "tests" / "cases" / "block_figures_tt.json"
 
 
 def by_code(record):
@@ -22,12 +24,12 @@ def by_code(record):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Training trace of the RTL on the synthetic link model")
+    parser = argparse.ArgumentParser(description="Training trace of the RTL on the link model of the tt block figures")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "plot_training")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "training_trace.png")
     args = parser.parse_args()
 
-    trained = training.train(LinkModel.synthetic(), args.folder)
+    trained = training.train(LinkModel.from_figures(link.read_figures(FIGURES)), args.folder)
     trace = trained.trace
 
     figure, (delay_axes, vref_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
@@ -51,7 +53,7 @@ def main():
     vref_axes.set_xlabel("Vref code")
     vref_axes.set_ylabel("errors of one read, each bit")
 
-    figure.suptitle("Training on the synthetic tt model (RTL in Icarus, chrono_slice.training)", fontsize=10)
+    figure.suptitle("Training on the tt link model from schematic block figures (RTL in Icarus)", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output)
     plt.close(figure)

@@ -7,6 +7,7 @@ module read_control #(
   input  logic       start,         // training read, one-cycle pulse
   input  logic       read_active,   // from the controller: high from the read's start to after its last strobe edge
   input  logic [7:0] flush_cycles,
+  input  logic [2:0] flush_wait,    // cycles from read_active seen low to flush_en
   input  logic       result_valid,  // results of the read have crossed over
   output logic       read_request,
   output logic       divider_rst,
@@ -21,6 +22,7 @@ module read_control #(
     StIdle,
     StRequest,
     StOpen,
+    StWait,
     StFlushOn,
     StFlush,
     StFlushOff,
@@ -31,6 +33,7 @@ module read_control #(
   logic                   training_q, training_d;
   logic                   seen_q, seen_d;       // results arrived during this read
   logic [7:0]             periods_q, periods_d;
+  logic [2:0]             wait_q, wait_d;
   logic [TimeoutBits-1:0] timer_q, timer_d;
   logic                   request_d, divider_rst_d, flush_en_d, flush_ck_d, done_d, timed_out_d;
   logic                   expired;
@@ -42,6 +45,7 @@ module read_control #(
     training_d    = training_q;
     seen_d        = seen_q || result_valid;
     periods_d     = periods_q;
+    wait_d        = wait_q;
     timer_d       = state_q == StIdle ? '0 : timer_q + 1'b1;
     request_d     = read_request;
     divider_rst_d = divider_rst;
@@ -73,7 +77,20 @@ module read_control #(
       end
 
       StOpen: begin
-        if (!read_active) begin
+        if (!read_active && flush_wait == '0) begin
+          state_d    = StFlushOn;
+          flush_en_d = 1'b1;
+        end else if (!read_active) begin
+          state_d = StWait;
+          wait_d  = flush_wait - 1'b1;
+        end
+      end
+
+      // The last strobe edge reaches the divider about 7 ns after read_active falls, and an edge that
+      // arrives under flush_en would clock the divider out of turn, so flush_en waits out its transit
+      StWait: begin
+        wait_d = wait_q - 1'b1;
+        if (wait_q == '0) begin
           state_d    = StFlushOn;
           flush_en_d = 1'b1;
         end
@@ -131,6 +148,7 @@ module read_control #(
       training_q   <= 1'b0;
       seen_q       <= 1'b0;
       periods_q    <= '0;
+      wait_q       <= '0;
       timer_q      <= '0;
       read_request <= 1'b0;
       divider_rst  <= 1'b1;
@@ -143,6 +161,7 @@ module read_control #(
       training_q   <= training_d;
       seen_q       <= seen_d;
       periods_q    <= periods_d;
+      wait_q       <= wait_d;
       timer_q      <= timer_d;
       read_request <= request_d;
       divider_rst  <= divider_rst_d;

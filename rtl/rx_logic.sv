@@ -48,6 +48,7 @@ module rx_logic #(
   logic [5:0]                h1_code, half_ui_codes;
   logic [3:0]                hold_off;
   logic [7:0]                flush_cycles;
+  logic [2:0]                flush_wait;
   logic [4:0]                run_timeout;
   logic [15:0]               known_word;
   logic [Bits*4-1:0]         slip;
@@ -111,6 +112,7 @@ module rx_logic #(
     .read_length       (read_length),
     .hold_off          (hold_off),
     .flush_cycles      (flush_cycles),
+    .flush_wait        (flush_wait),
     .run_timeout       (run_timeout),
     .known_word        (known_word),
     .half_ui_codes     (half_ui_codes),
@@ -150,6 +152,7 @@ module rx_logic #(
     .known_word       (known_word),
     .read_length      (read_length),
     .half_ui_codes    (half_ui_codes),
+    .slip_start       (slip),
     .read_start       (read_start),
     .read_known       (read_known),
     .read_busy        (read_busy),
@@ -225,6 +228,7 @@ module rx_logic #(
     .start        (read_start),
     .read_active  (read_active),
     .flush_cycles (flush_cycles),
+    .flush_wait   (flush_wait),
     .result_valid (result_valid),
     .read_request (read_request),
     .divider_rst  (divider_rst),

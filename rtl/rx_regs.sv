@@ -28,6 +28,7 @@ module rx_regs #(
   output logic [7:0]                read_length,
   output logic [3:0]                hold_off,
   output logic [7:0]                flush_cycles,
+  output logic [2:0]                flush_wait,
   output logic [4:0]                run_timeout,
   output logic [15:0]               known_word,
   output logic [5:0]                half_ui_codes,
@@ -95,7 +96,8 @@ module rx_regs #(
       strobe_delay_code <= '0;
       read_length       <= 8'd8;
       hold_off          <= 4'd4;
-      flush_cycles      <= 8'd16;
+      flush_cycles      <= 8'd16;      // the retimer and deserialiser empty in 7
+      flush_wait        <= 3'd2;       // 20 ns, past the last strobe edge's transit to the divider
       run_timeout       <= 5'd20;
       known_word        <= 16'h11b7;   // its 16 rotations all differ
       half_ui_codes     <= 6'd20;      // 0.5 UI at 16 ps a code
@@ -115,7 +117,7 @@ module rx_regs #(
           AddrMode:     {rate, ai_en} <= reg_write_data[1:0];
           AddrDelay:    strobe_delay_code <= reg_write_data[5:0];
           AddrRead:     {hold_off, read_length} <= reg_write_data[11:0];
-          AddrFlush:    {run_timeout, flush_cycles} <= reg_write_data[12:0];
+          AddrFlush:    {flush_wait, run_timeout, flush_cycles} <= reg_write_data;
           AddrKnown:    known_word <= reg_write_data;
           AddrHalfUi:   half_ui_codes <= reg_write_data[5:0];
           default: begin
@@ -154,7 +156,7 @@ module rx_regs #(
       AddrMode:     reg_read_data = {14'd0, rate, ai_en};
       AddrDelay:    reg_read_data = {6'd0, wrap, 2'b00, strobe_delay_code};
       AddrRead:     reg_read_data = {4'd0, hold_off, read_length};
-      AddrFlush:    reg_read_data = {3'd0, run_timeout, flush_cycles};
+      AddrFlush:    reg_read_data = {flush_wait, run_timeout, flush_cycles};
       AddrKnown:    reg_read_data = known_word;
       AddrHalfUi:   reg_read_data = {10'd0, half_ui_codes};
       default: begin

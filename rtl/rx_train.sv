@@ -16,6 +16,7 @@ module rx_train #(
   input  logic [15:0]               known_word,
   input  logic [7:0]                read_length,
   input  logic [5:0]                half_ui_codes,
+  input  logic [Bits*4-1:0]         slip_start,      // the slip search starts from the register's slips
 
   // Reads
   output logic                      read_start,
@@ -103,7 +104,6 @@ module rx_train #(
   stage_e              stage_q, stage_d;
   logic [5:0]          code_q, code_d;
   logic                second_q, second_d;       // in the second centring, or a recentring
-  logic                only_centre_q, only_centre_d;
   logic                side_q, side_d;
   logic [Bits-1:0]     finished_q, finished_d;
   logic [Bits*48-1:0]  cal_q, cal_d;
@@ -115,8 +115,6 @@ module rx_train #(
   logic [8:0]          words_q, words_d;
   logic [3:0]          tries_q, tries_d;
   logic [2:0]          settle_q, settle_d;
-  logic [5:0]          slip_delay_q, slip_delay_d;   // delay and wrap at which the slip was set
-  logic [1:0]          slip_wrap_q, slip_wrap_d;
   logic [5:0]          delay_q, delay_d;
   logic [1:0]          wrap_q, wrap_d;
   logic [31:0]         run_timer_q;
@@ -128,7 +126,7 @@ module rx_train #(
   logic no_slip_q, no_slip_d, run_out_q, run_out_d;
 
   // Sweep engines
-  logic             centre_clear, centre_step, centre_found;
+  logic             centre_clear, centre_step, centre_found, centre_clipped;
   logic [5:0]       centre_code;
   logic [1:0]       centre_wrap;
   logic             vref_clear, vref_step;
@@ -150,15 +148,17 @@ module rx_train #(
   assign byte_pass = &bit_pass;
 
   read_centre u_centre (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .clear  (centre_clear),
-    .step   (centre_step),
-    .code   (code_q),
-    .pass   (byte_pass),
-    .found  (centre_found),
-    .centre (centre_code),
-    .wrap   (centre_wrap)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .clear   (centre_clear),
+    .step    (centre_step),
+    .code    (code_q),
+    .pass    (byte_pass),
+    .half_ui (half_ui_codes),
+    .found   (centre_found),
+    .clipped (centre_clipped),
+    .centre  (centre_code),
+    .wrap    (centre_wrap)
   );
 
   vref_train #(.Bits(Bits)) u_vref (
@@ -228,13 +228,12 @@ module rx_train #(
   // NEXT STATE
   always_comb begin
     logic       ended;        // the read in flight has ended, one way or the other
-    logic [6:0] moved;
+    logic       keep;         // a later centring keeps the earlier delay
 
     state_d       = state_q;
     stage_d       = stage_q;
     code_d        = code_q;
     second_d      = second_q;
-    only_centre_d = only_centre_q;
     side_d        = side_q;
     finished_d    = finished_q;
     cal_d         = cal_q;
@@ -246,8 +245,6 @@ module rx_train #(
     words_d       = words_q;
     tries_d       = tries_q;
     settle_d      = settle_q;
-    slip_delay_d  = slip_delay_q;
-    slip_wrap_d   = slip_wrap_q;
     delay_d       = delay_q;
     wrap_d        = wrap_q;
     done_d        = done_q;
@@ -284,7 +281,7 @@ module rx_train #(
     new_slip      = slip_q;
 
     ended = read_done || read_timed_out;
-    moved = delay_q > slip_delay_q ? 7'(delay_q - slip_delay_q) : 7'(slip_delay_q - delay_q);
+    keep  = 1'b0;
 
     case (state_q)
       StIdle: begin
@@ -296,24 +293,22 @@ module rx_train #(
           h1_d        = h1_start;
           cal_done_d  = 1'b0;
         end else if (recentre) begin
-          state_d       = StCentre;
-          stage_d       = StageRecentre;
-          second_d      = 1'b1;
-          only_centre_d = 1'b1;
-          code_d        = '0;
-          centre_clear  = 1'b1;
-          lock_seen_d   = '0;
+          state_d      = StCentre;
+          stage_d      = StageRecentre;
+          second_d     = 1'b1;
+          code_d       = '0;
+          centre_clear = 1'b1;
+          lock_seen_d  = '0;
         end
         if (train || recentre) begin
-          only_centre_d = recentre && !train;
-          done_d        = 1'b0;
-          passed_d      = 1'b0;
-          overflow_d    = 1'b0;
-          no_strobe_d   = 1'b0;
-          no_lock_d     = 1'b0;
-          no_window_d   = 1'b0;
-          no_slip_d     = 1'b0;
-          run_out_d     = 1'b0;
+          done_d      = 1'b0;
+          passed_d    = 1'b0;
+          overflow_d  = 1'b0;
+          no_strobe_d = 1'b0;
+          no_lock_d   = 1'b0;
+          no_window_d = 1'b0;
+          no_slip_d   = 1'b0;
+          run_out_d   = 1'b0;
         end
       end
 
@@ -403,15 +398,16 @@ module rx_train #(
         end
       end
 
-      // With the DFE running, an eye can stay open through the crossings, so a later centring that finds
-      // no window keeps the delay found before, as long as that code still passes
+      // With the DFE running, an eye can stay open through the crossings, so a later centring that finds no
+      // unclipped window keeps the delay found before, as long as that code still passes
       StCentreEnd: begin
-        if (!centre_found && !(second_q && kept_pass_q)) begin
+        keep = second_q && kept_pass_q && (!centre_found || centre_clipped);
+        if (!centre_found && !keep) begin
           no_window_d = 1'b1;
           no_lock_d   = lock_seen_q != '1;
           state_d     = StFail;
         end else begin
-          if (centre_found) begin
+          if (!keep) begin
             delay_d = centre_code;
             wrap_d  = centre_wrap;
           end
@@ -422,19 +418,11 @@ module rx_train #(
             stage_d    = StageVref;
             vref_clear = 1'b1;
             state_d    = StVref;
-          end else if (!only_centre_q) begin
+          end else begin
+            // A drift of the clock path can move the sampled bit while the delay moves by less than half
+            // a UI and the wrap stays, so every later centring checks the slip with a known-word read
             stage_d = StageSlip;
             state_d = StSlip;
-          end else begin
-            // A later centring that moves the delay by more than half a UI, or changes the wrap, samples
-            // other bits of the burst, so the slip is set again
-            moved = delay_d > slip_delay_q ? 7'(delay_d - slip_delay_q) : 7'(slip_delay_q - delay_d);
-            if (moved > 7'(half_ui_codes) || wrap_d != slip_wrap_q) begin
-              stage_d = StageSlip;
-              state_d = StSlip;
-            end else begin
-              state_d = StDone;
-            end
           end
         end
       end
@@ -531,11 +519,11 @@ module rx_train #(
       end
 
       // BIT SLIP
+      // The search steps each bit's slip up from where it stands, modulo 16, so an unchanged slip costs
+      // one read
       StSlip: begin
-        slip_d     = '0;
+        slip_d     = slip_start;
         tries_d    = '0;
-        load_slip  = 1'b1;
-        new_slip   = '0;
         mismatch_d = '0;
         words_d    = '0;
         read_start = 1'b1;
@@ -563,9 +551,7 @@ module rx_train #(
       StSlipJudge: begin
         if (words_q != 9'(read_length)) mismatch_d = '1;
         if (mismatch_d == '0) begin
-          slip_delay_d = delay_q;
-          slip_wrap_d  = wrap_q;
-          state_d      = StDone;
+          state_d = StDone;
         end else if (tries_q == 4'd15) begin
           no_slip_d = 1'b1;
           state_d   = StFail;
@@ -622,7 +608,6 @@ module rx_train #(
       stage_q       <= StageIdle;
       code_q        <= '0;
       second_q      <= 1'b0;
-      only_centre_q <= 1'b0;
       side_q        <= 1'b0;
       finished_q    <= '0;
       cal_q         <= {(Bits * 4){6'd31, 6'd32}};
@@ -635,8 +620,6 @@ module rx_train #(
       words_q       <= '0;
       tries_q       <= '0;
       settle_q      <= '0;
-      slip_delay_q  <= '0;
-      slip_wrap_q   <= '0;
       delay_q       <= '0;
       wrap_q        <= '0;
       done_q        <= 1'b0;
@@ -653,7 +636,6 @@ module rx_train #(
       stage_q       <= stage_d;
       code_q        <= code_d;
       second_q      <= second_d;
-      only_centre_q <= only_centre_d;
       side_q        <= side_d;
       finished_q    <= finished_d;
       cal_q         <= cal_d;
@@ -666,8 +648,6 @@ module rx_train #(
       words_q       <= words_d;
       tries_q       <= tries_d;
       settle_q      <= settle_d;
-      slip_delay_q  <= slip_delay_d;
-      slip_wrap_q   <= slip_wrap_d;
       delay_q       <= delay_d;
       wrap_q        <= wrap_d;
       done_q        <= done_d;

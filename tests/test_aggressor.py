@@ -188,9 +188,9 @@ def test_protocol_keeps_its_own_timing_rules():
     # Both reads end on the divider step that takes longest to reach the logic
     for read in (aggressor.READ_A, aggressor.READ_B):
         assert (aggressor.PREAMBLE + read.size - 1) % 8 == 6
-    # Read A ends in zeros and read B starts 0, 1 after the two-period preamble
+    # Read A ends in zeros and read B starts 0, 1 after the three-period preamble
     dq = np.array(case.stimulus.dq_bits)
-    assert list(dq[aggressor.PREAMBLE + 20:aggressor.PREAMBLE + 26]) == [0] * 6
+    assert list(dq[aggressor.PREAMBLE + 18:aggressor.PREAMBLE + 24]) == [0] * 6
     assert list(dq[case.first_b:case.first_b + aggressor.PREAMBLE + 2]) == [1] * aggressor.PREAMBLE + [0, 1]
 
 

@@ -11,7 +11,7 @@ from chrono_slice.model import ORDER
 BITS = 8
 PHASES = 4
 SIDES = "ab"
-PREAMBLE_PERIODS = 2      # strobe periods with DQ idle ahead of bit 0
+PREAMBLE_PERIODS = 3      # strobe periods with DQ idle ahead of bit 0
 RETIMER_LATENCY = 1       # clk200 words from a sampled bit to its word at q
 IDLE_BITS = 64            # idle-high bits ahead of every read, longer than the model's ISI reach
 CLOCK_PS = 10_000         # clk_ctrl
@@ -20,6 +20,8 @@ SURE_SIGMAS = 4           # a decision this many vote-noise sigmas past min_inpu
 
 # REGISTER MAP
 CONTROL, STATUS, H1, FRONT_END, MODE, DELAY, READ, FLUSH, KNOWN, HALF_UI = range(10)
+HALF_UI_CODES = 20
+FLUSH_PERIODS, FLUSH_WAIT = 16, 2
 VREF, SLIP, ERRORS, FLAGS, TRIM, CAL = 0x10, 0x18, 0x20, 0x28, 0x40, 0x80
 START, RECENTRE, SKIP_H1, ORDER15, INVERT = 1, 2, 4, 8, 16
 
@@ -67,6 +69,25 @@ def earliest_window(passes, min_width=2):
     return None
 
 
+def centring_window(passes, min_width=2, half_ui=HALF_UI_CODES):
+    """Centre, wrap and clipped flag that read centring gives: the earliest unclipped window, else the widest,
+    whose centre lies no further than half_ui codes from its unclipped edge."""
+    found = earliest_window(passes, min_width)
+    if found is not None:
+        return found[0], found[1], False
+    windows = [run for run in runs(passes) if run[1] - run[0] + 1 >= min_width]
+    if not windows:
+        return None
+    index = max(range(len(windows)), key=lambda i: (windows[i][1] - windows[i][0], -i))
+    first, last = windows[index]
+    centre = first + (last - first) // 2
+    if first > 0:
+        centre = min(centre, first + half_ui)
+    elif last < len(passes) - 1:
+        centre = max(centre, last - half_ui)
+    return centre, index + 1, True
+
+
 def widest_window(passes):
     """Centre of the widest window, the earlier one on a tie, or None."""
     windows = runs(passes)
@@ -81,7 +102,7 @@ def widest_window(passes):
 class Lane:
     """The analog lane as the logic sees it: strobe, slicer, comparators and retimer, from a LinkModel."""
 
-    def __init__(self, model, seed=1, offset_spread=8e-3, skews=None, wraps=None, known_word=0x11B7):
+    def __init__(self, model, seed=1, offset_spread=8e-3, skews=None, wraps=None, known_word=0x11B7, supply=False):
         self.model = model
         self.rng = np.random.default_rng(seed)
         self.skews = np.zeros(BITS) if skews is None else np.asarray(skews, dtype=float)
@@ -92,6 +113,8 @@ class Lane:
         self.strobe_reads = None              # reads after which the strobe stops
         self.known_word = known_word
         self.noise = True
+        # The byte's other bits play PRBS during training reads, so their supply noise reaches every slicer
+        self.supply = model.supply_noise() if supply else None
         self.reads = 0
 
         # Model tables at the position grid, checked against slicer_input by the bench
@@ -164,7 +187,7 @@ class Lane:
         edges = 2 * PREAMBLE_PERIODS + count
         live = self.strobe_reads is None or self.reads < self.strobe_reads
         if self.strobe_reads is not None and self.reads == self.strobe_reads:
-            edges //= 2
+            edges = edges // 4 * 2
             live = True
         self.reads += 1
         if not live:
@@ -193,6 +216,11 @@ class Lane:
             truth[b, sampled] = lines[b, index]
             if not codes["cal_short"]:
                 inputs[b, sampled] = self.slicer_inputs(lines[b], index, positions[b], codes["vref"][b])
+        if self.supply is not None and not codes["cal_short"]:
+            start = int(self.rng.integers(0, self.supply.shape[0]))
+            rows = (start + sampled) % self.supply.shape[0]
+            for b in range(BITS):
+                inputs[b, sampled] += self._at(self.supply[rows], self.positions, positions[b])
 
         # THRESHOLDS
         thresholds = np.empty((BITS, PHASES, 2))
@@ -270,7 +298,12 @@ class Bench:
         await ClockCycles(dut.clk_ctrl, 4)
         await FallingEdge(dut.clk_ctrl)
         dut.rst_n.value = 1
+        self.clear_protocol()
         await ClockCycles(dut.clk_ctrl, 2)
+
+    def clear_protocol(self):
+        for name in ("edges_under_flush", "flush_en_while_high", "early_flush"):
+            getattr(self.dut, name).value = 0
 
     async def write(self, address, data):
         dut = self.dut
@@ -391,7 +424,7 @@ class Bench:
             for b in range(BITS):
                 await self.write(VREF + b, vref_start)
         if run_timeout is not None:
-            await self.write(FLUSH, (run_timeout << 8) | 16)
+            await self.write(FLUSH, FLUSH_WAIT << 13 | run_timeout << 8 | FLUSH_PERIODS)
         self.reads.clear()
         await self.write(CONTROL, START | control)
         return await self.finish(settle_ns)

@@ -29,17 +29,28 @@ module lane_tb;
 
   // LANE STAND-IN
   // The testbench writes words[e], the retimer word captured on the e-th rising clk200 edge after reset,
-  // to the file named by +words= and toggles load, then sets strobe_edges and toggles strobe_go. clk200
-  // rises on divider edge 8e + 4 and q changes on its falling edges, as the retimer launches it.
+  // to the file named by +words= and toggles load, then sets strobe_edges and toggles strobe_go. Each
+  // strobe edge reaches the divider transit_ps after its launch. clk200 rises on divider edge 8e + 4 and
+  // q changes on its falling edges, as the retimer launches it.
   logic [Bits*8-1:0]  words [1024];
   string              words_file;
   logic               load = 1'b0;
   int                 ui_ps        = 625;
+  int                 transit_ps   = 7000;
   int                 strobe_edges = 0;
   logic               strobe_go    = 1'b0;
   logic               strobe_busy  = 1'b0;
   logic               clk_ctrl_run = 1'b1;
   int                 divider_edges = 0;
+  int                 launched     = 0;
+  int                 arrived      = 0;
+  logic               ck           = 1'b0;   // strobe at the divider
+
+  // Protocol faults seen at the divider
+  int                 edges_under_flush = 0;
+  int                 flush_en_while_high = 0;
+  int                 early_flush = 0;
+  realtime            read_active_fell = 0;
 
   task automatic advance();
     divider_edges = divider_edges + 1;
@@ -62,13 +73,31 @@ module lane_tb;
     if (divider_edges == 0) q = words[0];
     for (int n = 0; n < strobe_edges; n++) begin
       #(ui_ps);
-      if (!divider_rst) advance();
+      launched = launched + 1;
+      arrived <= #(transit_ps) launched;
     end
+    #(transit_ps);
     strobe_busy = 1'b0;
+  end
+
+  always @(arrived) begin
+    ck = ~ck;
+    if (flush_en) edges_under_flush = edges_under_flush + 1;
+    if (!divider_rst && !flush_en) advance();
   end
 
   always @(flush_ck) begin
     if (flush_en && !divider_rst) advance();
+  end
+
+  always @(flush_en) begin
+    if (ck || flush_ck) flush_en_while_high = flush_en_while_high + 1;
+  end
+
+  always @(negedge read_active) read_active_fell = $realtime;
+
+  always @(posedge flush_en) begin
+    if ($realtime - read_active_fell < 20000) early_flush = early_flush + 1;
   end
 
   always @(posedge divider_rst) begin

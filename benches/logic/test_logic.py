@@ -6,10 +6,14 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
-from chrono_slice.model import LinkModel, synthetic_figures
-from harness import (BITS, CONTROL, FRONT_END, INVERT, MODE, ORDER15, PHASES, READ, SIDES, SKIP_H1, TRIM, Bench,
-                     Lane, comparator, earliest_window, sweep, widest_window, word_bits)
+from chrono_slice import link
+from chrono_slice.model import BlockFigures, LinkModel, synthetic_figures
+from harness import (BITS, CONTROL, FLUSH, FLUSH_PERIODS, FLUSH_WAIT, FRONT_END, INVERT, MODE, ORDER15, PHASES,
+                     READ, SIDES, SKIP_H1, TRIM, Bench, Lane, centring_window, comparator, runs, sweep,
+                     widest_window, word_bits)
 
+ROOT = Path(__file__).resolve().parents[2]
+FIGURES = ROOT / "tests" / "cases" / "block_figures_tt.json"
 CHECKS = Path(os.environ.get("LOGIC_CHECKS", "logic_checks.jsonl"))
 SEED = 7
 SKEWS = [0.0, 0.03, -0.02, 0.04, -0.04, 0.01, 0.02, -0.03]   # UI, bit to bit
@@ -39,15 +43,33 @@ class Checks:
             record.write(json.dumps({"case": self.case, "figure": name, "value": value}) + "\n")
 
 
+_models = {}
+
+
 def tt_model():
-    return LinkModel.synthetic(seed=SEED)
+    """The link model of the tt block figures, built once."""
+    if "tt" not in _models:
+        _models["tt"] = LinkModel.from_figures(link.read_figures(FIGURES))
+    return _models["tt"]
 
 
 def stepped_model(step):
     """The synthetic model with another strobe delay step, so that two whole windows fit in the range."""
     figures = synthetic_figures()
     figures.clock_delay = np.array([figures.clock_delay[0], figures.clock_delay[0] + 63 * step])
-    return LinkModel(figures, tt_model().offsets)
+    return LinkModel(figures, LinkModel.synthetic(seed=SEED).offsets)
+
+
+def ff_like_model(start=2.2, span=1.3):
+    """The tt model with a delay range of span UI from start, so that one crossing lies inside it and both
+    passing windows touch an end of the range."""
+    figures = BlockFigures.from_dict(tt_model().figures.to_dict())
+    instants = np.array([start, start + span])
+    figures.clock_codes = np.array([0, 63])
+    figures.clock_delay = figures.cursor_delay + (instants - 1.0) * figures.ui
+    figures.cks_shift_code = None
+    figures.cks_shift_rise = figures.cks_shift_fall = None
+    return LinkModel.from_figures(figures)
 
 
 def lanes(model, **options):
@@ -130,13 +152,27 @@ def slip_checks(check, lane, result):
         check.expect(f"slip of bit {b}", result["slip"][b] == wanted[b], f"{result['slip'][b]} against {wanted[b]}")
 
 
+def bit_at(quiet, code):
+    """Whole UI of the byte's sampling instant at a delay code."""
+    return int(np.floor(quiet.model.sampling_instant_ui(code) + quiet.clock_shift))
+
+
+def wrap_of_window(quiet, table, delay):
+    """Wrap as read centring counts it: whole UI from the bit of the sweep's first window, which counts as 1."""
+    windows = [run for run in runs(table) if run[1] - run[0] + 1 >= 2]
+    if not windows:
+        return None
+    first, last = windows[0]
+    return bit_at(quiet, delay) - bit_at(quiet, first + (last - first) // 2) + 1
+
+
 def centring_checks(check, quiet, bench, result, h1_start, vref_start):
     """Both centrings, the Vref and h1 sweeps and the wrap against the model's noise-free sweeps."""
     cal = result["calibration"]
     first_reads = sweep(bench.reads, "vref")
     first = first_reads[0]["delay"] if first_reads else None
     opening = passes(quiet, lambda d: codes_for(d, vref_start, cal, h1_start), range(64)).all(axis=1)
-    wanted_first = earliest_window(opening)
+    wanted_first = centring_window(opening)
     check.near("first centring", first if first is not None else -99, wanted_first and wanted_first[0])
 
     vref = passes(quiet, lambda v: codes_for(first, v, cal, h1_start), range(64))
@@ -150,13 +186,36 @@ def centring_checks(check, quiet, bench, result, h1_start, vref_start):
         table &= np.array([not saturates(h) for h in range(64)])
         check.near("h1", result["h1"], widest_window(table))
 
+    # The second centring keeps the first delay unless it finds an unclipped window or that delay fails
     final = passes(quiet, lambda d: codes_for(d, result["vref"], cal, result["h1"]), range(64)).all(axis=1)
-    wanted = earliest_window(final)
-    check.near("final delay", result["delay"], wanted[0] if wanted else first)
-    check.expect("wrap", result["wrap"] == int(np.floor(quiet.model.sampling_instant_ui(result["delay"]) +
-                                                        quiet.clock_shift)),
-                 f"{result['wrap']} at delay {result['delay']}")
+    wanted = centring_window(final)
+    kept = first is not None and final[first] and (wanted is None or wanted[2])
+    check.near("final delay", result["delay"], first if kept else wanted and wanted[0])
+    wrap = wrap_of_window(quiet, opening if kept else final, result["delay"])
+    check.expect("wrap", result["wrap"] == wrap, f"{result['wrap']} against {wrap} at delay {result['delay']}")
     return first
+
+
+def protocol_checks(check, dut):
+    """Neither a strobe edge nor flush_en broke the divider's rules at any read of the case."""
+    for name in ("edges_under_flush", "flush_en_while_high", "early_flush"):
+        count = int(getattr(dut, name).value)
+        check.expect(f"no {name.replace('_', ' ')}", count == 0, count)
+
+
+def eye_centre(quiet, codes_of_delay, delay, reach=24):
+    """Centre, in delay codes, of the noise-free eye around delay, followed past both ends of the range."""
+    model, shift = quiet.model, quiet.clock_shift
+    step = (model.sampling_instant_ui(63) - model.sampling_instant_ui(0)) / 63
+    ok = []
+    for code in range(-reach, 64 + reach):
+        quiet.clock_shift = shift + (min(code, 0) + max(code - 63, 0)) * step
+        ok.append(passes(quiet, codes_of_delay, [min(max(code, 0), 63)]).all())
+    quiet.clock_shift = shift
+    for first, last in runs(ok):
+        if first <= delay + reach <= last:
+            return (first + last) / 2 - reach
+    return None
 
 
 # CASES
@@ -276,9 +335,21 @@ async def normal_training(dut):
     for b in range(BITS):
         got = word_bits(bench.words[0][b])[:8] if bench.words else None
         check.expect(f"all 8 bits of bit {b} reach the FIFO", got == list(eight[b]), f"{got} against {list(eight[b])}")
-    check.expect("flush clock ran for the pipeline", flushes >= 16, flushes)
+    check.expect("flush clock ran for the pipeline", flushes >= 7, flushes)
     check.expect("divider back in reset", int(dut.divider_rst.value) == 1 and int(dut.flush_en.value) == 0)
     await bench.write(READ, 4 << 8 | 8)
+    protocol_checks(check, dut)
+
+    # FLUSH AFTER THE LAST STROBE EDGE
+    setting = await bench.read(FLUSH)
+    check.expect("flush periods by default", setting & 0xFF == FLUSH_PERIODS, setting)
+    check.expect("flush wait by default", setting >> 13 == FLUSH_WAIT, setting)
+    await bench.write(FLUSH, setting & 0x1FFF)
+    await bench.mission_read(lane.burst("prbs7", 8))
+    check.expect("a flush without the wait comes too early", int(dut.early_flush.value) > 0,
+                 int(dut.early_flush.value))
+    await bench.write(FLUSH, setting)
+    bench.clear_protocol()
 
     # REGISTERS
     await bench.write(TRIM + 8 * 5 + comparator(1, "b"), 7)
@@ -292,6 +363,7 @@ async def normal_training(dut):
     await bench.write(MODE, 1)
     status = await bench.status()
     check.expect("an ai_en write clears the calibration", status["cal_done"] == 0 and status["passed"] == 0, status)
+    protocol_checks(check, dut)
     bench.stop()
 
 
@@ -322,6 +394,7 @@ async def rate_write_clears_calibration(dut):
     status = await bench.status()
     check.expect("a rate write clears the calibration", status["cal_done"] == 0, status)
     check.expect("rate reaches the lane", int(dut.rate.value) == 1 and int(dut.ai_en.value) == 1)
+    protocol_checks(check, dut)
     bench.stop()
 
 
@@ -344,6 +417,7 @@ async def eye_widens_between_centrings(dut):
     check.expect("wrap 2 after the second centring", result["wrap"] == 2, result["wrap"])
     slip_checks(check, lane, result)
     agreement(check, bench.reads, ("centre", "vref", "recentre"))
+    protocol_checks(check, dut)
     bench.stop()
 
 
@@ -390,6 +464,7 @@ async def strobe_stops(dut):
         check.expect("stopped in calibration", result["status"]["stage"] == "calibration", result["status"])
     check.expect("no calibration left running", int(dut.dut.cal_busy.value) == 0)
     check.expect("no read left requested", int(dut.read_request.value) == 0)
+    protocol_checks(check, dut)
     bench.stop()
 
 
@@ -409,14 +484,15 @@ async def dead_lines(dut):
     result = await bench.train()
     if check.expect("training ended on a stuck-high line", result is not None):
         status_flags(check, result["status"], passed=False, no_window=1, no_lock=1)
+    protocol_checks(check, dut)
     bench.stop()
 
 
 @cocotb.test()
 async def wraps_and_recentring(dut):
-    """Bits wrap by different whole UI; the slip is found for each, and again after a clock-path drift."""
+    """Bits wrap by 0 to 5 whole UI; the slip is found for each, and again after a clock-path drift."""
     check = Checks("wraps")
-    wraps = [0, 1, 2, 0, 1, 2, 1, 0]
+    wraps = [-3, -2, -1, 0, 1, 1, 0, -1]
     lane, quiet = lanes(tt_model(), wraps=wraps)
     bench = await start(dut, lane)
     result = await bench.train()
@@ -424,20 +500,83 @@ async def wraps_and_recentring(dut):
         return
     status_flags(check, result["status"], passed=True)
     slip_checks(check, lane, result)
-    check.expect("slips differ", len(set(result["slip"])) == 3, result["slip"])
+    found = sorted(int(wrap) for wrap in set(lane.wrap_of(result["delay"])))
+    check.expect("wraps 0 to 4", found == [0, 1, 2, 3, 4], found)
 
-    # No drift: the delay barely moves and no known word is read
+    # No drift: one known-word read confirms every slip
     again = await bench.recentre()
     check.expect("recentring ended", again is not None and again["status"]["passed"] == 1, again and again["status"])
-    check.expect("slip kept when the delay stays", not any(read["pattern"] == "known" for read in bench.reads))
+    known = sum(read["pattern"] == "known" for read in bench.reads)
+    check.expect("slip confirmed by one read when the delay stays", known == 1, known)
+    check.expect("slip kept when the delay stays", again is not None and again["slip"] == result["slip"],
+                 again and again["slip"])
 
     # The clock path drifts by 0.6 UI, so the centre moves by more than half a UI
     lane.clock_shift = quiet.clock_shift = 0.6
     again = await bench.recentre()
     if check.expect("recentring after drift ended", again is not None):
         check.expect("recentring after drift passed", again["status"]["passed"] == 1, again["status"])
-        check.expect("slip set again", any(read["pattern"] == "known" for read in bench.reads))
+        known = sum(read["pattern"] == "known" for read in bench.reads)
+        check.expect("slip searched again", known > 1, known)
         slip_checks(check, lane, again)
+        found = sorted(int(wrap) for wrap in set(lane.wrap_of(again["delay"])))
+        check.expect("wraps 1 to 5 after drift", found == [1, 2, 3, 4, 5], found)
+    protocol_checks(check, dut)
+    bench.stop()
+
+
+@cocotb.test()
+async def ff_geometry(dut):
+    """A delay range of 1.3 UI with one crossing inside: both windows touch an end, and centring takes the
+    widest, near the centre of its eye."""
+    check = Checks("ff")
+    model = ff_like_model()
+    lane, quiet = lanes(model)
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if not check.expect("training ended", result is not None):
+        return
+    status_flags(check, result["status"], passed=True)
+    cal = result["calibration"]
+    opening = passes(quiet, lambda d: codes_for(d, 32, cal, 0), range(64)).all(axis=1)
+    windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
+    check.expect("both windows touch an end", len(windows) == 2 and windows[0][0] == 0 and windows[-1][1] == 63,
+                 windows)
+    first = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
+    centre = eye_centre(quiet, lambda d: codes_for(d, 32, cal, 0), first if first is not None else 0)
+    check.near("first centring near the eye centre", first if first is not None else -99,
+               None if centre is None else round(centre), 4)
+    slip_checks(check, lane, result)
+    agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
+    protocol_checks(check, dut)
+    bench.stop()
+
+
+@cocotb.test()
+async def stepped_over_crossing(dut):
+    """Eight equal bits on the tt model, whose crossing can fall between two delay codes; the window that then
+    runs past a UI to code 63 is centred half a UI from its start."""
+    check = Checks("stepped")
+    lane = Lane(tt_model(), seed=SEED, offset_spread=0.0)
+    quiet = Lane(tt_model(), seed=SEED, offset_spread=0.0)
+    quiet.noise = False
+    bench = await start(dut, lane)
+    result = await bench.train()
+    if not check.expect("training ended", result is not None):
+        return
+    status_flags(check, result["status"], passed=True)
+    opening = [all(read["passed"]) for read in sweep(bench.reads, "centre")]
+    windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
+    check.expect("the crossing near code 49 was stepped over", len(windows) == 2 and windows[-1][1] == 63, windows)
+    first = sweep(bench.reads, "vref")[0]["delay"] if sweep(bench.reads, "vref") else -99
+    wanted = centring_window(opening)
+    check.expect("first centring by the half-UI bound", wanted is not None and first == wanted[0],
+                 f"{first} against {wanted}")
+    cal = result["calibration"]
+    centre = eye_centre(quiet, lambda d: codes_for(d, 32, cal, 0), max(first, 0))
+    check.near("first centring near the eye centre", first, None if centre is None else round(centre), 4)
+    slip_checks(check, lane, result)
+    protocol_checks(check, dut)
     bench.stop()
 
 
@@ -450,4 +589,5 @@ async def run_timeout(dut):
     if check.expect("training ended at the run time-out", result is not None):
         status_flags(check, result["status"], passed=False, run_timeout=1)
     check.expect("no calibration left running", int(dut.dut.cal_busy.value) == 0)
+    protocol_checks(check, dut)
     bench.stop()

@@ -19,10 +19,12 @@ async def train_on_model(dut):
     model = LinkModel.from_json(folder / "model.json")
 
     # Every DQ bit carries the model's own comparators, so bit 0 is the lane that the transistors run
-    bench = Bench(dut, Lane(model, seed=settings["seed"], offset_spread=0.0))
+    bench = Bench(dut, Lane(model, seed=settings["seed"], offset_spread=0.0, supply=True))
     await bench.reset()
     bench.start()
     await bench.write(FRONT_END, 1 << 2 | settings["boost"])
+
+    # The half-UI register keeps its reset value, the typical corner's, as a chip's firmware would
     result = await bench.train(h1_start=settings["h1_start"])
     bench.stop()
     if result is None:
