@@ -66,18 +66,22 @@ def _codes(record):
     return {(int(key[0]), key[1]): code for key, code in record.items()}
 
 
-def train(model, folder, bits=8, boost=0, h1_start=None, seed=1):
-    """Train the RTL in Icarus against model; every DQ bit carries the model's comparators."""
+def train(model, folder, bits=8, boost=0, h1_start=None, seed=1, stress=None):
+    """Train the RTL in Icarus against model; every DQ bit carries the model's comparators. stress is the
+    centring's threshold stress in trim codes, None for the register's reset value."""
     if not 1 <= bits <= 8:
         raise ValueError(f"bits must be 1 to 8, not {bits}")
     if not 0 <= boost <= 3:
         raise ValueError(f"boost must be 0 to 3, not {boost}")
+    if stress is not None and not 0 <= stress <= 63:
+        raise ValueError(f"stress must be 0 to 63 trim codes, not {stress}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("result.json", "results.xml"):
         (folder / stale).unlink(missing_ok=True)
     model.to_json(folder / "model.json")
-    (folder / "settings.json").write_text(json.dumps({"boost": boost, "h1_start": h1_start, "seed": seed}))
+    (folder / "settings.json").write_text(json.dumps({"boost": boost, "h1_start": h1_start, "seed": seed,
+                                                         "stress": stress}))
 
     failed = failed_tests(simulate(folder, "test_train"))
     if failed:

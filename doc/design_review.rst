@@ -142,3 +142,18 @@ The plan was reviewed before any design work by readers who had no part in it an
      - medium
      - iq_divider takes flush_ck and flush_en; the divider alone switches to it.
      - ``logic`` finite-read case; ``lane`` flushes one read through the transistor retimer (0 errors in 26 bits at every corner). CKS1 and CKS3 fire during the flush, because phase_gen gates with ckb, which idles high; the comparators then sample the idle bus, which changes no read bit.
+
+Changes to the plan
+-------------------
+
+The second release changed the plan where the transistor runs and the model showed a case it did not hold. Each change is carried by the design now.
+
+- A read carries a toggling preamble of three strobe periods with DQ idle high, not two. At ss the trained CKS lands 4 UI after its own strobe edge, and the first edge after rst fires none.
+- Read centring sweeps the delay codes twice, with every comparator threshold moved up and then down by a stress offset (a register in trim codes, 10 by default, about 50 mV), and passes a code only where both sweeps pass. The eye closes slowly on its trailing side, so the centre of the unstressed window sits late against the eye at 1e-12.
+- When every passing window touches an end of the delay range (at ff the range is about 1.3 UI and holds one crossing), read centring takes the widest window, and the centre of a clipped window lies no further than a half-UI register (20 codes, the tt value) from its unclipped edge. The earliest unclipped window stays the rule whenever one exists.
+- Every read centring after the first is followed by the bit-slip search, not only one that moves the delay by more than half a UI.
+- The flush starts 20 ns after the controller ends the read and lasts at least 7 flush_ck periods. CKS1 and CKS3 fire during the flush, because phase_gen gates CKS with ckb, which idles high, and the comparators then sample the idle bus.
+- Offset calibration floors, and the offset budget carries the whole LSB (no half-LSB step is added).
+- During cal_short the input stage's loads carry no current: a shared header turns off, a replica branch sets the common mode, and clamps with no DC current tie both outputs to it. The matched dummies and the output short are gone.
+- The trim DAC's reference drops by about a third when ai_en is low, so the step stays near the ai_en-high step.
+- The comparator's outputs and latch nodes are equalised while CKL is low, because CKL is low for only 0.6 ns at 1.6 Gb/s.

@@ -36,11 +36,11 @@ def main():
 
     # STROBE DELAY
     codes, errors = by_code(trace["delay_first"])
-    delay_axes.plot(codes, errors, color="tab:blue", marker=".", linewidth=0.8, label="first centring")
+    delay_axes.plot(codes, errors, color="tab:blue", marker=".", linewidth=0.8, label="first centring, both stresses")
     delay_axes.axvline(trace["vref_delay"], color="tab:blue", linestyle="--", linewidth=0.8)
     delay_axes.axvline(trained.delay, color="tab:red", linestyle=":", linewidth=1.0, label=f"chosen {trained.delay}")
     delay_axes.set_xlabel("strobe delay code")
-    delay_axes.set_ylabel("errors of one read, eight bits")
+    delay_axes.set_ylabel("errors of two reads, eight bits")
     delay_axes.legend(fontsize=8)
 
     # VREF

@@ -45,7 +45,7 @@ module rx_logic #(
 
   // Settings
   logic                      train, recentre, mode_written, skip_h1, order15, invert;
-  logic [5:0]                h1_code, half_ui_codes;
+  logic [5:0]                h1_code, half_ui_codes, stress;
   logic [3:0]                hold_off;
   logic [7:0]                flush_cycles;
   logic [2:0]                flush_wait;
@@ -66,6 +66,7 @@ module rx_logic #(
   logic [1:0]                wrap;
   logic [Bits*8-1:0]         flagged;
   logic                      calibrating, cal_side;
+  logic                      stressing, stress_lowered;
 
   // Offset calibration
   logic                      cal_start, cal_vote_done;
@@ -116,6 +117,7 @@ module rx_logic #(
     .run_timeout       (run_timeout),
     .known_word        (known_word),
     .half_ui_codes     (half_ui_codes),
+    .stress            (stress),
     .vref_code         (vref_code),
     .slip              (slip),
     .trim_code         (trim_register),
@@ -152,6 +154,7 @@ module rx_logic #(
     .known_word       (known_word),
     .read_length      (read_length),
     .half_ui_codes    (half_ui_codes),
+    .stress           (stress),
     .slip_start       (slip),
     .read_start       (read_start),
     .read_known       (read_known),
@@ -173,6 +176,8 @@ module rx_logic #(
     .cal_flagged      (cal_flagged),
     .calibrating      (calibrating),
     .cal_side         (cal_side),
+    .stressing        (stressing),
+    .stress_lowered   (stress_lowered),
     .cal_short        (cal_short),
     .force_en         (force_en),
     .force_sel        (force_sel),
@@ -209,9 +214,26 @@ module rx_logic #(
     );
   end
 
-  // Trial codes reach the side under calibration, the other side keeps its register
+  // STRESSED TRIMS
+  function automatic logic [5:0] stressed(logic [5:0] code, logic [5:0] shift, logic lower);
+    logic [6:0] moved;
+    if (lower) begin
+      moved = 7'(code) - 7'(shift);
+      return moved[6] ? 6'd0 : moved[5:0];
+    end
+    moved = 7'(code) + 7'(shift);
+    return moved[6] ? 6'd63 : moved[5:0];
+  endfunction
+
+  // Trial codes reach the side under calibration, the other side keeps its register. Read centring moves
+  // every trim by the stress while the register keeps the codes in force.
   always_comb begin
     trim_code = trim_register;
+    if (stressing) begin
+      for (int c = 0; c < Bits * 8; c++) begin
+        trim_code[6*c +: 6] = stressed(trim_register[6*c +: 6], stress, stress_lowered);
+      end
+    end
     if (calibrating) begin
       for (int b = 0; b < Bits; b++) begin
         for (int k = 0; k < 4; k++) begin

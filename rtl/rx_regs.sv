@@ -32,6 +32,7 @@ module rx_regs #(
   output logic [4:0]                run_timeout,
   output logic [15:0]               known_word,
   output logic [5:0]                half_ui_codes,
+  output logic [5:0]                stress,
   output logic [Bits*6-1:0]         vref_code,
   output logic [Bits*4-1:0]         slip,
   output logic [Bits*48-1:0]        trim_code,       // (8b + 2k + side) * 6
@@ -68,6 +69,7 @@ module rx_regs #(
   localparam logic [7:0] AddrFlush    = 8'h07;
   localparam logic [7:0] AddrKnown    = 8'h08;
   localparam logic [7:0] AddrHalfUi   = 8'h09;
+  localparam logic [7:0] AddrStress   = 8'h0a;
   localparam logic [7:0] AddrVref     = 8'h10;   // + DQ bit
   localparam logic [7:0] AddrSlip     = 8'h18;
   localparam logic [7:0] AddrErrors   = 8'h20;
@@ -101,6 +103,7 @@ module rx_regs #(
       run_timeout       <= 5'd20;
       known_word        <= 16'h11b7;   // its 16 rotations all differ
       half_ui_codes     <= 6'd20;      // 0.5 UI at 16 ps a code
+      stress            <= 6'd10;      // about 50 mV at 5 mV a trim code
       vref_code         <= {Bits{6'd32}};
       slip              <= '0;
       trim_code         <= {(Bits * 4){6'd31, 6'd32}};
@@ -120,6 +123,7 @@ module rx_regs #(
           AddrFlush:    {flush_wait, run_timeout, flush_cycles} <= reg_write_data;
           AddrKnown:    known_word <= reg_write_data;
           AddrHalfUi:   half_ui_codes <= reg_write_data[5:0];
+          AddrStress:   stress <= reg_write_data[5:0];
           default: begin
             for (int b = 0; b < Bits; b++) begin
               if (reg_address == AddrVref + 8'(b)) vref_code[6*b +: 6] <= reg_write_data[5:0];
@@ -159,6 +163,7 @@ module rx_regs #(
       AddrFlush:    reg_read_data = {flush_wait, run_timeout, flush_cycles};
       AddrKnown:    reg_read_data = known_word;
       AddrHalfUi:   reg_read_data = {10'd0, half_ui_codes};
+      AddrStress:   reg_read_data = {10'd0, stress};
       default: begin
         for (int b = 0; b < Bits; b++) begin
           if (reg_address == AddrVref + 8'(b)) reg_read_data = {10'd0, vref_code[6*b +: 6]};

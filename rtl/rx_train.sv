@@ -16,6 +16,7 @@ module rx_train #(
   input  logic [15:0]               known_word,
   input  logic [7:0]                read_length,
   input  logic [5:0]                half_ui_codes,
+  input  logic [5:0]                stress,          // trim codes added to and taken from every threshold in centring
   input  logic [Bits*4-1:0]         slip_start,      // the slip search starts from the register's slips
 
   // Reads
@@ -44,6 +45,10 @@ module rx_train #(
   output logic                      cal_short,
   output logic                      force_en,
   output logic                      force_sel,       // 1 selects side a
+
+  // Centring at a voltage margin
+  output logic                      stressing,
+  output logic                      stress_lowered,  // 0: thresholds raised by stress, 1: lowered
 
   // Register loads
   output logic                      load_delay,
@@ -117,6 +122,8 @@ module rx_train #(
   logic [2:0]          settle_q, settle_d;
   logic [5:0]          delay_q, delay_d;
   logic [1:0]          wrap_q, wrap_d;
+  logic                lowered_q, lowered_d;     // second read of a delay code, thresholds lowered
+  logic                raised_pass_q, raised_pass_d;
   logic [31:0]         run_timer_q;
   logic                run_expired;
 
@@ -136,6 +143,7 @@ module rx_train #(
   logic [5:0]       h1_centre;
   logic [Bits-1:0]  bit_pass;
   logic             byte_pass;
+  logic             centre_pass;     // both reads of a delay code passed
   logic             h1_pass;         // a code whose trims saturate cannot place both thresholds
   logic             kept_pass_q, kept_pass_d;
 
@@ -145,7 +153,8 @@ module rx_train #(
       bit_pass[b] = lock[b] && error_count[ErrorBits*b +: ErrorBits] == '0;
     end
   end
-  assign byte_pass = &bit_pass;
+  assign byte_pass   = &bit_pass;
+  assign centre_pass = byte_pass && (!lowered_q || raised_pass_q);
 
   read_centre u_centre (
     .clk     (clk),
@@ -153,7 +162,7 @@ module rx_train #(
     .clear   (centre_clear),
     .step    (centre_step),
     .code    (code_q),
-    .pass    (byte_pass),
+    .pass    (centre_pass),
     .half_ui (half_ui_codes),
     .found   (centre_found),
     .clipped (centre_clipped),
@@ -247,6 +256,8 @@ module rx_train #(
     settle_d      = settle_q;
     delay_d       = delay_q;
     wrap_d        = wrap_q;
+    lowered_d     = lowered_q;
+    raised_pass_d = raised_pass_q;
     done_d        = done_q;
     passed_d      = passed_q;
     cal_done_d    = cal_done_q && !mode_written;
@@ -378,22 +389,28 @@ module rx_train #(
         state_d    = StCentreRead;
       end
 
+      // Every delay code is read with the thresholds raised by the stress and again with them lowered, and
+      // passes only when both reads do, so the window is that of the eye at a voltage margin
       StCentreRead: begin
         if (ended) begin
-          centre_step = read_done;
           lock_seen_d = lock_seen_q | (read_done ? lock : '0);
-          if (code_q == delay_q) kept_pass_d = read_done && byte_pass;
-          code_d      = code_q + 1'b1;
           if (read_timed_out) begin
             no_strobe_d = 1'b1;
             state_d     = StFail;
           end else if (run_expired) begin
             run_out_d = 1'b1;
             state_d   = StFail;
-          end else if (code_q == 6'd63) begin
-            state_d = StCentreEnd;
+          end else if (stress != '0 && !lowered_q) begin
+            raised_pass_d = byte_pass;
+            lowered_d     = 1'b1;
+            state_d       = StCentre;
           end else begin
-            state_d = StCentre;
+            centre_step = 1'b1;
+            if (code_q == delay_q) kept_pass_d = centre_pass;
+            lowered_d   = 1'b0;
+            code_d      = code_q + 1'b1;
+            if (code_q == 6'd63) state_d = StCentreEnd;
+            else state_d = StCentre;
           end
         end
       end
@@ -599,6 +616,7 @@ module rx_train #(
       end
     end
 
+    if (centre_clear) lowered_d = 1'b0;
     if (mode_written) passed_d = 1'b0;
   end
 
@@ -622,6 +640,8 @@ module rx_train #(
       settle_q      <= '0;
       delay_q       <= '0;
       wrap_q        <= '0;
+      lowered_q     <= 1'b0;
+      raised_pass_q <= 1'b0;
       done_q        <= 1'b0;
       passed_q      <= 1'b0;
       cal_done_q    <= 1'b0;
@@ -650,6 +670,8 @@ module rx_train #(
       settle_q      <= settle_d;
       delay_q       <= delay_d;
       wrap_q        <= wrap_d;
+      lowered_q     <= lowered_d;
+      raised_pass_q <= raised_pass_d;
       done_q        <= done_d;
       passed_q      <= passed_d;
       cal_done_q    <= cal_done_d;
@@ -672,6 +694,8 @@ module rx_train #(
   assign force_sel     = !side_q;
   assign cal_vote_one  = vote_one;
   assign wrap          = wrap_q;
+  assign stressing      = (state_q == StCentre || state_q == StCentreRead) && stress != '0;
+  assign stress_lowered = lowered_q;
   assign cal_code      = cal_q;
   assign flagged       = flagged_q;
 

@@ -66,7 +66,7 @@ def test_ff_geometry_takes_the_widest_window(figures, tmp_path):
     assert trained.slip == [12] * 8
 
 
-@pytest.mark.parametrize("options", [{"bits": 0}, {"bits": 9}, {"boost": 4}])
+@pytest.mark.parametrize("options", [{"bits": 0}, {"bits": 9}, {"boost": 4}, {"stress": -1}, {"stress": 64}])
 def test_train_rejects(tmp_path, options):
     with pytest.raises(ValueError):
         training.train(LinkModel.synthetic(), tmp_path, **options)

@@ -19,8 +19,9 @@ WORDS_FILE = Path(os.environ.get("LANE_WORDS", "lane_words.hex"))
 SURE_SIGMAS = 4           # a decision this many vote-noise sigmas past min_input is taken as certain
 
 # REGISTER MAP
-CONTROL, STATUS, H1, FRONT_END, MODE, DELAY, READ, FLUSH, KNOWN, HALF_UI = range(10)
+CONTROL, STATUS, H1, FRONT_END, MODE, DELAY, READ, FLUSH, KNOWN, HALF_UI, STRESS = range(11)
 HALF_UI_CODES = 20
+STRESS_CODES = 10         # trim codes that read centring adds to and takes from every threshold
 FLUSH_PERIODS, FLUSH_WAIT = 16, 2
 VREF, SLIP, ERRORS, FLAGS, TRIM, CAL = 0x10, 0x18, 0x20, 0x28, 0x40, 0x80
 START, RECENTRE, SKIP_H1, ORDER15, INVERT = 1, 2, 4, 8, 16
@@ -363,7 +364,8 @@ class Bench:
             check = (hold_off, length) if pattern != "known" and not codes["cal_short"] else None
             words, edges, prediction = self.lane.read_words(codes, burst, check)
             self.current = {"stage": status["stage"], "pattern": pattern, "code": int(dut.dut.u_train.code_q.value),
-                            "delay": codes["delay"], "vref": codes["vref"], "prediction": prediction}
+                            "delay": codes["delay"], "vref": codes["vref"], "trims": codes["trims"],
+                            "prediction": prediction}
             await self.play(words, edges)
 
     async def play(self, words, edges):
@@ -462,3 +464,18 @@ class Bench:
 def sweep(reads, stage):
     """Reads of one sweep of the training, in code order."""
     return [read for read in reads if read["stage"] == stage and read["pattern"] != "known"]
+
+
+def merged(reads, stage):
+    """One record a code of a sweep: a centring reads every delay code twice under stress, and the code passes
+    only when both reads do, so errors are summed and passes joined."""
+    codes = []
+    for read in sweep(reads, stage):
+        if codes and codes[-1]["code"] == read["code"]:
+            last = codes[-1]
+            last["errors"] = [a + b for a, b in zip(last["errors"], read["errors"])]
+            last["passed"] = [a and b for a, b in zip(last["passed"], read["passed"])]
+            last["reads"] += 1
+        else:
+            codes.append({**read, "reads": 1})
+    return codes

@@ -9,8 +9,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from chrono_slice import link
 from chrono_slice.model import BlockFigures, LinkModel, synthetic_figures
 from harness import (BITS, CONTROL, FLUSH, FLUSH_PERIODS, FLUSH_WAIT, FRONT_END, INVERT, MODE, ORDER15, PHASES,
-                     READ, SIDES, SKIP_H1, TRIM, Bench, Lane, centring_window, comparator, runs, sweep,
-                     widest_window, word_bits)
+                     READ, SIDES, SKIP_H1, STRESS, STRESS_CODES, TRIM, Bench, Lane, centring_window, comparator,
+                     merged, runs, sweep, widest_window, word_bits)
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ROOT / "tests" / "cases" / "block_figures_tt.json"
@@ -82,9 +82,14 @@ def lanes(model, **options):
 
 # EXPECTED CODES FROM THE MODEL
 
-def codes_for(delay, vref, calibration, h1):
+def codes_for(delay, vref, calibration, h1, stress=0):
+    """Codes at the lane; stress moves every trim after the h1 step, both saturating, as centring does."""
     vref = vref if isinstance(vref, list) else [vref] * BITS
-    trims = [[{"a": min(calibration[b][(k, "a")] + h1, 63), "b": max(calibration[b][(k, "b")] - h1, 0)}
+
+    def moved(code):
+        return int(np.clip(code + stress, 0, 63))
+
+    trims = [[{"a": moved(min(calibration[b][(k, "a")] + h1, 63)), "b": moved(max(calibration[b][(k, "b")] - h1, 0))}
               for k in range(PHASES)] for b in range(BITS)]
     return {"delay": delay, "vref": vref, "trims": trims, "cal_short": 0, "force_en": 0, "force_sel": 0}
 
@@ -97,6 +102,14 @@ def passes(quiet, codes_of_value, values, hold_off=4, length=8):
         _, _, prediction = quiet.read_words(codes, quiet.burst("prbs7", length), (hold_off, length))
         table.append([state == "pass" for state in prediction])
     return np.array(table)
+
+
+def stressed_passes(quiet, codes_of_delay, delays=range(64), stress=STRESS_CODES):
+    """Noise-free pass of the byte at every delay, with the thresholds raised by stress and then lowered."""
+    table = np.ones(len(delays), dtype=bool)
+    for shift in sorted({stress, -stress}):
+        table &= passes(quiet, lambda d: codes_of_delay(d, shift), delays).all(axis=1)
+    return table
 
 
 def agreement(check, reads, stages):
@@ -166,12 +179,12 @@ def wrap_of_window(quiet, table, delay):
     return bit_at(quiet, delay) - bit_at(quiet, first + (last - first) // 2) + 1
 
 
-def centring_checks(check, quiet, bench, result, h1_start, vref_start):
+def centring_checks(check, quiet, bench, result, h1_start, vref_start, stress=STRESS_CODES):
     """Both centrings, the Vref and h1 sweeps and the wrap against the model's noise-free sweeps."""
     cal = result["calibration"]
     first_reads = sweep(bench.reads, "vref")
     first = first_reads[0]["delay"] if first_reads else None
-    opening = passes(quiet, lambda d: codes_for(d, vref_start, cal, h1_start), range(64)).all(axis=1)
+    opening = stressed_passes(quiet, lambda d, s: codes_for(d, vref_start, cal, h1_start, s), stress=stress)
     wanted_first = centring_window(opening)
     check.near("first centring", first if first is not None else -99, wanted_first and wanted_first[0])
 
@@ -187,13 +200,33 @@ def centring_checks(check, quiet, bench, result, h1_start, vref_start):
         check.near("h1", result["h1"], widest_window(table))
 
     # The second centring keeps the first delay unless it finds an unclipped window or that delay fails
-    final = passes(quiet, lambda d: codes_for(d, result["vref"], cal, result["h1"]), range(64)).all(axis=1)
+    final = stressed_passes(quiet, lambda d, s: codes_for(d, result["vref"], cal, result["h1"], s), stress=stress)
     wanted = centring_window(final)
     kept = first is not None and final[first] and (wanted is None or wanted[2])
     check.near("final delay", result["delay"], first if kept else wanted and wanted[0])
     wrap = wrap_of_window(quiet, opening if kept else final, result["delay"])
     check.expect("wrap", result["wrap"] == wrap, f"{result['wrap']} against {wrap} at delay {result['delay']}")
     return first
+
+
+def stress_checks(check, reads, result, stress=STRESS_CODES):
+    """Each centring reads every delay code twice, with every trim moved up by the stress and then down, around
+    the codes in force, and the trims read back unmoved."""
+    for stage in ("centre", "recentre"):
+        codes = merged(reads, stage)
+        check.expect(f"{stage} reads every code twice", len(codes) == 64 and all(c["reads"] == 2 for c in codes),
+                     f"{len(codes)} codes, {sorted({c['reads'] for c in codes})} reads")
+        both = sweep(reads, stage)
+        if len(both) < 2:
+            continue
+        raised, lowered = both[-2:]
+        moved = [(raised["trims"][b][k][side] - lowered["trims"][b][k][side]) for b in range(BITS)
+                 for k in range(PHASES) for side in SIDES]
+        check.expect(f"{stage} trims moved by twice the stress", set(moved) == {2 * stress}, sorted(set(moved)))
+    final = result["trims"]
+    unmoved = all(reads[-1]["trims"][b][k][side] == final[b][(k, side)] for b in range(BITS) for k in range(PHASES)
+                  for side in SIDES)
+    check.expect("trims unmoved after centring", unmoved)
 
 
 def protocol_checks(check, dut):
@@ -203,14 +236,15 @@ def protocol_checks(check, dut):
         check.expect(f"no {name.replace('_', ' ')}", count == 0, count)
 
 
-def eye_centre(quiet, codes_of_delay, delay, reach=24):
-    """Centre, in delay codes, of the noise-free eye around delay, followed past both ends of the range."""
+def eye_centre(quiet, codes_of_delay, delay, reach=24, stress=STRESS_CODES):
+    """Centre, in delay codes, of the noise-free eye at the stress around delay, followed past both ends of
+    the range."""
     model, shift = quiet.model, quiet.clock_shift
     step = (model.sampling_instant_ui(63) - model.sampling_instant_ui(0)) / 63
     ok = []
     for code in range(-reach, 64 + reach):
         quiet.clock_shift = shift + (min(code, 0) + max(code - 63, 0)) * step
-        ok.append(passes(quiet, codes_of_delay, [min(max(code, 0), 63)]).all())
+        ok.append(stressed_passes(quiet, codes_of_delay, [min(max(code, 0), 63)], stress)[0])
     quiet.clock_shift = shift
     for first, last in runs(ok):
         if first <= delay + reach <= last:
@@ -286,6 +320,7 @@ async def normal_training(dut):
     centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
     slip_checks(check, lane, result)
     agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
+    stress_checks(check, bench.reads, result)
 
     # CLEAN PRBS THROUGH THE TRAINED LOGIC
     for name, control, pattern, invert in (("PRBS7", 0, "prbs7", False), ("PRBS15", ORDER15, "prbs15", False),
@@ -352,6 +387,7 @@ async def normal_training(dut):
     bench.clear_protocol()
 
     # REGISTERS
+    check.expect("stress by default", await bench.read(STRESS) == STRESS_CODES)
     await bench.write(TRIM + 8 * 5 + comparator(1, "b"), 7)
     check.expect("trim override read back", await bench.read(TRIM + 8 * 5 + comparator(1, "b")) == 7)
     value = int(dut.trim_code.value) >> 6 * (8 * 5 + comparator(1, "b")) & 63
@@ -543,7 +579,7 @@ async def ff_geometry(dut):
     check.expect("both windows touch an end", len(windows) == 2 and windows[0][0] == 0 and windows[-1][1] == 63,
                  windows)
     first = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
-    centre = eye_centre(quiet, lambda d: codes_for(d, 32, cal, 0), first if first is not None else 0)
+    centre = eye_centre(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), first if first is not None else 0)
     check.near("first centring near the eye centre", first if first is not None else -99,
                None if centre is None else round(centre), 4)
     slip_checks(check, lane, result)
@@ -554,18 +590,21 @@ async def ff_geometry(dut):
 
 @cocotb.test()
 async def stepped_over_crossing(dut):
-    """Eight equal bits on the tt model, whose crossing can fall between two delay codes; the window that then
-    runs past a UI to code 63 is centred half a UI from its start."""
+    """Eight equal bits on the tt model with the stress off, whose crossing can fall between two delay codes;
+    the window that then runs past a UI to code 63 is centred half a UI from its start."""
     check = Checks("stepped")
     lane = Lane(tt_model(), seed=SEED, offset_spread=0.0)
     quiet = Lane(tt_model(), seed=SEED, offset_spread=0.0)
     quiet.noise = False
     bench = await start(dut, lane)
+    await bench.write(STRESS, 0)
     result = await bench.train()
     if not check.expect("training ended", result is not None):
         return
     status_flags(check, result["status"], passed=True)
-    opening = [all(read["passed"]) for read in sweep(bench.reads, "centre")]
+    opening = [all(read["passed"]) for read in merged(bench.reads, "centre")]
+    check.expect("one read a code with the stress off", len(sweep(bench.reads, "centre")) == 64,
+                 len(sweep(bench.reads, "centre")))
     windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
     check.expect("the crossing near code 49 was stepped over", len(windows) == 2 and windows[-1][1] == 63, windows)
     first = sweep(bench.reads, "vref")[0]["delay"] if sweep(bench.reads, "vref") else -99
@@ -573,7 +612,7 @@ async def stepped_over_crossing(dut):
     check.expect("first centring by the half-UI bound", wanted is not None and first == wanted[0],
                  f"{first} against {wanted}")
     cal = result["calibration"]
-    centre = eye_centre(quiet, lambda d: codes_for(d, 32, cal, 0), max(first, 0))
+    centre = eye_centre(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), max(first, 0), stress=0)
     check.near("first centring near the eye centre", first, None if centre is None else round(centre), 4)
     slip_checks(check, lane, result)
     protocol_checks(check, dut)

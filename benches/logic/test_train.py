@@ -5,7 +5,7 @@ from pathlib import Path
 import cocotb
 
 from chrono_slice.model import LinkModel
-from harness import BITS, FRONT_END, Bench, Lane, sweep
+from harness import BITS, FRONT_END, STRESS, Bench, Lane, merged, sweep
 
 
 def keyed(codes):
@@ -23,6 +23,8 @@ async def train_on_model(dut):
     await bench.reset()
     bench.start()
     await bench.write(FRONT_END, 1 << 2 | settings["boost"])
+    if settings["stress"] is not None:
+        await bench.write(STRESS, settings["stress"])
 
     # The half-UI register keeps its reset value, the typical corner's, as a chip's firmware would
     result = await bench.train(h1_start=settings["h1_start"])
@@ -30,8 +32,8 @@ async def train_on_model(dut):
     if result is None:
         raise RuntimeError("training did not end")
 
-    trace = {"delay": {read["delay"]: sum(read["errors"]) for read in sweep(bench.reads, "recentre")},
-             "delay_first": {read["delay"]: sum(read["errors"]) for read in sweep(bench.reads, "centre")},
+    trace = {"delay": {read["delay"]: sum(read["errors"]) for read in merged(bench.reads, "recentre")},
+             "delay_first": {read["delay"]: sum(read["errors"]) for read in merged(bench.reads, "centre")},
              "vref": {read["code"]: read["errors"] for read in sweep(bench.reads, "vref")},
              "h1": {read["code"]: sum(read["errors"]) for read in sweep(bench.reads, "h1")},
              "vref_delay": next((read["delay"] for read in sweep(bench.reads, "vref")), None)}
