@@ -53,6 +53,10 @@ Logic
 - Symptom: the second read centring passed at every delay code on the model. Cause: with h1 applied, the loop-unrolled DFE decides correctly even at the data crossing, because h1 exceeds the ISI there. Fix: a later centring that finds no unclipped window keeps the earlier delay, provided that code still passes.
 - Symptom: on a wide eye the h1 sweep picked code 31 and the final trims saturated. Cause: the passing h1 window ran into the end of the DAC range. Fix: an h1 code whose final trims saturate counts as failing. On an eye wider than the DAC range the window is still clipped at code 0, so the chosen h1 sits above the eye's own h1 (14 codes against 52 mV on the synthetic model). Any code inside the window passes the PRBS check.
 - Symptom: the clk200-side flops stayed unknown in the logic bench. Cause: the bench started rst_n low, so the asynchronous reset never saw an edge in Icarus. Fix: the bench starts rst_n high and then pulls it low. The RTL did not change.
+- Symptom: at ff training ended with no window. Cause: the delay range is about 1.3 UI there and holds one crossing, so both passing windows touch an end and the earliest-unclipped rule finds none. Fix: read centring then takes the widest window, ties to the lower code.
+- Symptom: on the tt model the first centring chose code 37, about 0.18 UI from the eye centre. Cause: the second crossing was narrower than one 16 ps step and fell between two codes, so one clipped window looked wider than a UI. Fix: the centre of a clipped window lies no further than the half-UI register (20 codes, the tt value) from its unclipped edge.
+- Symptom: after 0.6 UI of clock drift every slip was one bit off. Cause: the new window belonged to the next bit while the delay moved by less than half a UI, so the slip search was skipped. Fix: every centring after the first runs the slip search.
+- Symptom: the model's timing margin was 0.28 UI at tt and 0.05 UI at ff with codes from read centring. Cause: the eye rises steeply and closes slowly, so under supply noise, offset and jitter its usable part sits well ahead of the centre of the unstressed PRBS window. Fix: each centring reads every code with the comparator thresholds moved up and down by a stress of 10 codes and passes only where both pass, and the training decisions carry the supply noise of the other bits. On the model this gives 0.42 UI at tt and 0.37 UI at ss. At ff the range starts inside the eye's leading edge and the margin stays near 0.24 UI (open, see the review table).
 
 Link model and aggressor lane
 -----------------------------

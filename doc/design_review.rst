@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, or from the link model built from schematic block runs where it says so.
+The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C, and a reading of the changes made in the second release (listed at the end) found seven, marked R4. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, or from the link model built from schematic block runs where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The strobe passes four or five CMOS stages that the data never sees, about 0.53 UI late at tt and 0.4 to 0.8 UI over the corners, so a fixed design samples near the next data crossing.
      - high
      - 6-bit strobe_delay after strobe_rx, set by read centring in the logic, wrapping to the next bit; bit slip in the deserialiser.
-     - ``lane`` prints ``sampling_offset_ui`` on codes that the logic trained on the corner's model: -0.103 UI at ss and -0.084 UI at tt on the schematic. The logic bench checks read centring against the model's eye centre.
+     - ``lane`` prints ``sampling_offset_ui`` on codes that the logic trained on the corner's model: -0.12, -0.17 and -0.10 UI at ss, tt and ff on the schematic. The stressed read centring places CKS ahead of the eye's geometric centre on purpose (see R4.1 and the changes below). The logic bench checks read centring against the model's eye.
    * - 2
      - CKL taken from the divider lags CKS by 120 to 250 ps at ss, so the comparator path measured from CKS is 680 to 810 ps.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Seven aggressors step about 176 mA at ff through 0.3 nH in VDDQ and VSS; 1 nF of plain decap rings near 200 MHz with Q of 15 to 60, and PRBS15 builds the ring about 3x.
      - high
      - Damped decap (series R near sqrt(L/C)), Vref decap split between VDDQ and VSS, aggressor noise superposed over PRBS15 in the model, worst 127-bit segment played in the lane.
-     - ``model`` prints ``ssn_peak_mv`` and ``ssn_q``: 64 mV and 0.98 at tt, 61 mV and 0.76 at ss (model from schematic block runs). ``lane`` plays the worst 127-bit segment with all seven aggressors and passes at ss and tt; its die-supply noise is 237 mV peak to peak at ss. A damping resistor drawn ten times too small (planted fault) lowers the margin at ss from 0.33 UI to 0.
+     - ``model`` prints ``ssn_peak_mv`` and ``ssn_q``: 60 mV and 0.76 at ss, 67 mV and 0.98 at tt, 76 mV and 1.14 at ff (model from schematic block runs). ``lane`` plays the worst 127-bit segment with all seven aggressors and passes at every corner; its die-supply noise is 230 to 248 mV peak to peak. A damping resistor drawn ten times too small (planted fault) lowered the margin at ss from 0.33 UI to 0 while designing.
    * - 5
      - With the logic clocked from the strobe, time-outs never fire before the first read and registers stay unknown at power-up.
      - high
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The lane has no mismatch, so codes found on the model come back near 32 and a slip in code routing or in the force_sel sense passes every row; the 0.8 Gb/s mode changes each offset.
      - medium
      - slicer_offset trims through offset_cal itself on every mismatch sample, ai_en high and low; a write to ai_en or the rate clears the calibration status.
-     - ``slicer_offset`` trims one phase's comparators through offset_cal in Icarus (d_cosim), behind input_stage with the pad toggling, with ai_en high and low. ``logic`` clears the calibration status on a write to ai_en or the rate. The planted force_sel swap is not built, because force_sel comes from the deck's own sequencer in slicer_offset.
+     - ``slicer_offset`` trims one phase's comparators through offset_cal in Icarus (d_cosim), behind input_stage with the pad toggling, with ai_en high and low: 13.2 mV worst of 16 samples (3 over the limit). ``logic`` clears the calibration status on a write to ai_en or the rate. The planted force_sel swap is not built, because force_sel comes from the deck's own sequencer in slicer_offset.
    * - 8
      - An 8 mV DAC step leaves only 4 mV of the 12 mV offset limit for DNL, vote noise and the shift between cal_short and live data, because a plain binary search can stop a whole LSB away.
      - medium
      - LSB at most 6 mV, DAC zero half an LSB below code 32 so the search rounds; h1 range at least h1 plus 4 sigma.
-     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget must therefore carry up to 6 mV from the search; this stays open for ``slicer_offset``. ``lane_quiet`` prints the measured ``dac_lsb_mv``: 5.0 mV at tt on the schematic. The mid-code DNL print of ``slicer_offset`` is not built yet.
+     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget carries the whole LSB. ``slicer_offset`` prints ``dnl_mv``: the mid-code step error reaches 5.7 mV on one of 16 mismatch samples, and the worst residual is 13.2 mV, over the 12 mV row (see signoff/pending). The model prints ``dac_lsb_mv``: 4.4, 5.2 and 6.5 mV at ss, tt and ff.
    * - 9
      - Unterminated strobe pads cross near 0.86 V at ss and overshoot, and an idle pair toggles strobe_rx on noise and advances the divider.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - About 50 mV of rail moves CKS by about 40 ps at ss in step with the aggressors, and the model added SSN as voltage only.
      - medium
      - The aggressor bench records the CKS edge shift and the model carries it as deterministic jitter; local decap at phase_gen.
-     - ``lane`` prints the measured CKS spread under the aggressors beside the model's shift at the trained code: 122 ps peak to peak against a model shift of 61 ps at ss, 131 ps against 66 ps at tt. Both are twice the plan's 0.05 UI, and the model carries the measured shift into ``timing_margin_ui``.
+     - ``lane`` prints the measured CKS spread under the aggressors beside the model's shift at the trained code: 122, 107 and 95 ps peak to peak at ss, tt and ff against a model shift of 64, 69 and 73 ps. The shift is twice the plan's 0.05 UI, and the model carries it into ``timing_margin_ui``.
    * - 11
      - q and clk200 leave on the same edge, and the logic's clock tree lands the capture edge just after q changes; the retimer dividers could start on opposite edges.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - An isolated 8-bit read leaves its last bits in the retimer and deserialiser when the strobe stops, since every stage after the slicer runs from the strobe and the postamble gives about half a cycle.
      - high
      - The logic drives flush_en and flush_ck after the last strobe edge for the flush register's periods (16 by default; the transistor retimer empties in 7), then asserts rst.
-     - ``logic`` reads one finite 8-bit read with the strobe stopped after it and finds all 8 bits at the FIFO. ``lane`` flushes one finite read through the transistor retimer with 7 flush_ck periods: 0 errors in 26 bits at ss, tt and ff.
+     - ``logic`` reads one finite 8-bit read with the strobe stopped after it and finds all 8 bits at the FIFO. ``lane`` flushes one finite read through the transistor retimer with 7 flush_ck periods: 0 errors in 24 bits at ss, tt and ff.
    * - R2.2
      - At ss each edge samples the next bit after read centring, and a self-synchronising PRBS checker passes at all 16 slip values, so training cannot choose the bit slip.
      - high
@@ -81,12 +81,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Calibration runs during reads, so the pad carries data while cal_short is on, and an input pair that still steers its current leaves about 23 mV between outp and outn.
      - high
      - input_stage isolates the pair from the loads during cal_short and feeds both loads equal currents from matched sinks.
-     - ``slicer_offset`` holds input_stage with cal_short on and a 34 ohm driver toggling the pad. Without mismatch the comparator inputs stay within 0.3 mV; on two mismatch samples they differed by 8.9 and 1.7 mV, because the short is about 500 ohm across 272 ohm loads.
+     - ``slicer_offset`` holds input_stage with cal_short on and a 34 ohm driver toggling the pad. Through the first cut's 500 ohm short the comparator inputs differed by 8.9 mV on one mismatch sample. With the loads switched off during calibration the difference is 0.5 to 0.6 mV.
    * - R2.4
      - A read that ends with 0 leaves it in the S-R latch, so the first bit of the next read, after an idle (high) bus, is sliced with the wrong h1 threshold and loses 2 x h1 of margin.
      - high
      - mux_sr has an rst port that presets q to 1, the idle level, while rst is held.
-     - ``lane`` runs a read that ends in 0, asserts rst over an idle gap and starts the next read with 0, 1. With two preamble periods bit 0 was lost at ss (1 error in 18 bits). With three it passes at ss, tt and ff.
+     - ``lane`` runs a read that ends in 0, asserts rst over an idle gap and starts the next read with 0, 1. With two preamble periods bit 0 was lost at ss (1 error in 18 bits). With three it passes at ss, tt and ff (16 bits compared).
    * - R2.5
      - A DQ line that returns only zeros passes training, because a self-synchronising checker predicts 0 from 0 and every delay and Vref code passes.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Training does not find the h1 code, so a lane bench that derives h1 at its own corner uses a code that a chip could not know.
      - medium
      - Training sweeps h1 under the PRBS check at its trained delay and Vref; the register value is its start and can override it.
-     - ``model`` and ``lane`` use the h1 code that training found on each corner's model (15 at tt, 14 at ss), with boost at its one register value (0).
+     - ``model``, ``lane`` and ``lane_quiet`` use the h1 code that training found on each corner's model (14 at ss, 15 at tt and ff), with boost at its one register value (0).
    * - R3.1
      - The clock path is 0.4 to 0.8 UI late at delay code 0, so after read centring every strobe edge samples the next bit. With a preamble that has no strobe edge, bit 0 of a burst is never sliced, and bit 1 is sliced with the preset level as its history instead of bit 0.
      - high
@@ -141,7 +141,42 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The flush clock had no way into the divider, so an isolated read still lost its last word.
      - medium
      - iq_divider takes flush_ck and flush_en; the divider alone switches to it.
-     - ``logic`` finite-read case; ``lane`` flushes one read through the transistor retimer (0 errors in 26 bits at every corner). CKS1 and CKS3 fire during the flush, because phase_gen gates with ckb, which idles high; the comparators then sample the idle bus, which changes no read bit.
+     - ``logic`` finite-read case; ``lane`` flushes one read through the transistor retimer (0 errors in 24 bits at every corner). CKS1 and CKS3 fire during the flush, because phase_gen gates with ckb, which idles high; the comparators then sample the idle bus, which changes no read bit.
+   * - R4.1
+     - A fixed stress of 10 codes (about 50 mV) on each side passes a delay code only where the eye is open by about 100 mV plus twice the residual offset. An eye near the 50 mV limit would leave no window, and the first centring, before Vref and h1 are trained, sees the smallest eye.
+     - high
+     - Not changed yet. The stress is a register (0 turns it off); the eyes on this design are far wider (613 mV at ss in the aggressor lane), so the default serves every corner run here. A centring that finds no stressed window should fall back to a smaller stress.
+     - ``model`` and ``lane`` train with the default stress at ss, tt and ff. A logic-bench case with a 50 mV eye is not built yet.
+   * - R4.2
+     - With CKL low for only about 0.6 ns, the divider's delay behind ck at phase_gen is about 0.65 ns, longer than the 0.625 ns between strobe edges, so the previous phase can rise after the strobe edge it gates and CKS then starts on the divider's edge, carrying its delay and supply sensitivity.
+     - high
+     - Still open. The previous phase must be high at least 0.15 ns before the strobe edge at ss (a faster divider or a matched delay on ck in phase_gen).
+     - Not run: ``slicer_path`` does not yet print the phase-to-strobe setup at the phase_gen gate. The CKS shift under aggressors (61 to 68 ps against 31 ps in the budget) may carry part of it.
+   * - R4.3
+     - When every window is clipped, neither the widest window's midpoint nor a fixed half-UI bound finds the eye centre, and the error can reach 0.15 UI at ff.
+     - medium
+     - Still open. A longer delay range, so that an unclipped window always exists, or a centre taken from the crossing's measured position.
+     - ``model`` at ff prints the timing margin at the trained code, which stays under the 0.3 UI row there (see signoff/pending).
+   * - R4.4
+     - strobe_delay has no rate input, so at 0.8 Gb/s its range is 0.65 UI at ff and 0.79 UI at tt, and the half-UI register holds only 0.21 to 0.25 UI.
+     - medium
+     - Not built yet: the low-rate mode must give strobe_delay a doubled step or otherwise reach the eye centre, and set the half-UI register for its rate.
+     - ``lane_low_rate`` at tt, not built yet.
+   * - R4.5
+     - The CKS shift from SSN grows with the trained path, which is 4 UI at ss, so the plan's 0.05 UI share becomes about 0.1 UI.
+     - medium
+     - The model carries the measured shift at the trained code (C4), so the margin row judges it. Shortening the fixed strobe stages or filtering their supply would recover margin.
+     - ``model`` prints ``cks_shift_ps`` (64, 69 and 73 ps at ss, tt and ff) beside ``timing_margin_ui`` (0.329, 0.375 and 0.190 UI).
+   * - R4.6
+     - Seven flush_ck periods move only 14 slots; a read whose last bit starts a 16-bit word needs up to 19 slots less the trailing strobe edges.
+     - low
+     - The logic's flush length defaults to 16 periods (32 slots), and doc/logic.rst now asks for at least 10. The lane's flush case, with 7 periods, serves its own read length only.
+     - A logic-bench case with reads of every length modulo 16 at every slip is not built yet.
+   * - R4.7
+     - A comparator 4 sigma off on the +h1 side saturates its trim by up to 10 codes under the stress, so its stressed sweep passes codes it should fail.
+     - low
+     - Not changed yet. The range should cover h1 plus 4 sigma plus the stress, or the stress should be clipped and reported.
+     - A logic-bench case with a 4-sigma comparator under stress is not built yet.
 
 Changes to the plan
 -------------------

@@ -139,7 +139,7 @@ Training raises ``read_request`` with the pattern and length. The controller ans
 
 The first strobe edge after release fires no CKS, and the CKS that an edge fires samples a bit w whole UI later than the edge's own bit. In the link model of the schematic w is 3 at tt and 4 at ss at the trained code, and a straight line through ss codes 0 and 28 reaches 5 at code 63. With six preamble edges the first CKS still samples an idle bit, or bit 0 with the mux preset to 1 as its history, as long as w is 5 or less. In the schematic ss lane a two-period preamble lost bit 0 of a read after an idle gap (1 error in 18 bits), and three periods gave none.
 
-After the last strobe edge the controller drops ``read_active``. That edge reaches the divider about 7 ns after its launch, and an edge that arrives under ``flush_en`` would clock the divider out of turn. The logic therefore waits the flush wait (2 cycles, 20 ns) after it first samples ``read_active`` low. It then raises ``flush_en`` with ``flush_ck`` low, toggles ``flush_ck`` for the flush register's periods (each clk_ctrl cycle is half a period), lowers ``flush_en`` with ``flush_ck`` low and asserts ``divider_rst`` again. The transistor retimer and deserialiser empty after 7 periods at every corner (a burst that ends with DQS low is the worst case), so the flush length must stay at 7 or more, and the default is 16. A read that the controller starts on its own, outside training, follows the same protocol and delivers read-length words of every DQ bit through the FIFO, the first one starting at bit 0 of the burst.
+After the last strobe edge the controller drops ``read_active``. That edge reaches the divider about 7 ns after its launch, and an edge that arrives under ``flush_en`` would clock the divider out of turn. The logic therefore waits the flush wait (2 cycles, 20 ns) after it first samples ``read_active`` low. It then raises ``flush_en`` with ``flush_ck`` low, toggles ``flush_ck`` for the flush register's periods (each clk_ctrl cycle is half a period), lowers ``flush_en`` with ``flush_ck`` low and asserts ``divider_rst`` again. The transistor retimer empties after 7 periods at every corner for the lane bench's reads. A read whose last bit starts a 16-bit word also needs the deserialiser's second half, up to 19 bit slots or 10 periods, so the flush length must stay at 10 or more, and the default is 16. A read that the controller starts on its own, outside training, follows the same protocol and delivers read-length words of every DQ bit through the FIFO, the first one starting at bit 0 of the burst.
 
 On the clk200 side a read is counted in retimer words from the release. The checker and the vote counters start at the hold-off, the checker stops after twice the read length, and the results cross back once that word is counted. The PRBS15 checker needs 15 bits of burst ahead of its first checked word, so the hold-off must be at least 4 words with the three-period preamble and one retimer word of latency. Word k of the deserialiser is bits ``16k + slip`` to ``16k + slip + 15`` of the captured stream, so the slip that starts word 0 at burst bit 0 is 14 minus w.
 

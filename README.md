@@ -20,45 +20,71 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet and the link model is not built yet. Each was printed by the bench named in the table, at the corner given, on this commit. `signoff run signoff/chrono_slice.toml`, which CI makes, runs the same benches, and `make lane`, `make slicer-path` and `make write-driver` run one each. The quiet lane sends 200 bits of PRBS7 after a 16-bit preamble and compares 184 of them at the retimer's output, so it shows error-free transfer over those bits and no error rate.
+No block is drawn yet, so every transistor figure below comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in the CI run of this commit (`signoff run signoff/chrono_slice.toml`). A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
 
-| Row of the specification | Limit | Figure | Corner | Bench | Source |
+| Row of the specification | Limit | ss | tt | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | schematic |
+| receive_energy | at most 22 pJ/bit | | 8.0 pJ/bit | | lane_quiet | schematic |
+| prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | schematic |
+| aggressors | at least 7 | 7 | 7 | 7 | lane | schematic |
+| channel_loss | at least 7 dB | 7.01 dB | 7.01 dB | 7.01 dB | lane | channel model |
+| slicer_eye_height | at least 50 mV, ss, extracted | 616 mV | 580 mV | 476 mV | lane | schematic |
+| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.90 UI | 0.90 UI | 0.91 UI | lane | schematic |
+| model_agreement | at most 20 % | 2.6 % | 4.1 % | 1.0 % | lane | model against schematic |
+| timing_margin | at least 0.3 UI | 0.329 UI | 0.375 UI | **0.190 UI, not met** | model | model |
+| model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | model | model |
+| slicer_path_delay | at most 560 ps, ss, extracted | 423 ps | | | slicer_path | schematic |
+| slicer_path_input | at most 20 mV | 19.7 mV | | | slicer_path | schematic |
+| slicer_offset | at most 12 mV, 16 mismatch samples | | **13.2 mV, not met** (3 of 16 samples over) | | slicer_offset | schematic |
+| write_pulldown, write_pullup | 36 to 44 ohm | | 39.9 ohm, 39.9 ohm | | write_driver | schematic |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 480, 0 | | logic | RTL in Icarus |
+
+The slicer eye rows are met on the schematic, and they will be judged on the extracted slicer once the comparator is drawn. The two rows that are not met stand in signoff/pending with their attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub. The offset is set by the trim DAC's mid-code step error under mismatch (up to 5.7 mV) and by a shift of about 4 mV between the calibration and live common modes.
+
+The same runs print figures that no row judges:
+
+| Figure | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|
-| prbs7_quiet_errors | 0 | 0 | tt | lane_quiet | schematic |
-| prbs7_quiet_bits | at least 127 | 184 | tt | lane_quiet | schematic |
-| prbs7_quiet_rate | at least 1.6 Gb/s | 1.6 Gb/s | tt | lane_quiet | schematic |
-| receive_energy | at most 22 pJ/bit | 8.0 pJ/bit | tt | lane_quiet | schematic |
-| slicer_path_delay | at most 560 ps (extracted) | 437 ps | ss | slicer_path | schematic |
-| slicer_path_input | at most 20 mV | 19.7 mV | ss | slicer_path | schematic |
-| write_pulldown | 36 to 44 ohm | 39.9 ohm | tt | write_driver | schematic |
-| write_pullup | 36 to 44 ohm | 39.9 ohm | tt | write_driver | schematic |
+| CKS instant against the slicer-input eye centre | -0.12 UI | -0.17 UI | -0.10 UI | lane | schematic |
+| CKS spread under the aggressors, peak to peak | 122 ps | 107 ps | 95 ps | lane | schematic |
+| CKS shift from SSN at the trained code | 64 ps | 69 ps | 73 ps | model | model |
+| SSN peak at the slicer input, ring Q | 60 mV, 0.76 | 67 mV, 0.98 | 76 mV, 1.14 | model | model |
+| die supply noise, peak to peak | 235 mV | 230 mV | 248 mV | lane | schematic |
+| DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | schematic |
+| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | 16, 0 | lane | schematic |
+| flushed read, bits compared and errors | 24, 0 | 24, 0 | 24, 0 | lane | schematic |
+| trained strobe delay, Vref and h1 codes | 27, 29, 14 | 26, 32, 15 | 12, 33, 15 | model | RTL on the model |
+| trim DAC step | 4.4 mV | 5.2 mV | 6.5 mV | model | schematic |
+| h1 at the slicer input | 99 mV | 100 mV | 93 mV | model | model |
+| slicer-input eye, neighbours quiet | | 610 mV, 0.91 UI | | lane_quiet | schematic |
+| CKL against CKS at the comparator | 20 ps | | | slicer_path | schematic |
 
-The same runs print figures that no row of this release judges yet:
-
-| Figure | Value | Corner | Bench | Source |
-|---|---|---|---|---|
-| slicer-input eye height at the matching h1 threshold, neighbours quiet | 546 mV | tt | lane_quiet | schematic |
-| slicer-input eye width | 0.91 UI | tt | lane_quiet | schematic |
-| CKS instant against the eye centre | 0.023 UI | tt | lane_quiet | schematic |
-| h1 at the slicer input | 112 mV | tt | lane_quiet | schematic |
-| trim DAC step | 5.0 mV | tt | lane_quiet | schematic |
-| strobe delay step | 16.2 ps | tt | lane_quiet | schematic |
-| DQS crossing at the pad | 1.32 V | tt | lane_quiet | schematic |
-| CKL against CKS at the comparator | 13 ps | ss | slicer_path | schematic |
+The trained CKS instant sits 0.10 to 0.17 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
 
 ![Slicer-input eye, quiet lane at tt](doc/eye_quiet_tt.png)
 
 The eye is drawn by `doc/plot_eye.py` from the slicer-input waveform that lane_quiet writes in its run folder (`make eye`). The dashed lines are the two DFE thresholds.
 
-Until the logic trains them on the model, lane_quiet derives its codes from its own runs at its corner, and no code is typed in. Vref first sits midway between the pad levels and then moves until the thresholds after a 1 and after a 0 straddle zero. The h1 trims are those thresholds, read from the slicer-input levels that follow each history, over the DAC step measured on two comparators. The strobe delay code comes from the clock-path delay measured at codes 0 and 63 and the front end's cursor phase, and the offset trims stay at the DAC's zero because the lane run has no mismatch. signoff/pending carries this as `trained_codes`.
+![Bathtub at tt, link model](doc/bathtub_tt.png)
 
-Rows that no bench meets yet (the aggressor lane at every corner, the slicer offset, the model, the logic and its flow, the low-rate mode) stand in signoff/pending with their reasons, together with the parts not built yet.
+The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error probability against the sampling instant, with the trained CKS instant marked.
+
+![Training trace, RTL on the tt model](doc/training_trace.png)
+
+The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
+
+Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator, the low-rate mode and the documents of the last release).
 
 ## Running
 
-The quiet lane at the typical corner, printing its figures:
+One bench at a time, printing its figures:
 
-    make lane
+    make lane-quiet      # quiet lane, tt
+    make lane            # aggressor lane, ss, tt and ff
+    make model           # link model, ss, tt and ff
+    make logic           # RTL bench in Icarus
+    make slicer-offset   # 16 mismatch samples, tt
 
 The tests (pytest, then `signoff run` on every configuration in signoff/):
 
