@@ -20,7 +20,7 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-No block is drawn yet, so every transistor figure below comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in the CI run of this commit (`signoff run signoff/chrono_slice.toml`). A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
+No block is drawn yet, so every transistor figure below comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
 
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error
 
 ![Training trace, RTL on the tt model](doc/training_trace.png)
 
-The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
+The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. Those figures were written by the model bench at tt before this release's changes to the comparator and the input stage (`make figures` remakes them; signoff/pending says why they have not been remade yet). The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
 
 Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator, the low-rate mode and the documents of the last release).
 
