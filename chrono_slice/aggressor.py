@@ -36,18 +36,9 @@ CONTROL_EDGE = 100e-12
 
 # MEASUREMENTS
 
-def _bits(name, bits):
-    bits = np.asarray(bits)
-    if bits.ndim != 1:
-        raise ValueError(f"{name} must be a 1-D bit array")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise ValueError(f"{name} holds values other than 0 and 1")
-    return bits.astype(np.uint8)
-
-
 def neighbour_bits(segment, length, first):
     """Aggressor bit under each of `length` victim bits: quiet (high) before victim bit `first`, then the segment."""
-    segment = _bits("segment", segment)
+    segment = prbs.check_bits("segment", segment)
     if segment.size == 0:
         raise ValueError("the aggressor segment is empty")
     if length < 0 or first < 0:
@@ -65,8 +56,8 @@ class ReadCheck:
 
 def read_errors(received, data):
     """Errors of one finite read against the stream that the retimer delivered, at the best alignment."""
-    received = _bits("received", received)
-    data = _bits("data", data)
+    received = prbs.check_bits("received", received)
+    data = prbs.check_bits("data", data)
     if data.size == 0:
         raise ValueError("the read holds no bits")
 
@@ -126,7 +117,7 @@ def cursor_delay(time, value, bits, start, ui, longest=20):
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    bits = _bits("bits", bits)
+    bits = prbs.check_bits("bits", bits)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise ValueError("time and value must be equal 1-D arrays")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):

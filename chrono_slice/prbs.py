@@ -37,7 +37,7 @@ class Alignment:
     bits: int    # bits compared
 
 
-def _check_bits(name, bits):
+def check_bits(name, bits):
     bits = np.asarray(bits)
     if bits.ndim != 1:
         raise ValueError(f"{name} must be a 1-D bit array")
@@ -48,8 +48,8 @@ def _check_bits(name, bits):
 
 def align(received, sent, min_bits=16, max_error_ratio=0.25):
     """Shift of sent that best matches received, with the error count there."""
-    received = _check_bits("received", received)
-    sent = _check_bits("sent", sent)
+    received = check_bits("received", received)
+    sent = check_bits("sent", sent)
     length = received.size
     if length < min_bits:
         raise ValueError(f"received has {length} bits, at least {min_bits} are needed")
@@ -68,8 +68,8 @@ def align(received, sent, min_bits=16, max_error_ratio=0.25):
 
 def bit_errors(received, sent, preamble):
     """Errors and bits compared where received lines up with sent at or past the preamble."""
-    received = _check_bits("received", received)
-    sent = _check_bits("sent", sent)
+    received = check_bits("received", received)
+    sent = check_bits("sent", sent)
     if not (isinstance(preamble, (int, np.integer)) and 0 <= preamble <= sent.size):
         raise ValueError(f"preamble must be a whole number of bits within sent, not {preamble}")
     match = align(received, sent)
