@@ -1,15 +1,17 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
-	figures bathtub training-plot clean
+	figures bathtub training-plot layout layout-plot clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lane:
@@ -57,6 +59,14 @@ input-dc:
 
 channel:
 	$(PYTHON) channel/build_channel.py
+
+layout:
+	mkdir -p build/layout && rm -f build/layout/strongarm.gds
+	printf 'quit -noprompt\n' | magic -dnull -noconsole -rcfile $(MAGICRC) layout/strongarm.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s build/layout/strongarm.gds || (tail -20 build/layout.log; exit 1)
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/strongarm.gds --output doc/strongarm_layout.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -43,8 +43,6 @@ Xreset_latch_p latch_p ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=
 Xreset_latch_n latch_n ckl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches Xreset_latch_p
 Xequal_out outp ckl outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; under 2 mV left between the outputs at ss
 Xequal_latch latch_p ckl latch_n vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; same size as the latch resets
-Cwire_p outp vss 5f ; wire estimate to the mux
-Cwire_n outn vss 5f ; wire estimate to the mux
 
 * TRIM BIAS
 * With ai_en low the active inductors are off and the same trim current moves the threshold further, so the fast

@@ -75,3 +75,18 @@ Offset calibration bench
 - Symptom: d_cosim garbled the sequencer's outputs and then hung. Cause: a port wider than 32 bits. Fix: the outputs are split into two ports, each mapped MSB first to its node list.
 - Symptom: a second transient in the same deck failed with "This VVP simulation has already run and can not be reused". Cause: an Icarus simulation under d_cosim runs once. Fix: calibration and the residual measurement (a level search of the pad) run in one transient.
 - Symptom: the sequencer never left reset. Cause: its inputs start at 0 and rst_n started low, so the asynchronous reset saw no edge. Fix: rst_n starts high, falls and is released.
+
+Drawn comparator
+----------------
+
+The comparator is drawn by layout/strongarm.tcl from the kit's device generators. The core is mirrored about x = 0, with the input pair split ABBA around the tail, and the trim DAC stands to its right. Every terminal drops on metal3 to a metal2 track in the channel under its row, and nets that leave a channel run on metal3 lanes beside the core or the DAC.
+
+- Symptom: the generators printed "Mcon width must be at least 0.17um" and drew devices without contacts. Cause: the kit's contact procedures read the box in internal units, and the script had switched Magic to microns. Fix: the cells are generated in internal units and placed in microns.
+- Symptom: 60 metal1 minimum area errors (met1.6) in Magic's full rules. Cause: a poly contact that nothing else touches is under 0.083 um2, both the lower contacts of a device and the contacts between the copies of a stacked column. Fix: a metal1 bar, 0.2 um longer at each end, joins the lower contacts, and each contact of a column carries a 0.4 um bar.
+- Symptom: nwell.4, LU.2 and LU.3 errors, and an N-well overlap of N-tap under 0.18 um (diff/tap.10) at the rail ends. Cause: no taps yet, and then a well that ended flush with its tap rows. Fix: vdd tap rows above and below the p rows, vss tap rows around the n rows and on top of every DAC strip, and a well 0.4 um wider than its taps.
+- Symptom: LU.2 in the bit-5 column after the taps were in. Cause: one column of 32 units is 31 um tall, so its middle units lay more than 15 um from a substrate tap. Fix: no column holds more than 16 units, so bit 5 is two columns of 16 with their cascodes.
+- Symptom: an mcon spacing error (mcon.2) between the two bias resistors. Cause: the rotated resistors were spaced by their body length, without their 2 um contact heads. Fix: each resistor takes its body plus 3 um at each end.
+- Symptom: LVS put one pull-down gate and one pull-up gate of the n half on outp. Cause: the p half took its nets by renaming n to p only, so outp stayed outp where the mirror needs outn. Fix: the mirror swaps p and n both ways.
+- Symptom: LVS found four res_generic_po in the layout and none of the high_po and xhigh_po resistors. Cause: the GDS was written after Magic's full DRC in the same session, and that GDS held no RPM (86/20) or URPM (79/20), so the resistors read back as generic poly. The cells written on their own held both layers. Fix: the script writes the GDS and runs no DRC, and DRC is left to signoff, which reads the GDS afresh.
+- Note: Magic extracts the resistors as res_high_po_0p35 and res_xhigh_po_0p35 with the schematic's l, and LVS accepts them against res_high_po and res_xhigh_po of w = 0.35, so the schematic keeps its resistor lines. Only the estimated wire loads Cwire_p and Cwire_n were removed.
+- Note: the first drawn cell is 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The channel-and-lane wiring spends most of that area, and the outputs and first-stage nodes carry long tracks, so the extracted decision time must be checked before the cell goes into the lane.
