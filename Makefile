@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
-	figures bathtub training-plot layout layout-plot clean
+	figures bathtub training-plot layout layout-plot strongarm-decision clean
 
 test: pytest signoff
 
@@ -50,6 +50,9 @@ eye:
 
 slicer-path:
 	signoff sim signoff/chrono_slice.toml slicer_path --corner ss
+
+strongarm-decision: layout
+	signoff sim signoff/strongarm.toml strongarm_decision --corner ss,tt,ff
 
 write-driver:
 	signoff sim signoff/chrono_slice.toml write_driver --corner tt

@@ -36,6 +36,13 @@ Xslicer_b sp sn ckl cks ai_en trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 bp
 Xmux ap an bp bn prev force_en force_sel rst q qb vdd 0 mux_sr
 Cretimer q 0 10f   ; retimer flip-flop and the next phase's select
 
+* COMPARATOR TO MUX ROUTES
+* Outside the drawn comparator, as in the lane top
+Cwire_ap ap 0 5f
+Cwire_an an 0 5f
+Cwire_bp bp 0 5f
+Cwire_bn bn 0 5f
+
 * CLOCKS
 * CKL is high for 1.9 ns of the 2.5 ns period and CKS for 0.625 ns, as phase_gen makes them.
 Vcks cks_src 0 PULSE(0 {vdd} 0.5n 50p 50p 0.575n 2.5n)

@@ -59,6 +59,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
         for side in lane.SIDES:
             lines.append(f"Xslicer{k}{side} inp inn ckl{k} cks{k} ai_en {trims[side]} {side}{k}p {side}{k}n vdd 0 strongarm")
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
+        lines += [f"Cwire_{side}{k}{end} {side}{k}{end} 0 {lane.ROUTE_TO_MUX}" for side in lane.SIDES for end in "pn"]
     lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

@@ -45,6 +45,7 @@ def dac_step(corner, common_mode, header, netlist, folder, low_code=16, high_cod
     # Both comparators drive a mux_sr, their load in the lane
     lines += ["Vselect select 0 {vdd}", "Vforce force 0 0", "Vrst rst 0 0",
               "Xmux low_p low_n high_p high_n select force force rst q qb vdd 0 mux_sr"]
+    lines += [f"Cwire_{name}_{end} {name}_{end} 0 {lane.ROUTE_TO_MUX}" for name in ("low", "high") for end in "pn"]
     saves = ["v(inp)", "v(inn)", "v(low_n)", "v(high_n)"]
     lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(saves), f"tran 5p {stop:.6g}", "wrdata dac.txt " + " ".join(saves), ".endc", ".end", ""]

@@ -11,6 +11,7 @@ DRIVER_OHM = 34.0
 DRAM_LOAD = "1p"
 EDGE = 80e-12          # DRAM driver 0-100% edge
 CONTROL_OHM = 200.0    # register output driving a static control
+ROUTE_TO_MUX = "5f"    # comparator output pins to the mux, outside the drawn comparator, as in lane.sp
 PHASES = range(4)
 SIDES = "ab"
 

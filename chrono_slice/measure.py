@@ -491,6 +491,7 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
             ports = " ".join(f"trim{k}{side}{b}" for b in range(6))
             lines.append(f"Xslicer{k}{side} inp inn ckl{k} cks{k} ai_en {ports} {side}{k}p {side}{k}n vdd 0 strongarm")
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
+        lines += [f"Cwire_{side}{k}{end} {side}{k}{end} 0 {lane.ROUTE_TO_MUX}" for side in lane.SIDES for end in "pn"]
     lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -626,10 +627,11 @@ def block_figures(corner, ui, header, netlist, folder, boost=0):
         decision_input, decision_delay, live = pool.submit(decision_time, corner, ui, lsb, clock.crossing, common,
                                                            header, netlist, folder).result()
 
-    # Calibration trims the offset at its own common mode and the search floors, so the residual carries a
-    # whole LSB plus the shift of the offset between calibration and live data
+    # The search floors at the calibration crossing, which the input stage sets about half an LSB above the
+    # live one, so the trimmed code lies between crossing - 1 and crossing. The residual is the larger end
+    # of that interval against the live crossing.
     offset = (trim.ZERO_CODE - clock.crossing) * lsb
-    residual = lsb + abs(clock.crossing - live) * lsb
+    residual = (0.5 + abs(clock.crossing - live - 0.5)) * lsb
     aggressor = larger_response(low.aggressor, high.aggressor)
     return BlockFigures(
         corner=corner.name, ui=ui, vdd=corner.vdd, dt=dt, boost=boost, vref_code=codes.vref,

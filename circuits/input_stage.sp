@@ -51,18 +51,24 @@ Xcap1b boost1n boost1p sky130_fd_pr__cap_mim_m3_1 w=14.66 l=14.66 $ other half, 
 * During calibration the header and the cascodes are off, so no current flows in the loads and any load or tail
 * mismatch leaves the outputs alone. The clamps then tie both outputs to this copy of one live branch, which
 * sets the common mode the comparators see in operation. The clamps carry no DC current, so their resistance adds no error.
-Xrep_load1 vdd common_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.58 $ load plus twice the header drop
-Xrep_load2 vdd common_ref vss sky130_fd_pr__res_high_po w=1.41 l=3.58 $ second leg
+Xrep_load1 vdd ref_high vss sky130_fd_pr__res_high_po w=1.41 l=3.55 $ load plus twice the header drop, less half the shift
+Xrep_load2 vdd ref_high vss sky130_fd_pr__res_high_po w=1.41 l=3.55 $ second leg
 Xrep_casc common_ref cal_short rep_drain vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the cascode
 Xrep_pair rep_drain vref rep_source vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ copy of the pair device
 Xrep_tail1 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
 Xrep_tail2 rep_source rep_tail vss sky130_fd_pr__res_high_po w=1.41 l=2.24 $ copy of the tail
 Xrep_switch rep_tail cal_short vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copy of the tail switch, off in operation
 
+* HALF-LSB SHIFT
+* The trim search floors, so it would leave 0 to 1 LSB (up to 2 LSB at the mid-code carry). outp is clamped 13 mV
+* above outn, and the floating loads divide that to about 2.7 mV (half an LSB at tt) between the slicer inputs,
+* so the search ends on the code nearest the offset. The metal resistor carries only the replica current.
+Rshift ref_high common_ref sky130_fd_pr__res_generic_m1 w=1 l=100 $ 12.4 ohm, 1 mA/um in metal1
+
 * OUTPUT CLAMPS
-Xclamp_pp outp cal_b common_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, settles a comparator kick in 150 ps
+Xclamp_pp outp cal_b ref_high vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm, settles a comparator kick in 150 ps
 Xclamp_pn outn cal_b common_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xclamp_pp
-Xclamp_np outp cal_short common_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the PMOS at the fast corner
+Xclamp_np outp cal_short ref_high vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the PMOS at the fast corner
 Xclamp_nn outn cal_short common_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xclamp_np
 
 .ends

@@ -38,6 +38,26 @@ Xmux1 a1p a1n b1p b1n d0 force_en force_sel rst d1 db1 vdd vss_die mux_sr
 Xmux2 a2p a2n b2p b2n d1 force_en force_sel rst d2 db2 vdd vss_die mux_sr
 Xmux3 a3p a3n b3p b3n d2 force_en force_sel rst d3 db3 vdd vss_die mux_sr
 
+* COMPARATOR TO MUX ROUTES
+* Wire estimates from each comparator's output pins to its mux. They sit in the lane top because the route lies
+* outside the drawn comparator, so the schematic and the extracted cell carry the same load.
+Cwire_a0p a0p vss_die 5f
+Cwire_a0n a0n vss_die 5f
+Cwire_b0p b0p vss_die 5f
+Cwire_b0n b0n vss_die 5f
+Cwire_a1p a1p vss_die 5f
+Cwire_a1n a1n vss_die 5f
+Cwire_b1p b1p vss_die 5f
+Cwire_b1n b1n vss_die 5f
+Cwire_a2p a2p vss_die 5f
+Cwire_a2n a2n vss_die 5f
+Cwire_b2p b2p vss_die 5f
+Cwire_b2n b2n vss_die 5f
+Cwire_a3p a3p vss_die 5f
+Cwire_a3n a3n vss_die 5f
+Cwire_b3p b3p vss_die 5f
+Cwire_b3n b3n vss_die 5f
+
 * DQS PAIR PATH
 Xterm_dqs dqs odt_en vddq_term vss_die termination
 Xterm_dqsb dqsb odt_en vddq_term vss_die termination

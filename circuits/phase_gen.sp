@@ -15,10 +15,10 @@ Xb0p2 lb0 ph270 lp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 Xb0n1 lb0 ck lm0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb0n2 lm0 ph270 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb0n3 lb0 ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; aoi, holds ckl, not timing critical
-Xd0p1 cks0 sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd0n1 cks0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
-Xd0p2 ckl0 lb0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd0n2 ckl0 lb0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
+Xd0p1 cks0 sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 55 fF
+Xd0n1 cks0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 55 fF
+Xd0p2 ckl0 lb0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 85 fF
+Xd0n2 ckl0 lb0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 85 fF
 Cws0 cks0 vss 15f ; wire estimate, 150 um to two comparators
 Cwl0 ckl0 vss 15f ; wire estimate, 150 um to two comparators
 
@@ -34,10 +34,10 @@ Xb1p2 lb1 ph0 lp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 Xb1n1 lb1 ckb lm1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb1n2 lm1 ph0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb1n3 lb1 ph90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; aoi, holds ckl, not timing critical
-Xd1p1 cks1 sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd1n1 cks1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
-Xd1p2 ckl1 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd1n2 ckl1 lb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
+Xd1p1 cks1 sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 55 fF
+Xd1n1 cks1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 55 fF
+Xd1p2 ckl1 lb1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 85 fF
+Xd1n2 ckl1 lb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 85 fF
 Cws1 cks1 vss 15f ; wire estimate, 150 um to two comparators
 Cwl1 ckl1 vss 15f ; wire estimate, 150 um to two comparators
 
@@ -53,10 +53,10 @@ Xb2p2 lb2 ph90 lp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 Xb2n1 lb2 ck lm2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb2n2 lm2 ph90 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb2n3 lb2 ph180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; aoi, holds ckl, not timing critical
-Xd2p1 cks2 sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd2n1 cks2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
-Xd2p2 ckl2 lb2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd2n2 ckl2 lb2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
+Xd2p1 cks2 sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 55 fF
+Xd2n1 cks2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 55 fF
+Xd2p2 ckl2 lb2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 85 fF
+Xd2n2 ckl2 lb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 85 fF
 Cws2 cks2 vss 15f ; wire estimate, 150 um to two comparators
 Cwl2 ckl2 vss 15f ; wire estimate, 150 um to two comparators
 
@@ -72,10 +72,10 @@ Xb3p2 lb3 ph180 lp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 Xb3n1 lb3 ckb lm3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb3n2 lm3 ph180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; aoi, same stack as the nand
 Xb3n3 lb3 ph270 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; aoi, holds ckl, not timing critical
-Xd3p1 cks3 sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd3n1 cks3 sb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
-Xd3p2 ckl3 lb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 45 fF of pins and wire
-Xd3n2 ckl3 lb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; 45 fF of pins and wire
+Xd3p1 cks3 sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 55 fF
+Xd3n1 cks3 sb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 55 fF
+Xd3p2 ckl3 lb3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; two drawn comparators and the route, about 85 fF
+Xd3n2 ckl3 lb3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74 ; two drawn comparators and the route, about 85 fF
 Cws3 cks3 vss 15f ; wire estimate, 150 um to two comparators
 Cwl3 ckl3 vss 15f ; wire estimate, 150 um to two comparators
 

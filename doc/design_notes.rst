@@ -33,6 +33,7 @@ Comparator
 - Symptom: the slicer path bench printed an input of 20.2 mV for a 20 mV setting. Cause: comparator kickback through the 500 ohm source. Fix: the bench drives 19.5 mV, which keeps the printed input under the 20 mV of the row and errs toward a longer delay.
 - Symptom: a comparator's threshold after a 0 sat 12 to 25 mV above its threshold after a 1, so slicer_offset read 21 mV on one mismatch sample. Cause: CKL is low for only 0.6 ns at 1.6 Gb/s, and 60 to 90 mV of the last decision was still across outp and outn at the next CKS edge. Fix: equalisers gated by ckl across the outputs and across the latch nodes, and output resets of 1 um. The difference is now 0.4 to 1.0 mV with ai_en high and 1.6 to 3.4 mV with ai_en low on four mismatch samples, and slicer_path at ss went from 437 to 423 ps.
 - Symptom: with ai_en low the trim step was 8.6 to 9.2 mV at tt. Cause: without the active-inductor load the same trim current moves the threshold further. Fix: the trim reference is split into two xhigh_po legs, and ai_en low switches one off. The step is 4.6, 5.2 and 6.8 mV at ss, tt and ff with ai_en high, and 4.7, 5.5 and 7.5 mV with ai_en low. The ff step stays above the plan's 6 mV, as it already was in this bench setup, because the reference follows the resistor corner.
+- Symptom: slicer_offset read 13.2 mV on 16 mismatch samples at tt, nearly every residual was negative, and the worst sat at code 31 with ai_en low (-12.3 mV). Cause: the binary search floors, so it leaves up to one whole step, and under mismatch the step at the mid-code carry is 1.2 to 2.4 LSB. The calibration common mode was not the cause, because at fixed codes the threshold under cal_short matched the live one within 1 mV. Fix: under cal_short outp is clamped 13 mV above outn through a 12.4 ohm metal1 resistor in the replica branch, and the floating loads divide this to 2.8 mV between the slicer inputs (0.53 LSB at tt, 0.74 at ss, 0.35 at ff), so the search ends on the code nearest the offset. The replica loads went from 3.58 to 3.55 um to keep the live common mode. slicer_offset then read 2.6 to 7.7 mV on 16 samples (schematic), and the model's residual became half an LSB plus the distance of the calibration crossing from half an LSB above the live one.
 
 Retimer
 -------
@@ -75,18 +76,49 @@ Offset calibration bench
 - Symptom: d_cosim garbled the sequencer's outputs and then hung. Cause: a port wider than 32 bits. Fix: the outputs are split into two ports, each mapped MSB first to its node list.
 - Symptom: a second transient in the same deck failed with "This VVP simulation has already run and can not be reused". Cause: an Icarus simulation under d_cosim runs once. Fix: calibration and the residual measurement (a level search of the pad) run in one transient.
 - Symptom: the sequencer never left reset. Cause: its inputs start at 0 and rst_n started low, so the asynchronous reset saw no edge. Fix: rst_n starts high, falls and is released.
+- Symptom: comparator a came out worse than b, and on one sample the first vote at code 32 went the wrong way. Cause: the trim DAC bias settles with a time constant of about 35 ns (70 mV after start, about 10 mV after an ai_en change), and the bench calibrates comparator a while it settles. Fix: none yet in the bench. It should wait about 160 ns after each change of ai_en before it calibrates, which costs about 35 % more CPU.
 
 Drawn comparator
 ----------------
 
-The comparator is drawn by layout/strongarm.tcl from the kit's device generators. The core is mirrored about x = 0, with the input pair split ABBA around the tail, and the trim DAC stands to its right. Every terminal drops on metal3 to a metal2 track in the channel under its row, and nets that leave a channel run on metal3 lanes beside the core or the DAC.
+The comparator is drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. From the top, the latch n devices, the latch p devices and the first-stage p devices share the upper rows, the active-inductor resistors and the input stage follow, and the steering switches hang under the input stage. The unit array, the trim inverters and the bias stand below. The core is mirrored about x = 0. The input pair is split ABBA around its tail, and the latch tail is split into two halves at the ends of its row so that the cross-coupled pull-downs meet at the axis.
+
+Every terminal drops on metal3 to a metal2 track in the channel under its row, and vdd and vss drop to the tap row under the channel. A net that leaves its channel climbs on a metal4 riser whose x is chosen by hand, so that its landings stay clear of the drops of other nets. Each bit's two steering switches stand side by side with their steering node between them, bit 5 on the axis, and their drains rise into the input stage's channel. Trim and trimb rise straight from the inverters over the array, and the steering nodes rise from the cascodes.
+
+The 67 long units (63 DAC units and the four bias diodes) are stacked in three columns of 23 and 21 units that share one gate poly each. Bits 5, 3 and 1 are split between the outer columns and joined on metal4 across the array, bits 4, 2 and 0 fill the middle column, and each unit's cascode stands beside it, joined on metal1. The units alone set a floor of about 560 um2 (8.58 x 0.97 um each), or about 620 um2 with their cascodes. The array takes 690 um2.
 
 - Symptom: the generators printed "Mcon width must be at least 0.17um" and drew devices without contacts. Cause: the kit's contact procedures read the box in internal units, and the script had switched Magic to microns. Fix: the cells are generated in internal units and placed in microns.
 - Symptom: 60 metal1 minimum area errors (met1.6) in Magic's full rules. Cause: a poly contact that nothing else touches is under 0.083 um2, both the lower contacts of a device and the contacts between the copies of a stacked column. Fix: a metal1 bar, 0.2 um longer at each end, joins the lower contacts, and each contact of a column carries a 0.4 um bar.
-- Symptom: nwell.4, LU.2 and LU.3 errors, and an N-well overlap of N-tap under 0.18 um (diff/tap.10) at the rail ends. Cause: no taps yet, and then a well that ended flush with its tap rows. Fix: vdd tap rows above and below the p rows, vss tap rows around the n rows and on top of every DAC strip, and a well 0.4 um wider than its taps.
-- Symptom: LU.2 in the bit-5 column after the taps were in. Cause: one column of 32 units is 31 um tall, so its middle units lay more than 15 um from a substrate tap. Fix: no column holds more than 16 units, so bit 5 is two columns of 16 with their cascodes.
+- Symptom: nwell.4, LU.2 and LU.3 errors, and an N-well overlap of N-tap under 0.18 um (diff/tap.10) at the rail ends. Cause: no taps yet, and then a well that ended flush with its tap rows. Fix: a tap row under every channel and over every strip, and a well 0.4 um wider than its taps.
+- Symptom: LU.2 in the bit-5 column after the taps were in. Cause: one column of 32 units is 31 um tall, so its middle units lay more than 15 um from a substrate tap. Fix: a column of the array holds at most 23 units (22.3 um) between two tap rows, so no unit is more than 12.5 um from a tap.
 - Symptom: an mcon spacing error (mcon.2) between the two bias resistors. Cause: the rotated resistors were spaced by their body length, without their 2 um contact heads. Fix: each resistor takes its body plus 3 um at each end.
 - Symptom: LVS put one pull-down gate and one pull-up gate of the n half on outp. Cause: the p half took its nets by renaming n to p only, so outp stayed outp where the mirror needs outn. Fix: the mirror swaps p and n both ways.
 - Symptom: LVS found four res_generic_po in the layout and none of the high_po and xhigh_po resistors. Cause: the GDS was written after Magic's full DRC in the same session, and that GDS held no RPM (86/20) or URPM (79/20), so the resistors read back as generic poly. The cells written on their own held both layers. Fix: the script writes the GDS and runs no DRC, and DRC is left to signoff, which reads the GDS afresh.
+- Symptom: over 400 metal3 spacing errors (met3.2) in the input stage's and the switches' channels. Cause: drops from a row and rises from below crossed each other where they came within 0.72 um, and a riser's landing came within that distance of a drop. Fix: the first stage takes the last tracks of the input stage's channel, every switch drain rises under a drain of its own net or at least 0.72 um from the input stage's drops, and the switches' channel is ordered so that every drop of a switch ends at least two tracks above a rise that passes it.
+- Symptom: metal3 and via2 spacing errors between shapes of one net. Cause: a riser landed 0.35 to 0.6 um from a drop of its own net, and DRC does not look at nets. Fix: a riser lands on its own drop or leaves out its via2 and lets its metal3 pad overlap that of the drop.
+- Symptom: the first extractions joined ports and internal nets, among them inductor_gate_n and inductor_source. Cause: a resistor head rose into the drop of another net in the channel above, and other drops merged where they crossed. Fix: each head's via sits under the drop of its own net, anywhere along the 2 um contact head.
+- Symptom: LVS put steer4 and steer5 on vss. Cause: the via2 over the top of each cascode column lay 0.6 um above the top gate row and touched the metal2 of the tap row over the array. Fix: that via sits 0.3 um above the gate row.
+- Symptom: LVS found ten cascode gates on cascode_bias against seven in the schematic. Cause: bits 5, 3 and 1 are split between two columns, and their unit drains formed two nets each, so the cascodes did not merge. Fix: the two halves of each of these bits join on metal4 across the array.
+- Symptom: LVS kept two dummy units at the foot of the middle column as a device on vss. Cause: they shared the column's gate poly, so their gate was source_bias and only their drain and source were shorted, while LVS drops only dummies with every terminal on one net. Fix: the dummies were removed. Dummies would need a gap in the column's poly and a gate tied to vss.
 - Note: Magic extracts the resistors as res_high_po_0p35 and res_xhigh_po_0p35 with the schematic's l, and LVS accepts them against res_high_po and res_xhigh_po of w = 0.35, so the schematic keeps its resistor lines. Only the estimated wire loads Cwire_p and Cwire_n were removed.
-- Note: the first drawn cell is 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The channel-and-lane wiring spends most of that area, and the outputs and first-stage nodes carry long tracks, so the extracted decision time must be checked before the cell goes into the lane.
+
+The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance, and the channel-and-lane wiring spent most of that area. The compact cell is 34.8 x 108.6 um (3,779 um2) with 536 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
+
+==============  =================  ============  ===========
+Net             First drawing, fF  Compact, fF   Target, fF
+==============  =================  ============  ===========
+first_p         48                 25.3          15
+first_n         51                 23.1          15
+outp            21                 11.2          8
+outn            23                 12.4          8
+latch_p         17                 8.3           6
+latch_n         18                 8.6           6
+release_p       15                 9.5           6
+release_n       15                 9.7           6
+cks             21                 12.8          15
+ckl             36                 21.6          15
+trim5           38                 18.2
+steer5          34                 20.5
+==============  =================  ============  ===========
+
+Only cks meets its target. Every p/n pair is within 10 % of its other half, and outp and outn differ most, by 9.7 %. The largest share of first_p and first_n is their capacitance to vss (8 fF on first_p), and each carries a metal2 track across the switch row (24 um and 19 um). The extracted decision time must still be checked at ss before the cell goes into the lane.

@@ -35,8 +35,11 @@ def main():
     # outline and title go on layers of their own in this copy only
     cell.shapes(layout.layer(*OUTLINE)).insert(box)
     size = f"{box.width():.1f} x {box.height():.1f} um"
-    title = db.DText(f"{args.title}, {size}", box.left, box.top + 0.04 * box.height())
-    title.size = 0.03 * box.height()
+    text = f"{args.title}, {size}"
+    # a tall cell would push a title sized by its height off the picture
+    text_height = min(0.03 * box.height(), 1.1 * box.width() / len(text))
+    title = db.DText(text, box.left, box.top + 0.04 * box.height())
+    title.size = text_height
     cell.shapes(layout.layer(*TITLE)).insert(title)
 
     view = lay.LayoutView()
@@ -66,7 +69,7 @@ def main():
         props.width = 2
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    margin = 0.06 * box.height()
+    margin = 0.06 * min(box.width(), box.height())
     view.zoom_box(db.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + 3 * margin))
     height = int(args.width * (box.height() + 4 * margin) / (box.width() + 2 * margin))
     view.save_image(str(args.output), args.width, height)

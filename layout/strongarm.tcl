@@ -11,13 +11,14 @@ proc patch {layer x y half_width half_height} {
     rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-proc wire {layer width x1 y1 x2 y2} {
+proc hwire {layer x1 x2 y {width 0.28}} {
     set half [expr {$width / 2.0}]
-    if {$y1 == $y2} {
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
-    } else {
-        rect $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x1 + $half}] [expr {max($y1, $y2) + $half}]
-    }
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.33}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 # m1 and m2 each need 30 nm more overlap of the cut in one direction, given as h or v
@@ -32,9 +33,6 @@ proc via2 {x y {m2 h}} {
     if {$m2 eq "v"} { patch m2 $x $y 0.14 0.185 } else { patch m2 $x $y 0.185 0.14 }
     patch m3 $x $y 0.165 0.165
 }
-
-proc hwire {layer x1 x2 y {width 0.28}} { wire $layer $width $x1 $y $x2 $y }
-proc vwire {layer x y1 y2 {width 0.33}} { wire $layer $width $x $y1 $x $y2 }
 
 # DEVICES
 # Contact pitch of the generators, measured on their output
@@ -61,7 +59,7 @@ proc place {cell name x y {orient 0}} {
 }
 
 # One device of nf fingers, with its source and drain brought to m2 and its gate to m1 over the top contacts.
-# access(name,d|s|g) is where an m3 stub may land.
+# The drain takes the inner columns, which are fewer. access(name,d|s|g) is where an m3 drop may land.
 proc mosfet {name gen wf l nf x y {flip 0}} {
     global access
     set gate_space [expr {[string match pfet* $gen] ? 0.32 : 0.275}]
@@ -72,7 +70,7 @@ proc mosfet {name gen wf l nf x y {flip 0}} {
     set sources {}
     for {set k 0} {$k <= $nf} {incr k} {
         set column [expr {$x + $sign * ($k - $nf / 2.0) * $p}]
-        if {$k % 2 == 0} { lappend drains $column } else { lappend sources $column }
+        if {$nf == 1 ? $k == 0 : $k % 2 == 1} { lappend drains $column } else { lappend sources $column }
     }
     set top [expr {$y + $wf / 2.0 + $gate_space}]
     set bottom [expr {$y - $wf / 2.0 - $gate_space}]
@@ -86,9 +84,9 @@ proc mosfet {name gen wf l nf x y {flip 0}} {
         if {$interleaved && $j % 2 == 0} { lappend lower $gx } else { lappend upper $gx }
     }
     if {$interleaved} {
-        set join [expr {$x - $nf / 2.0 * $p - 0.4}]
-        hwire m1 $join [tcl::mathfunc::max {*}$upper] $top 0.23
-        hwire m1 $join [tcl::mathfunc::max {*}$lower] $bottom 0.23
+        set join [expr {$x - $sign * ($nf / 2.0 * $p + 0.4)}]
+        hwire m1 $join [expr {$sign > 0 ? [tcl::mathfunc::max {*}$upper] : [tcl::mathfunc::min {*}$upper]}] $top 0.23
+        hwire m1 $join [expr {$sign > 0 ? [tcl::mathfunc::max {*}$lower] : [tcl::mathfunc::min {*}$lower]}] $bottom 0.23
         vwire m1 $join $bottom $top 0.23
     } else {
         # the lower contacts alone are under the m1 area rule
@@ -120,58 +118,45 @@ proc mosfet {name gen wf l nf x y {flip 0}} {
     }
 }
 
-# A column of m copies that share one gate poly, with source and drain rails on m2
-proc stack {name gen wf l m x y {flip 0}} {
+# A column of m copies that share one gate poly, with source and drain rails on m2. The drain is reached above
+# the column, the source below it, and the gate at the bottom contact, carried out on m1 to the drain side.
+proc stack {name gen wf l m x top {flip 0}} {
     global access
-    set gate_space [expr {[string match pfet* $gen] ? 0.32 : 0.275}]
+    set step [expr {$wf + 0.55}]
+    set y [expr {$top - ($m - 1) / 2.0 * $step}]
     place [device_cell $gen w $wf l $l nf 1 m $m poverlap 1] $name $x $y [expr {$flip ? "h" : "0"}]
     set p [pitch $l 1]
     set sign [expr {$flip ? -1 : 1}]
-    set step [expr {$wf + 2 * $gate_space}]
     set first [expr {$y - ($m - 1) / 2.0 * $step}]
-    set last [expr {$y + ($m - 1) / 2.0 * $step}]
-    foreach term {d s} column [list [expr {$x - $sign * $p / 2}] [expr {$x + $sign * $p / 2}]] {
+    set drain [expr {$x - $sign * $p / 2}]
+    set source [expr {$x + $sign * $p / 2}]
+    foreach column [list $drain $source] {
         for {set i 0} {$i < $m} {incr i} { via1 $column [expr {$first + $i * $step}] v v }
-        vwire m2 $column [expr {$first - 0.03}] [expr {$last + 0.03}] 0.26
-        set out [expr {$column + ($term eq "d" ? -$sign : $sign) * 0.75}]
-        hwire m2 $column $out $last 0.26
-        set access($name,$term) [list $out $last]
     }
-    for {set i 0} {$i <= $m} {incr i} {
+    vwire m2 $drain [expr {$first - 0.03}] [expr {$top + 0.55}] 0.26
+    vwire m2 $source [expr {$first - 0.7}] [expr {$top + 0.03}] 0.26
+    for {set i 1} {$i <= $m} {incr i} {
         hwire m1 [expr {$x - 0.2}] [expr {$x + 0.2}] [expr {$first + ($i - 0.5) * $step}] 0.23
     }
-    set access($name,g) [list $x [expr {$last + $wf / 2.0 + $gate_space}]]
-    via1 $x [expr {$last + $wf / 2.0 + $gate_space}] h h
+    set bottom [expr {$first - $step / 2.0}]
+    set out [expr {$x - $sign * 0.85}]
+    hwire m1 $x $out $bottom 0.23
+    via1 $out $bottom h h
+    set access($name,d) [list $drain [expr {$top + 0.55}]]
+    set access($name,s) [list $source [expr {$first - 0.7}]]
+    set access($name,g) [list $out $bottom]
 }
 
-proc resistor {name gen l x y} {
+# the contact heads are 2 um long, so the via may sit anywhere from 0.1 to 1.9 um beyond the body
+proc resistor {name gen l x y {head {}}} {
     global access
     place [device_cell $gen l $l] $name $x $y 90
-    set head [expr {$l / 2.0 + 1.0}]
+    if {$head eq ""} { set head [expr {$l / 2.0 + 1.0}] }
     foreach term {a b} side {-1 1} {
         set hx [expr {$x + $side * $head}]
         via1 $hx $y h h
         set access($name,$term) [list $hx $y]
     }
-}
-
-# ROUTING
-# A terminal drops on m3 to its net's track; tracks run on m2 to the net's lane at the side
-proc drop {name term level} {
-    global access
-    lassign $access($name,$term) x y
-    via2 $x $y h
-    vwire m3 $x $y $level
-    via2 $x $level h
-    return $x
-}
-
-proc track {level x1 x2} { hwire m2 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] $level }
-
-proc lane {x y1 y2} {
-    via2 $x $y1 h
-    via2 $x $y2 h
-    vwire m3 $x $y1 $y2
 }
 
 # TAPS
@@ -192,6 +177,19 @@ proc pin {name layer x y} {
     port make
 }
 
+# ROUTING
+# A terminal drops on m3 to a level, usually its net's track in the channel under its row
+proc drop {name term level} {
+    global access
+    lassign $access($name,$term) x y
+    via2 $x $y h
+    vwire m3 $x $y $level
+    via2 $x $level h
+    return $x
+}
+
+proc track {level x1 x2} { hwire m2 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] $level }
+
 # CORE
 # The p half of every pair is the mirror image of the n half about x = 0
 load strongarm
@@ -201,38 +199,7 @@ box values 0 0 0 0
 
 proc slot {l nf} { return [expr {$nf * [pitch $l $nf] / 2.0 + ($nf == 1 ? [pitch $l 1] / 2.0 : 0) + 1.1}] }
 
-# name generator finger_width l nf flip_n {d g s of the n half}; a centre device has no pair
-set rows {
-    PA {
-        {Xequal_out pfet_01v8 1 0.15 1 0 {outp ckl outn}}
-        {Xpull_up pfet_01v8_lvt 0.5 0.35 1 0 {outn outp vdd}}
-        {Xreset pfet_01v8 1 0.15 1 0 {outn ckl vdd}}
-    }
-    PB {
-        {Xequal_latch pfet_01v8 0.5 0.15 1 0 {latch_p ckl latch_n}}
-        {Xreset_latch pfet_01v8 0.5 0.15 1 0 {latch_n ckl vdd}}
-        {Xrelease_up pfet_01v8_lvt 2 0.35 2 0 {release_n first_n vdd}}
-    }
-    PC {
-        {Xinductor_switch pfet_01v8 2 0.15 4 0 {inductor_source ai_off vdd}}
-        {Xinductor pfet_01v8_lvt 1 0.35 2 1 {first_n inductor_gate_n inductor_source}}
-        {Xprecharge pfet_01v8 0.84 0.15 1 0 {first_n cks vdd}}
-    }
-    RR {}
-    NB {
-        {Xinput_tail nfet_01v8 1 0.15 2 0 {input_tail cks vss}}
-        {Xinn nfet_01v8 1 0.25 2 0 {first_p inn input_tail}}
-        {Xinp nfet_01v8 1 0.25 2 0 {first_n inp input_tail}}
-        {Xrelease_down nfet_01v8 0.42 0.15 1 0 {release_n first_n vss}}
-    }
-    NA {
-        {Xlatch_tail nfet_01v8 1.5 0.15 4 0 {latch_tail ckl vss}}
-        {Xcouple nfet_01v8_lvt 1 0.15 4 0 {latch_n release_n latch_tail}}
-        {Xpull_down nfet_01v8_lvt 1 0.15 4 0 {outn outp latch_n}}
-    }
-}
-
-# Nets of the p half; a pair of the input stage is split into a and b halves of one device each side of the tail
+# Nets of the p half
 proc mirrored {net} {
     foreach {one other} {_n _p _p _n outn outp outp outn} {
         if {[string match *$one $net]} { return [string range $net 0 end-[string length $one]]$other }
@@ -240,36 +207,52 @@ proc mirrored {net} {
     return $net
 }
 
-set y 0.0
-set level_of {}
-foreach {row devices} $rows {
-    if {$row eq "RR"} {
-        # the well ends under a tap of its own, and a substrate tap stands between it and the resistors
-        set vdd_bottom [expr {$y - 0.3}]
-        set vss_top [expr {$vdd_bottom - 1.6}]
-        set y [expr {$vss_top - 1.5}]
-        set row_y(RR) $y
-        resistor Xinductor_r_n res_high_po_0p35 4 5.6 $y
-        resistor Xinductor_r_p res_high_po_0p35 4 -5.6 $y
-        set members(RR) {{Xinductor_r_n {inductor_gate_n first_n}} {Xinductor_r_p {first_p inductor_gate_p}}}
-        set y [expr {$y - 1.0}]
-        foreach net {inductor_gate_p inductor_gate_n first_p first_n} {
-            set level(RR,$net) $y
-            set y [expr {$y - 0.5}]
-        }
-        set channel_nets(RR) {inductor_gate_p inductor_gate_n first_p first_n}
-        set y [expr {$y - 0.3}]
-        continue
+# name generator finger_width l nf flip {d g s of the n half}; the first device of a row sits on the axis unless
+# the row starts with a pair. The input pair is split into a and b halves of one device each side of the tail,
+# and the latch tail into two halves at the ends of its row, so the cross-coupled pull-downs meet at the axis.
+set rows {
+    NL pair {
+        {Xpull_down nfet_01v8_lvt 1 0.15 4 1 {outn outp latch_n}}
+        {Xcouple nfet_01v8_lvt 1 0.15 4 0 {latch_n release_n latch_tail}}
+        {Xlatch_tail nfet_01v8 1.5 0.15 2 0 {latch_tail ckl vss}}
     }
+    PLA centre {
+        {Xequal_out pfet_01v8 1 0.15 1 0 {outp ckl outn}}
+        {Xpull_up pfet_01v8_lvt 0.5 0.35 1 0 {outn outp vdd}}
+        {Xreset pfet_01v8 1 0.15 1 0 {outn ckl vdd}}
+    }
+    PLB centre {
+        {Xequal_latch pfet_01v8 0.5 0.15 1 0 {latch_p ckl latch_n}}
+        {Xreset_latch pfet_01v8 0.5 0.15 1 0 {latch_n ckl vdd}}
+    }
+    PF centre {
+        {Xinductor_switch pfet_01v8 2 0.15 4 0 {inductor_source ai_off vdd}}
+        {Xinductor pfet_01v8_lvt 1 0.35 2 1 {first_n inductor_gate_n inductor_source}}
+        {Xprecharge pfet_01v8 0.84 0.15 1 0 {first_n cks vdd}}
+        {Xrelease_up pfet_01v8_lvt 2 0.35 2 0 {release_n first_n vdd}}
+    }
+    NF centre {
+        {Xinput_tail nfet_01v8 1 0.15 2 0 {input_tail cks vss}}
+        {Xinn nfet_01v8 1 0.25 2 0 {first_p inn input_tail}}
+        {Xinp nfet_01v8 1 0.25 2 0 {first_n inp input_tail}}
+        {Xrelease_down nfet_01v8 0.42 0.15 1 0 {release_n first_n vss}}
+    }
+}
+
+# Channel tracks nearest the row first
+set priority {outp outn latch_p latch_n release_p release_n latch_tail inductor_gate_p inductor_gate_n
+              inductor_source input_tail cks ckl inp inn ai_off}
+
+proc place_row {row start devices y} {
+    global members
     set height 0
     foreach device $devices { set height [expr {max($height, [lindex $device 2])}] }
     set y [expr {$y - $height / 2.0 - 1.2}]
-    set row_y($row) $y
-    set cursor 0
+    set cursor [expr {$start eq "pair" ? 0.6 : 0}]
     set members($row) {}
     foreach device $devices {
         lassign $device name gen wf l nf flip nets
-        if {$cursor == 0} {
+        if {$start eq "centre" && $cursor == 0} {
             mosfet $name $gen $wf $l $nf 0 $y
             lappend members($row) [list $name $nets]
             set cursor [slot $l $nf]
@@ -291,250 +274,436 @@ foreach {row devices} $rows {
         lappend members($row) [list $nname $nets] [list $pname $pnets]
         set cursor [expr {$x + $half}]
     }
-    set y [expr {$y - $height / 2.0 - 1.0}]
+    return [list $y [expr {$y - $height / 2.0 - 1.0}]]
+}
 
-    # one track for each net of the row in the channel below it
+# One track per net of the row, vdd and vss excepted, in the channel under it
+proc channel {row y {skip {vdd vss}}} {
+    global members level
+    set priority $::priority
+    # the switches rise into the input stage's channel from below, so there the first stage takes the last tracks
+    if {$row eq "NF"} { set priority [concat {inn inp} $priority {first_n first_p}] } else { set priority [concat {first_p first_n} $priority] }
     set nets {}
     foreach member $members($row) {
-        foreach net [lindex $member 1] { if {$net ni $nets} { lappend nets $net } }
+        foreach net [lindex $member 1] { if {$net ni $nets && $net ni $skip} { lappend nets $net } }
     }
+    set nets [lsort -command [list apply {{order a b} {
+        set i [lsearch $order $a]; set j [lsearch $order $b]
+        if {$i < 0} { set i 99 }
+        if {$j < 0} { set j 99 }
+        return [expr {$i - $j}]
+    }} $priority] $nets]
     foreach net $nets {
         set level($row,$net) $y
         set y [expr {$y - 0.5}]
     }
-    set y [expr {$y - 0.3}]
-    set channel_nets($row) $nets
+    return [expr {$y + 0.2}]
 }
-set core_bottom $y
 
-# TRIM DAC AND BIAS
-# The DAC stands to the right of the core, behind its own lanes. Each strip is a row of devices with its channel below.
-set dac_lanes {first_p first_n ai_off vdd vss ai_en cascode_bias bias_fast source_bias
-               trim0 trimb0 trim1 trimb1 trim2 trimb2 trim3 trimb3 trim4 trimb4 trim5 trimb5
-               steer0 steer1 steer2 steer3 steer4 steer5}
-set dac_left 18.4
-set dac_x [expr {$dac_left + 0.7 * [llength $dac_lanes] + 0.6}]
+# ROWS AND RAILS
+set y 0.0
+set rail(top) $y
+foreach {row start devices} $rows {
+    if {$row eq "PLA"} {
+        set y [expr {$y - 1.6}]
+        set rail(well_top) $y
+    }
+    if {$row eq "NF"} {
+        # the resistors stand between the well and the input stage, each on its own side of the axis
+        set y [expr {$y - 1.6}]
+        set rail(PF_below) $y
+        set y [expr {$y - 1.3}]
+        set resistor_y $y
+        set y [expr {$y - 0.5}]
+    }
+    set y [lindex [place_row $row $start $devices $y] 1]
+    set y [channel $row $y]
+    set y [expr {$y - 0.4}]
+    set rail($row) $y
+    set y [expr {$y - 0.3}]
+}
+# each head lands under the drop of its own net in the channel above
+resistor Xinductor_r_n res_high_po_0p35 4 7.08 $resistor_y 3.28
+resistor Xinductor_r_p res_high_po_0p35 4 -7.08 $resistor_y 3.28
 
+# STEERING SWITCHES
+# Each bit's two switches stand side by side under the input stage with their steering node between them; the
+# columns hang from one top line so the first-stage drains rise equally far.
+set switch_top [expr {$rail(NF) - 1.3}]
+# bit l m x_p x_n: bit 5 sits on the axis, the pairs on the right are mirrored, and every drain rises either
+# under a drain of its own net in the input stage or clear of it
+set pairs {
+    5 0.15 8 -0.51 0.51
+    3 0.15 2 -3.92 -2.9
+    1 0.3 1 -7.42 -6.25
+    4 0.15 4 3.92 2.9
+    2 0.15 1 7.27 6.25
+    0 0.6 1 11.595 10.125
+}
+set switch_bottom $switch_top
+foreach {bit l m xp xn} $pairs {
+    set flip [expr {$xp > $xn}]
+    stack Xsteer_p$bit nfet_01v8 0.42 $l $m $xp $switch_top $flip
+    stack Xsteer_n$bit nfet_01v8 0.42 $l $m $xn $switch_top [expr {!$flip}]
+    lassign $access(Xsteer_p$bit,s) x1 ys
+    lassign $access(Xsteer_n$bit,s) x2
+    hwire m2 $x1 $x2 $ys 0.26
+    set access(Xsteer$bit,s) [list [expr {($x1 + $x2) / 2.0}] $ys]
+    set switch_bottom [expr {min($switch_bottom, $ys)}]
+}
+# Track order keeps every switch drop clear of the rises from the array below it
+set switch_nets {trim0 steer5 steer1 steer3 trimb2 trim4 trimb4 trimb1 steer2 trim3 trimb5 trimb0 steer0 trim1 trim2
+                 trimb3 steer4 trim5}
+set y [expr {$switch_bottom - 0.7}]
+foreach net $switch_nets {
+    set level(SW,$net) $y
+    set y [expr {$y - 0.5}]
+}
+set rail(SW) [expr {$y - 0.2}]
+
+# UNIT ARRAY
+# Three columns of long units with their cascodes beside them. Bits 5, 3 and 1 are split between the outer
+# columns, bits 4, 2 and 0 fill the middle one, and the bias diodes end the outer columns.
+set pitch_unit 0.97
+set array_top [expr {$rail(SW) - 1.0}]
+set xA -10.0
+set columns [list \
+    A $xA -1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}} \
+    B [expr {$xA + 8.92}] 1 {{unit 4 16} {unit 2 4} {unit 0 1}} \
+    C [expr {$xA + 19.18}] 1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}}]
+set interior(A) {-3.3 -2.6}
+set interior(B) {3.3 2.6}
+set interior(C) {3.3 2.6}
+
+foreach {column x side segments} $columns {
+    set drain [expr {$x + $side * 4.145}]
+    set source [expr {$x - $side * 4.145}]
+    set xc [expr {$x + $side * 5.13}]
+    set cascode_source [expr {$xc - $side * 0.395}]
+    set cascode_drain [expr {$xc + $side * 0.395}]
+    set top $array_top
+    set jogs $interior($column)
+    set column_x($column) $x
+    set cascode_x($column) $xc
+    foreach segment $segments {
+        lassign $segment kind bit count
+        set centre [expr {$top - $count * $pitch_unit / 2.0}]
+        set first [expr {$top - ($count - 0.5) * $pitch_unit}]
+        set last [expr {$top - 0.5 * $pitch_unit}]
+        switch $kind {
+            unit { set name Xunit${bit}$column }
+            diode { set name Xsource_diode$column }
+        }
+        place [device_cell nfet_01v8 w 0.42 l 8 nf 1 m $count poverlap 1] $name $x $centre
+        for {set i 0} {$i < $count} {incr i} {
+            set row [expr {$last - $i * $pitch_unit}]
+            if {$kind eq "diode"} {
+                # diode units: each drain joins the gate strip above it on m1
+                rect m1 [expr {$x + $side * 3.9}] $row [expr {$x + $side * 4.26}] [expr {$row + 0.485}]
+            } else {
+                via1 $drain $row v v
+            }
+            if {$kind eq "unit"} { hwire m1 $drain $cascode_source $row 0.23 }
+            if {$kind eq "unit"} { via1 $cascode_drain $row v v }
+        }
+        if {$kind ne "diode"} { vwire m2 $drain [expr {$first - 0.03}] [expr {$last + 0.03}] 0.26 }
+        if {$kind eq "unit" && $column ne "B"} {
+            # a gate row in the lower half of the segment, clear of the steering jog at its top
+            set joint [expr {$top - max(1, $count / 2) * $pitch_unit}]
+            vwire m2 $drain $joint [expr {$last + 0.03}] 0.26
+            via2 $drain $joint v
+            lappend unit_joint($bit) [list $drain $joint]
+        }
+        if {$kind eq "unit"} {
+            place [device_cell nfet_01v8 w 0.42 l 0.5 nf 1 m $count poverlap 1] Xcascode${bit}$column $xc $centre
+            if {$top == $array_top} {
+                vwire m2 $cascode_drain [expr {$first - 0.03}] [expr {$top + 0.3}] 0.26
+                set steer_at($bit,$column) [list $cascode_drain [expr {$top + 0.3}]]
+                via2 $cascode_drain [expr {$top + 0.3}] v
+            } else {
+                vwire m2 $cascode_drain [expr {$first - 0.03}] [expr {$top - 0.1}] 0.26
+                set jog [expr {$x + [lindex $jogs 0]}]
+                set jogs [lrange $jogs 1 end]
+                via2 $cascode_drain [expr {$top - 0.1}] v
+                hwire m3 $cascode_drain $jog [expr {$top - 0.1}] 0.33
+                set steer_at($bit,$column) [list $jog [expr {$top - 0.1}]]
+            }
+            set cascode_bottom($column) [expr {$top - $count * $pitch_unit}]
+        }
+        set top [expr {$top - $count * $pitch_unit}]
+    }
+    for {set i 0} {$i < 23} {incr i} { via1 $source [expr {$array_top - ($i + 0.5) * $pitch_unit}] v v }
+    set column_bottom($column) $top
+    set array_bottom $top
+    vwire m2 $source [expr {$array_bottom + 0.3}] [expr {$array_top + 0.9}] 0.26
+}
+
+# The outer columns share bits 5, 3 and 1, so their unit drains join on m4 across the array
+foreach bit {5 3 1} {
+    lassign [lindex $unit_joint($bit) 0] x1 y
+    lassign [lindex $unit_joint($bit) 1] x2
+    foreach x [list $x1 $x2] {
+        patch m3 $x $y 0.25 0.25
+        patch via3 $x $y 0.16 0.16
+    }
+    hwire m4 $x1 $x2 $y 0.33
+}
+
+# BIAS LINES
+# source_bias and cascode_bias run under the array
+set level(BIAS,source_bias) [expr {$array_bottom - 0.8}]
+set level(BIAS,cascode_bias) [expr {$array_bottom - 1.3}]
+set rail(array) [expr {$array_bottom - 2.0}]
+foreach column {A B C} {
+    via1 $column_x($column) $column_bottom($column) h h
+    set access(gate$column,g) [list $column_x($column) $column_bottom($column)]
+    lappend stubs(BIAS,source_bias) [drop gate$column g $level(BIAS,source_bias)]
+    via1 $cascode_x($column) $cascode_bottom($column) h h
+    set access(cascode$column,g) [list $cascode_x($column) $cascode_bottom($column)]
+    lappend stubs(BIAS,cascode_bias) [drop cascode$column g $level(BIAS,cascode_bias)]
+}
+
+# TRIM INVERTERS
+# Each inverter's pfet stands over its nfet, so trim and trimb rise straight over the array to the switches'
+# channel, in lanes clear of the steering jogs and the bias drops
+set edge 17.0
+set inverter_x {0 -11.0 1 -8.3 2 -5.7 3 -3.1 4 0.6 5 6.2 ai 9.0}
+set rail(CP) [expr {$rail(array) - 1.9}]
+set yp [expr {$rail(CP) - 1.3}]
+set yn [expr {$yp - 3.0}]
+set rail(CN) [expr {$yn - 1.3}]
+set y [expr {$rail(CN) - 0.7}]
+foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} {
+    set level(PIN,$net) $y
+    set y [expr {$y - 0.5}]
+}
+set pin_bottom $y
+foreach {bit x} $inverter_x {
+    if {$bit eq "ai"} {
+        mosfet Xai_off_p pfet_01v8 0.42 0.15 1 $x $yp
+        mosfet Xai_off_n nfet_01v8 0.42 0.15 1 $x $yn
+        set input ai_en
+        set output ai_off
+        set p Xai_off_p
+        set n Xai_off_n
+    } else {
+        mosfet Xtrim_inv_p$bit pfet_01v8 0.42 0.15 1 $x $yp
+        mosfet Xtrim_inv_n$bit nfet_01v8 0.42 0.15 1 $x $yn
+        set input trim$bit
+        set output trimb$bit
+        set p Xtrim_inv_p$bit
+        set n Xtrim_inv_n$bit
+    }
+    drop $p s $rail(CP)
+    drop $n s $rail(CN)
+    lassign $access($p,g) gx gy
+    via2 $gx $gy h
+    drop $n g $level(PIN,$input)
+    lappend stubs(PIN,$input) $gx [expr {-$edge}]
+    lassign $access($p,d) dx dy
+    via2 $dx $dy h
+    lassign $access($n,d) dx dy
+    via2 $dx $dy h
+    if {$bit eq "ai"} {
+        vwire m3 $dx $dy $yp
+        vwire m3 $gx [lindex $access($n,g) 1] $gy
+    } else {
+        vwire m3 $gx [lindex $access($n,g) 1] $level(SW,$input)
+        via2 $gx $level(SW,$input) h
+        lappend stubs(SW,$input) $gx
+        vwire m3 $dx $dy $level(SW,$output)
+        via2 $dx $level(SW,$output) h
+        lappend stubs(SW,$output) $dx
+    }
+}
+
+# ai_off runs under the pfets to the fast bias switch and on to its riser
+mosfet Xbias_fast_switch pfet_01v8 0.42 0.15 1 11.8 $yp
+set ai_level [expr {($yp + $yn) / 2.0}]
+lassign $access(Xai_off_n,d) dx
+via2 $dx $ai_level h
+lassign $access(Xbias_fast_switch,g) gx gy
+via2 $gx $gy h
+vwire m3 $gx $gy $ai_level
+via2 $gx $ai_level h
+set level(AI,ai_off) $ai_level
+lappend stubs(AI,ai_off) $dx $gx
+lappend stubs(BIAS,cascode_bias) [drop Xbias_fast_switch s $level(BIAS,cascode_bias)]
+set bias_fast_switch $access(Xbias_fast_switch,d)
+
+# BIAS
 set strips {
-    CN n {
-        {Xtrim_inv_n0 mos nfet_01v8 0.42 0.15 1 0 {trimb0 trim0 vss}}
-        {Xtrim_inv_n1 mos nfet_01v8 0.42 0.15 1 0 {trimb1 trim1 vss}}
-        {Xtrim_inv_n2 mos nfet_01v8 0.42 0.15 1 0 {trimb2 trim2 vss}}
-        {Xtrim_inv_n3 mos nfet_01v8 0.42 0.15 1 0 {trimb3 trim3 vss}}
-        {Xtrim_inv_n4 mos nfet_01v8 0.42 0.15 1 0 {trimb4 trim4 vss}}
-        {Xtrim_inv_n5 mos nfet_01v8 0.42 0.15 1 0 {trimb5 trim5 vss}}
-        {Xai_off_n mos nfet_01v8 0.42 0.15 1 0 {ai_off ai_en vss}}
-    }
-    CP p {
-        {Xtrim_inv_p0 mos pfet_01v8 0.42 0.15 1 0 {trimb0 trim0 vdd}}
-        {Xtrim_inv_p1 mos pfet_01v8 0.42 0.15 1 0 {trimb1 trim1 vdd}}
-        {Xtrim_inv_p2 mos pfet_01v8 0.42 0.15 1 0 {trimb2 trim2 vdd}}
-        {Xtrim_inv_p3 mos pfet_01v8 0.42 0.15 1 0 {trimb3 trim3 vdd}}
-        {Xtrim_inv_p4 mos pfet_01v8 0.42 0.15 1 0 {trimb4 trim4 vdd}}
-        {Xtrim_inv_p5 mos pfet_01v8 0.42 0.15 1 0 {trimb5 trim5 vdd}}
-        {Xai_off_p mos pfet_01v8 0.42 0.15 1 0 {ai_off ai_en vdd}}
-        {Xbias_fast_switch mos pfet_01v8 0.42 0.15 1 0 {bias_fast ai_off cascode_bias}}
-    }
-    RB n {
-        {Xbias_r resistor res_xhigh_po_0p35 0 7.3 1 0 {vdd cascode_bias}}
-        {Xbias_fast_r resistor res_xhigh_po_0p35 0 8 1 0 {vdd bias_fast}}
-    }
     BI n {
         {Xcascode_diode mos nfet_01v8_lvt 2 0.5 4 0 {cascode_bias cascode_bias source_bias}}
         {Xcascode_decap mos nfet_01v8 2 2 1 0 {vss cascode_bias vss}}
         {Xsource_decap mos nfet_01v8 2 2 1 0 {vss source_bias vss}}
     }
-    ST n {
-        {Xsteer_p0 stack nfet_01v8 0.42 0.6 1 0 {first_p trim0 steer0}}
-        {Xsteer_n0 stack nfet_01v8 0.42 0.6 1 1 {first_n trimb0 steer0}}
-        {Xsteer_p1 stack nfet_01v8 0.42 0.3 1 0 {first_p trim1 steer1}}
-        {Xsteer_n1 stack nfet_01v8 0.42 0.3 1 1 {first_n trimb1 steer1}}
-        {Xsteer_p2 stack nfet_01v8 0.42 0.15 1 0 {first_p trim2 steer2}}
-        {Xsteer_n2 stack nfet_01v8 0.42 0.15 1 1 {first_n trimb2 steer2}}
-        {Xsteer_p3 stack nfet_01v8 0.42 0.15 2 0 {first_p trim3 steer3}}
-        {Xsteer_n3 stack nfet_01v8 0.42 0.15 2 1 {first_n trimb3 steer3}}
-        {Xsteer_p4 stack nfet_01v8 0.42 0.15 4 0 {first_p trim4 steer4}}
-        {Xsteer_n4 stack nfet_01v8 0.42 0.15 4 1 {first_n trimb4 steer4}}
-        {Xsteer_p5 stack nfet_01v8 0.42 0.15 8 0 {first_p trim5 steer5}}
-        {Xsteer_n5 stack nfet_01v8 0.42 0.15 8 1 {first_n trimb5 steer5}}
-    }
-    LG_A n {
-        {Xcascode5a stack nfet_01v8 0.42 0.5 16 0 {steer5 cascode_bias unit5}}
-        {Xunit5a stack nfet_01v8 0.42 8 16 0 {unit5 source_bias vss}}
-        {Xcascode5b stack nfet_01v8 0.42 0.5 16 0 {steer5 cascode_bias unit5}}
-        {Xunit5b stack nfet_01v8 0.42 8 16 0 {unit5 source_bias vss}}
-        {Xcascode4 stack nfet_01v8 0.42 0.5 16 0 {steer4 cascode_bias unit4}}
-        {Xunit4 stack nfet_01v8 0.42 8 16 0 {unit4 source_bias vss}}
-    }
-    LG_B n {
-        {Xcascode3 stack nfet_01v8 0.42 0.5 8 0 {steer3 cascode_bias unit3}}
-        {Xunit3 stack nfet_01v8 0.42 8 8 0 {unit3 source_bias vss}}
-        {Xcascode2 stack nfet_01v8 0.42 0.5 4 0 {steer2 cascode_bias unit2}}
-        {Xunit2 stack nfet_01v8 0.42 8 4 0 {unit2 source_bias vss}}
-        {Xcascode1 stack nfet_01v8 0.42 0.5 2 0 {steer1 cascode_bias unit1}}
-        {Xunit1 stack nfet_01v8 0.42 8 2 0 {unit1 source_bias vss}}
-        {Xcascode0 stack nfet_01v8 0.42 0.5 1 0 {steer0 cascode_bias unit0}}
-        {Xunit0 stack nfet_01v8 0.42 8 1 0 {unit0 source_bias vss}}
-        {Xsource_diode stack nfet_01v8 0.42 8 4 0 {source_bias source_bias vss}}
+    RB n {
+        {Xbias_r resistor res_xhigh_po_0p35 0 7.3 1 0 {vdd cascode_bias}}
+        {Xbias_fast_r resistor res_xhigh_po_0p35 0 8 1 0 {vdd bias_fast}}
     }
 }
 
-set y -1.0
-set dac_right $dac_x
+set y [expr {$pin_bottom - 0.2}]
+set strip_left -12.6
 foreach {strip well devices} $strips {
     set height 0
     foreach device $devices {
         lassign $device name kind gen wf l count
-        set gate_space [expr {[string match pfet* $gen] ? 0.32 : 0.275}]
         switch $kind {
-            mos { set tall [expr {$wf + 2 * $gate_space + 0.4}] }
-            stack { set tall [expr {$count * ($wf + 2 * $gate_space) + 0.4}] }
+            mos { set tall [expr {$wf + 0.95}] }
             resistor { set tall 1.3 }
         }
         set height [expr {max($height, $tall)}]
     }
-    set top $y
-    set tap_y($strip) [expr {$y - 0.4}]
-    set y [expr {$y - 0.8 - $height / 2.0 - 0.9}]
-    set cursor $dac_x
+    set rail($strip) $y
+    set y [expr {$y - 0.8 - $height / 2.0 - 0.6}]
+    set cursor $strip_left
     set members($strip) {}
     foreach device $devices {
         lassign $device name kind gen wf l count flip nets
         switch $kind {
             mos { set half [slot $l $count] }
-            stack { set half [slot $l 1] }
             resistor { set half [expr {$l / 2.0 + 3.0}] }
         }
         set x [expr {$cursor + $half}]
         switch $kind {
             mos { mosfet $name $gen $wf $l $count $x $y $flip }
-            stack {
-                # a column stands on the strip's floor
-                set tall [expr {$count * ($wf + 0.55)}]
-                stack $name $gen $wf $l $count $x [expr {$y - $height / 2.0 + $tall / 2.0 + 0.2}] $flip
-            }
             resistor { resistor $name $gen $l $x $y }
         }
         lappend members($strip) [list $name $nets]
         set cursor [expr {$x + $half}]
     }
-    set dac_right [expr {max($dac_right, $cursor)}]
     set y [expr {$y - $height / 2.0 - 1.0}]
-    set nets {}
-    foreach member $members($strip) {
-        foreach net [lindex $member 1] { if {$net ni $nets} { lappend nets $net } }
-    }
-    foreach net $nets {
-        set level($strip,$net) $y
-        set y [expr {$y - 0.5}]
-    }
-    set y [expr {$y - 0.3}]
-    set channel_nets($strip) $nets
-    set strip_span($strip) [list $top $y $well]
+    set y [channel $strip $y vss]
+    set y [expr {$y - 0.4}]
 }
-set dac_bottom $y
+set rail(bottom) $y
+set access(Xbias_fast_switch,d) $bias_fast_switch
+lappend stubs(RB,bias_fast) [drop Xbias_fast_switch d $level(RB,bias_fast)]
 
-# RAILS AND WELL
-set half_width 17.0
-set vdd_top 0.0
-set vss_bottom [expr {$core_bottom - 0.4}]
-rect nwell [expr {-$half_width - 0.4}] [expr {$vdd_top + 0.6}] [expr {$half_width + 0.4}] [expr {$vdd_bottom - 0.6}]
-tap n -$half_width $half_width $vdd_top
-tap n -$half_width $half_width $vdd_bottom
-tap p -$half_width $half_width $vss_top
-tap p -$half_width $half_width $vss_bottom
-
-# CORE WIRING
-# Every terminal drops on m3 to its track in the channel under its row. Nets that leave a channel run on m3 lanes
-# beside the core, the p half's on the left and the n half's on the right.
-set lanes {first release latch out inductor_gate ckl cks power ai_off}
-proc lane_x {net} {
-    global lanes
-    foreach {stem side} {first_p -1 first_n 1 release_p -1 release_n 1 latch_p -1 latch_n 1 outp -1 outn 1
-                         inductor_gate_p -1 inductor_gate_n 1} {
-        if {$net eq $stem} { return [list [expr {$side * (11.4 + 0.7 * [lsearch $lanes [regsub {_?[pn]$} $net {}]])}]] }
+# WIRING
+# Every terminal drops on m3 to its track, and vdd and vss drop to the tap under the channel of a core row or the
+# tap over a strip. The first-stage drains of the switches rise to the input stage's channel.
+proc supply {row net} {
+    global rail strips
+    foreach {strip well devices} $strips {
+        if {$strip eq $row && ($well eq "n" && $net eq "vss" || $well eq "p" && $net eq "vdd")} { return $rail($row) }
     }
-    switch $net {
-        ckl - cks { set index [lsearch $lanes $net] }
-        vdd - vss { set index [lsearch $lanes power] }
-        ai_off { return [list [expr {11.4 + 0.7 * [lsearch $lanes ai_off]}]] }
-        default { return {} }
-    }
-    return [list [expr {-11.4 - 0.7 * $index}] [expr {11.4 + 0.7 * $index}]]
+    if {[string match P* $row] && $net eq "vdd" || [string match N* $row] && $net eq "vss"} { return $rail($row) }
+    return {}
 }
 
-proc dac_lane {net} {
-    global dac_lanes dac_left
-    set index [lsearch $dac_lanes $net]
-    if {$index < 0} { return {} }
-    return [list [expr {$dac_left + 0.7 * $index}]]
-}
-
-set strip_names {}
 foreach {strip well devices} $strips { lappend strip_names $strip }
-foreach row [concat [dict keys $rows] $strip_names] {
-    set lookup [expr {$row in $strip_names ? "dac_lane" : "lane_x"}]
+foreach row [concat {NL PLA PLB PF NF} $strip_names] {
     foreach member $members($row) {
         lassign $member name nets
         set terms [expr {[llength $nets] == 2 ? {a b} : {d g s}}]
         foreach term $terms net $nets {
-            lappend stubs($row,$net) [drop $name $term $level($row,$net)]
+            set at [supply $row $net]
+            # the tail's source climbs to the tap over the resistors and stays out of the switches' way
+            if {$name eq "Xinput_tail" && $net eq "vss"} { set at $rail(PF_below) }
+            if {$at ne ""} {
+                drop $name $term $at
+            } else {
+                lappend stubs($row,$net) [drop $name $term $level($row,$net)]
+            }
         }
     }
-    foreach net $channel_nets($row) {
-        set ends [concat $stubs($row,$net) [$lookup $net]]
-        track $level($row,$net) [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-        foreach x [$lookup $net] { lappend lane_levels($x,$net) $level($row,$net) }
+}
+foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {first_p inductor_gate_p}} {
+    foreach term {a b} net $nets { lappend stubs(PF,$net) [drop $name $term $level(PF,$net)] }
+}
+for {set bit 0} {$bit < 6} {incr bit} {
+    lappend stubs(NF,first_p) [drop Xsteer_p$bit d $level(NF,first_p)]
+    lappend stubs(NF,first_n) [drop Xsteer_n$bit d $level(NF,first_n)]
+    lappend stubs(SW,trim$bit) [drop Xsteer_p$bit g $level(SW,trim$bit)]
+    lappend stubs(SW,trimb$bit) [drop Xsteer_n$bit g $level(SW,trimb$bit)]
+    lappend stubs(SW,steer$bit) [drop Xsteer$bit s $level(SW,steer$bit)]
+}
+foreach key [array names steer_at] {
+    lassign [split $key ,] bit column
+    lassign $steer_at($key) x y
+    vwire m3 $x $y $level(SW,steer$bit)
+    via2 $x $level(SW,steer$bit) h
+    lappend stubs(SW,steer$bit) $x
+}
+
+# RISERS
+# Nets that leave a channel climb on m4 between the channels listed
+proc via3 {x y} {
+    patch via3 $x $y 0.16 0.16
+    patch m3 $x $y 0.25 0.25
+    patch m4 $x $y 0.165 0.165
+}
+
+set risers {
+    ckl 0.0 {NL PLA PLB}
+    outp -1.85 {NL PLA} outn 1.85 {NL PLA}
+    latch_p -5.1 {NL PLB} latch_n 5.1 {NL PLB}
+    release_p -5.95 {NL PF} release_n 5.95 {NL PF}
+    release_p -8.9 {PF NF} release_n 8.9 {PF NF}
+    first_p -12.5 {PF NF} first_n 13.2 {PF NF}
+    cks -15.7 {PF NF}
+    ai_off 15.4 {AI PF}
+    source_bias -13.0 {BIAS BI} cascode_bias -13.8 {BIAS BI RB}
+}
+
+# TRACKS
+set all_channels [concat {NL PLA PLB PF NF SW BIAS AI PIN} $strip_names]
+foreach key [array names stubs] {
+    lassign [split $key ,] row net
+    set ends $stubs($key)
+    foreach {rnet x chans} $risers { if {$rnet eq $net && $row in $chans} { lappend ends $x } }
+    track $level($row,$net) [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+}
+foreach {net x chans} $risers {
+    set levels [lmap row $chans { set level($row,$net) }]
+    vwire m4 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels] 0.33
+    foreach row $chans {
+        set at $level($row,$net)
+        set near 0
+        foreach stub $stubs($row,$net) { if {abs($stub - $x) < 0.45} { set near 1 } }
+        if {!$near} { via2 $x $at h }
+        via3 $x $at
     }
 }
-foreach x [lane_x vdd] { lappend lane_levels($x,vdd) $vdd_top $vdd_bottom }
-foreach x [lane_x vss] { lappend lane_levels($x,vss) $vss_top $vss_bottom }
 
-# DAC wells and taps
-foreach {strip well devices} $strips {
-    lassign $strip_span($strip) top bottom
-    set kind [expr {$well eq "p" ? "n" : "p"}]
-    set power [expr {$well eq "p" ? "vdd" : "vss"}]
-    set x1 [expr {[dac_lane $power] - 0.5}]
-    set x2 [expr {$dac_right + 0.5}]
-    tap $kind $x1 $x2 $tap_y($strip)
-    lappend lane_levels([dac_lane $power],$power) $tap_y($strip)
-    if {$well eq "p"} { rect nwell [expr {$x1 - 0.4}] [expr {$top + 0.2}] [expr {$x2 + 0.4}] [expr {$bottom + 0.4}] }
-}
+# TAPS AND WELLS
+foreach name {top NL PF_below NF SW array CN BI RB bottom} { tap p [expr {-$edge}] $edge $rail($name) }
+foreach name {well_top PLA PLB PF CP} { tap n [expr {-$edge}] $edge $rail($name) }
+rect nwell [expr {-$edge - 0.4}] [expr {$rail(well_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PF) - 0.6}]
+rect nwell [expr {-$edge - 0.4}] [expr {$rail(CP) + 0.6}] [expr {$edge + 0.4}] [expr {$yp - 1.0}]
 
-# BRIDGES
-# The core and the DAC meet on m2 above the core for the first stage and ai_off, on the top rail for vdd and on a
-# rail under both for vss
-set bridge 1.6
-foreach net {first_p first_n ai_off} {
-    set ends [concat [lane_x $net] [dac_lane $net]]
-    track $bridge [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-    foreach x $ends { lappend lane_levels($x,$net) $bridge }
-    set bridge [expr {$bridge + 0.5}]
-}
-hwire m2 $half_width [dac_lane vdd] $vdd_top 0.6
-lappend lane_levels([dac_lane vdd],vdd) $vdd_top
-set floor [expr {min($vss_bottom, $dac_bottom) - 0.6}]
-tap p [expr {-$half_width}] [expr {$dac_right + 0.5}] $floor
-foreach x [concat [lane_x vss] [dac_lane vss]] { lappend lane_levels($x,vss) $floor }
-foreach key [array names lane_levels] {
-    lassign [split $key ,] x net
-    set levels $lane_levels($key)
+# the supplies join on m3 at the edges, vdd on the left and vss on the right
+foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
+    set levels {}
+    foreach name [array names rail] {
+        if {($name in {well_top PLA PLB PF CP}) == ($net eq "vdd")} { lappend levels $rail($name) }
+    }
+    foreach row $all_channels {
+        if {[info exists level($row,$net)]} { lappend levels $level($row,$net); track $level($row,$net) $x [lindex $stubs($row,$net) 0] }
+    }
     vwire m3 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]
     foreach at $levels { via2 $x $at h }
 }
 
 # PORTS
-pin inp m2 0 $level(NB,inp)
-pin inn m2 0 $level(NB,inn)
-pin ckl m2 0 $level(PA,ckl)
-pin cks m2 0 $level(PC,cks)
-pin ai_en m2 [dac_lane ai_en] $level(CN,ai_en)
-for {set bit 0} {$bit < 6} {incr bit} { pin trim$bit m2 [dac_lane trim$bit] $level(CN,trim$bit) }
-pin outp m2 [lane_x outp] $level(PA,outp)
-pin outn m2 [lane_x outn] $level(PA,outn)
-pin vdd m1 0 $vdd_top
-pin vss m1 0 $vss_bottom
+# Inputs and clocks leave on the left, the trim code and ai_en on the left beside the inverters, the outputs at
+# the top
+foreach {row net} {NF inp NF inn NL ckl PF cks} {
+    track $level($row,$net) [expr {-$edge}] [lindex $stubs($row,$net) 0]
+    pin $net m2 [expr {-$edge + 0.1}] $level($row,$net)
+}
+foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { pin $net m2 [expr {-$edge + 0.1}] $level(PIN,$net) }
+foreach net {outp outn} x {-3.5 3.5} {
+    track $level(NL,$net) $x [lindex $stubs(NL,$net) 0]
+    via2 $x $level(NL,$net) h
+    vwire m3 $x $level(NL,$net) [expr {$rail(top) + 0.5}]
+    pin $net m3 $x [expr {$rail(top) + 0.4}]
+}
+pin vdd m2 [expr {-$edge + 0.3}] $rail(well_top)
+pin vss m2 [expr {-$edge + 0.3}] $rail(top)
 
 # OUTPUT
 select top cell

@@ -66,9 +66,9 @@ module offset_cal #(
           seen_one_d  = seen_one_q | vote_one;
           seen_zero_d = seen_zero_q | ~vote_one;
 
-          // The search keeps a bit while the comparator still decides 1, so it floors and leaves
-          // up to one whole LSB. The DAC that is searched also trims, so no half-LSB step can be
-          // added here, and the offset budget carries the whole LSB instead.
+          // The search keeps a bit while the comparator still decides 1, so it floors. The DAC that is
+          // searched also trims, so the half-LSB step that turns the floor into the nearest code is
+          // added in the input stage, which shifts the comparator inputs under cal_short.
           for (int k = 0; k < Phases; k++) begin
             if (!vote_one[k]) code_d[6*k +: 6] = code_q[6*k +: 6] & ~mask;
             if (bit_q != 3'd0) code_d[6*k +: 6] = code_d[6*k +: 6] | (mask >> 1);
