@@ -81,11 +81,13 @@ Offset calibration bench
 Drawn comparator
 ----------------
 
-The comparator is drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. From the top, the latch n devices, the latch p devices and the first-stage p devices share the upper rows, the active-inductor resistors and the input stage follow, and the steering switches hang under the input stage. The unit array, the trim inverters and the bias stand below. The core is mirrored about x = 0. The input pair is split ABBA around its tail, and the latch tail is split into two halves at the ends of its row so that the cross-coupled pull-downs meet at the axis.
+The comparator is drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. From the top, the latch n devices, the latch p devices and the first-stage p devices share the upper rows, the active-inductor resistors and the input stage follow, and the steering switches hang under the input stage with each bit's cascodes straight under its own switch pair. The unit array, the trim inverters and the bias stand below. The core is mirrored about x = 0. The input pair is split ABBA around its tail, and the latch tail is split into two halves at the ends of its row so that the cross-coupled pull-downs meet at the axis.
 
-Every terminal drops on metal3 to a metal2 track in the channel under its row, and vdd and vss drop to the tap row under the channel. A net that leaves its channel climbs on a metal4 riser whose x is chosen by hand, so that its landings stay clear of the drops of other nets. Each bit's two steering switches stand side by side with their steering node between them, bit 5 on the axis, and their drains rise into the input stage's channel. Trim and trimb rise straight from the inverters over the array, and the steering nodes rise from the cascodes.
+Every terminal drops on metal3 to a metal2 track in the channel under its row, and vdd and vss drop to the tap row under the channel. A net that leaves its channel climbs on a metal4 riser whose x is chosen by hand, so that its landings stay clear of the drops of other nets. Each bit's two steering switches stand side by side with their steering node between them, bit 5 on the axis, and their drains rise into the input stage's channel. The cascode drains join the switch sources under the pair, so a steering node is only the pair's sources, its cascode drains and a short strap. Bit 5 has two cascode columns of 16 whose gates meet on the axis, bit 4 one column of 16 and bit 3 one of 8.
 
-The 67 long units (63 DAC units and the four bias diodes) are stacked in three columns of 23 and 21 units that share one gate poly each. Bits 5, 3 and 1 are split between the outer columns and joined on metal4 across the array, bits 4, 2 and 0 fill the middle column, and each unit's cascode stands beside it, joined on metal1. The units alone set a floor of about 560 um2 (8.58 x 0.97 um each), or about 620 um2 with their cascodes. The array takes 690 um2.
+The unit nodes take the long route instead. Each comes down from its cascode sources on a metal3 lane of its own, over the array, to a metal4 row through the bit's unit drains. One trim line of each bit rises straight from its inverter to its switch gate, so every inverter stands under that gate, and the other line and cascode_bias take tracks in the channel under the cascodes. The outputs leave on metal3 straight up from the pull-down drains to the top edge.
+
+The 67 long units (63 DAC units and the four bias diodes) are stacked in three columns of 23 and 21 units that share one gate poly each. Bits 5, 3 and 1 are split between the outer columns and joined on metal4 across the array, and bits 4, 2 and 0 fill the middle column. The units alone set a floor of about 560 um2 (8.58 x 0.97 um each), and the array takes about 620 um2.
 
 - Symptom: the generators printed "Mcon width must be at least 0.17um" and drew devices without contacts. Cause: the kit's contact procedures read the box in internal units, and the script had switched Magic to microns. Fix: the cells are generated in internal units and placed in microns.
 - Symptom: 60 metal1 minimum area errors (met1.6) in Magic's full rules. Cause: a poly contact that nothing else touches is under 0.083 um2, both the lower contacts of a device and the contacts between the copies of a stacked column. Fix: a metal1 bar, 0.2 um longer at each end, joins the lower contacts, and each contact of a column carries a 0.4 um bar.
@@ -94,31 +96,68 @@ The 67 long units (63 DAC units and the four bias diodes) are stacked in three c
 - Symptom: an mcon spacing error (mcon.2) between the two bias resistors. Cause: the rotated resistors were spaced by their body length, without their 2 um contact heads. Fix: each resistor takes its body plus 3 um at each end.
 - Symptom: LVS put one pull-down gate and one pull-up gate of the n half on outp. Cause: the p half took its nets by renaming n to p only, so outp stayed outp where the mirror needs outn. Fix: the mirror swaps p and n both ways.
 - Symptom: LVS found four res_generic_po in the layout and none of the high_po and xhigh_po resistors. Cause: the GDS was written after Magic's full DRC in the same session, and that GDS held no RPM (86/20) or URPM (79/20), so the resistors read back as generic poly. The cells written on their own held both layers. Fix: the script writes the GDS and runs no DRC, and DRC is left to signoff, which reads the GDS afresh.
-- Symptom: over 400 metal3 spacing errors (met3.2) in the input stage's and the switches' channels. Cause: drops from a row and rises from below crossed each other where they came within 0.72 um, and a riser's landing came within that distance of a drop. Fix: the first stage takes the last tracks of the input stage's channel, every switch drain rises under a drain of its own net or at least 0.72 um from the input stage's drops, and the switches' channel is ordered so that every drop of a switch ends at least two tracks above a rise that passes it.
+- Symptom: over 400 metal3 spacing errors (met3.2) in the input stage's and the switches' channels. Cause: drops from a row and rises from below crossed each other where they came within 0.72 um, and a riser's landing came within that distance of a drop. Fix: the first stage takes the last tracks of the input stage's channel, every switch drain rises under a drain of its own net or at least 0.72 um from the input stage's drops, and in the switches' channel every drop ends at least two tracks above a rise that passes within 0.72 um of it.
 - Symptom: metal3 and via2 spacing errors between shapes of one net. Cause: a riser landed 0.35 to 0.6 um from a drop of its own net, and DRC does not look at nets. Fix: a riser lands on its own drop or leaves out its via2 and lets its metal3 pad overlap that of the drop.
 - Symptom: the first extractions joined ports and internal nets, among them inductor_gate_n and inductor_source. Cause: a resistor head rose into the drop of another net in the channel above, and other drops merged where they crossed. Fix: each head's via sits under the drop of its own net, anywhere along the 2 um contact head.
-- Symptom: LVS put steer4 and steer5 on vss. Cause: the via2 over the top of each cascode column lay 0.6 um above the top gate row and touched the metal2 of the tap row over the array. Fix: that via sits 0.3 um above the gate row.
 - Symptom: LVS found ten cascode gates on cascode_bias against seven in the schematic. Cause: bits 5, 3 and 1 are split between two columns, and their unit drains formed two nets each, so the cascodes did not merge. Fix: the two halves of each of these bits join on metal4 across the array.
 - Symptom: LVS kept two dummy units at the foot of the middle column as a device on vss. Cause: they shared the column's gate poly, so their gate was source_bias and only their drain and source were shorted, while LVS drops only dummies with every terminal on one net. Fix: the dummies were removed. Dummies would need a gap in the column's poly and a gate tied to vss.
+- Symptom: after the cascodes moved under the switches, LVS found the units of every bit but bit 4 apart from their cascodes. Cause: the via3 on the unit lanes was drawn 0.2 um square, the size of the cut, but Magic's via3 is drawn with its enclosure, so no cut was written. Fix: via3 is drawn 0.32 um square.
+- Symptom: a metal2 spacing error (met2.2) at the source of the bit-4 cascode. Cause: the via2 pad of the unit lane stood beside the source rail on a 0.26 um bar and left a 0.13 um notch. Fix: the bar is 0.28 um wide, as tall as the pad.
+- Symptom: a metal3 spacing error under the array, next to the source_bias riser at x = -13.0. Cause: the fast bias switch moved to the left end of the inverter row, which the trim lines no longer leave free on the right, and its source drop came 0.21 um from the riser's via3 pad. Fix: the switch stands at x = -14.75.
+- Symptom: metal3 spacing errors in the input stage's channel, and then first_p and first_n on vss in LVS. Cause: their risers were moved inward to shorten the tracks, first to x = ±5.19, where the via3 pads met the drops of the input pair, then to ±10.6, where they met the source drops of the release pull-downs. Fix: the risers stay at x = -12.5 and 13.2.
 - Note: Magic extracts the resistors as res_high_po_0p35 and res_xhigh_po_0p35 with the schematic's l, and LVS accepts them against res_high_po and res_xhigh_po of w = 0.35, so the schematic keeps its resistor lines. Only the estimated wire loads Cwire_p and Cwire_n were removed.
 
-The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance, and the channel-and-lane wiring spent most of that area. The compact cell is 34.8 x 108.6 um (3,779 um2) with 536 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
+The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The compact cell was 34.8 x 108.6 um (3,779 um2) with 536 fF, and with the cascodes under the switches the cell is 34.8 x 119.9 um (4,174 um2) with 550 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
 
-==============  =================  ============  ===========
-Net             First drawing, fF  Compact, fF   Target, fF
-==============  =================  ============  ===========
-first_p         48                 25.3          15
-first_n         51                 23.1          15
-outp            21                 11.2          8
-outn            23                 12.4          8
-latch_p         17                 8.3           6
-latch_n         18                 8.6           6
-release_p       15                 9.5           6
-release_n       15                 9.7           6
-cks             21                 12.8          15
-ckl             36                 21.6          15
-trim5           38                 18.2
-steer5          34                 20.5
-==============  =================  ============  ===========
+==============  =================  ============  ============  ===========
+Net             First drawing, fF  Compact, fF   Current, fF   Target, fF
+==============  =================  ============  ============  ===========
+first_p         48                 25.3          25.3          10
+first_n         51                 23.1          23.1          10
+steer5          34                 20.5          10.4          3
+steer4                             9.5           6.2           3
+steer3                             18.6          3.1           3
+steer0 to 2                        8.4 to 20.2   0.7 to 1.6    3
+outp            21                 11.2          10.9          6
+outn            23                 12.4          12.1          6
+latch_p         17                 8.3           8.2           5
+latch_n         18                 8.6           8.5           5
+release_p       15                 9.5           9.6           5
+release_n       15                 9.7           9.7           5
+cks             21                 12.8          12.8
+ckl             36                 21.6          21.6          12
+==============  =================  ============  ============  ===========
 
-Only cks meets its target. Every p/n pair is within 10 % of its other half, and outp and outn differ most, by 9.7 %. The largest share of first_p and first_n is their capacitance to vss (8 fF on first_p), and each carries a metal2 track across the switch row (24 um and 19 um). The extracted decision time must still be checked at ss before the cell goes into the lane.
+Bits 0 to 3 are at their steering-node target or within 0.1 fF of it. Bits 5 and 4 are not, because their cascode columns carry 31 um and 15.5 um of drain rail beside the unit rail. The other nets are as they were.
+
+Decision time
+~~~~~~~~~~~~~
+
+The bench strongarm_decision gives the decision time of the drawn comparator with a 20 mV input, as the worse of the two input signs. The figures below use the present CKS and CKL drivers of phase_gen.
+
+====================================  ========  ========  ========
+Netlist                               tt, ps    ss, ps    ff, ps
+====================================  ========  ========  ========
+Schematic                             216       291       172
+Compact cell, extracted                         535
+Current cell, extracted               407       530       338
+====================================  ========  ========  ========
+
+Cutting the steering-node wiring from 87 fF to 23 fF gained almost nothing. To see where the time goes, we ran the bench at ss on an earlier extraction of the current cell with parts of its C lines removed. These runs used the former, weaker drivers, with which the compact cell gave 550 ps and the current cell 545 ps.
+
+==========================================================  ================  ================
+C lines removed                                             Positive, ps      Negative, ps  
+==========================================================  ================  ================
+none                                                        534               548
+all                                                         298               262
+on the steering nodes                                       522               548
+on outp, outn, latch_p, latch_n, latch_tail and release     357               427
+on first_p and first_n                                      564               411
+on cks, ckl and input_tail                                  483               525
+==========================================================  ================  ================
+
+With half the wiring on one group at a time, and the same drivers, the current cell gave 496 ps for first_p and first_n, 507 ps for the release nodes, 516 ps for cks and input_tail, 518 ps for the outputs and 522 ps for the latch nodes. Half the ckl wiring made it slower (558 ps).
+
+The two signs also move apart when the wiring of the two halves differs. The cell carries 2.2 fF more on first_p than on first_n, and at that difference the two signs nearly agree (531 ps positive and 545 ps negative with the former drivers, 521 ps and 530 ps now). Moving the cks riser inward to x = -7.0 took 0.8 fF off cks and 0.2 fF off first_p, and the positive sign took 558 ps. With a spare track after each first-stage track as well, first_p lost 1.4 fF and first_n nothing, and the positive sign took 615 ps. Both changes were dropped. The wiring of the first stage must be cut on both halves alike, and the coupling of cks to first_p and first_n must stay as it is or be matched. We do not yet know where the offset that the 2.2 fF difference balances comes from.
+
+The cell is not yet fast enough for the lane, which needs about 430 ps here. Most of the remaining time lies in the first-stage, latch and release nodes, which all run through channel tracks and long metal4 risers (the release risers span 19 um and 12 um). A floor plan with the n latch next to the first-stage p row, and with local metal1 and metal2 straps in place of channel tracks for the latch nodes, is the next step.

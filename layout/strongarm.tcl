@@ -340,7 +340,6 @@ set pairs {
     2 0.15 1 7.27 6.25
     0 0.6 1 11.595 10.125
 }
-set switch_bottom $switch_top
 foreach {bit l m xp xn} $pairs {
     set flip [expr {$xp > $xn}]
     stack Xsteer_p$bit nfet_01v8 0.42 $l $m $xp $switch_top $flip
@@ -348,22 +347,57 @@ foreach {bit l m xp xn} $pairs {
     lassign $access(Xsteer_p$bit,s) x1 ys
     lassign $access(Xsteer_n$bit,s) x2
     hwire m2 $x1 $x2 $ys 0.26
-    set access(Xsteer$bit,s) [list [expr {($x1 + $x2) / 2.0}] $ys]
-    set switch_bottom [expr {min($switch_bottom, $ys)}]
+    set steer_at($bit) [list [expr {($x1 + $x2) / 2.0}] $ys]
 }
-# Track order keeps every switch drop clear of the rises from the array below it
-set switch_nets {trim0 steer5 steer1 steer3 trimb2 trim4 trimb4 trimb1 steer2 trim3 trimb5 trimb0 steer0 trim1 trim2
-                 trimb3 steer4 trim5}
-set y [expr {$switch_bottom - 0.7}]
+
+# CASCODES
+# Each bit's cascodes hang straight under its own switch pair, so the steering node is only the pair's sources and
+# the cascode drains. The unit node takes the long way down to the array instead, on a lane of its own.
+# bit x flip copies unit_lane, with bit 5 split in two columns whose gates meet on the axis
+set cascodes {
+    5 -0.85 1 16 -0.68
+    5 0.85 0 16 -0.68
+    3 -3.015 0 8 -2.925
+    1 -6.44 0 2 -6.6
+    4 3.015 1 16 3.065
+    2 6.365 1 4 6.275
+    0 10.465 1 1 10.07
+}
+set cascode_floor $switch_top
+set index 0
+foreach {bit x flip count lane} $cascodes {
+    lassign $steer_at($bit) mid ys
+    set name Xcascode${bit}_[incr index]
+    stack $name nfet_01v8 0.42 0.5 $count $x [expr {$ys - 1.0}] $flip
+    lassign $access($name,d) drain
+    vwire m2 $drain [expr {$ys - 0.45}] $ys 0.26
+    hwire m2 $mid $drain $ys 0.26
+    lassign $access($name,s) source bottom
+    set bar [expr {$bottom - 0.6}]
+    vwire m2 $source $bottom $bar 0.26
+    hwire m2 $source $lane $bar ;# as tall as the via2 pad, which leaves a notch on a narrower bar
+    if {![info exists unit_top($bit)]} {
+        via2 $lane $bar h
+        set unit_top($bit) [list $lane $bar]
+        lappend cascode_gates $name
+    }
+    set cascode_floor [expr {min($cascode_floor, $bar)}]
+}
+
+# The cascode gates land on the top track. The track under it takes trimb1, whose rise is the only one that stays
+# 0.72 um clear of every gate drop.
+set switch_nets {cascode_bias trimb1 trim5 trimb4 trimb2 trimb0 trimb3}
+set y [expr {$cascode_floor - 0.7}]
 foreach net $switch_nets {
     set level(SW,$net) $y
     set y [expr {$y - 0.5}]
 }
 set rail(SW) [expr {$y - 0.2}]
+foreach name $cascode_gates { lappend stubs(SW,cascode_bias) [drop $name g $level(SW,cascode_bias)] }
 
 # UNIT ARRAY
-# Three columns of long units with their cascodes beside them. Bits 5, 3 and 1 are split between the outer
-# columns, bits 4, 2 and 0 fill the middle one, and the bias diodes end the outer columns.
+# Three columns of long units. Bits 5, 3 and 1 are split between the outer columns, bits 4, 2 and 0 fill the
+# middle one, and the bias diodes end the outer columns.
 set pitch_unit 0.97
 set array_top [expr {$rail(SW) - 1.0}]
 set xA -10.0
@@ -371,20 +405,15 @@ set columns [list \
     A $xA -1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}} \
     B [expr {$xA + 8.92}] 1 {{unit 4 16} {unit 2 4} {unit 0 1}} \
     C [expr {$xA + 19.18}] 1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}}]
-set interior(A) {-3.3 -2.6}
-set interior(B) {3.3 2.6}
-set interior(C) {3.3 2.6}
+# Depth of each bit's joint under the top of its segment. The m4 rows through the joints overlap across the array,
+# so the joints of different bits must lie at least 0.63 um apart.
+array set joint_depth {5 7.76 3 1.94 1 0.97 4 3.88 2 0.97 0 0.15}
 
 foreach {column x side segments} $columns {
     set drain [expr {$x + $side * 4.145}]
     set source [expr {$x - $side * 4.145}]
-    set xc [expr {$x + $side * 5.13}]
-    set cascode_source [expr {$xc - $side * 0.395}]
-    set cascode_drain [expr {$xc + $side * 0.395}]
     set top $array_top
-    set jogs $interior($column)
     set column_x($column) $x
-    set cascode_x($column) $xc
     foreach segment $segments {
         lassign $segment kind bit count
         set centre [expr {$top - $count * $pitch_unit / 2.0}]
@@ -403,32 +432,13 @@ foreach {column x side segments} $columns {
             } else {
                 via1 $drain $row v v
             }
-            if {$kind eq "unit"} { hwire m1 $drain $cascode_source $row 0.23 }
-            if {$kind eq "unit"} { via1 $cascode_drain $row v v }
         }
-        if {$kind ne "diode"} { vwire m2 $drain [expr {$first - 0.03}] [expr {$last + 0.03}] 0.26 }
-        if {$kind eq "unit" && $column ne "B"} {
-            # a gate row in the lower half of the segment, clear of the steering jog at its top
-            set joint [expr {$top - max(1, $count / 2) * $pitch_unit}]
+        if {$kind eq "unit"} {
+            vwire m2 $drain [expr {$first - 0.03}] [expr {$last + 0.03}] 0.26
+            set joint [expr {$top - $joint_depth($bit)}]
             vwire m2 $drain $joint [expr {$last + 0.03}] 0.26
             via2 $drain $joint v
             lappend unit_joint($bit) [list $drain $joint]
-        }
-        if {$kind eq "unit"} {
-            place [device_cell nfet_01v8 w 0.42 l 0.5 nf 1 m $count poverlap 1] Xcascode${bit}$column $xc $centre
-            if {$top == $array_top} {
-                vwire m2 $cascode_drain [expr {$first - 0.03}] [expr {$top + 0.3}] 0.26
-                set steer_at($bit,$column) [list $cascode_drain [expr {$top + 0.3}]]
-                via2 $cascode_drain [expr {$top + 0.3}] v
-            } else {
-                vwire m2 $cascode_drain [expr {$first - 0.03}] [expr {$top - 0.1}] 0.26
-                set jog [expr {$x + [lindex $jogs 0]}]
-                set jogs [lrange $jogs 1 end]
-                via2 $cascode_drain [expr {$top - 0.1}] v
-                hwire m3 $cascode_drain $jog [expr {$top - 0.1}] 0.33
-                set steer_at($bit,$column) [list $jog [expr {$top - 0.1}]]
-            }
-            set cascode_bottom($column) [expr {$top - $count * $pitch_unit}]
         }
         set top [expr {$top - $count * $pitch_unit}]
     }
@@ -438,15 +448,28 @@ foreach {column x side segments} $columns {
     vwire m2 $source [expr {$array_bottom + 0.3}] [expr {$array_top + 0.9}] 0.26
 }
 
-# The outer columns share bits 5, 3 and 1, so their unit drains join on m4 across the array
-foreach bit {5 3 1} {
-    lassign [lindex $unit_joint($bit) 0] x1 y
-    lassign [lindex $unit_joint($bit) 1] x2
-    foreach x [list $x1 $x2] {
+# The unit lanes come down over the array on m3 and land on an m4 row through each bit's joints
+proc via3_lane {x y} {
+    patch via3 $x $y 0.16 0.16
+    patch m3 $x $y 0.165 0.25
+    patch m4 $x $y 0.165 0.165
+}
+foreach bit {0 1 2 3 4 5} {
+    lassign $unit_top($bit) lane y1
+    set joints $unit_joint($bit)
+    lassign [lindex $joints 0] x_joint y_joint
+    vwire m3 $lane $y1 $y_joint
+    # bit 4's lane ends on its own joint
+    if {abs($lane - $x_joint) < 0.01 && [llength $joints] == 1} { continue }
+    set xs [list $lane]
+    foreach joint $joints {
+        lassign $joint x y
         patch m3 $x $y 0.25 0.25
         patch via3 $x $y 0.16 0.16
+        lappend xs $x
     }
-    hwire m4 $x1 $x2 $y 0.33
+    via3_lane $lane $y_joint
+    hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y_joint 0.33
 }
 
 # BIAS LINES
@@ -458,16 +481,22 @@ foreach column {A B C} {
     via1 $column_x($column) $column_bottom($column) h h
     set access(gate$column,g) [list $column_x($column) $column_bottom($column)]
     lappend stubs(BIAS,source_bias) [drop gate$column g $level(BIAS,source_bias)]
-    via1 $cascode_x($column) $cascode_bottom($column) h h
-    set access(cascode$column,g) [list $cascode_x($column) $cascode_bottom($column)]
-    lappend stubs(BIAS,cascode_bias) [drop cascode$column g $level(BIAS,cascode_bias)]
 }
 
 # TRIM INVERTERS
-# Each inverter's pfet stands over its nfet, so trim and trimb rise straight over the array to the switches'
-# channel, in lanes clear of the steering jogs and the bias drops
+# Each inverter's pfet stands over its nfet. One trim line of each bit rises straight to its switch gate, so the
+# inverter sits under that gate, and the other line takes a track in the switches' channel.
 set edge 17.0
-set inverter_x {0 -11.0 1 -8.3 2 -5.7 3 -3.1 4 0.6 5 6.2 ai 9.0}
+# bit x flip straight_net
+set inverters {
+    0 12.445 0 trim0
+    1 -8.27 0 trim1
+    2 8.12 0 trim2
+    3 -4.77 1 trim3
+    4 4.77 0 trim4
+    5 0.39 1 trimb5
+    ai -11.9 0 {}
+}
 set rail(CP) [expr {$rail(array) - 1.9}]
 set yp [expr {$rail(CP) - 1.3}]
 set yn [expr {$yp - 3.0}]
@@ -478,22 +507,20 @@ foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} {
     set y [expr {$y - 0.5}]
 }
 set pin_bottom $y
-foreach {bit x} $inverter_x {
+foreach {bit x flip straight} $inverters {
     if {$bit eq "ai"} {
-        mosfet Xai_off_p pfet_01v8 0.42 0.15 1 $x $yp
-        mosfet Xai_off_n nfet_01v8 0.42 0.15 1 $x $yn
         set input ai_en
         set output ai_off
         set p Xai_off_p
         set n Xai_off_n
     } else {
-        mosfet Xtrim_inv_p$bit pfet_01v8 0.42 0.15 1 $x $yp
-        mosfet Xtrim_inv_n$bit nfet_01v8 0.42 0.15 1 $x $yn
         set input trim$bit
         set output trimb$bit
         set p Xtrim_inv_p$bit
         set n Xtrim_inv_n$bit
     }
+    mosfet $p pfet_01v8 0.42 0.15 1 $x $yp $flip
+    mosfet $n nfet_01v8 0.42 0.15 1 $x $yn $flip
     drop $p s $rail(CP)
     drop $n s $rail(CN)
     lassign $access($p,g) gx gy
@@ -507,18 +534,25 @@ foreach {bit x} $inverter_x {
     if {$bit eq "ai"} {
         vwire m3 $dx $dy $yp
         vwire m3 $gx [lindex $access($n,g) 1] $gy
-    } else {
-        vwire m3 $gx [lindex $access($n,g) 1] $level(SW,$input)
-        via2 $gx $level(SW,$input) h
-        lappend stubs(SW,$input) $gx
-        vwire m3 $dx $dy $level(SW,$output)
-        via2 $dx $level(SW,$output) h
-        lappend stubs(SW,$output) $dx
+        continue
+    }
+    foreach net [list $input $output] x_net [list $gx $dx] y_net [list [lindex $access($n,g) 1] $dy] {
+        set switch [expr {[string match trimb* $net] ? "Xsteer_n$bit" : "Xsteer_p$bit"}]
+        if {$net eq $straight} {
+            lassign $access($switch,g) sx sy
+            vwire m3 $x_net $y_net $sy
+            via2 $sx $sy h
+        } else {
+            vwire m3 $x_net $y_net $level(SW,$net)
+            via2 $x_net $level(SW,$net) h
+            lappend stubs(SW,$net) $x_net
+            lappend stubs(SW,$net) [drop $switch g $level(SW,$net)]
+        }
     }
 }
 
 # ai_off runs under the pfets to the fast bias switch and on to its riser
-mosfet Xbias_fast_switch pfet_01v8 0.42 0.15 1 11.8 $yp
+mosfet Xbias_fast_switch pfet_01v8 0.42 0.15 1 -14.75 $yp
 set ai_level [expr {($yp + $yn) / 2.0}]
 lassign $access(Xai_off_n,d) dx
 via2 $dx $ai_level h
@@ -617,16 +651,6 @@ foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {firs
 for {set bit 0} {$bit < 6} {incr bit} {
     lappend stubs(NF,first_p) [drop Xsteer_p$bit d $level(NF,first_p)]
     lappend stubs(NF,first_n) [drop Xsteer_n$bit d $level(NF,first_n)]
-    lappend stubs(SW,trim$bit) [drop Xsteer_p$bit g $level(SW,trim$bit)]
-    lappend stubs(SW,trimb$bit) [drop Xsteer_n$bit g $level(SW,trimb$bit)]
-    lappend stubs(SW,steer$bit) [drop Xsteer$bit s $level(SW,steer$bit)]
-}
-foreach key [array names steer_at] {
-    lassign [split $key ,] bit column
-    lassign $steer_at($key) x y
-    vwire m3 $x $y $level(SW,steer$bit)
-    via2 $x $level(SW,steer$bit) h
-    lappend stubs(SW,steer$bit) $x
 }
 
 # RISERS
@@ -647,6 +671,7 @@ set risers {
     cks -15.7 {PF NF}
     ai_off 15.4 {AI PF}
     source_bias -13.0 {BIAS BI} cascode_bias -13.8 {BIAS BI RB}
+    cascode_bias -15.0 {SW BIAS}
 }
 
 # TRACKS
@@ -696,10 +721,10 @@ foreach {row net} {NF inp NF inn NL ckl PF cks} {
     pin $net m2 [expr {-$edge + 0.1}] $level($row,$net)
 }
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { pin $net m2 [expr {-$edge + 0.1}] $level(PIN,$net) }
-foreach net {outp outn} x {-3.5 3.5} {
-    track $level(NL,$net) $x [lindex $stubs(NL,$net) 0]
-    via2 $x $level(NL,$net) h
-    vwire m3 $x $level(NL,$net) [expr {$rail(top) + 0.5}]
+# the outputs leave straight up from the pull-down drains
+foreach net {outp outn} name {Xpull_down_p Xpull_down_n} {
+    lassign $access($name,d) x y
+    vwire m3 $x $y [expr {$rail(top) + 0.5}]
     pin $net m3 $x [expr {$rail(top) + 0.4}]
 }
 pin vdd m2 [expr {-$edge + 0.3}] $rail(well_top)
