@@ -290,10 +290,16 @@ def ladder_crossing(votes):
         majority[code] = 1.0 if ones > zeros else 0.0 if zeros > ones else 0.5
     codes = sorted(majority)
     values = [majority[code] for code in codes]
-    if any(later > earlier for earlier, later in zip(values, values[1:])):
-        raise ValueError(f"decisions do not fall as the code rises: {dict(zip(codes, values))}")
     if values[0] != 1.0 or values[-1] != 0.0:
         raise ValueError(f"codes {codes[0]} to {codes[-1]} do not straddle the offset")
+    if any(later > earlier for earlier, later in zip(values, values[1:])):
+        # A comparator that sits inside its own hysteresis one code past its first 0 splits its votes there.
+        # On a ladder of whole codes that one split vote is counted as half a code of 1s.
+        first_zero = min(code for code in codes if majority[code] == 0.0)
+        stray = [code for code in codes if code > first_zero and majority[code] > 0.0]
+        if codes != list(range(codes[0], codes[-1] + 1)) or stray != [first_zero + 1] or majority[stray[0]] != 0.5:
+            raise ValueError(f"decisions do not fall as the code rises: {dict(zip(codes, values))}")
+        return codes[0] - 0.5 + sum(values)
     last_one = max(code for code in codes if majority[code] == 1.0)
     first_zero = min(code for code in codes if majority[code] == 0.0)
     if first_zero - last_one > 2:

@@ -188,7 +188,15 @@ The second release changed the plan where the transistor runs and the model show
 - When every passing window touches an end of the delay range (at ff the range is about 1.3 UI and holds one crossing), read centring takes the widest window, and the centre of a clipped window lies no further than a half-UI register (20 codes, the tt value) from its unclipped edge. The earliest unclipped window stays the rule whenever one exists.
 - Every read centring after the first is followed by the bit-slip search, not only one that moves the delay by more than half a UI.
 - The flush starts 20 ns after the controller ends the read and lasts at least 7 flush_ck periods. CKS1 and CKS3 fire during the flush, because phase_gen gates CKS with ckb, which idles high, and the comparators then sample the idle bus.
-- Offset calibration floors, and the offset budget carries the whole LSB (no half-LSB step is added).
+- Offset calibration floors, and the offset budget carries the whole LSB (no half-LSB step is added). The third release adds the step in the input stage (below).
 - During cal_short the input stage's loads carry no current: a shared header turns off, a replica branch sets the common mode, and clamps with no DC current tie both outputs to it. The matched dummies and the output short are gone.
 - The trim DAC's reference drops by about a third when ai_en is low, so the step stays near the ai_en-high step.
 - The comparator's outputs and latch nodes are equalised while CKL is low, because CKL is low for only 0.6 ns at 1.6 Gb/s.
+
+The third release draws one comparator and changed the plan where the drawing and the offset runs showed a need.
+
+- The comparator is drawn by layout/strongarm.tcl and judged alone in its own configuration (DRC, LVS, extraction and the decision-time bench). The lane still simulates the schematic comparator, because the extracted one decides too slowly for the comparator, mux and S-R budget at ss (see the drawn comparator in the README).
+- The comparator's 5 fF output wire estimates moved from the comparator to the lane top, because that route lies outside the drawn cell.
+- phase_gen's CKS and CKL drivers are twice as wide, for the drawn comparators' clock load.
+- During cal_short the input stage clamps outp 13 mV above outn, which puts about half an LSB between the slicer inputs, so the floored search ends on the code nearest the offset. The model's residual is half an LSB plus the distance of the calibration crossing from half an LSB above the live crossing.
+

@@ -300,6 +300,15 @@ def test_ladder_crossing_between_codes():
     assert measure.ladder_crossing({26: [1], 27: [1, 0], 28: [0]}) == 27.0
 
 
+def test_ladder_crossing_takes_one_split_vote_past_the_first_zero():
+    votes = {code: [1] for code in range(22, 32)} | {32: [0], 33: [1, 0]} | {code: [0] for code in range(34, 38)}
+    assert measure.ladder_crossing(votes) == 32.0
+    with pytest.raises(ValueError, match="do not fall"):
+        measure.ladder_crossing({30: [1], 31: [0], 32: [0], 33: [1, 0], 34: [0]})
+    with pytest.raises(ValueError, match="do not fall"):
+        measure.ladder_crossing({30: [1], 31: [0], 32: [1, 0], 33: [1, 0], 34: [0]})
+
+
 def test_ladder_crossing_refuses_a_garbled_ladder():
     with pytest.raises(ValueError, match="do not fall"):
         measure.ladder_crossing({26: [1], 27: [0], 28: [1], 29: [0]})

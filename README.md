@@ -20,7 +20,7 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-No block is drawn yet, so every transistor figure below comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
+The comparator is drawn (see below), but the lane and its benches still simulate the schematic comparator, so every transistor figure in this table comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
 
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -76,6 +76,23 @@ The training trace (`make training-plot`) shows the errors of each read against 
 
 Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator, the low-rate mode and the documents of the last release).
 
+## Drawn comparator
+
+One strongarm with its trim DAC and active-inductor load is drawn by `layout/strongarm.tcl` from the PDK's device generators in Magic (`make layout` writes build/layout/strongarm.gds, and `make layout-plot` draws the picture below). It is judged alone in signoff/strongarm.toml: Magic's full rules and the PDK's KLayout deck, LVS against circuits/strongarm.sp, extraction of its wiring capacitance, and the decision-time bench strongarm_decision on the extracted netlist. That bench clocks the comparator through phase_gen, loads it with one mux_sr input and its 5 fF route, and drives 19.8 mV through 500 ohm at the input stage's common mode, with trim codes 31 and 32 on the two comparators. The figures below come from the full `signoff run signoff/strongarm.toml` of this design.
+
+| Figure | ss | tt | ff | Source |
+|---|---|---|---|---|
+| strongarm_decision (limit 560 ps) | DEC_SS | DEC_TT | DEC_FF | extracted layout |
+| the same bench on the schematic | SCH_SS | SCH_TT | SCH_FF | schematic |
+| strongarm_decision_input (limit 20 mV) | INP_SS | INP_TT | INP_FF | extracted layout |
+| area | AREA | | | layout |
+| wiring capacitance | WIRING | | | extracted layout |
+| DRC (Magic and KLayout), LVS | DRC_LVS | | | layout |
+
+Extraction costs the comparator about 240 ps at ss, nearly all of it in wiring on the first-stage, release, latch and output nodes (doc/design_notes.rst lists the nets). With that cell, the comparator, mux and S-R path measured 689 ps at ss on an earlier drawing, over the 560 ps row, so the extracted comparator is not yet put into the eight positions of the lane and the slicer rows stay judged on the schematic (signoff/pending). An extracted lane deck also needs more than 2.7 GB of memory and about twice the CPU time of the schematic one.
+
+![Drawn comparator](doc/strongarm_layout.png)
+
 ## Running
 
 One bench at a time, printing its figures:
@@ -85,6 +102,8 @@ One bench at a time, printing its figures:
     make model           # link model, ss, tt and ff
     make logic           # RTL bench in Icarus
     make slicer-offset   # 16 mismatch samples, tt
+    make layout          # the drawn comparator, build/layout/strongarm.gds
+    make strongarm-decision  # its decision time, extracted, ss, tt and ff
 
 The tests (pytest, then `signoff run` on every configuration in signoff/):
 
