@@ -84,7 +84,7 @@ Drawn comparator
 
 The comparator is drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. The core stands at the top and is mirrored about x = 0. From the top, the latch p devices (equalisers, resets and pull-ups) share one row in a well of their own, the latch n devices and the release pull-downs follow, then the first-stage p devices in a second well, the active-inductor resistors and the input stage. The steering switches hang under the input stage with each bit's cascodes straight under its own switch pair. The unit array, the trim inverters and the bias stand below. The input pair is split ABBA around its tail. The pull-downs start the latch row so that their cross-coupled gates meet at the axis, each release pull-down stands beside its coupling device, and the latch tail is split into two halves at the ends of the row.
 
-Every terminal drops on metal3 to a metal2 track in a channel, and vdd and vss drop to the tap rows. The latch side needs no riser, because each of its nodes lives in one channel shared by the two rows next to it. The latch row rises into the channel under the p row, which holds outp, latch_p, ckl, latch_n and outn, while the p row's vdd goes up to the tap over the row. The release pull-ups rise into the latch row's channel, which holds latch_tail and the release nodes. Each release pull-down's gate stands over the gate of its release pull-up, so both share one drop to the first-stage track. The p row is placed by hand, so that each of its drops lands on the latch row's rise of the same net or stays 0.7 um clear of it. The latch equaliser takes the axis of that row, so the output equaliser is drawn as two halves of 0.5 um, which LVS merges. The first stage climbs from the channel under the first-stage p row to the input stage's channel on two metal4 risers at x = -5.19 and 5.19, which land on the inductor drains. The outputs leave on their tracks at the side edges, outp on the left and outn on the right.
+Every terminal drops on metal3 to a metal2 track in a channel, and vdd and vss drop to the tap rows. The latch side needs no riser, because each of its nodes lives in one channel shared by the two rows next to it. The latch row rises into the channel under the p row, which holds outp, latch_p, ckl, latch_n and outn, while the p row's vdd goes up to the tap over the row. The release pull-ups rise into the latch row's channel, which holds latch_tail and the release nodes. Each release pull-down's gate stands over the gate of its release pull-up, so both share one drop to the first-stage track. The p row is placed by hand, so that each of its drops lands on the latch row's rise of the same net or stays 0.7 um clear of it. The latch equaliser takes the axis of that row, so the output equaliser is drawn as two halves of 0.5 um, which LVS merges. The first stage climbs from the channel under the first-stage p row to the input stage's channel on two metal4 risers at x = -13.54 and 13.54. The outputs leave on their tracks at the side edges, outp on the left and outn on the right.
 
 Each bit's two steering switches stand side by side with their steering node between them, bit 5 on the axis, and their drains rise into the input stage's channel. The cascode drains join the switch sources under the pair, so a steering node is only the pair's sources, its cascode drains and a short strap. Bit 5 has two cascode columns of 16 whose gates meet on the axis, bit 4 one column of 16 and bit 3 one of 8.
 
@@ -107,20 +107,21 @@ The 67 long units (63 DAC units and the four bias diodes) are stacked in three c
 - Symptom: after the cascodes moved under the switches, LVS found the units of every bit but bit 4 apart from their cascodes. Cause: the via3 on the unit lanes was drawn 0.2 um square, the size of the cut, but Magic's via3 is drawn with its enclosure, so no cut was written. Fix: via3 is drawn 0.32 um square.
 - Symptom: a metal2 spacing error (met2.2) at the source of the bit-4 cascode. Cause: the via2 pad of the unit lane stood beside the source rail on a 0.26 um bar and left a 0.13 um notch. Fix: the bar is 0.28 um wide, as tall as the pad.
 - Symptom: a metal3 spacing error under the array, next to the source_bias riser at x = -13.0. Cause: the fast bias switch moved to the left end of the inverter row, which the trim lines no longer leave free on the right, and its source drop came 0.21 um from the riser's via3 pad. Fix: the switch stands at x = -14.75.
-- Symptom: metal3 spacing errors in the input stage's channel, and then first_p and first_n on vss in LVS. Cause: their risers were moved inward to shorten the tracks, first to x = ±5.19, where the via3 pads met the drops of the input pair, then to ±10.6, where they met the source drops of the release pull-downs. Fix: the risers stood at x = -12.5 and 13.2 until the core floor plan below. Now first_p takes the last track with a spare track over it, so the risers land on the inductor drains at x = -5.19 and 5.19, where the input pair's first_n drop ends 0.59 um above the first_p riser's pad.
+- Symptom: metal3 spacing errors in the input stage's channel, and then first_p and first_n on vss in LVS. Cause: their risers were moved inward to shorten the tracks, first to x = ±5.19, where the via3 pads met the drops of the input pair, then to ±10.6, where they met the source drops of the release pull-downs. Fix: the risers stood at x = -12.5 and 13.2 until the core floor plan, and now stand at -13.54 and 13.54, where the release pull-downs stood at first.
 - Symptom: in the first core floor plan, LVS shorted ckl to outp, outn and vdd, and Magic found 96 metal3 spacing errors in the p row's channel. Cause: rises of the latch row met drops of the p row a few tenths of a um apart, the p row's vdd drops crossed the whole channel to the tap under it, and the outputs, still taken straight up to the top edge, crossed the p row's drops. Fix: the p row's vdd goes up to the tap over the row, the p row is placed by hand to land on or stay clear of the latch row's rises, and the outputs leave on their tracks at the side edges.
 - Symptom: metal3 spacing errors at x = -8.73 in the latch row's channel. Cause: each release pull-up rises 0.22 um beside a drop of the latch tail, and their via2 pads stood on adjacent tracks. Fix: latch_tail takes the top track of the channel with a spare track under it.
 - Symptom: metal3 spacing errors at x = -9.18 and 9.18 after the release pull-downs moved beside the coupling devices. Cause: the release pull-up and pull-down of one side land 0.42 um apart on their own track, which leaves a notch. Fix: their via2 pads are joined by a metal3 bar.
-- Symptom: in the new floor plan the two input signs took 454 and 497 ps at ss, and 489 and 461 ps once the first-stage tracks were spaced apart. Cause: the last track of the input stage's channel lies 0.26 um from the tap, so the net on it carries about 1.4 fF more to vss, and each fF of difference between first_p and first_n makes one sign about 25 ps faster and the other about 25 ps slower. Fix: a spare track separates first_n from first_p, first_p keeps the last track, and its track runs on 4 um past its last switch. first_p then carries 2.1 fF more than first_n and the signs differ by 10 ps. We do not yet know where the offset that this balances comes from.
+- Symptom: in the new floor plan the two input signs took 454 and 497 ps at ss, and 489 and 461 ps once the first-stage tracks were spaced apart. Cause: the last track of the input stage's channel lies 0.26 um from the tap, so the net on it carries about 1.4 fF more to vss, and each fF of difference between first_p and first_n makes one sign about 25 ps faster and the other about 25 ps slower. Fix: a spare track separates first_n from first_p and another separates first_p from the tap. first_p then carries 0.9 fF more than first_n and the signs differ by 11 ps at ss.
+- Symptom: with the first-stage risers moved onto the inductor drains at x = -5.19 and 5.19, which cut 0.8 fF off first_p and 0.5 fF off first_n, the bench printed an input of 20.006 to 20.010 mV at ss against its row of 20 mV, although it drives 19.8 mV. Cause: more kickback from the first stage onto the inputs, which the 500 ohm source passes on to the printed input. Fix: the risers stay at x = -13.54 and 13.54, where the bench prints 19.993 mV. The best of those runs (471 ps) is therefore not in the design.
 - Note: Magic extracts the resistors as res_high_po_0p35 and res_xhigh_po_0p35 with the schematic's l, and LVS accepts them against res_high_po and res_xhigh_po of w = 0.35, so the schematic keeps its resistor lines. Only the estimated wire loads Cwire_p and Cwire_n were removed.
 
-The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The compact cell was 34.8 x 108.6 um (3,779 um2) with 536 fF, and with the cascodes under the switches 34.8 x 119.9 um (4,174 um2) with 550 fF. With the core floor plan the cell is 34.8 x 117.1 um (4,073 um2) with 534 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
+The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The compact cell was 34.8 x 108.6 um (3,779 um2) with 536 fF, and with the cascodes under the switches 34.8 x 119.9 um (4,174 um2) with 550 fF. With the core floor plan the cell is 34.8 x 117.6 um (4,091 um2) with 533 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
 
 ===========  =================  ===========  ===========================  ===================  ==========
 Net          First drawing, fF  Compact, fF  Cascodes under switches, fF  Core floor plan, fF  Target, fF
 ===========  =================  ===========  ===========================  ===================  ==========
-first_p      48                 25.3         25.3                         23.7                 12
-first_n      51                 23.1         23.1                         21.6                 12
+first_p      48                 25.3         25.3                         23.3                 12
+first_n      51                 23.1         23.1                         22.4                 12
 steer5       34                 20.5         10.4                         10.4                 3
 steer4                          9.5          6.2                          6.2                  3
 steer3                          18.6         3.1                          3.1                  3
@@ -131,13 +132,13 @@ latch_p      17                 8.3          8.2                          8.0   
 latch_n      18                 8.6          8.5                          7.9                  4
 release_p    15                 9.5          9.6                          4.9                  4
 release_n    15                 9.7          9.7                          4.9                  4
-input_tail                                   10.5                         10.4
+input_tail                                   10.5                         10.3
 latch_tail                                   9.8                          8.5
-cks          21                 12.8         12.8                         12.0
+cks          21                 12.8         12.8                         12.1
 ckl          36                 21.6         21.6                         15.6                 12
 ===========  =================  ===========  ===========================  ===================  ==========
 
-Bits 0 to 3 are at their steering-node target or within 0.1 fF of it. Bits 5 and 4 are not, because their cascode columns carry 31 um and 15.5 um of drain rail beside the unit rail. The core floor plan halved the release nodes and cut ckl by 6 fF, but the outputs and latch nodes stay near 8 and 11 fF, because the p row spans 26 um and its channel tracks run across most of it. The first stage lost only 1.5 fF, because most of its wiring lies in the input stage's channel, whose tracks run over the switches of every bit, and in the drain rails of the switch columns.
+Bits 0 to 3 are at their steering-node target or within 0.1 fF of it. Bits 5 and 4 are not, because their cascode columns carry 31 um and 15.5 um of drain rail beside the unit rail. The core floor plan halved the release nodes and cut ckl by 6 fF, but the outputs and latch nodes stay near 8 and 11 fF, because the p row spans 26 um and its channel tracks run across most of it. The first stage lost only 2.0 and 0.7 fF, because most of its wiring lies in the input stage's channel, whose tracks run over the switches of every bit, and in the drain rails of the switch columns.
 
 Decision time
 ~~~~~~~~~~~~~
@@ -150,10 +151,10 @@ Netlist                                         tt, ps    ss, ps    ff, ps
 Schematic                                       216       291       172
 Compact cell, extracted                                   535
 Cascodes under switches, extracted              407       530       338
-Core floor plan, extracted                      351       471       285
+Core floor plan, extracted                      353       475       288
 ==============================================  ========  ========  ========
 
-Cutting the steering-node wiring from 87 fF to 23 fF gained almost nothing. To see where the time goes, we ran the bench at ss on an earlier extraction of the cell with the cascodes under the switches, with parts of its C lines removed. These runs used the former, weaker drivers, with which the compact cell gave 550 ps and the current cell 545 ps.
+Cutting the steering-node wiring from 87 fF to 23 fF gained almost nothing. To see where the time goes, we ran the bench at ss on an earlier extraction of the cell with the cascodes under the switches, with parts of its C lines removed. These runs used the former, weaker drivers, with which the compact cell gave 550 ps and the cell with the cascodes under the switches 545 ps.
 
 ==========================================================  ================  ================
 C lines removed                                             Positive, ps      Negative, ps  
@@ -170,7 +171,7 @@ With half the wiring on one group at a time, and the same drivers, that cell gav
 
 The two signs also move apart when the wiring of the two halves differs. That cell carried 2.2 fF more on first_p than on first_n, and at that difference the two signs nearly agreed (531 ps positive and 545 ps negative with the former drivers, 521 ps and 530 ps with the present ones). Moving the cks riser inward to x = -7.0 took 0.8 fF off cks and 0.2 fF off first_p, and the positive sign took 558 ps. With a spare track after each first-stage track as well, first_p lost 1.4 fF and first_n nothing, and the positive sign took 615 ps. Both changes were dropped. The wiring of the first stage must be cut on both halves alike, and the coupling of cks to first_p and first_n must stay as it is or be matched.
 
-The core floor plan needs the same kind of balance. The runs below at ss differ only in the spare track under first_p and in the length of its track in the input stage's channel.
+The core floor plan needs the same kind of balance. The runs below at ss were made with the first-stage risers on the inductor drains (see the kickback note above), and differ only in the spare track under first_p and in the length of its track in the input stage's channel.
 
 ==========================  ================  ================
 first_p minus first_n, fF   Positive, ps      Negative, ps
@@ -182,6 +183,6 @@ first_p minus first_n, fF   Positive, ps      Negative, ps
 2.4                         455               482
 ==========================  ================  ================
 
-The cell is drawn at 2.1 fF. We do not yet know where the offset that this difference balances comes from.
+With the risers at x = -13.54 and 13.54 the cell carries 0.9 fF more on first_p, and the two signs take 464 and 475 ps. We do not yet know where the offset that this difference balances comes from.
 
-The core floor plan took the decision time at ss from 530 to 471 ps, most of it from the release nodes, which lost their 19 um and 12 um risers. The cell is still not fast enough for the lane, which needs about 430 ps here. The outputs, the latch nodes and latch_tail still carry 8 to 12 fF each, because the p row is placed for drop clearance rather than for short tracks, and the first stage still carries 22 to 24 fF in the input stage's channel and the switch columns. Local metal1 and metal2 straps between the pull-downs, the coupling devices and the p devices, and a first stage that does not run across the switches of every bit, are the next steps.
+The core floor plan took the decision time at ss from 530 to 475 ps. It halved the wiring of the release nodes, which lost their 19 um and 12 um risers, and took 6 fF off ckl. The cell is still not fast enough for the lane, which needs about 430 ps here. The outputs, the latch nodes and latch_tail still carry 8 to 12 fF each, because the p row is placed for drop clearance rather than for short tracks, and the first stage still carries 22 to 23 fF in the input stage's channel and the switch columns. Local metal1 and metal2 straps between the pull-downs, the coupling devices and the p devices, and a first stage that does not run across the switches of every bit, are the next steps.

@@ -207,23 +207,25 @@ proc mirrored {net} {
     return $net
 }
 
-# name generator finger_width l nf flip {d g s of the n half}; the first device of a row sits on the axis unless
-# the row starts with a pair. The input pair is split into a and b halves of one device each side of the tail,
-# and the latch tail into two halves at the ends of its row, so the cross-coupled pull-downs meet at the axis.
+# name generator finger_width l nf flip {d g s of the n half} x; the first device of a row sits on the axis unless
+# the row starts with a pair, and a device without x follows the one before it. The input pair is split into a and
+# b halves of one device each side of the tail, and the pull-downs start the latch row, so the cross-coupled gates
+# meet at the axis. The latch equaliser takes the axis of the p row, so the output equaliser is drawn as two halves
+# of 0.5 um. The p row is placed by hand, so that each of its drops lands on the latch row's rise of the same net or
+# stays 0.7 um clear of the latch row's rises. The release pull-down's gate stands over that of the release pull-up.
 set rows {
+    PL centre {
+        {Xequal_latch pfet_01v8 0.5 0.15 1 0 {latch_p ckl latch_n}}
+        {Xequal_out pfet_01v8 0.5 0.15 1 0 {outp ckl outn} 3.4}
+        {Xpull_up pfet_01v8_lvt 0.5 0.35 1 0 {outn outp vdd} 6.1}
+        {Xreset_latch pfet_01v8 0.5 0.15 1 0 {latch_n ckl vdd} 9.46}
+        {Xreset pfet_01v8 1 0.15 1 0 {outn ckl vdd} 12.36}
+    }
     NL pair {
         {Xpull_down nfet_01v8_lvt 1 0.15 4 1 {outn outp latch_n}}
-        {Xcouple nfet_01v8_lvt 1 0.15 4 0 {latch_n release_n latch_tail}}
+        {Xcouple nfet_01v8_lvt 1 0.15 4 1 {latch_n release_n latch_tail}}
+        {Xrelease_down nfet_01v8 0.42 0.15 1 0 {release_n first_n vss} 10.36}
         {Xlatch_tail nfet_01v8 1.5 0.15 2 0 {latch_tail ckl vss}}
-    }
-    PLA centre {
-        {Xequal_out pfet_01v8 1 0.15 1 0 {outp ckl outn}}
-        {Xpull_up pfet_01v8_lvt 0.5 0.35 1 0 {outn outp vdd}}
-        {Xreset pfet_01v8 1 0.15 1 0 {outn ckl vdd}}
-    }
-    PLB centre {
-        {Xequal_latch pfet_01v8 0.5 0.15 1 0 {latch_p ckl latch_n}}
-        {Xreset_latch pfet_01v8 0.5 0.15 1 0 {latch_n ckl vdd}}
     }
     PF centre {
         {Xinductor_switch pfet_01v8 2 0.15 4 0 {inductor_source ai_off vdd}}
@@ -235,13 +237,26 @@ set rows {
         {Xinput_tail nfet_01v8 1 0.15 2 0 {input_tail cks vss}}
         {Xinn nfet_01v8 1 0.25 2 0 {first_p inn input_tail}}
         {Xinp nfet_01v8 1 0.25 2 0 {first_n inp input_tail}}
-        {Xrelease_down nfet_01v8 0.42 0.15 1 0 {release_n first_n vss}}
     }
 }
 
+# Channel of each net that does not use the channel under its own row. The latch row rises into the p row's
+# channel, the release pull-up rises into the latch row's channel, and the release pull-down's gate drops through
+# the first-stage p row to its channel.
+array set home_channel {
+    NL,outp PL NL,outn PL NL,latch_p PL NL,latch_n PL NL,ckl PL
+    PF,release_p NL PF,release_n NL
+    NL,first_p PF NL,first_n PF
+}
+proc home {row net} {
+    global home_channel
+    if {[info exists home_channel($row,$net)]} { return $home_channel($row,$net) }
+    return $row
+}
+
 # Channel tracks nearest the row first
-set priority {outp outn latch_p latch_n release_p release_n latch_tail inductor_gate_p inductor_gate_n
-              inductor_source input_tail cks ckl inp inn ai_off}
+set priority {outp latch_p ckl latch_n outn latch_tail release_p release_n inductor_gate_p inductor_gate_n
+              inductor_source input_tail cks inp inn ai_off}
 
 proc place_row {row start devices y} {
     global members
@@ -251,7 +266,7 @@ proc place_row {row start devices y} {
     set cursor [expr {$start eq "pair" ? 0.6 : 0}]
     set members($row) {}
     foreach device $devices {
-        lassign $device name gen wf l nf flip nets
+        lassign $device name gen wf l nf flip nets at
         if {$start eq "centre" && $cursor == 0} {
             mosfet $name $gen $wf $l $nf 0 $y
             lappend members($row) [list $name $nets]
@@ -259,7 +274,7 @@ proc place_row {row start devices y} {
             continue
         }
         set half [slot $l $nf]
-        set x [expr {$cursor + $half}]
+        set x [expr {$at eq "" ? $cursor + $half : $at}]
         if {$name in {Xinn Xinp}} {
             set pname ${name}_a
             set nname ${name}_b
@@ -284,8 +299,13 @@ proc channel {row y {skip {vdd vss}}} {
     # the switches rise into the input stage's channel from below, so there the first stage takes the last tracks
     if {$row eq "NF"} { set priority [concat {inn inp} $priority {first_n first_p}] } else { set priority [concat {first_p first_n} $priority] }
     set nets {}
-    foreach member $members($row) {
-        foreach net [lindex $member 1] { if {$net ni $nets && $net ni $skip} { lappend nets $net } }
+    foreach {other start devices} [concat $::rows [expr {[info exists ::strips] ? $::strips : {}}]] {
+        foreach device $devices {
+            set spec [lindex $device end]
+            foreach net [concat $spec [lmap net $spec { mirrored $net }]] {
+                if {[home $other $net] eq $row && $net ni $nets && $net ni $skip} { lappend nets $net }
+            }
+        }
     }
     set nets [lsort -command [list apply {{order a b} {
         set i [lsearch $order $a]; set j [lsearch $order $b]
@@ -296,6 +316,11 @@ proc channel {row y {skip {vdd vss}}} {
     foreach net $nets {
         set level($row,$net) $y
         set y [expr {$y - 0.5}]
+        # The release pull-ups rise 0.22 um beside the latch tail's drops, so a spare track keeps their via2 pads
+        # apart. The spare under release_n gives both release nodes the same clearance to the tap.
+        if {$row eq "NL" && $net in {latch_tail release_n}} { set y [expr {$y - 0.5}] }
+        # a spare track between the first-stage tracks, and another over the tap, keeps both nodes alike
+        if {$row eq "NF" && $net in {first_n first_p}} { set y [expr {$y - 0.5}] }
     }
     return [expr {$y + 0.2}]
 }
@@ -304,9 +329,13 @@ proc channel {row y {skip {vdd vss}}} {
 set y 0.0
 set rail(top) $y
 foreach {row start devices} $rows {
-    if {$row eq "PLA"} {
+    if {$row eq "PL"} {
         set y [expr {$y - 1.6}]
         set rail(well_top) $y
+    }
+    if {$row eq "PF"} {
+        set y [expr {$y - 1.6}]
+        set rail(PF_top) $y
     }
     if {$row eq "NF"} {
         # the resistors stand between the well and the input stage, each on its own side of the axis
@@ -624,12 +653,13 @@ proc supply {row net} {
     foreach {strip well devices} $strips {
         if {$strip eq $row && ($well eq "n" && $net eq "vss" || $well eq "p" && $net eq "vdd")} { return $rail($row) }
     }
+    if {$row eq "PL" && $net eq "vdd"} { return $rail(well_top) }
     if {[string match P* $row] && $net eq "vdd" || [string match N* $row] && $net eq "vss"} { return $rail($row) }
     return {}
 }
 
 foreach {strip well devices} $strips { lappend strip_names $strip }
-foreach row [concat {NL PLA PLB PF NF} $strip_names] {
+foreach row [concat {PL NL PF NF} $strip_names] {
     foreach member $members($row) {
         lassign $member name nets
         set terms [expr {[llength $nets] == 2 ? {a b} : {d g s}}]
@@ -640,10 +670,17 @@ foreach row [concat {NL PLA PLB PF NF} $strip_names] {
             if {$at ne ""} {
                 drop $name $term $at
             } else {
-                lappend stubs($row,$net) [drop $name $term $level($row,$net)]
+                set channel [home $row $net]
+                lappend stubs($channel,$net) [drop $name $term $level($channel,$net)]
             }
         }
     }
+}
+# the release pull-up lands 0.42 um from the pull-down's drop, so their pads are joined to close the notch
+foreach up {Xrelease_up_n Xrelease_up_p} down {Xrelease_down_n Xrelease_down_p} net {release_n release_p} {
+    set x1 [lindex $access($up,d) 0]
+    set x2 [lindex $access($down,d) 0]
+    hwire m3 $x1 $x2 $level(NL,$net) 0.33
 }
 foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {first_p inductor_gate_p}} {
     foreach term {a b} net $nets { lappend stubs(PF,$net) [drop $name $term $level(PF,$net)] }
@@ -662,12 +699,7 @@ proc via3 {x y} {
 }
 
 set risers {
-    ckl 0.0 {NL PLA PLB}
-    outp -1.85 {NL PLA} outn 1.85 {NL PLA}
-    latch_p -5.1 {NL PLB} latch_n 5.1 {NL PLB}
-    release_p -5.95 {NL PF} release_n 5.95 {NL PF}
-    release_p -8.9 {PF NF} release_n 8.9 {PF NF}
-    first_p -12.5 {PF NF} first_n 13.2 {PF NF}
+    first_p -13.54 {PF NF} first_n 13.54 {PF NF}
     cks -15.7 {PF NF}
     ai_off 15.4 {AI PF}
     source_bias -13.0 {BIAS BI} cascode_bias -13.8 {BIAS BI RB}
@@ -675,7 +707,7 @@ set risers {
 }
 
 # TRACKS
-set all_channels [concat {NL PLA PLB PF NF SW BIAS AI PIN} $strip_names]
+set all_channels [concat {PL NL PF NF SW BIAS AI PIN} $strip_names]
 foreach key [array names stubs] {
     lassign [split $key ,] row net
     set ends $stubs($key)
@@ -696,15 +728,16 @@ foreach {net x chans} $risers {
 
 # TAPS AND WELLS
 foreach name {top NL PF_below NF SW array CN BI RB bottom} { tap p [expr {-$edge}] $edge $rail($name) }
-foreach name {well_top PLA PLB PF CP} { tap n [expr {-$edge}] $edge $rail($name) }
-rect nwell [expr {-$edge - 0.4}] [expr {$rail(well_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PF) - 0.6}]
+foreach name {well_top PL PF_top PF CP} { tap n [expr {-$edge}] $edge $rail($name) }
+rect nwell [expr {-$edge - 0.4}] [expr {$rail(well_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PL) - 0.6}]
+rect nwell [expr {-$edge - 0.4}] [expr {$rail(PF_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PF) - 0.6}]
 rect nwell [expr {-$edge - 0.4}] [expr {$rail(CP) + 0.6}] [expr {$edge + 0.4}] [expr {$yp - 1.0}]
 
 # the supplies join on m3 at the edges, vdd on the left and vss on the right
 foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
     set levels {}
     foreach name [array names rail] {
-        if {($name in {well_top PLA PLB PF CP}) == ($net eq "vdd")} { lappend levels $rail($name) }
+        if {($name in {well_top PL PF_top PF CP}) == ($net eq "vdd")} { lappend levels $rail($name) }
     }
     foreach row $all_channels {
         if {[info exists level($row,$net)]} { lappend levels $level($row,$net); track $level($row,$net) $x [lindex $stubs($row,$net) 0] }
@@ -714,18 +747,16 @@ foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
 }
 
 # PORTS
-# Inputs and clocks leave on the left, the trim code and ai_en on the left beside the inverters, the outputs at
-# the top
-foreach {row net} {NF inp NF inn NL ckl PF cks} {
+# Inputs and clocks leave on the left, the trim code and ai_en on the left beside the inverters, and the outputs
+# on the p row's channel, outp on the left and outn on the right
+foreach {row net} {NF inp NF inn PL ckl PF cks} {
     track $level($row,$net) [expr {-$edge}] [lindex $stubs($row,$net) 0]
     pin $net m2 [expr {-$edge + 0.1}] $level($row,$net)
 }
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { pin $net m2 [expr {-$edge + 0.1}] $level(PIN,$net) }
-# the outputs leave straight up from the pull-down drains
-foreach net {outp outn} name {Xpull_down_p Xpull_down_n} {
-    lassign $access($name,d) x y
-    vwire m3 $x $y [expr {$rail(top) + 0.5}]
-    pin $net m3 $x [expr {$rail(top) + 0.4}]
+foreach net {outp outn} side {-1 1} {
+    track $level(PL,$net) [expr {$side * $edge}] [lindex $stubs(PL,$net) 0]
+    pin $net m2 [expr {$side * ($edge - 0.1)}] $level(PL,$net)
 }
 pin vdd m2 [expr {-$edge + 0.3}] $rail(well_top)
 pin vss m2 [expr {-$edge + 0.3}] $rail(top)
