@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C, and a reading of the changes made in the second release (listed at the end) found seven, marked R4. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, or from the link model built from schematic block runs where it says so.
+The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C, a reading of the changes made in the second release (listed at the end) found seven, marked R4, and a reading of the third release's changes found eight, marked R5. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, from the link model built from schematic block runs, or from the extracted layout of the drawn comparator, as each says.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The strobe passes four or five CMOS stages that the data never sees, about 0.53 UI late at tt and 0.4 to 0.8 UI over the corners, so a fixed design samples near the next data crossing.
      - high
      - 6-bit strobe_delay after strobe_rx, set by read centring in the logic, wrapping to the next bit; bit slip in the deserialiser.
-     - ``lane`` prints ``sampling_offset_ui`` on codes that the logic trained on the corner's model: -0.12, -0.17 and -0.10 UI at ss, tt and ff on the schematic. The stressed read centring places CKS ahead of the eye's geometric centre on purpose (see R4.1 and the changes below). The logic bench checks read centring against the model's eye.
+     - ``lane`` prints ``sampling_offset_ui`` on codes that the logic trained on the corner's model: -0.14, -0.18 and -0.11 UI at ss, tt and ff on the schematic. The stressed read centring places CKS ahead of the eye's geometric centre on purpose (see R4.1 and the changes below). The logic bench checks read centring against the model's eye.
    * - 2
      - CKL taken from the divider lags CKS by 120 to 250 ps at ss, so the comparator path measured from CKS is 680 to 810 ps.
      - high
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - A NAND S-R latch makes q fall only after qb rises, about 190 ps at ss, so the path is about 630 ps before extraction.
      - high
      - S-R latch with direct set and reset on q and qb, q buffered; schematic budget 500 ps.
-     - ``slicer_path`` prints the worst of both input signs and both h1 sides: 437 ps at ss on the schematic. The extracted run waits for the layout.
+     - ``slicer_path`` prints the worst of both input signs and both h1 sides: 420 ps at ss on the schematic. The drawn comparator alone takes 474.5 ps at ss extracted (``strongarm_decision``), and the extracted path is not met yet (R5.1).
    * - 4
      - Seven aggressors step about 176 mA at ff through 0.3 nH in VDDQ and VSS; 1 nF of plain decap rings near 200 MHz with Q of 15 to 60, and PRBS15 builds the ring about 3x.
      - high
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The lane has no mismatch, so codes found on the model come back near 32 and a slip in code routing or in the force_sel sense passes every row; the 0.8 Gb/s mode changes each offset.
      - medium
      - slicer_offset trims through offset_cal itself on every mismatch sample, ai_en high and low; a write to ai_en or the rate clears the calibration status.
-     - ``slicer_offset`` trims one phase's comparators through offset_cal in Icarus (d_cosim), behind input_stage with the pad toggling, with ai_en high and low: 13.2 mV worst of 16 samples (3 over the limit). ``logic`` clears the calibration status on a write to ai_en or the rate. The planted force_sel swap is not built, because force_sel comes from the deck's own sequencer in slicer_offset.
+     - ``slicer_offset`` trims one phase's comparators through offset_cal in Icarus (d_cosim), behind input_stage with the pad toggling, with ai_en high and low: 7.7 mV worst of 16 samples on the schematic (13.2 mV before the half-LSB shift of the third release). ``logic`` clears the calibration status on a write to ai_en or the rate. The planted force_sel swap is not built, because force_sel comes from the deck's own sequencer in slicer_offset.
    * - 8
      - An 8 mV DAC step leaves only 4 mV of the 12 mV offset limit for DNL, vote noise and the shift between cal_short and live data, because a plain binary search can stop a whole LSB away.
      - medium
      - LSB at most 6 mV, DAC zero half an LSB below code 32 so the search rounds; h1 range at least h1 plus 4 sigma.
-     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget carries the whole LSB. ``slicer_offset`` prints ``dnl_mv``: the mid-code step error reaches 5.7 mV on one of 16 mismatch samples, and the worst residual is 13.2 mV, over the 12 mV row (see signoff/pending). The model prints ``dac_lsb_mv``: 4.4, 5.2 and 6.5 mV at ss, tt and ff.
+     - ``tests/test_trim_search.py``: an offset of 0.9 LSB leaves 0.4 LSB, as the plan claims. The same test shows that the search floors rather than rounds, because one DAC serves both the search and the trimmed comparator (an offset of 0.1 LSB leaves 0.6 LSB, and the worst is one whole LSB). The offset budget carried the whole LSB until the third release, whose input stage adds half an LSB under cal_short. ``slicer_offset`` prints ``dnl_mv``: the mid-code step error reached 5.7 mV on one of 16 mismatch samples, and the worst residual fell from 13.2 mV to 7.7 mV with the shift. The model prints ``dac_lsb_mv``: 4.4, 5.2 and 6.5 mV at ss, tt and ff.
    * - 9
      - Unterminated strobe pads cross near 0.86 V at ss and overshoot, and an idle pair toggles strobe_rx on noise and advances the divider.
      - medium
@@ -166,7 +166,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - The CKS shift from SSN grows with the trained path, which is 4 UI at ss, so the plan's 0.05 UI share becomes about 0.1 UI.
      - medium
      - The model carries the measured shift at the trained code (C4), so the margin row judges it. Shortening the fixed strobe stages or filtering their supply would recover margin.
-     - ``model`` prints ``cks_shift_ps`` (64, 69 and 73 ps at ss, tt and ff) beside ``timing_margin_ui`` (0.329, 0.375 and 0.190 UI).
+     - ``model`` prints ``cks_shift_ps`` (63, 93 and 78 ps at ss, tt and ff) beside ``timing_margin_ui`` (0.355, 0.321 and 0.160 UI).
    * - R4.6
      - Seven flush_ck periods move only 14 slots; a read whose last bit starts a 16-bit word needs up to 19 slots less the trailing strobe edges.
      - low
@@ -177,6 +177,46 @@ The plan was reviewed before any design work by readers who had no part in it an
      - low
      - Not changed yet. The range should cover h1 plus 4 sigma plus the stress, or the stress should be clipped and reported.
      - A logic-bench case with a 4-sigma comparator under stress is not built yet.
+   * - R5.1
+     - The extracted comparator alone takes 474.5 ps at ss against 291 ps on the schematic, so with the mux and latch the path needs about 615 ps against 560 ps. Extraction may cost only about 70 ps, which leaves about 7 fF on each first-stage node and about 3 fF on each output, latch and release node.
+     - high
+     - Open. Draw the input pair, loads, release inverters and latch in adjacent central rows with local straps, keep the DAC and supply straps outside, or fold the column.
+     - ``strongarm_decision`` in signoff/strongarm.toml, on the extracted cell: 474.5, 353.4 and 288.1 ps at ss, tt and ff. ``slicer_path`` on the extracted cell measured 689 ps at ss on an earlier drawing and is not in CI yet (signoff/pending, layout).
+   * - R5.2
+     - The lane keeps the schematic comparator, so the lane, the model and the energy figure never see the drawn cell's decision time, its clock load or about 0.8 pJ/bit of wiring energy.
+     - high
+     - Open. The layout key goes into the lane's configuration once the path fits and the CI time allows an extracted lane.
+     - signoff/pending (layout). No lane has run on the extracted cell.
+   * - R5.3
+     - The model requires comparator, mux and latch to settle within 1 UI. With the extracted ss figures a 20 mV input misses this, and the smallest input that settles would be well above the eye's h1, so the ss eye would close in the model. The loop itself does not need this rule, because the next phase's select settles long before its own comparator decides. The deadlines that can fail are the CKS falling edge and the retimer's capture.
+     - high
+     - Open. Base the model's decision-time loss on those two deadlines, measured in slicer_path, and keep the 560 ps row as its own check.
+     - A slicer_path run on the extracted cell with inputs from 1 to 50 mV is not built yet.
+   * - R5.4
+     - The half-LSB shift under cal_short is 0.74, 0.53 and 0.35 LSB at ss, tt and ff, so it moves against the DAC step and leaves up to 3.3 mV at ss and 4.2 mV at ff instead of half an LSB. The metal resistor's temperature coefficient fits the spread.
+     - medium
+     - Open. Take the half step from a half-weight unit of the DAC itself that is on only during the search.
+     - ``slicer_offset`` runs at tt only, so the shift at ss and ff is not measured by a bench.
+   * - R5.5
+     - The worst residual, 7.7 mV at tt, is 1.48 LSB, while a correctly signed half-LSB shift leaves at most 0.53 LSB, so either the sign works against the floor on some comparators or the offset moves by about 5 mV between cal_short and live data.
+     - medium
+     - Open. Print the calibration and live crossings for each sample, and run slicer_offset at ss and ff with ai_en high and low on the extracted cell.
+     - ``slicer_offset`` prints the residual for each sample with ai_en high and low, but not the two crossings. Of 128 residuals on 16 samples, 63 were negative, so the sign is right on average.
+   * - R5.6
+     - The block benches lost the comparator output wire when the estimate left the comparator.
+     - medium
+     - Already covered. Every deck that places comparators and a mux (slicer_path, slicer_offset, the model's block runs and strongarm_decision) carries the same 5 fF route on each output as the lane top.
+     - ``strongarm_decision`` and ``slicer_path`` decks carry the route capacitors.
+   * - R5.7
+     - The CKL driver is the size of the CKS driver, but CKL carries about 85 fF against 55 fF, so its edge is about 150 ps at ss. The route from phase_gen to each pair, up to about 240 um for eight cells in a row, adds 20 to 25 fF to CKS, CKL and each output.
+     - low
+     - Open. Scale the CKL driver by 85/55 and add route estimates from a floor plan of the eight cells.
+     - ``slicer_path`` prints ``cks_to_ckl_ps`` (13.9 ps at ss on the schematic). The CKL edge itself is not printed.
+   * - R5.8
+     - The first-stage nodes of the drawn cell differ by about 1 fF and the outputs by about 0.5 fF, which gives a systematic offset of 1 to 3 mV of one sign in every cell.
+     - low
+     - Partly. The two halves are mirrored, and the decision time of both signs shows the imbalance (the design notes list how the two signs move with it). The trim DAC takes the systematic part.
+     - ``slicer_offset`` on the extracted cell is not run, because the lane's configuration still simulates the schematic comparator.
 
 Changes to the plan
 -------------------

@@ -25,71 +25,71 @@ The comparator is drawn (see below), but the lane and its benches still simulate
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | schematic |
-| receive_energy | at most 22 pJ/bit | | 8.0 pJ/bit | | lane_quiet | schematic |
+| receive_energy | at most 22 pJ/bit | | 8.1 pJ/bit | | lane_quiet | schematic |
 | prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | schematic |
 | aggressors | at least 7 | 7 | 7 | 7 | lane | schematic |
 | channel_loss | at least 7 dB | 7.01 dB | 7.01 dB | 7.01 dB | lane | channel model |
-| slicer_eye_height | at least 50 mV, ss, extracted | 616 mV | 580 mV | 476 mV | lane | schematic |
-| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.90 UI | 0.90 UI | 0.91 UI | lane | schematic |
-| model_agreement | at most 20 % | 2.6 % | 4.1 % | 1.0 % | lane | model against schematic |
-| timing_margin | at least 0.3 UI | 0.329 UI | 0.375 UI | **0.190 UI, not met** | model | model |
+| slicer_eye_height | at least 50 mV, ss, extracted | 616 mV | 589 mV | 461 mV | lane | schematic |
+| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.90 UI | 0.89 UI | 0.89 UI | lane | schematic |
+| model_agreement | at most 20 % | 2.7 % | 4.3 % | 0.2 % | lane | model against schematic |
+| timing_margin | at least 0.3 UI | 0.355 UI | 0.321 UI | **0.160 UI, not met** | model | model |
 | model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | model | model |
-| slicer_path_delay | at most 560 ps, ss, extracted | 423 ps | | | slicer_path | schematic |
+| slicer_path_delay | at most 560 ps, ss, extracted | 420 ps | | | slicer_path | schematic |
 | slicer_path_input | at most 20 mV | 19.7 mV | | | slicer_path | schematic |
-| slicer_offset | at most 12 mV, 16 mismatch samples | | **13.2 mV, not met** (3 of 16 samples over) | | slicer_offset | schematic |
+| slicer_offset | at most 12 mV, 16 mismatch samples | | 7.7 mV (worst of 16 samples, 2.6 to 7.7 mV) | | slicer_offset | schematic |
 | write_pulldown, write_pullup | 36 to 44 ohm | | 39.9 ohm, 39.9 ohm | | write_driver | schematic |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 480, 0 | | logic | RTL in Icarus |
 
-The slicer eye rows are met on the schematic, and they will be judged on the extracted slicer once the comparator is drawn. The two rows that are not met stand in signoff/pending with their attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub. The offset is set by the trim DAC's mid-code step error under mismatch (up to 5.7 mV) and by a shift of about 4 mV between the calibration and live common modes.
+The slicer rows are met on the schematic, and they will be judged on the extracted slicer once the drawn comparator goes into the lane (see below). The one row that is not met, timing_margin at ff, stands in signoff/pending with its attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
 
 The same runs print figures that no row judges:
 
 | Figure | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|
-| CKS instant against the slicer-input eye centre | -0.12 UI | -0.17 UI | -0.10 UI | lane | schematic |
-| CKS spread under the aggressors, peak to peak | 122 ps | 107 ps | 95 ps | lane | schematic |
-| CKS shift from SSN at the trained code | 64 ps | 69 ps | 73 ps | model | model |
+| CKS instant against the slicer-input eye centre | -0.14 UI | -0.18 UI | -0.11 UI | lane | schematic |
+| CKS spread under the aggressors, peak to peak | 121 ps | 107 ps | 108 ps | lane | schematic |
+| CKS shift from SSN at the trained code | 63 ps | 93 ps | 78 ps | model | model |
 | SSN peak at the slicer input, ring Q | 60 mV, 0.76 | 67 mV, 0.98 | 76 mV, 1.14 | model | model |
 | die supply noise, peak to peak | 235 mV | 230 mV | 248 mV | lane | schematic |
 | DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | schematic |
 | read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | 16, 0 | lane | schematic |
 | flushed read, bits compared and errors | 24, 0 | 24, 0 | 24, 0 | lane | schematic |
-| trained strobe delay, Vref and h1 codes | 27, 29, 14 | 26, 32, 15 | 12, 33, 15 | model | RTL on the model |
+| trained strobe delay, Vref and h1 codes | 26, 28, 14 | 25, 32, 15 | 12, 34, 15 | model | RTL on the model |
 | trim DAC step | 4.4 mV | 5.2 mV | 6.5 mV | model | schematic |
 | h1 at the slicer input | 99 mV | 100 mV | 93 mV | model | model |
-| slicer-input eye, neighbours quiet | | 610 mV, 0.91 UI | | lane_quiet | schematic |
-| CKL against CKS at the comparator | 20 ps | | | slicer_path | schematic |
+| slicer-input eye, neighbours quiet | | 624 mV, 0.90 UI | | lane_quiet | schematic |
+| CKL against CKS at the comparator | 14 ps | | | slicer_path | schematic |
 
-The trained CKS instant sits 0.10 to 0.17 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
+The trained CKS instant sits 0.11 to 0.18 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
 
 ![Slicer-input eye, quiet lane at tt](doc/eye_quiet_tt.png)
 
-The eye is drawn by `doc/plot_eye.py` from the slicer-input waveform that lane_quiet writes in its run folder (`make eye`). The dashed lines are the two DFE thresholds.
+The eye is drawn by `doc/plot_eye.py` from the slicer-input waveform that lane_quiet writes in its run folder (`make eye`), here from the second release's run, before the clock-driver and calibration changes of this one. The dashed lines are the two DFE thresholds.
 
 ![Bathtub at tt, link model](doc/bathtub_tt.png)
 
-The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error probability against the sampling instant, with the trained CKS instant marked.
+The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error probability against the sampling instant, with the trained CKS instant marked. They were drawn from the second release's model runs and have not been redrawn for this one, whose margins are in the table above.
 
 ![Training trace, RTL on the tt model](doc/training_trace.png)
 
 The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. Those figures were written by the model bench at tt before this release's changes to the comparator and the input stage (`make figures` remakes them; signoff/pending says why they have not been remade yet). The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
 
-Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator, the low-rate mode and the documents of the last release).
+Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator in the lane, the low-rate mode and the documents of the last release).
 
 ## Drawn comparator
 
-One strongarm with its trim DAC and active-inductor load is drawn by `layout/strongarm.tcl` from the PDK's device generators in Magic (`make layout` writes build/layout/strongarm.gds, and `make layout-plot` draws the picture below). It is judged alone in signoff/strongarm.toml: Magic's full rules and the PDK's KLayout deck, LVS against circuits/strongarm.sp, extraction of its wiring capacitance, and the decision-time bench strongarm_decision on the extracted netlist. That bench clocks the comparator through phase_gen, loads it with one mux_sr input and its 5 fF route, and drives 19.8 mV through 500 ohm at the input stage's common mode, with trim codes 31 and 32 on the two comparators. The figures below come from the full `signoff run signoff/strongarm.toml` of this design.
+One strongarm with its trim DAC and active-inductor load is drawn by `layout/strongarm.tcl` from the PDK's device generators in Magic (`make layout` writes build/layout/strongarm.gds, and `make layout-plot` draws the picture below). It is judged alone in signoff/strongarm.toml: Magic's full rules and the PDK's KLayout deck, LVS against circuits/strongarm.sp, extraction of its wiring capacitance, and the decision-time bench strongarm_decision on the extracted netlist. That bench clocks the comparator through phase_gen, loads it with one mux_sr input and its 5 fF route, and drives 19.8 mV through 500 ohm at the input stage's common mode, with trim codes 31 and 32 on the two comparators. The extracted figures below come from a full `signoff run signoff/strongarm.toml` of this design, and the schematic ones from `signoff sim signoff/strongarm.toml strongarm_decision --schematic` on the same bench.
 
 | Figure | ss | tt | ff | Source |
 |---|---|---|---|---|
-| strongarm_decision (limit 560 ps) | DEC_SS | DEC_TT | DEC_FF | extracted layout |
-| the same bench on the schematic | SCH_SS | SCH_TT | SCH_FF | schematic |
-| strongarm_decision_input (limit 20 mV) | INP_SS | INP_TT | INP_FF | extracted layout |
-| area | AREA | | | layout |
-| wiring capacitance | WIRING | | | extracted layout |
-| DRC (Magic and KLayout), LVS | DRC_LVS | | | layout |
+| strongarm_decision (limit 560 ps) | 474.5 ps | 353.4 ps | 288.1 ps | extracted layout |
+| the same bench on the schematic | 291 ps | 216 ps | 172 ps | schematic |
+| strongarm_decision_input (limit 20 mV) | 19.99 mV | 19.87 mV | 19.80 mV | extracted layout |
+| area | 34.8 x 117.6 um, 4,091 um2 | | | layout |
+| wiring capacitance | 533 fF | | | extracted layout |
+| DRC (Magic and KLayout), LVS | 0 errors, 72 devices and 15 ports match | | | layout |
 
-Extraction costs the comparator about 240 ps at ss, nearly all of it in wiring on the first-stage, release, latch and output nodes (doc/design_notes.rst lists the nets). With that cell, the comparator, mux and S-R path measured 689 ps at ss on an earlier drawing, over the 560 ps row, so the extracted comparator is not yet put into the eight positions of the lane and the slicer rows stay judged on the schematic (signoff/pending). An extracted lane deck also needs more than 2.7 GB of memory and about twice the CPU time of the schematic one.
+Extraction costs the comparator about 185 ps at ss, nearly all of it in wiring on the first-stage, output and latch nodes (22 to 23 fF on each first-stage node and 8 to 12 fF on each output and latch node; doc/design_notes.rst lists every net and each drawing). The comparator, mux and S-R path measured 689 ps at ss in slicer_path on an earlier drawing whose comparator alone took 550 ps, so this one should need about 615 ps, still over the 560 ps row. The extracted comparator is therefore not yet put into the eight positions of the lane, and the slicer rows stay judged on the schematic (signoff/pending). An extracted lane deck also runs about twice as long as the schematic one, and the slicer_path run took 2.4 GB of memory against 1.4 GB on the schematic.
 
 ![Drawn comparator](doc/strongarm_layout.png)
 
