@@ -113,6 +113,7 @@ The 67 long units (63 DAC units and the four bias diodes) are stacked in three c
 - Symptom: metal3 spacing errors at x = -9.18 and 9.18 after the release pull-downs moved beside the coupling devices. Cause: the release pull-up and pull-down of one side land 0.42 um apart on their own track, which leaves a notch. Fix: their via2 pads are joined by a metal3 bar.
 - Symptom: in the new floor plan the two input signs took 454 and 497 ps at ss, and 489 and 461 ps once the first-stage tracks were spaced apart. Cause: the last track of the input stage's channel lies 0.26 um from the tap, so the net on it carries about 1.4 fF more to vss, and each fF of difference between first_p and first_n makes one sign about 25 ps faster and the other about 25 ps slower. Fix: a spare track separates first_n from first_p and another separates first_p from the tap. first_p then carries 0.9 fF more than first_n and the signs differ by 11 ps at ss.
 - Symptom: with the first-stage risers moved onto the inductor drains at x = -5.19 and 5.19, which cut 0.8 fF off first_p and 0.5 fF off first_n, the bench printed an input of 20.006 to 20.010 mV at ss against its row of 20 mV, although it drives 19.8 mV. Cause: more kickback from the first stage onto the inputs, which the 500 ohm source passes on to the printed input. Fix: the risers stay at x = -13.54 and 13.54, where the bench prints 19.993 mV. The best of those runs (471 ps) is therefore not in the design.
+- Symptom: on the extracted cell the CKS edge at the comparator pin took 149 ps (10 to 90 %) at ss, against 87 ps on the schematic. Cause: phase_gen's drivers were sized for 45 fF of pins and wire, and two drawn comparators with their route present about 55 fF on CKS and 85 fF on CKL. Fix: the CKS and CKL drivers are twice as wide (pfet 12 um, nfet 6 um), which gives 99 ps and saved 15 ps of decision time. A lane clock-path run takes no more CPU time with them (241 s against 276 s).
 - Note: Magic extracts the resistors as res_high_po_0p35 and res_xhigh_po_0p35 with the schematic's l, and LVS accepts them against res_high_po and res_xhigh_po of w = 0.35, so the schematic keeps its resistor lines. Only the estimated wire loads Cwire_p and Cwire_n were removed.
 
 The first drawing was 165 x 103 um (17,000 um2) with 1,084 fF of wiring capacitance. The compact cell was 34.8 x 108.6 um (3,779 um2) with 536 fF, and with the cascodes under the switches 34.8 x 119.9 um (4,174 um2) with 550 fF. With the core floor plan the cell is 34.8 x 117.6 um (4,091 um2) with 533 fF. The per-net wiring below is the sum of the C lines on each net in the extracted netlist.
