@@ -1,3 +1,58 @@
+# DEVICE SIZES
+# One line per schematic device, or per matched pair of the p and n halves; the trim inverters share one line. The
+# drawing takes every size from here. A device of nf fingers is drawn w / nf wide per finger, a steering switch of
+# m units as m fingers of one unit, and the units, cascodes and bias diodes as columns of m copies.
+# device            generator           w      l      nf  m
+set sizes {
+    Xinp              nfet_01v8           4      0.25   4   1
+    Xinn              nfet_01v8           4      0.25   4   1
+    Xinput_tail       nfet_01v8           2      0.15   2   1
+    Xprecharge        pfet_01v8           0.84   0.15   1   1
+    Xinductor         pfet_01v8_lvt       2      0.35   2   1
+    Xinductor_r       res_high_po_0p35    0.35   4      1   1
+    Xinductor_switch  pfet_01v8           8      0.15   4   1
+    Xai_off_p         pfet_01v8           0.42   0.15   1   1
+    Xai_off_n         nfet_01v8           0.42   0.15   1   1
+    Xrelease_up       pfet_01v8_lvt       4      0.35   2   1
+    Xrelease_down     nfet_01v8           0.42   0.15   1   1
+    Xcouple           nfet_01v8_lvt       4      0.15   4   1
+    Xlatch_tail       nfet_01v8           6      0.15   4   1
+    Xpull_down        nfet_01v8_lvt       4      0.15   4   1
+    Xpull_up          pfet_01v8_lvt       0.5    0.35   1   1
+    Xreset            pfet_01v8           1      0.15   1   1
+    Xreset_latch      pfet_01v8           0.5    0.15   1   1
+    Xequal_out        pfet_01v8           1      0.15   1   1
+    Xequal_latch      pfet_01v8           0.5    0.15   1   1
+    Xbias_r           res_xhigh_po_0p35   0.35   7.3    1   1
+    Xbias_fast_r      res_xhigh_po_0p35   0.35   8      1   1
+    Xbias_fast_switch pfet_01v8           0.42   0.15   1   1
+    Xcascode_diode    nfet_01v8_lvt       8      0.5    4   1
+    Xsource_diode     nfet_01v8           0.42   8      1   4
+    Xcascode_decap    nfet_01v8           2      2      1   1
+    Xsource_decap     nfet_01v8           2      2      1   1
+    Xtrim_inv_p       pfet_01v8           0.42   0.15   1   1
+    Xtrim_inv_n       nfet_01v8           0.42   0.15   1   1
+    Xunit0            nfet_01v8           0.42   8      1   1
+    Xunit1            nfet_01v8           0.42   8      1   2
+    Xunit2            nfet_01v8           0.42   8      1   4
+    Xunit3            nfet_01v8           0.42   8      1   8
+    Xunit4            nfet_01v8           0.42   8      1   16
+    Xunit5            nfet_01v8           0.42   8      1   32
+    Xcascode0         nfet_01v8           0.42   0.5    1   1
+    Xcascode1         nfet_01v8           0.42   0.5    1   2
+    Xcascode2         nfet_01v8           0.42   0.5    1   4
+    Xcascode3         nfet_01v8           0.42   0.5    1   8
+    Xcascode4         nfet_01v8           0.42   0.5    1   16
+    Xcascode5         nfet_01v8           0.42   0.5    1   32
+    Xsteer0           nfet_01v8           0.42   0.6    1   1
+    Xsteer1           nfet_01v8           0.42   0.3    1   1
+    Xsteer2           nfet_01v8           0.42   0.15   1   1
+    Xsteer3           nfet_01v8           0.42   0.15   1   2
+    Xsteer4           nfet_01v8           0.42   0.15   1   4
+    Xsteer5           nfet_01v8           0.42   0.15   1   8
+}
+foreach {device gen w l nf m} $sizes { set size($device) [list $gen $w $l $nf $m] }
+
 # HELPERS
 # Coordinates are in um on the 5 nm grid, the device origin is its centre
 proc um {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
@@ -34,6 +89,35 @@ proc via2 {x y {m2 h}} {
     patch m3 $x $y 0.165 0.165
 }
 
+# a via3 that stands alone on a via2 needs the wider m3 pad for the area rule
+proc via3 {x y {pad 0.25}} {
+    patch via3 $x $y 0.16 0.16
+    patch m3 $x $y $pad [expr {max($pad, 0.2)}]
+    patch m4 $x $y 0.165 0.165
+}
+
+# METAL3 CLEARANCE
+# Every metal3 vertical is recorded, and a device is moved outward until its own verticals keep 0.65 um from all
+# others, except those of its own net that it lands on, because two via2 of one net closer than that break the via
+# spacing rule. A via3 pad is wider than a metal3 line and asks 0.09 um more.
+set verticals {}
+proc record {net x y1 y2 {extra 0}} {
+    lappend ::verticals [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $extra]
+}
+
+proc clear {net x y1 y2} {
+    set low [expr {min($y1, $y2) - 0.5}]
+    set high [expr {max($y1, $y2) + 0.5}]
+    foreach item $::verticals {
+        lassign $item other ox oy1 oy2 extra
+        if {$oy2 < $low || $oy1 > $high} { continue }
+        set distance [expr {abs($ox - $x)}]
+        if {$other eq $net && $distance < 0.05} { continue }
+        if {$distance < 0.65 + $extra} { return 0 }
+    }
+    return 1
+}
+
 # DEVICES
 # Contact pitch of the generators, measured on their output
 proc pitch {l nf} {
@@ -58,11 +142,32 @@ proc place {cell name x y {orient 0}} {
     identify $name
 }
 
+proc gate_space {gen} { return [expr {[string match pfet* $gen] ? 0.32 : 0.275}] }
+
+# Terminals of a device drawn by mosfet: source and drain at the ends of their m2 bars, the gate over its top contacts
+proc terminals {gen wf l nf x y flip {reach {0.75 0.75}}} {
+    set p [pitch $l $nf]
+    set sign [expr {$flip ? -1 : 1}]
+    set top [expr {$y + $wf / 2.0 + [gate_space $gen]}]
+    if {$nf == 1} {
+        set d [list [expr {$x - $sign * ($p / 2.0 + [lindex $reach 0])}] $y]
+        set s [list [expr {$x + $sign * ($p / 2.0 + [lindex $reach 1])}] $y]
+    } else {
+        set reach 0.75
+        set d [list [expr {$x - $sign * ($nf / 2.0 * $p + $reach)}] [expr {$y + 0.25}]]
+        set s [list [expr {$x + $sign * ($nf / 2.0 * $p + $reach)}] [expr {$y - 0.25}]]
+    }
+    return [list d $d s $s g [list $x $top]]
+}
+
+# Half the width a device takes in its row
+proc slot {l nf {margin 1.1}} { return [expr {$nf * [pitch $l $nf] / 2.0 + ($nf == 1 ? [pitch $l 1] / 2.0 : 0) + $margin}] }
+
 # One device of nf fingers, with its source and drain brought to m2 and its gate to m1 over the top contacts.
-# The drain takes the inner columns, which are fewer. access(name,d|s|g) is where an m3 drop may land.
-proc mosfet {name gen wf l nf x y {flip 0}} {
+# The drain takes the inner columns, which are fewer.
+proc mosfet {name gen wf l nf x y {flip 0} {reach {0.75 0.75}}} {
     global access
-    set gate_space [expr {[string match pfet* $gen] ? 0.32 : 0.275}]
+    set points [terminals $gen $wf $l $nf $x $y $flip $reach]
     place [device_cell $gen w $wf l $l nf $nf] $name $x $y [expr {$flip ? "h" : "0"}]
     set p [pitch $l $nf]
     set sign [expr {$flip ? -1 : 1}]
@@ -72,8 +177,8 @@ proc mosfet {name gen wf l nf x y {flip 0}} {
         set column [expr {$x + $sign * ($k - $nf / 2.0) * $p}]
         if {$nf == 1 ? $k == 0 : $k % 2 == 1} { lappend drains $column } else { lappend sources $column }
     }
-    set top [expr {$y + $wf / 2.0 + $gate_space}]
-    set bottom [expr {$y - $wf / 2.0 - $gate_space}]
+    set top [expr {$y + $wf / 2.0 + [gate_space $gen]}]
+    set bottom [expr {$y - $wf / 2.0 - [gate_space $gen]}]
     set interleaved [expr {$nf > 1 && $l < 0.26}]
 
     # gate
@@ -94,28 +199,23 @@ proc mosfet {name gen wf l nf x y {flip 0}} {
         hwire m1 [expr {[tcl::mathfunc::min {*}$upper] - 0.2}] [expr {[tcl::mathfunc::max {*}$upper] + 0.2}] $bottom 0.23
     }
     via1 $x $top h h
-    set access($name,g) [list $x $top]
 
     # source and drain
-    set reach 0.75
     if {$nf == 1} {
-        foreach term {d s} column [list [lindex $drains 0] [lindex $sources 0]] other [list [lindex $sources 0] [lindex $drains 0]] {
+        # as tall as the via pads at its ends, which would leave a notch beside a short stub
+        foreach column [list [lindex $drains 0] [lindex $sources 0]] term {d s} {
             via1 $column $y v v
-            set out [expr {$column + ($column > $other ? $reach : -$reach)}]
-            hwire m2 $column $out $y 0.26
-            set access($name,$term) [list $out $y]
+            rect m2 $column [expr {$y - 0.16}] [lindex [dict get $points $term] 0] [expr {$y + 0.16}]
         }
     } else {
-        set left [expr {$x - $nf / 2.0 * $p - $reach}]
-        set right [expr {$x + $nf / 2.0 * $p + $reach}]
-        foreach term {d s} columns [list $drains $sources] level [list [expr {$y + 0.25}] [expr {$y - 0.25}]] \
-                out [expr {$flip ? [list $right $left] : [list $left $right]}] {
+        foreach columns [list $drains $sources] level [list [expr {$y + 0.25}] [expr {$y - 0.25}]] term {d s} {
             foreach column $columns { via1 $column $level v h }
+            lassign [dict get $points $term] out
             set ends [concat $columns $out]
             hwire m2 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $level 0.26
-            set access($name,$term) [list $out $level]
         }
     }
+    foreach {term point} $points { set access($name,$term) $point }
 }
 
 # A column of m copies that share one gate poly, with source and drain rails on m2. The drain is reached above
@@ -145,6 +245,51 @@ proc stack {name gen wf l m x top {flip 0}} {
     set access($name,d) [list $drain [expr {$top + 0.55}]]
     set access($name,s) [list $source [expr {$first - 0.7}]]
     set access($name,g) [list $out $bottom]
+}
+
+# One steering switch of nf unit fingers. The drains rise on m2 to the first-stage bar over the row, the sources fall
+# to the bit's own bar under it, and both gate straps meet on m1 beside the outer column, where the gate is reached.
+proc steering_switch {name gen w l nf x y flip bar_up bar_down} {
+    global access
+    place [device_cell $gen w $w l $l nf $nf] $name $x $y [expr {$flip ? "h" : "0"}]
+    set p [pitch $l $nf]
+    set sign [expr {$flip ? -1 : 1}]
+    set top [expr {$y + $w / 2.0 + [gate_space $gen]}]
+    set bottom [expr {$y - $w / 2.0 - [gate_space $gen]}]
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column [expr {$x + $sign * ($k - $nf / 2.0) * $p}]
+        if {$nf == 1 ? $k == 0 : $k % 2 == 1} { lappend drains $column } else { lappend sources $column }
+    }
+    set upper {}
+    set lower {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [expr {$x + $sign * ($j + 0.5 - $nf / 2.0) * $p}]
+        if {$interleaved && $j % 2 == 0} { lappend lower $gx } else { lappend upper $gx }
+    }
+    if {!$interleaved} { set lower $upper }
+    set join [expr {$x - $sign * ($nf / 2.0 * $p + 0.5)}]
+    foreach gates [list $upper $lower] level [list $top $bottom] {
+        set far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$gates] + 0.1 : [tcl::mathfunc::min {*}$gates] - 0.1}]
+        hwire m1 $join $far $level 0.23
+    }
+    vwire m1 $join $bottom $top 0.23
+    via1 $join $y v v
+    foreach column $drains {
+        via1 $column $y v v
+        vwire m2 $column $y $bar_up 0.26
+    }
+    foreach column $sources {
+        via1 $column $y v v
+        vwire m2 $column $y $bar_down 0.26
+    }
+    hwire m2 [tcl::mathfunc::min {*}$sources] [tcl::mathfunc::max {*}$sources] $bar_down 0.26
+    set access($name,g) [list $join $y]
+    set access($name,drains) $drains
+    set access($name,sources) $sources
+    set access($name,join) $join
 }
 
 # the contact heads are 2 um long, so the via may sit anywhere from 0.1 to 1.9 um beyond the body
@@ -178,28 +323,30 @@ proc pin {name layer x y} {
 }
 
 # ROUTING
-# A terminal drops on m3 to a level, usually its net's track in the channel under its row
-proc drop {name term level} {
-    global access
-    lassign $access($name,$term) x y
+# A terminal drops or rises on m3 to a level, usually its net's track in a channel
+proc link {net x y level} {
     via2 $x $y h
     vwire m3 $x $y $level
     via2 $x $level h
+    record $net $x $y $level
+}
+
+proc drop {name term net level} {
+    global access
+    lassign $access($name,$term) x y
+    link $net $x $y $level
     return $x
 }
 
 proc track {level x1 x2} { hwire m2 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] $level }
 
-# CORE
-# The p half of every pair is the mirror image of the n half about x = 0
 load strongarm
 units microns
 snap internal
 box values 0 0 0 0
 
-proc slot {l nf} { return [expr {$nf * [pitch $l $nf] / 2.0 + ($nf == 1 ? [pitch $l 1] / 2.0 : 0) + 1.1}] }
-
-# Nets of the p half
+# CORE
+# The p half of every pair is the mirror image of the n half about x = 0
 proc mirrored {net} {
     foreach {one other} {_n _p _p _n outn outp outp outn} {
         if {[string match *$one $net]} { return [string range $net 0 end-[string length $one]]$other }
@@ -207,46 +354,49 @@ proc mirrored {net} {
     return $net
 }
 
-# name generator finger_width l nf flip {d g s of the n half} x; the first device of a row sits on the axis unless
-# the row starts with a pair, and a device without x follows the one before it. The input pair is split into a and
-# b halves of one device each side of the tail, and the pull-downs start the latch row, so the cross-coupled gates
-# meet at the axis. The latch equaliser takes the axis of the p row, so the output equaliser is drawn as two halves
-# of 0.5 um. The p row is placed by hand, so that each of its drops lands on the latch row's rise of the same net or
-# stays 0.7 um clear of the latch row's rises. The release pull-down's gate stands over that of the release pull-up.
+# name kind flip {d g s of the n half} spacing. An axis device sits on x = 0; a mirror pair puts its _n device
+# right and its _p device left; a half pair splits one device in two mirrored halves; a common pair splits one
+# device in two halves on the same nets. The spacing is tight or abut where a device may stand closer. The input
+# pair stands ABBA, Xinn outside, with the drains of the two devices facing each other. The pull-downs start the
+# latch row, so the cross-coupled gates stay near the axis, and each coupling device's drain lands on the source of
+# its pull-down. Each release pull-down stands under its release pull-up, so that their gates share one drop.
 set rows {
-    PL centre {
-        {Xequal_latch pfet_01v8 0.5 0.15 1 0 {latch_p ckl latch_n}}
-        {Xequal_out pfet_01v8 0.5 0.15 1 0 {outp ckl outn} 3.4}
-        {Xpull_up pfet_01v8_lvt 0.5 0.35 1 0 {outn outp vdd} 6.1}
-        {Xreset_latch pfet_01v8 0.5 0.15 1 0 {latch_n ckl vdd} 9.46}
-        {Xreset pfet_01v8 1 0.15 1 0 {outn ckl vdd} 12.36}
+    PL {
+        {Xequal_latch axis 0 {latch_p ckl latch_n}}
+        {Xpull_up mirror 0 {outn outp vdd} tight}
+        {Xequal_out half 0 {outp ckl outn} tight}
+        {Xreset mirror 0 {outn ckl vdd} tight}
+        {Xreset_latch mirror 0 {latch_n ckl vdd} tight}
     }
-    NL pair {
-        {Xpull_down nfet_01v8_lvt 1 0.15 4 1 {outn outp latch_n}}
-        {Xcouple nfet_01v8_lvt 1 0.15 4 1 {latch_n release_n latch_tail}}
-        {Xrelease_down nfet_01v8 0.42 0.15 1 0 {release_n first_n vss} 10.36}
-        {Xlatch_tail nfet_01v8 1.5 0.15 2 0 {latch_tail ckl vss}}
+    NL {
+        {Xpull_down mirror 0 {outn outp latch_n}}
+        {Xcouple mirror 0 {latch_n release_n latch_tail} abut}
+        {Xrelease_down mirror 0 {release_n first_n vss}}
+        {Xlatch_tail half 0 {latch_tail ckl vss}}
     }
-    PF centre {
-        {Xinductor_switch pfet_01v8 2 0.15 4 0 {inductor_source ai_off vdd}}
-        {Xinductor pfet_01v8_lvt 1 0.35 2 1 {first_n inductor_gate_n inductor_source}}
-        {Xprecharge pfet_01v8 0.84 0.15 1 0 {first_n cks vdd}}
-        {Xrelease_up pfet_01v8_lvt 2 0.35 2 0 {release_n first_n vdd}}
+    PF {
+        {Xinductor_switch axis 0 {inductor_source ai_off vdd}}
+        {Xinductor mirror 1 {first_n inductor_gate_n inductor_source}}
+        {Xprecharge mirror 0 {first_n cks vdd}}
+        {Xrelease_up mirror 0 {release_n first_n vdd}}
     }
-    NF centre {
-        {Xinput_tail nfet_01v8 1 0.15 2 0 {input_tail cks vss}}
-        {Xinn nfet_01v8 1 0.25 2 0 {first_p inn input_tail}}
-        {Xinp nfet_01v8 1 0.25 2 0 {first_n inp input_tail}}
+    NF {
+        {Xinput_tail axis 0 {input_tail cks vss}}
+        {Xinp common 1 {first_n inp input_tail}}
+        {Xinn common 0 {first_p inn input_tail}}
     }
 }
 
 # Channel of each net that does not use the channel under its own row. The latch row rises into the p row's
-# channel, the release pull-up rises into the latch row's channel, and the release pull-down's gate drops through
-# the first-stage p row to its channel.
+# channel, the release pull-ups rise into the latch row's channel, and the release pull-downs' gates fall through
+# the first-stage p row to its channel. The input tail's gate climbs on the axis to the clock track of the
+# first-stage p row, so that cks stays mirrored, and its source to the tap over the resistors.
 array set home_channel {
-    NL,outp PL NL,outn PL NL,latch_p PL NL,latch_n PL NL,ckl PL
+    PL,ckl PLT NL,ckl PLT
+    NL,outp PL NL,outn PL NL,latch_p PL NL,latch_n PL
     PF,release_p NL PF,release_n NL
     NL,first_p PF NL,first_n PF
+    NF,cks PF
 }
 proc home {row net} {
     global home_channel
@@ -254,85 +404,46 @@ proc home {row net} {
     return $row
 }
 
-# Channel tracks nearest the row first
-set priority {outp latch_p ckl latch_n outn latch_tail release_p release_n inductor_gate_p inductor_gate_n
-              inductor_source input_tail cks inp inn ai_off}
-
-proc place_row {row start devices y} {
-    global members
-    set height 0
-    foreach device $devices { set height [expr {max($height, [lindex $device 2])}] }
-    set y [expr {$y - $height / 2.0 - 1.2}]
-    set cursor [expr {$start eq "pair" ? 0.6 : 0}]
-    set members($row) {}
-    foreach device $devices {
-        lassign $device name gen wf l nf flip nets at
-        if {$start eq "centre" && $cursor == 0} {
-            mosfet $name $gen $wf $l $nf 0 $y
-            lappend members($row) [list $name $nets]
-            set cursor [slot $l $nf]
-            continue
-        }
-        set half [slot $l $nf]
-        set x [expr {$at eq "" ? $cursor + $half : $at}]
-        if {$name in {Xinn Xinp}} {
-            set pname ${name}_a
-            set nname ${name}_b
-            set pnets $nets
-        } else {
-            set pname ${name}_p
-            set nname ${name}_n
-            set pnets [lmap net $nets { mirrored $net }]
-        }
-        mosfet $nname $gen $wf $l $nf $x $y $flip
-        mosfet $pname $gen $wf $l $nf [expr {-$x}] $y [expr {!$flip}]
-        lappend members($row) [list $nname $nets] [list $pname $pnets]
-        set cursor [expr {$x + $half}]
+# Tracks of each channel from the top; a dash is a spare track. A net of the p half and its mirror that never
+# cross the axis share one track, the p net left of the axis and the n net right of it. The latch clock runs over
+# the latch p row, which takes it from the top of its gates, so it crosses none of the latch nodes.
+array set order {
+    PLT {ckl}
+    PL {outp - outn - latch}
+    NL {latch_tail - release -}
+    PF {first - inductor_gate inductor_source ai_off - cks}
+    NF {first_n - first_p - inp inn input_tail}
+}
+proc level {row net} {
+    global level
+    if {[info exists level($row,$net)]} { return $level($row,$net) }
+    foreach shared {first inductor_gate latch release} {
+        if {[string match ${shared}_* $net] && [info exists level($row,$shared)]} { return $level($row,$shared) }
     }
-    return [list $y [expr {$y - $height / 2.0 - 1.0}]]
+    error "no track for $net in $row"
 }
 
-# One track per net of the row, vdd and vss excepted, in the channel under it
-proc channel {row y {skip {vdd vss}}} {
-    global members level
-    set priority $::priority
-    # the switches rise into the input stage's channel from below, so there the first stage takes the last tracks
-    if {$row eq "NF"} { set priority [concat {inn inp} $priority {first_n first_p}] } else { set priority [concat {first_p first_n} $priority] }
-    set nets {}
-    foreach {other start devices} [concat $::rows [expr {[info exists ::strips] ? $::strips : {}}]] {
-        foreach device $devices {
-            set spec [lindex $device end]
-            foreach net [concat $spec [lmap net $spec { mirrored $net }]] {
-                if {[home $other $net] eq $row && $net ni $nets && $net ni $skip} { lappend nets $net }
-            }
-        }
+proc dims {name} {
+    lassign $::size($name) gen w l nf m
+    return [list $gen [expr {double($w) / $nf}] $l $nf]
+}
+
+proc row_height {row} {
+    set height 0
+    foreach device [dict get $::rows $row] {
+        lassign [dims [lindex $device 0]] gen wf
+        set height [expr {max($height, $wf)}]
     }
-    set nets [lsort -command [list apply {{order a b} {
-        set i [lsearch $order $a]; set j [lsearch $order $b]
-        if {$i < 0} { set i 99 }
-        if {$j < 0} { set j 99 }
-        return [expr {$i - $j}]
-    }} $priority] $nets]
-    foreach net $nets {
-        set level($row,$net) $y
-        set y [expr {$y - 0.5}]
-        # The release pull-ups rise 0.22 um beside the latch tail's drops, so a spare track keeps their via2 pads
-        # apart. The spare under release_n gives both release nodes the same clearance to the tap.
-        if {$row eq "NL" && $net in {latch_tail release_n}} { set y [expr {$y - 0.5}] }
-        # a spare track between the first-stage tracks, and another over the tap, keeps both nodes alike
-        if {$row eq "NF" && $net in {first_n first_p}} { set y [expr {$y - 0.5}] }
-    }
-    return [expr {$y + 0.2}]
+    return $height
 }
 
 # ROWS AND RAILS
+# The p rows take vdd from the tap over them, and the latch row takes vss from the tap under its channel
 set y 0.0
-set rail(top) $y
-foreach {row start devices} $rows {
-    if {$row eq "PL"} {
-        set y [expr {$y - 1.6}]
-        set rail(well_top) $y
-    }
+set rail(PL_top) $y
+set level(PLT,ckl) [expr {$y - 1.0}]
+set y [expr {$y - 0.8}]
+foreach row {PL NL PF NF} {
     if {$row eq "PF"} {
         set y [expr {$y - 1.6}]
         set rail(PF_top) $y
@@ -345,104 +456,417 @@ foreach {row start devices} $rows {
         set resistor_y $y
         set y [expr {$y - 0.5}]
     }
-    set y [lindex [place_row $row $start $devices $y] 1]
-    set y [channel $row $y]
-    set y [expr {$y - 0.4}]
+    set height [row_height $row]
+    set row_y($row) [expr {$y - $height / 2.0 - 1.2}]
+    set y [expr {$row_y($row) - $height / 2.0 - 1.0}]
+    foreach net $order($row) {
+        if {$net ne "-"} { set level($row,$net) $y }
+        set channel_bottom($row) $y
+        set y [expr {$y - 0.5}]
+    }
+    set y [expr {$y + 0.2 - 0.4}]
     set rail($row) $y
     set y [expr {$y - 0.3}]
 }
-# each head lands under the drop of its own net in the channel above
-resistor Xinductor_r_n res_high_po_0p35 4 7.08 $resistor_y 3.28
-resistor Xinductor_r_p res_high_po_0p35 4 -7.08 $resistor_y 3.28
+
+proc supply {row net} {
+    global rail
+    if {$row in {PL PF} && $net eq "vdd"} { return $rail(${row}_top) }
+    if {$row eq "NL" && $net eq "vss"} { return $rail($row) }
+    if {$row eq "NF" && $net eq "vss"} { return $rail(PF_below) }
+    return {}
+}
+
+# Planned verticals of a device, for the clearance check. The input device on the side of its first-stage node
+# carries that node's spine up to the first-stage p row's channel.
+proc planned {row name gen wf l nf x y flip nets {reach {0.75 0.75}}} {
+    set plan {}
+    foreach {term point} [terminals $gen $wf $l $nf $x $y $flip $reach] {
+        set net [lindex $nets [lsearch {d g s} $term]]
+        set target [supply $row $net]
+        if {$target eq ""} { set target [level [home $row $net] $net] }
+        lappend plan [list $net [lindex $point 0] [lindex $point 1] $target]
+        if {$row eq "NF" && $term eq "d" && ($net eq "first_p" && $x < 0 || $net eq "first_n" && $x > 0)} {
+            lappend plan [list $net [lindex $point 0] [lindex $point 1] [level PF $net]]
+        }
+    }
+    return $plan
+}
+
+proc fits {plans} {
+    foreach plan $plans {
+        foreach item $plan {
+            lassign $item net x y target
+            if {![clear $net $x $y $target]} { return 0 }
+        }
+    }
+    return 1
+}
+
+# Places one device, or its pair, at the first x from start outward that keeps the metal3 clear. A tight device of
+# one finger brings its contacts only 0.65 um out from the gate's metal3, and keeps 0.65 um from its neighbour's
+# contacts. An abutting device lands its drain on the facing source of the device before it.
+proc put {row device start {fixed {}}} {
+    global members row_y
+    lassign $device name kind flip nets spacing
+    lassign [dims $name] gen wf l nf
+    if {$kind in {half common}} {
+        if {$nf % 2 == 0} { set nf [expr {$nf / 2}] } else { set wf [expr {$wf / 2.0}] }
+    }
+    set y $row_y($row)
+    set reach {0.75 0.75}
+    set left [slot $l $nf [expr {$spacing eq "abut" ? 0.4 : 1.1}]]
+    set right $left
+    if {$spacing eq "tight" && $nf == 1} {
+        set p [pitch $l 1]
+        set reach [lrepeat 2 [expr {max(0.1, 0.65 - $p / 2.0)}]]
+        set xs [lmap {term point} [terminals $gen $wf $l $nf 0 $y $flip $reach] { lindex $point 0 }]
+        set left [expr {0.325 - [tcl::mathfunc::min {*}$xs]}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.325}]
+    }
+    if {$kind eq "axis"} {
+        set x 0
+        set parts [list [list $name $nets 0 $flip]]
+    } else {
+        set x [expr {$fixed ne "" ? $fixed : $start + $left}]
+        while 1 {
+            switch $kind {
+                mirror { set parts [list [list ${name}_n $nets $x $flip] [list ${name}_p [lmap net $nets { mirrored $net }] [expr {-$x}] [expr {!$flip}]]] }
+                half { set parts [list [list ${name}_b $nets $x $flip] [list ${name}_a [lmap net $nets { mirrored $net }] [expr {-$x}] [expr {!$flip}]]] }
+                common { set parts [list [list ${name}_b $nets $x $flip] [list ${name}_a $nets [expr {-$x}] [expr {!$flip}]]] }
+            }
+            set plans [lmap part $parts { lassign $part n ns px pf; planned $row $n $gen $wf $l $nf $px $y $pf $ns $reach }]
+            if {$fixed ne "" || [fits $plans]} { break }
+            set x [expr {$x + 0.05}]
+        }
+    }
+    foreach part $parts {
+        lassign $part pname pnets px pflip
+        mosfet $pname $gen $wf $l $nf $px $y $pflip $reach
+        lappend members($row) [list $pname $pnets]
+        foreach item [planned $row $pname $gen $wf $l $nf $px $y $pflip $pnets $reach] { record {*}$item }
+    }
+    return [expr {$x + $right}]
+}
+
+# Every terminal drops on m3 to its track or its tap
+proc wire_row {row} {
+    global members stubs
+    foreach member $members($row) {
+        lassign $member name nets
+        foreach term {d g s} net $nets {
+            set at [supply $row $net]
+            if {$at ne ""} {
+                drop $name $term $net $at
+            } else {
+                set channel [home $row $net]
+                lappend stubs($channel,$net) [drop $name $term $net [level $channel $net]]
+            }
+        }
+    }
+}
+
+# FIRST-STAGE P ROW
+set members(PF) {}
+set cursor 0
+foreach device [lrange [dict get $rows PF] 0 end-1] { set cursor [put PF $device $cursor] }
+set release_up [lindex [dict get $rows PF] end]
+set release_down [lindex [dict get $rows NL] 2]
+
+# LATCH ROW
+# The release pull-down takes the x of its pull-up, whichever row reaches further out
+set members(NL) {}
+# the pull-downs' drains keep clear of the latch equaliser's drops on the axis
+set latch_cursor 1.3
+foreach device [lrange [dict get $rows NL] 0 1] { set latch_cursor [put NL $device $latch_cursor] }
+lassign [dims Xrelease_up] gen wf l nf
+set up_x [expr {$cursor + [slot $l $nf]}]
+lassign [dims Xrelease_down] gen wf l nf
+set down_x [expr {$latch_cursor + [slot $l $nf]}]
+set release_x [expr {max($up_x, $down_x)}]
+while 1 {
+    set plans {}
+    foreach row {PF NL} device [list $release_up $release_down] {
+        lassign $device name kind flip nets
+        lassign [dims $name] gen wf l nf
+        lappend plans [planned $row ${name}_n $gen $wf $l $nf $release_x $row_y($row) $flip $nets]
+    }
+    if {[fits $plans]} { break }
+    set release_x [expr {$release_x + 0.05}]
+}
+set core_edge [put PF $release_up 0 $release_x]
+set latch_cursor [put NL $release_down 0 $release_x]
+set latch_cursor [put NL [lindex [dict get $rows NL] 3] $latch_cursor]
+set core_edge [expr {max($core_edge, $latch_cursor)}]
+wire_row PF
+wire_row NL
+
+# where the release pull-up and pull-down land close together on their own track, their pads are joined
+foreach side {n p} {
+    set x1 [lindex $access(Xrelease_up_$side,d) 0]
+    set x2 [lindex $access(Xrelease_down_$side,d) 0]
+    if {abs($x1 - $x2) < 0.65} { hwire m3 $x1 $x2 [level NL release_$side] 0.33 }
+}
+
+# LATCH P ROW
+# placed after the latch row, so that its drops keep clear of the latch row's rises
+set members(PL) {}
+set cursor 0
+foreach device [dict get $rows PL] { set cursor [put PL $device $cursor] }
+set core_edge [expr {max($core_edge, $cursor)}]
+wire_row PL
+
+# INPUT STAGE
+set members(NF) {}
+set cursor 0
+foreach device [dict get $rows NF] { set cursor [put NF $device $cursor] }
+
+wire_row NF
+
+# FIRST-STAGE SPINES
+# Each first-stage node runs on m3 from its track in the first-stage p row's channel, past the input stage's drain
+# that faces the gap of the ABBA pair, down to its switches' drain bar. Xinn_a's drain carries first_p on the left
+# and Xinp_b's drain first_n on the right, so the mirror image of one spine lies 0.7 um from the other.
+set sw_bar [expr {$channel_bottom(NF) - 0.8}]
+set spine(first_p) [lindex $access(Xinn_a,d) 0]
+set spine(first_n) [lindex $access(Xinp_b,d) 0]
+foreach net {first_p first_n} {
+    set x $spine($net)
+    via2 $x [level PF $net] h
+    vwire m3 $x [level PF $net] $sw_bar
+    via2 $x $sw_bar h
+    record $net $x [level PF $net] $sw_bar
+    lappend stubs(PF,$net) $x
+    lappend stubs(NF,$net) $x
+}
+
+# ACTIVE-INDUCTOR RESISTORS
+# Each resistor lies between the drop of its inductor's gate and a drop of its first-stage node, and its heads land
+# under those drops in the channel above. Where no first-stage drop lies one resistor away, the outer head rises
+# on its own, as far out as the head allows and clear of the first-stage p row's drops.
+lassign $size(Xinductor_r) gen w l
+set gate_x [lindex $access(Xinductor_n,g) 0]
+set best {}
+foreach x $stubs(PF,first_n) {
+    set span [expr {$x - $gate_x}]
+    if {$span >= $l + 0.2 && $span <= $l + 3.8} { set best $x }
+}
+if {$best eq ""} {
+    for {set x [expr {$gate_x + $l + 3.8}]} {$x >= $gate_x + $l + 0.2} {set x [expr {$x - 0.05}]} {
+        if {[clear first_n $x $resistor_y [level PF first_n]]} { set best $x; break }
+    }
+}
+if {$best eq ""} { error "no room for the first_n head of the inductor resistor" }
+set centre [expr {($gate_x + $best) / 2.0}]
+set head [expr {abs($best - $gate_x) / 2.0}]
+resistor Xinductor_r_n $gen $l $centre $resistor_y $head
+resistor Xinductor_r_p $gen $l [expr {-$centre}] $resistor_y $head
+foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {first_p inductor_gate_p}} {
+    foreach term {a b} net $nets {
+        lappend stubs(PF,$net) [drop $name $term $net [level PF $net]]
+    }
+}
 
 # STEERING SWITCHES
-# Each bit's two switches stand side by side under the input stage with their steering node between them; the
-# columns hang from one top line so the first-stage drains rise equally far.
-set switch_top [expr {$rail(NF) - 1.3}]
-# bit l m x_p x_n: bit 5 sits on the axis, the pairs on the right are mirrored, and every drain rises either
-# under a drain of its own net in the input stage or clear of it
-set pairs {
-    5 0.15 8 -0.51 0.51
-    3 0.15 2 -3.92 -2.9
-    1 0.3 1 -7.42 -6.25
-    4 0.15 4 3.92 2.9
-    2 0.15 1 7.27 6.25
-    0 0.6 1 11.595 10.125
+# One row under the input stage, the p switches left and the n switches right, bit 5 next to the axis. The drains
+# share one bar per side over the row, so each first-stage node carries only its own switches; the steering nodes
+# cross the axis in the channel under the row.
+set sw_y [expr {$sw_bar - 1.0}]
+set sw_source [expr {$sw_y - 1.0}]
+set cursor 0.9
+foreach bit {5 4 3 2 1 0} {
+    lassign $size(Xsteer$bit) gen w l nf m
+    set p [pitch $l $m]
+    set x [expr {$cursor + $m * $p / 2.0}]
+    steering_switch Xsteer_n$bit $gen $w $l $m $x $sw_y 1 $sw_bar $sw_source
+    steering_switch Xsteer_p$bit $gen $w $l $m [expr {-$x}] $sw_y 0 $sw_bar $sw_source
+    # the next switch's steering drop keeps 0.7 um from this one's gate drop
+    set cursor [expr {$access(Xsteer_n$bit,join) + 0.7}]
 }
-foreach {bit l m xp xn} $pairs {
-    set flip [expr {$xp > $xn}]
-    stack Xsteer_p$bit nfet_01v8 0.42 $l $m $xp $switch_top $flip
-    stack Xsteer_n$bit nfet_01v8 0.42 $l $m $xn $switch_top [expr {!$flip}]
-    lassign $access(Xsteer_p$bit,s) x1 ys
-    lassign $access(Xsteer_n$bit,s) x2
-    hwire m2 $x1 $x2 $ys 0.26
-    set steer_at($bit) [list [expr {($x1 + $x2) / 2.0}] $ys]
-}
-
-# CASCODES
-# Each bit's cascodes hang straight under its own switch pair, so the steering node is only the pair's sources and
-# the cascode drains. The unit node takes the long way down to the array instead, on a lane of its own.
-# bit x flip copies unit_lane, with bit 5 split in two columns whose gates meet on the axis
-set cascodes {
-    5 -0.85 1 16 -0.68
-    5 0.85 0 16 -0.68
-    3 -3.015 0 8 -2.925
-    1 -6.44 0 2 -6.6
-    4 3.015 1 16 3.065
-    2 6.365 1 4 6.275
-    0 10.465 1 1 10.07
-}
-set cascode_floor $switch_top
-set index 0
-foreach {bit x flip count lane} $cascodes {
-    lassign $steer_at($bit) mid ys
-    set name Xcascode${bit}_[incr index]
-    stack $name nfet_01v8 0.42 0.5 $count $x [expr {$ys - 1.0}] $flip
-    lassign $access($name,d) drain
-    vwire m2 $drain [expr {$ys - 0.45}] $ys 0.26
-    hwire m2 $mid $drain $ys 0.26
-    lassign $access($name,s) source bottom
-    set bar [expr {$bottom - 0.6}]
-    vwire m2 $source $bottom $bar 0.26
-    hwire m2 $source $lane $bar ;# as tall as the via2 pad, which leaves a notch on a narrower bar
-    if {![info exists unit_top($bit)]} {
-        via2 $lane $bar h
-        set unit_top($bit) [list $lane $bar]
-        lappend cascode_gates $name
-    }
-    set cascode_floor [expr {min($cascode_floor, $bar)}]
+set sw_edge $cursor
+set ai_riser [expr {$access(Xsteer_n0,join) + 0.7}]
+set edge [expr {max(17.0, $sw_edge + 1.0, $core_edge + 1.0, $ai_riser + 1.3)}]
+foreach side {n p} net {first_n first_p} {
+    set columns $spine($net)
+    foreach bit {5 4 3 2 1 0} { lappend columns {*}$access(Xsteer_${side}$bit,drains) }
+    # as wide as the spine's via2 pad, which would leave a notch beside a drain on a narrower bar
+    hwire m2 [tcl::mathfunc::min {*}$columns] [tcl::mathfunc::max {*}$columns] $sw_bar 0.28
 }
 
-# The cascode gates land on the top track. The track under it takes trimb1, whose rise is the only one that stays
-# 0.72 um clear of every gate drop.
-set switch_nets {cascode_bias trimb1 trim5 trimb4 trimb2 trimb0 trimb3}
-set y [expr {$cascode_floor - 0.7}]
-foreach net $switch_nets {
-    set level(SW,$net) $y
+# Channel under the switches: the steering nodes, then the trim lines of each bit
+set y [expr {$sw_source - 0.7}]
+foreach net {steer5 steer4 steer3 steer2 steer1 steer0 - trim5 trimb5 trim4 trimb4 trim3 trimb3 trim2 trimb2 trim1 trimb1 trim0 trimb0} {
+    if {$net ne "-"} { set level(SW,$net) $y }
     set y [expr {$y - 0.5}]
 }
 set rail(SW) [expr {$y - 0.2}]
-foreach name $cascode_gates { lappend stubs(SW,cascode_bias) [drop $name g $level(SW,cascode_bias)] }
+
+# The source nearest the axis drops to the steering track, the gate to its trim track
+foreach bit {5 4 3 2 1 0} {
+    foreach side {n p} gate_net [list trimb$bit trim$bit] {
+        set name Xsteer_${side}$bit
+        set sources $access($name,sources)
+        set inner [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? -1 : 1} }}} $sources] 0]
+        set steer_at($side,$bit) $inner
+        link steer$bit $inner $sw_source $level(SW,steer$bit)
+        lappend stubs(SW,steer$bit) $inner
+        lassign $access($name,g) gx gy
+        link $gate_net $gx $gy $level(SW,$gate_net)
+        lappend stubs(SW,$gate_net) $gx
+    }
+}
+
+# TRIM INVERTERS
+# Each inverter's pfet stands over its nfet. Both trim lines of a bit rise into the switches' channel, and the
+# inverters are placed left to right wherever their rises keep clear of the switches' gate drops.
+set rail(CP) [expr {$rail(SW) - 1.0}]
+set yp [expr {$rail(CP) - 1.3}]
+set yn [expr {$yp - 3.0}]
+set ai_level [expr {($yp + $yn) / 2.0}]
+set rail(CN) [expr {$yn - 1.3}]
+set y [expr {$rail(CN) - 0.7}]
+foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} {
+    set level(PIN,$net) $y
+    set y [expr {$y - 0.5}]
+}
+set pin_bottom $y
+
+# ai_off lands on its track at the axis, where it climbs to the inductor switch, and beyond the last unit lane, where
+# it falls to the fast bias switch
+record ai_off 0 [expr {$ai_level - 0.3}] [expr {$ai_level + 0.3}] 0.09
+record ai_off $ai_riser [expr {$ai_level - 0.3}] [expr {$ai_level + 0.3}] 0.09
+
+
+# the pfet and nfet of an inverter have one contact pitch, so their drains stand one over the other
+proc inverter_plan {x input output} {
+    global yp yn level rail
+    lassign [dims Xtrim_inv_p] gen wf l nf
+    lassign [dict get [terminals $gen $wf $l $nf $x $yp 0] g] gx top_p
+    lassign [dims Xtrim_inv_n] gen wf l nf
+    set points [terminals $gen $wf $l $nf $x $yn 0]
+    lassign [dict get $points g] gx top_n
+    lassign [dict get $points d] d
+    lassign [dict get $points s] s
+    set plan [list [list $input $x $level(PIN,$input) $top_p] [list $output $d $yn $yp] [list vdd $s $yp $rail(CP)] [list vss $s $yn $rail(CN)]]
+    if {[info exists level(SW,$input)]} {
+        lappend plan [list $input $x $top_p $level(SW,$input)] [list $output $d $yp $level(SW,$output)]
+    } else {
+        lappend plan [list $output $d $yn $yp]
+    }
+    return $plan
+}
+set x [expr {-$edge + 2.2}]
+foreach bit {0 1 2 3 4 5 ai} {
+    if {$bit eq "ai"} {
+        lassign {ai_en ai_off Xai_off_p Xai_off_n} input output p n
+        lassign {Xai_off_p Xai_off_n} p_size n_size
+    } else {
+        set input trim$bit
+        set output trimb$bit
+        set p Xtrim_inv_p$bit
+        set n Xtrim_inv_n$bit
+        lassign {Xtrim_inv_p Xtrim_inv_n} p_size n_size
+    }
+    while {![fits [list [inverter_plan $x $input $output]]]} { set x [expr {$x + 0.05}] }
+    mosfet $p {*}[dims $p_size] $x $yp
+    mosfet $n {*}[dims $n_size] $x $yn
+    drop $p s vdd $rail(CP)
+    drop $n s vss $rail(CN)
+    lassign $access($p,g) gx top_p
+    lassign $access($n,g) gx top_n
+    lassign $access($n,d) dx
+    via2 $gx $top_p h
+    link $input $gx $top_n $level(PIN,$input)
+    vwire m3 $gx $top_n $top_p
+    record $input $gx $top_n $top_p
+    via2 $dx $yp h
+    via2 $dx $yn h
+    vwire m3 $dx $yn $yp
+    record $output $dx $yn $yp
+    lappend stubs(PIN,$input) $gx [expr {-$edge}]
+    if {$bit eq "ai"} {
+        via2 $dx $ai_level h
+        lappend stubs(AI,ai_off) $dx 0 $ai_riser
+        set level(AI,ai_off) $ai_level
+    } else {
+        link $input $gx $top_p $level(SW,$input)
+        link $output $dx $yp $level(SW,$output)
+        lappend stubs(SW,$input) $gx
+        lappend stubs(SW,$output) $dx
+    }
+    set x [expr {$x + 2.7}]
+}
+
+# CASCODES
+# One m4 line per steering node falls from its track to the top of its cascode column, which stands under the
+# switch that it leaves from. Bits 5, 3 and 1 go down on the left and bits 4, 2 and 0 on the right, and bit 5 in
+# two halves on both sides, so the columns alternate. Each unit node takes the long way down to the array on a lane
+# of its own.
+set cascode_top [expr {$pin_bottom - 1.4}]
+set cascode_floor $cascode_top
+proc copies {name} { return [lindex $::size($name) 4] }
+set cascodes [list \
+    5 p [expr {[copies Xcascode5] / 2}] 5 n [expr {[copies Xcascode5] / 2}] 4 n [copies Xcascode4] \
+    3 p [copies Xcascode3] 2 n [copies Xcascode2] 1 p [copies Xcascode1] 0 n [copies Xcascode0]]
+set xA -10.0
+set joint_columns [list [expr {$xA - 4.145}] [expr {$xA + 8.92 + 4.145}] [expr {$xA + 19.18 + 4.145}]]
+foreach {bit side count} $cascodes {
+    set x $steer_at($side,$bit)
+    set sign [expr {$side eq "n" ? 1 : -1}]
+    set name Xcascode${bit}$side
+    lassign $size(Xcascode$bit) gen w l
+    set p [pitch $l 1]
+    # the drain sits under the switch's source, and the unit lane leaves outward unless it would pass the
+    # joints of an array column
+    foreach joint $joint_columns {
+        if {abs($x + $sign * $p - $joint) < 0.7} { set sign [expr {-$sign}] }
+    }
+    stack $name $gen $w $l $count [expr {$x + $sign * $p / 2.0}] $cascode_top [expr {$sign < 0}]
+    lassign $access($name,d) drain dtop
+    via2 $drain $dtop v
+    via3 $drain $dtop
+    vwire m4 $drain $dtop $level(SW,steer$bit)
+    via3 $drain $level(SW,steer$bit) 0.165
+    lassign $access($name,s) source bottom
+    set bar [expr {$bottom - 0.6}]
+    vwire m2 $source $bottom $bar 0.26
+    if {![info exists unit_top($bit)]} {
+        hwire m2 $source $source $bar
+        via2 $source $bar h
+        set unit_top($bit) [list $source $bar]
+    } else {
+        lassign $unit_top($bit) lane
+        hwire m2 $source $lane $bar
+    }
+    lappend cascode_gates $name
+    set cascode_floor [expr {min($cascode_floor, $bar)}]
+}
+
+set level(CB,cascode_bias) [expr {$cascode_floor - 0.7}]
+set rail(CB) [expr {$level(CB,cascode_bias) - 0.7}]
+foreach name $cascode_gates { lappend stubs(CB,cascode_bias) [drop $name g cascode_bias $level(CB,cascode_bias)] }
 
 # UNIT ARRAY
 # Three columns of long units. Bits 5, 3 and 1 are split between the outer columns, bits 4, 2 and 0 fill the
 # middle one, and the bias diodes end the outer columns.
 set pitch_unit 0.97
-set array_top [expr {$rail(SW) - 1.0}]
-set xA -10.0
+set array_top [expr {$rail(CB) - 1.0}]
+set diodes [copies Xsource_diode]
 set columns [list \
-    A $xA -1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}} \
-    B [expr {$xA + 8.92}] 1 {{unit 4 16} {unit 2 4} {unit 0 1}} \
-    C [expr {$xA + 19.18}] 1 {{unit 5 16} {unit 3 4} {unit 1 1} {diode - 2}}]
+    A $xA -1 [list [list unit 5 [expr {[copies Xunit5] / 2}]] [list unit 3 [expr {[copies Xunit3] / 2}]] [list unit 1 [expr {[copies Xunit1] / 2}]] [list diode - [expr {$diodes / 2}]]] \
+    B [expr {$xA + 8.92}] 1 [list [list unit 4 [copies Xunit4]] [list unit 2 [copies Xunit2]] [list unit 0 [copies Xunit0]]] \
+    C [expr {$xA + 19.18}] 1 [list [list unit 5 [expr {[copies Xunit5] / 2}]] [list unit 3 [expr {[copies Xunit3] / 2}]] [list unit 1 [expr {[copies Xunit1] / 2}]] [list diode - [expr {$diodes / 2}]]]]
 # Depth of each bit's joint under the top of its segment. The m4 rows through the joints overlap across the array,
 # so the joints of different bits must lie at least 0.63 um apart.
 array set joint_depth {5 7.76 3 1.94 1 0.97 4 3.88 2 0.97 0 0.15}
 
+lassign $size(Xunit0) gen unit_w unit_l
 foreach {column x side segments} $columns {
     set drain [expr {$x + $side * 4.145}]
     set source [expr {$x - $side * 4.145}]
     set top $array_top
     set column_x($column) $x
+    set count_all 0
     foreach segment $segments {
         lassign $segment kind bit count
         set centre [expr {$top - $count * $pitch_unit / 2.0}]
@@ -452,7 +876,7 @@ foreach {column x side segments} $columns {
             unit { set name Xunit${bit}$column }
             diode { set name Xsource_diode$column }
         }
-        place [device_cell nfet_01v8 w 0.42 l 8 nf 1 m $count poverlap 1] $name $x $centre
+        place [device_cell $gen w $unit_w l $unit_l nf 1 m $count poverlap 1] $name $x $centre
         for {set i 0} {$i < $count} {incr i} {
             set row [expr {$last - $i * $pitch_unit}]
             if {$kind eq "diode"} {
@@ -470,11 +894,12 @@ foreach {column x side segments} $columns {
             lappend unit_joint($bit) [list $drain $joint]
         }
         set top [expr {$top - $count * $pitch_unit}]
+        incr count_all $count
     }
-    for {set i 0} {$i < 23} {incr i} { via1 $source [expr {$array_top - ($i + 0.5) * $pitch_unit}] v v }
+    for {set i 0} {$i < $count_all} {incr i} { via1 $source [expr {$array_top - ($i + 0.5) * $pitch_unit}] v v }
     set column_bottom($column) $top
-    set array_bottom $top
-    vwire m2 $source [expr {$array_bottom + 0.3}] [expr {$array_top + 0.9}] 0.26
+    set array_bottom [expr {min([info exists array_bottom] ? $array_bottom : $top, $top)}]
+    vwire m2 $source [expr {$top + 0.3}] [expr {$array_top + 0.9}] 0.26
 }
 
 # The unit lanes come down over the array on m3 and land on an m4 row through each bit's joints
@@ -488,8 +913,6 @@ foreach bit {0 1 2 3 4 5} {
     set joints $unit_joint($bit)
     lassign [lindex $joints 0] x_joint y_joint
     vwire m3 $lane $y1 $y_joint
-    # bit 4's lane ends on its own joint
-    if {abs($lane - $x_joint) < 0.01 && [llength $joints] == 1} { continue }
     set xs [list $lane]
     foreach joint $joints {
         lassign $joint x y
@@ -509,112 +932,49 @@ set rail(array) [expr {$array_bottom - 2.0}]
 foreach column {A B C} {
     via1 $column_x($column) $column_bottom($column) h h
     set access(gate$column,g) [list $column_x($column) $column_bottom($column)]
-    lappend stubs(BIAS,source_bias) [drop gate$column g $level(BIAS,source_bias)]
+    lappend stubs(BIAS,source_bias) [drop gate$column g source_bias $level(BIAS,source_bias)]
 }
 
-# TRIM INVERTERS
-# Each inverter's pfet stands over its nfet. One trim line of each bit rises straight to its switch gate, so the
-# inverter sits under that gate, and the other line takes a track in the switches' channel.
-set edge 17.0
-# bit x flip straight_net
-set inverters {
-    0 12.445 0 trim0
-    1 -8.27 0 trim1
-    2 8.12 0 trim2
-    3 -4.77 1 trim3
-    4 4.77 0 trim4
-    5 0.39 1 trimb5
-    ai -11.9 0 {}
-}
-set rail(CP) [expr {$rail(array) - 1.9}]
-set yp [expr {$rail(CP) - 1.3}]
-set yn [expr {$yp - 3.0}]
-set rail(CN) [expr {$yn - 1.3}]
-set y [expr {$rail(CN) - 0.7}]
-foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} {
-    set level(PIN,$net) $y
-    set y [expr {$y - 0.5}]
-}
-set pin_bottom $y
-foreach {bit x flip straight} $inverters {
-    if {$bit eq "ai"} {
-        set input ai_en
-        set output ai_off
-        set p Xai_off_p
-        set n Xai_off_n
-    } else {
-        set input trim$bit
-        set output trimb$bit
-        set p Xtrim_inv_p$bit
-        set n Xtrim_inv_n$bit
-    }
-    mosfet $p pfet_01v8 0.42 0.15 1 $x $yp $flip
-    mosfet $n nfet_01v8 0.42 0.15 1 $x $yn $flip
-    drop $p s $rail(CP)
-    drop $n s $rail(CN)
-    lassign $access($p,g) gx gy
-    via2 $gx $gy h
-    drop $n g $level(PIN,$input)
-    lappend stubs(PIN,$input) $gx [expr {-$edge}]
-    lassign $access($p,d) dx dy
-    via2 $dx $dy h
-    lassign $access($n,d) dx dy
-    via2 $dx $dy h
-    if {$bit eq "ai"} {
-        vwire m3 $dx $dy $yp
-        vwire m3 $gx [lindex $access($n,g) 1] $gy
-        continue
-    }
-    foreach net [list $input $output] x_net [list $gx $dx] y_net [list [lindex $access($n,g) 1] $dy] {
-        set switch [expr {[string match trimb* $net] ? "Xsteer_n$bit" : "Xsteer_p$bit"}]
-        if {$net eq $straight} {
-            lassign $access($switch,g) sx sy
-            vwire m3 $x_net $y_net $sy
-            via2 $sx $sy h
-        } else {
-            vwire m3 $x_net $y_net $level(SW,$net)
-            via2 $x_net $level(SW,$net) h
-            lappend stubs(SW,$net) $x_net
-            lappend stubs(SW,$net) [drop $switch g $level(SW,$net)]
-        }
-    }
-}
-
-# ai_off runs under the pfets to the fast bias switch and on to its riser
-mosfet Xbias_fast_switch pfet_01v8 0.42 0.15 1 -14.75 $yp
-set ai_level [expr {($yp + $yn) / 2.0}]
-lassign $access(Xai_off_n,d) dx
-via2 $dx $ai_level h
+# FAST BIAS SWITCH
+# It stands in a well of its own under the array, and takes ai_off from the riser at the right edge
+set rail(FP) [expr {$rail(array) - 1.6}]
+set yf [expr {$rail(FP) - 1.3}]
+set rail(FN) [expr {$yf - 1.9}]
+set fast_x [expr {$ai_riser - 2.0}]
+mosfet Xbias_fast_switch {*}[dims Xbias_fast_switch] $fast_x $yf
 lassign $access(Xbias_fast_switch,g) gx gy
-via2 $gx $gy h
-vwire m3 $gx $gy $ai_level
-via2 $gx $ai_level h
-set level(AI,ai_off) $ai_level
-lappend stubs(AI,ai_off) $dx $gx
-lappend stubs(BIAS,cascode_bias) [drop Xbias_fast_switch s $level(BIAS,cascode_bias)]
+set level(FP,ai_off) [expr {$yf - 1.0}]
+link ai_off $gx $gy $level(FP,ai_off)
+lappend stubs(FP,ai_off) $gx $ai_riser
+lappend stubs(BIAS,cascode_bias) [drop Xbias_fast_switch s cascode_bias $level(BIAS,cascode_bias)]
 set bias_fast_switch $access(Xbias_fast_switch,d)
 
 # BIAS
 set strips {
     BI n {
-        {Xcascode_diode mos nfet_01v8_lvt 2 0.5 4 0 {cascode_bias cascode_bias source_bias}}
-        {Xcascode_decap mos nfet_01v8 2 2 1 0 {vss cascode_bias vss}}
-        {Xsource_decap mos nfet_01v8 2 2 1 0 {vss source_bias vss}}
+        {Xcascode_diode mos {cascode_bias cascode_bias source_bias}}
+        {Xcascode_decap mos {vss cascode_bias vss}}
+        {Xsource_decap mos {vss source_bias vss}}
     }
     RB n {
-        {Xbias_r resistor res_xhigh_po_0p35 0 7.3 1 0 {vdd cascode_bias}}
-        {Xbias_fast_r resistor res_xhigh_po_0p35 0 8 1 0 {vdd bias_fast}}
+        {Xbias_r resistor {vdd cascode_bias}}
+        {Xbias_fast_r resistor {vdd bias_fast}}
     }
 }
+array set strip_order {
+    BI {cascode_bias source_bias}
+    RB {vdd cascode_bias bias_fast}
+}
 
-set y [expr {$pin_bottom - 0.2}]
+set y $rail(FN)
 set strip_left -12.6
 foreach {strip well devices} $strips {
     set height 0
     foreach device $devices {
-        lassign $device name kind gen wf l count
+        lassign $device name kind
+        lassign $size($name) gen w l nf
         switch $kind {
-            mos { set tall [expr {$wf + 0.95}] }
+            mos { set tall [expr {double($w) / $nf + 0.95}] }
             resistor { set tall 1.3 }
         }
         set height [expr {max($height, $tall)}]
@@ -624,142 +984,121 @@ foreach {strip well devices} $strips {
     set cursor $strip_left
     set members($strip) {}
     foreach device $devices {
-        lassign $device name kind gen wf l count flip nets
+        lassign $device name kind nets
+        lassign $size($name) gen w l nf
         switch $kind {
-            mos { set half [slot $l $count] }
+            mos { set half [slot $l $nf] }
             resistor { set half [expr {$l / 2.0 + 3.0}] }
         }
         set x [expr {$cursor + $half}]
         switch $kind {
-            mos { mosfet $name $gen $wf $l $count $x $y $flip }
+            mos { mosfet $name $gen [expr {double($w) / $nf}] $l $nf $x $y }
             resistor { resistor $name $gen $l $x $y }
         }
         lappend members($strip) [list $name $nets]
         set cursor [expr {$x + $half}]
     }
     set y [expr {$y - $height / 2.0 - 1.0}]
-    set y [channel $strip $y vss]
-    set y [expr {$y - 0.4}]
+    foreach net $strip_order($strip) {
+        set level($strip,$net) $y
+        set y [expr {$y - 0.5}]
+    }
+    set y [expr {$y + 0.2 - 0.4}]
 }
 set rail(bottom) $y
 set access(Xbias_fast_switch,d) $bias_fast_switch
-lappend stubs(RB,bias_fast) [drop Xbias_fast_switch d $level(RB,bias_fast)]
+lappend stubs(RB,bias_fast) [drop Xbias_fast_switch d bias_fast $level(RB,bias_fast)]
 
-# WIRING
-# Every terminal drops on m3 to its track, and vdd and vss drop to the tap under the channel of a core row or the
-# tap over a strip. The first-stage drains of the switches rise to the input stage's channel.
-proc supply {row net} {
-    global rail strips
-    foreach {strip well devices} $strips {
-        if {$strip eq $row && ($well eq "n" && $net eq "vss" || $well eq "p" && $net eq "vdd")} { return $rail($row) }
-    }
-    if {$row eq "PL" && $net eq "vdd"} { return $rail(well_top) }
-    if {[string match P* $row] && $net eq "vdd" || [string match N* $row] && $net eq "vss"} { return $rail($row) }
-    return {}
-}
-
-foreach {strip well devices} $strips { lappend strip_names $strip }
-foreach row [concat {PL NL PF NF} $strip_names] {
-    foreach member $members($row) {
+foreach strip {BI RB} {
+    foreach member $members($strip) {
         lassign $member name nets
         set terms [expr {[llength $nets] == 2 ? {a b} : {d g s}}]
         foreach term $terms net $nets {
-            set at [supply $row $net]
-            # the tail's source climbs to the tap over the resistors and stays out of the switches' way
-            if {$name eq "Xinput_tail" && $net eq "vss"} { set at $rail(PF_below) }
-            if {$at ne ""} {
-                drop $name $term $at
+            if {$net eq "vss"} {
+                drop $name $term vss $rail($strip)
             } else {
-                set channel [home $row $net]
-                lappend stubs($channel,$net) [drop $name $term $level($channel,$net)]
+                lappend stubs($strip,$net) [drop $name $term $net $level($strip,$net)]
             }
         }
     }
 }
-# the release pull-up lands 0.42 um from the pull-down's drop, so their pads are joined to close the notch
-foreach up {Xrelease_up_n Xrelease_up_p} down {Xrelease_down_n Xrelease_down_p} net {release_n release_p} {
-    set x1 [lindex $access($up,d) 0]
-    set x2 [lindex $access($down,d) 0]
-    hwire m3 $x1 $x2 $level(NL,$net) 0.33
-}
-foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {first_p inductor_gate_p}} {
-    foreach term {a b} net $nets { lappend stubs(PF,$net) [drop $name $term $level(PF,$net)] }
-}
-for {set bit 0} {$bit < 6} {incr bit} {
-    lappend stubs(NF,first_p) [drop Xsteer_p$bit d $level(NF,first_p)]
-    lappend stubs(NF,first_n) [drop Xsteer_n$bit d $level(NF,first_n)]
-}
 
 # RISERS
-# Nets that leave a channel climb on m4 between the channels listed
-proc via3 {x y} {
-    patch via3 $x $y 0.16 0.16
-    patch m3 $x $y 0.25 0.25
-    patch m4 $x $y 0.165 0.165
-}
-
-set risers {
-    first_p -13.54 {PF NF} first_n 13.54 {PF NF}
-    cks -15.7 {PF NF}
-    ai_off 15.4 {AI PF}
-    source_bias -13.0 {BIAS BI} cascode_bias -13.8 {BIAS BI RB}
-    cascode_bias -15.0 {SW BIAS}
+# Nets that leave a channel climb on m4 between the levels listed
+set risers [list \
+    ai_off 0 [list $level(PF,ai_off) $level(AI,ai_off)] \
+    ai_off $ai_riser [list $level(AI,ai_off) $level(FP,ai_off)] \
+    source_bias -13.0 [list $level(BIAS,source_bias) $level(BI,source_bias)] \
+    cascode_bias -13.8 [list $level(BIAS,cascode_bias) $level(BI,cascode_bias) $level(RB,cascode_bias)] \
+    cascode_bias -15.0 [list $level(CB,cascode_bias) $level(BIAS,cascode_bias)]]
+array set riser_channels [list \
+    ai_off,0 {PF AI} ai_off,$ai_riser {AI FP} source_bias,-13.0 {BIAS BI} cascode_bias,-13.8 {BIAS BI RB} cascode_bias,-15.0 {CB BIAS}]
+foreach {net x levels} $risers {
+    vwire m4 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels] 0.33
+    foreach at $levels channel $riser_channels($net,$x) {
+        set near 0
+        foreach stub $stubs($channel,$net) { if {abs($stub - $x) < 0.45 && abs($stub - $x) > 0.001} { set near 1 } }
+        if {!$near} { via2 $x $at h }
+        via3 $x $at
+        lappend stubs($channel,$net) $x
+    }
 }
 
 # TRACKS
-set all_channels [concat {PL NL PF NF SW BIAS AI PIN} $strip_names]
-foreach key [array names stubs] {
-    lassign [split $key ,] row net
-    set ends $stubs($key)
-    foreach {rnet x chans} $risers { if {$rnet eq $net && $row in $chans} { lappend ends $x } }
-    track $level($row,$net) [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
-}
-foreach {net x chans} $risers {
-    set levels [lmap row $chans { set level($row,$net) }]
-    vwire m4 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels] 0.33
-    foreach row $chans {
-        set at $level($row,$net)
-        set near 0
-        foreach stub $stubs($row,$net) { if {abs($stub - $x) < 0.45} { set near 1 } }
-        if {!$near} { via2 $x $at h }
-        via3 $x $at
+# The first-stage tracks of both sides span the same length, so that the two nodes stay alike
+foreach channel {PF NF} {
+    set low {}
+    foreach net {first_p first_n} sign {-1 1} {
+        foreach x $stubs($channel,$net) { lappend low [expr {$sign * $x}] }
     }
+    set inner [tcl::mathfunc::min {*}$low]
+    set outer [tcl::mathfunc::max {*}$low]
+    if {$channel eq "NF"} { set inner [expr {-$outer}] }
+    set stubs($channel,first_n) [list $inner $outer]
+    set stubs($channel,first_p) [list [expr {-$inner}] [expr {-$outer}]]
+}
+foreach key [array names stubs] {
+    lassign [split $key ,] channel net
+    if {$net in {vdd vss}} { continue }
+    set at [level $channel $net]
+    track $at [tcl::mathfunc::min {*}$stubs($key)] [tcl::mathfunc::max {*}$stubs($key)]
 }
 
 # TAPS AND WELLS
-foreach name {top NL PF_below NF SW array CN BI RB bottom} { tap p [expr {-$edge}] $edge $rail($name) }
-foreach name {well_top PL PF_top PF CP} { tap n [expr {-$edge}] $edge $rail($name) }
-rect nwell [expr {-$edge - 0.4}] [expr {$rail(well_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PL) - 0.6}]
-rect nwell [expr {-$edge - 0.4}] [expr {$rail(PF_top) + 0.6}] [expr {$edge + 0.4}] [expr {$rail(PF) - 0.6}]
+# The first-stage and latch channels have no tap under them, which would load the tracks next to it. Each well
+# is tapped at its top.
+set ptaps {NL PF_below SW CN CB array BI RB bottom}
+set ntaps {PL_top PF_top CP FP}
+foreach name $ptaps { tap p [expr {-$edge}] $edge $rail($name) }
+foreach name $ntaps { tap n [expr {-$edge}] $edge $rail($name) }
+foreach row {PL PF} {
+    set well_bottom [expr {$row_y($row) - [row_height $row] / 2.0 - 0.9}]
+    rect nwell [expr {-$edge - 0.4}] [expr {$rail(${row}_top) + 0.6}] [expr {$edge + 0.4}] $well_bottom
+}
 rect nwell [expr {-$edge - 0.4}] [expr {$rail(CP) + 0.6}] [expr {$edge + 0.4}] [expr {$yp - 1.0}]
+rect nwell [expr {-$edge - 0.4}] [expr {$rail(FP) + 0.6}] [expr {$edge + 0.4}] [expr {$yf - 1.0}]
 
 # the supplies join on m3 at the edges, vdd on the left and vss on the right
-foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
-    set levels {}
-    foreach name [array names rail] {
-        if {($name in {well_top PL PF_top PF CP}) == ($net eq "vdd")} { lappend levels $rail($name) }
-    }
-    foreach row $all_channels {
-        if {[info exists level($row,$net)]} { lappend levels $level($row,$net); track $level($row,$net) $x [lindex $stubs($row,$net) 0] }
+foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] taps [list $ntaps $ptaps] {
+    set levels [lmap name $taps { set rail($name) }]
+    if {$net eq "vdd"} {
+        lappend levels $level(RB,vdd)
+        track $level(RB,vdd) $x [tcl::mathfunc::max {*}$stubs(RB,vdd)]
     }
     vwire m3 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]
     foreach at $levels { via2 $x $at h }
 }
 
 # PORTS
-# Inputs and clocks leave on the left, the trim code and ai_en on the left beside the inverters, and the outputs
-# on the p row's channel, outp on the left and outn on the right
-foreach {row net} {NF inp NF inn PL ckl PF cks} {
-    track $level($row,$net) [expr {-$edge}] [lindex $stubs($row,$net) 0]
-    pin $net m2 [expr {-$edge + 0.1}] $level($row,$net)
+# Each port is labelled on its own track next to the devices it serves
+foreach {channel net} {NF inp NF inn PLT ckl PF cks PL outp PL outn} {
+    set xs $stubs($channel,$net)
+    set x [expr {$net eq "outn" ? [tcl::mathfunc::max {*}$xs] + 0.1 : [tcl::mathfunc::min {*}$xs] - 0.1}]
+    pin $net m2 $x [level $channel $net]
 }
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { pin $net m2 [expr {-$edge + 0.1}] $level(PIN,$net) }
-foreach net {outp outn} side {-1 1} {
-    track $level(PL,$net) [expr {$side * $edge}] [lindex $stubs(PL,$net) 0]
-    pin $net m2 [expr {$side * ($edge - 0.1)}] $level(PL,$net)
-}
-pin vdd m2 [expr {-$edge + 0.3}] $rail(well_top)
-pin vss m2 [expr {-$edge + 0.3}] $rail(top)
+pin vdd m2 [expr {-$edge + 0.3}] $rail(PL_top)
+pin vss m2 [expr {-$edge + 0.3}] $rail(NL)
 
 # OUTPUT
 select top cell
