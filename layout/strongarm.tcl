@@ -1,49 +1,52 @@
 # DEVICE SIZES
-# One line per schematic device, or per matched pair of the p and n halves; the trim inverters share one line. The
-# drawing takes every size from here. A device of nf fingers is drawn w / nf wide per finger, a steering switch of
-# m units as m fingers of one unit, and the units, cascodes and bias diodes as columns of m copies.
+# One line per schematic device, or per matched pair of the p and n halves; the trim inverters share one line, and
+# so do the trim buffers. The drawing takes every size from here. A device of nf fingers is drawn w / nf wide per
+# finger, a steering switch of m units as m fingers of one unit, and the units, cascodes and bias diodes as columns
+# of m copies.
 # device            generator           w      l      nf  m
 set sizes {
-    Xinp              nfet_01v8           4      0.25   4   1
-    Xinn              nfet_01v8           4      0.25   4   1
-    Xinput_tail       nfet_01v8           2      0.15   2   1
+    Xinp              nfet_01v8           6      0.25   6   1
+    Xinn              nfet_01v8           6      0.25   6   1
+    Xinput_tail       nfet_01v8           4      0.15   4   1
     Xprecharge        pfet_01v8           0.84   0.15   1   1
-    Xinductor         pfet_01v8_lvt       2      0.35   2   1
-    Xinductor_r       res_high_po_0p35    0.35   4      1   1
-    Xinductor_switch  pfet_01v8           8      0.15   4   1
+    Xinductor         pfet_01v8_lvt       4      0.35   4   1
+    Xinductor_r       res_high_po_0p35    0.35   2      1   1
+    Xinductor_switch  pfet_01v8           16     0.15   8   1
     Xai_off_p         pfet_01v8           0.42   0.15   1   1
     Xai_off_n         nfet_01v8           0.42   0.15   1   1
-    Xrelease_up       pfet_01v8_lvt       4      0.35   2   1
+    Xrelease_up       pfet_01v8_lvt       8      0.35   4   1
     Xrelease_down     nfet_01v8           0.42   0.15   1   1
-    Xcouple           nfet_01v8_lvt       4      0.15   4   1
-    Xlatch_tail       nfet_01v8           6      0.15   4   1
-    Xpull_down        nfet_01v8_lvt       4      0.15   4   1
+    Xcouple           nfet_01v8_lvt       8      0.15   8   1
+    Xlatch_tail       nfet_01v8           12     0.15   8   1
+    Xpull_down        nfet_01v8_lvt       8      0.15   8   1
     Xpull_up          pfet_01v8_lvt       0.5    0.35   1   1
-    Xreset            pfet_01v8           1      0.15   1   1
-    Xreset_latch      pfet_01v8           0.5    0.15   1   1
-    Xequal_out        pfet_01v8           1      0.15   1   1
-    Xequal_latch      pfet_01v8           0.5    0.15   1   1
-    Xbias_r           res_xhigh_po_0p35   0.35   7.3    1   1
-    Xbias_fast_r      res_xhigh_po_0p35   0.35   8      1   1
+    Xreset            pfet_01v8           2      0.15   2   1
+    Xreset_latch      pfet_01v8           1      0.15   1   1
+    Xequal_out        pfet_01v8           2      0.15   2   1
+    Xequal_latch      pfet_01v8           1      0.15   1   1
+    Xbias_r           res_xhigh_po_0p35   0.35   33     1   1
+    Xbias_fast_r      res_xhigh_po_0p35   0.35   12.5   1   1
     Xbias_fast_switch pfet_01v8           0.42   0.15   1   1
     Xcascode_diode    nfet_01v8_lvt       8      0.5    4   1
-    Xsource_diode     nfet_01v8           0.42   8      1   4
+    Xsource_diode     nfet_01v8           0.84   4      1   4
     Xcascode_decap    nfet_01v8           2      2      1   1
     Xsource_decap     nfet_01v8           2      2      1   1
     Xtrim_inv_p       pfet_01v8           0.42   0.15   1   1
     Xtrim_inv_n       nfet_01v8           0.42   0.15   1   1
-    Xunit0            nfet_01v8           0.42   8      1   1
-    Xunit1            nfet_01v8           0.42   8      1   2
-    Xunit2            nfet_01v8           0.42   8      1   4
-    Xunit3            nfet_01v8           0.42   8      1   8
-    Xunit4            nfet_01v8           0.42   8      1   16
-    Xunit5            nfet_01v8           0.42   8      1   32
-    Xcascode0         nfet_01v8           0.42   0.5    1   1
-    Xcascode1         nfet_01v8           0.42   0.5    1   2
-    Xcascode2         nfet_01v8           0.42   0.5    1   4
-    Xcascode3         nfet_01v8           0.42   0.5    1   8
-    Xcascode4         nfet_01v8           0.42   0.5    1   16
-    Xcascode5         nfet_01v8           0.42   0.5    1   32
+    Xtrim_buf_p       pfet_01v8           0.42   0.15   1   1
+    Xtrim_buf_n       nfet_01v8           0.42   0.15   1   1
+    Xunit0            nfet_01v8           0.84   4      1   1
+    Xunit1            nfet_01v8           0.84   4      1   2
+    Xunit2            nfet_01v8           0.84   4      1   4
+    Xunit3            nfet_01v8           0.84   4      1   8
+    Xunit4            nfet_01v8           0.84   4      1   16
+    Xunit5            nfet_01v8           0.84   4      1   32
+    Xcascode0         nfet_01v8           0.84   0.5    1   1
+    Xcascode1         nfet_01v8           0.84   0.5    1   2
+    Xcascode2         nfet_01v8           0.84   0.5    1   4
+    Xcascode3         nfet_01v8           0.84   0.5    1   8
+    Xcascode4         nfet_01v8           0.84   0.5    1   16
+    Xcascode5         nfet_01v8           0.84   0.5    1   32
     Xsteer0           nfet_01v8           0.42   0.6    1   1
     Xsteer1           nfet_01v8           0.42   0.3    1   1
     Xsteer2           nfet_01v8           0.42   0.15   1   1
@@ -130,7 +133,11 @@ proc device_cell {gen args} {
     set key [list $gen {*}$args]
     if {![info exists cells($key)]} {
         units internal
-        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$args guard 0]
+        # Source and drain columns get their m1 only where the vias land, which keeps their coupling to the
+        # gates and the other terminal low.
+        set extra {}
+        if {[string match ?fet* $gen]} { set extra {viasrc 1 viadrn 1} }
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$gen {*}$args guard 0 {*}$extra]
         units microns
     }
     return $cells($key)
@@ -144,11 +151,13 @@ proc place {cell name x y {orient 0}} {
 
 proc gate_space {gen} { return [expr {[string match pfet* $gen] ? 0.32 : 0.275}] }
 
-# Terminals of a device drawn by mosfet: source and drain at the ends of their m2 bars, the gate over its top contacts
-proc terminals {gen wf l nf x y flip {reach {0.75 0.75}}} {
+# Terminals of a device drawn by mosfet: source and drain at the ends of their m2 bars, the gate over its top
+# contacts, or its bottom ones where the gate's track lies under the row
+proc terminals {gen wf l nf x y flip {reach {0.75 0.75}} {down 0}} {
     set p [pitch $l $nf]
     set sign [expr {$flip ? -1 : 1}]
     set top [expr {$y + $wf / 2.0 + [gate_space $gen]}]
+    if {$down} { set top [expr {$y - $wf / 2.0 - [gate_space $gen]}] }
     if {$nf == 1} {
         set d [list [expr {$x - $sign * ($p / 2.0 + [lindex $reach 0])}] $y]
         set s [list [expr {$x + $sign * ($p / 2.0 + [lindex $reach 1])}] $y]
@@ -165,9 +174,9 @@ proc slot {l nf {margin 1.1}} { return [expr {$nf * [pitch $l $nf] / 2.0 + ($nf 
 
 # One device of nf fingers, with its source and drain brought to m2 and its gate to m1 over the top contacts.
 # The drain takes the inner columns, which are fewer.
-proc mosfet {name gen wf l nf x y {flip 0} {reach {0.75 0.75}}} {
+proc mosfet {name gen wf l nf x y {flip 0} {reach {0.75 0.75}} {down 0}} {
     global access
-    set points [terminals $gen $wf $l $nf $x $y $flip $reach]
+    set points [terminals $gen $wf $l $nf $x $y $flip $reach $down]
     place [device_cell $gen w $wf l $l nf $nf] $name $x $y [expr {$flip ? "h" : "0"}]
     set p [pitch $l $nf]
     set sign [expr {$flip ? -1 : 1}]
@@ -191,14 +200,16 @@ proc mosfet {name gen wf l nf x y {flip 0} {reach {0.75 0.75}}} {
     if {$interleaved} {
         set join [expr {$x - $sign * ($nf / 2.0 * $p + 0.4)}]
         hwire m1 $join [expr {$sign > 0 ? [tcl::mathfunc::max {*}$upper] : [tcl::mathfunc::min {*}$upper]}] $top 0.23
-        hwire m1 $join [expr {$sign > 0 ? [tcl::mathfunc::max {*}$lower] : [tcl::mathfunc::min {*}$lower]}] $bottom 0.23
+        set far [expr {$sign > 0 ? [tcl::mathfunc::max {*}$lower] : [tcl::mathfunc::min {*}$lower]}]
+        if {$down} { set far [expr {$sign > 0 ? max($far, $x + 0.2) : min($far, $x - 0.2)}] }
+        hwire m1 $join $far $bottom 0.23
         vwire m1 $join $bottom $top 0.23
     } else {
         # the lower contacts alone are under the m1 area rule
         hwire m1 [expr {[tcl::mathfunc::min {*}$upper] - 0.2}] [expr {[tcl::mathfunc::max {*}$upper] + 0.2}] $top 0.23
         hwire m1 [expr {[tcl::mathfunc::min {*}$upper] - 0.2}] [expr {[tcl::mathfunc::max {*}$upper] + 0.2}] $bottom 0.23
     }
-    via1 $x $top h h
+    via1 $x [expr {$down ? $bottom : $top}] h h
 
     # source and drain
     if {$nf == 1} {
@@ -316,6 +327,15 @@ proc tap {kind x1 x2 y} {
     rect m2 [expr {$x1 + 0.19}] [expr {$y - 0.3}] [expr {$x2 - 0.19}] [expr {$y + 0.3}]
 }
 
+# a tap down a column gap, joined to the taps at its ends in diffusion and m1 and contacted clear of theirs
+proc vtap {x y1 y2} {
+    rect psd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect psc [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
+    rect li [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.65}] [expr {$x + 0.085}] [expr {$y2 - 0.65}]
+    rect m1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
 proc pin {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
@@ -336,6 +356,17 @@ proc drop {name term net level} {
     lassign $access($name,$term) x y
     link $net $x $y $level
     return $x
+}
+
+# The outputs swap tracks at the axis, outp over the latch track on the left and under it on the right, and outn
+# the other way round, so that each output sees the same neighbours.
+proc track_level {channel net x} {
+    global level
+    if {$channel eq "PL" && $net in {outp outn}} {
+        set upper [expr {($net eq "outp") == ($x < 0)}]
+        return [expr {$upper ? $level(PL,outp) : $level(PL,outn)}]
+    }
+    return [level $channel $net]
 }
 
 proc track {level x1 x2} { hwire m2 [expr {min($x1, $x2) - 0.2}] [expr {max($x1, $x2) + 0.2}] $level }
@@ -359,7 +390,7 @@ proc mirrored {net} {
 # device in two halves on the same nets. The spacing is tight or abut where a device may stand closer. The input
 # pair stands ABBA, Xinn outside, with the drains of the two devices facing each other. The pull-downs start the
 # latch row, so the cross-coupled gates stay near the axis, and each coupling device's drain lands on the source of
-# its pull-down. Each release pull-down stands under its release pull-up, so that their gates share one drop.
+# its pull-down. Each release pull-down stands in line with its release pull-up, over the pull-up's gate.
 set rows {
     PL {
         {Xequal_latch axis 0 {latch_p ckl latch_n}}
@@ -388,8 +419,8 @@ set rows {
 }
 
 # Channel of each net that does not use the channel under its own row. The latch row rises into the p row's
-# channel, the release pull-ups rise into the latch row's channel, and the release pull-downs' gates fall through
-# the first-stage p row to its channel. The input tail's gate climbs on the axis to the clock track of the
+# channel, the release pull-ups rise into the latch row's channel, and the release pull-downs' gates fall to the
+# pull-ups' gates. The input tail's gate climbs on the axis to the clock track of the
 # first-stage p row, so that cks stays mirrored, and its source to the tap over the resistors.
 array set home_channel {
     PL,ckl PLT NL,ckl PLT
@@ -409,10 +440,10 @@ proc home {row net} {
 # the latch p row, which takes it from the top of its gates, so it crosses none of the latch nodes.
 array set order {
     PLT {ckl}
-    PL {outp - outn - latch}
+    PL {outp - latch - outn}
     NL {latch_tail - release -}
     PF {first - inductor_gate inductor_source ai_off - cks}
-    NF {first_n - first_p - inp inn input_tail}
+    NF {first_n - first_p - inn - input_tail - inp}
 }
 proc level {row net} {
     global level
@@ -481,16 +512,26 @@ proc supply {row net} {
 # carries that node's spine up to the first-stage p row's channel.
 proc planned {row name gen wf l nf x y flip nets {reach {0.75 0.75}}} {
     set plan {}
-    foreach {term point} [terminals $gen $wf $l $nf $x $y $flip $reach] {
+    foreach {term point} [terminals $gen $wf $l $nf $x $y $flip $reach [gate_down $row $nets $y]] {
         set net [lindex $nets [lsearch {d g s} $term]]
         set target [supply $row $net]
         if {$target eq ""} { set target [level [home $row $net] $net] }
+        if {[home $row $net] eq "PL" && $net in {outp outn}} {
+            set target [expr {$row eq "PL" ? $::level(PL,outn) : $::level(PL,outp)}]
+        }
         lappend plan [list $net [lindex $point 0] [lindex $point 1] $target]
         if {$row eq "NF" && $term eq "d" && ($net eq "first_p" && $x < 0 || $net eq "first_n" && $x > 0)} {
             lappend plan [list $net [lindex $point 0] [lindex $point 1] [level PF $net]]
         }
     }
     return $plan
+}
+
+proc gate_down {row nets y} {
+    set net [lindex $nets 1]
+    set target [supply $row $net]
+    if {$target eq ""} { set target [level [home $row $net] $net] }
+    return [expr {$target < $y}]
 }
 
 proc fits {plans} {
@@ -542,7 +583,7 @@ proc put {row device start {fixed {}}} {
     }
     foreach part $parts {
         lassign $part pname pnets px pflip
-        mosfet $pname $gen $wf $l $nf $px $y $pflip $reach
+        mosfet $pname $gen $wf $l $nf $px $y $pflip $reach [gate_down $row $pnets $y]
         lappend members($row) [list $pname $pnets]
         foreach item [planned $row $pname $gen $wf $l $nf $px $y $pflip $pnets $reach] { record {*}$item }
     }
@@ -551,16 +592,24 @@ proc put {row device start {fixed {}}} {
 
 # Every terminal drops on m3 to its track or its tap
 proc wire_row {row} {
-    global members stubs
+    global members stubs row_y
     foreach member $members($row) {
         lassign $member name nets
         foreach term {d g s} net $nets {
             set at [supply $row $net]
-            if {$at ne ""} {
+            if {$term eq "g" && [string match Xrelease_down_* $name]} {
+                # the pull-down's gate lands on the pull-up's top gate contacts, which reach the
+                # first-stage track through the poly, so no drop crosses the pull-up
+                lassign [dims Xrelease_up] gen wf
+                set top [expr {$row_y(PF) + $wf / 2.0 + [gate_space $gen]}]
+                set x [drop $name $term $net $top]
+                via1 $x $top h h
+            } elseif {$at ne ""} {
                 drop $name $term $net $at
             } else {
                 set channel [home $row $net]
-                lappend stubs($channel,$net) [drop $name $term $net [level $channel $net]]
+                lassign $::access($name,$term) x
+                lappend stubs($channel,$net) [drop $name $term $net [track_level $channel $net $x]]
             }
         }
     }
@@ -626,17 +675,29 @@ wire_row NF
 # FIRST-STAGE SPINES
 # Each first-stage node runs on m3 from its track in the first-stage p row's channel, past the input stage's drain
 # that faces the gap of the ABBA pair, down to its switches' drain bar. Xinn_a's drain carries first_p on the left
-# and Xinp_b's drain first_n on the right, so the mirror image of one spine lies 0.7 um from the other.
+# and Xinp_b's drain first_n on the right, 0.7 um nearer the axis. Above the input row the first_n spine stands at
+# the mirror image of the first_p spine and steps over on m2, so both keep the same distance from the resistors
+# and the inductor gates.
 set sw_bar [expr {$channel_bottom(NF) - 0.8}]
 set spine(first_p) [lindex $access(Xinn_a,d) 0]
 set spine(first_n) [lindex $access(Xinp_b,d) 0]
+lassign [dims Xinp] gen wf
+set step [expr {$row_y(NF) + $wf / 2.0 + 0.75}]
 foreach net {first_p first_n} {
     set x $spine($net)
-    via2 $x [level PF $net] h
-    vwire m3 $x [level PF $net] $sw_bar
+    set upper [expr {$net eq "first_n" ? -$spine(first_p) : $x}]
+    via2 $upper [level PF $net] h
+    vwire m3 $upper [level PF $net] $step
+    record $net $upper [level PF $net] $step
+    if {$upper != $x} {
+        via2 $upper $step h
+        hwire m2 $upper $x $step
+        via2 $x $step h
+    }
+    vwire m3 $x $step $sw_bar
     via2 $x $sw_bar h
-    record $net $x [level PF $net] $sw_bar
-    lappend stubs(PF,$net) $x
+    record $net $x $step $sw_bar
+    lappend stubs(PF,$net) $upper
     lappend stubs(NF,$net) $x
 }
 
@@ -695,7 +756,7 @@ foreach side {n p} net {first_n first_p} {
 
 # Channel under the switches: the steering nodes, then the trim lines of each bit
 set y [expr {$sw_source - 0.7}]
-foreach net {steer5 steer4 steer3 steer2 steer1 steer0 - trim5 trimb5 trim4 trimb4 trim3 trimb3 trim2 trimb2 trim1 trimb1 trim0 trimb0} {
+foreach net {steer5 steer4 steer3 steer2 steer1 steer0 - trimt5 trimb5 trimt4 trimb4 trimt3 trimb3 trimt2 trimb2 trimt1 trimb1 trimt0 trimb0} {
     if {$net ne "-"} { set level(SW,$net) $y }
     set y [expr {$y - 0.5}]
 }
@@ -703,7 +764,7 @@ set rail(SW) [expr {$y - 0.2}]
 
 # The source nearest the axis drops to the steering track, the gate to its trim track
 foreach bit {5 4 3 2 1 0} {
-    foreach side {n p} gate_net [list trimb$bit trim$bit] {
+    foreach side {n p} gate_net [list trimb$bit trimt$bit] {
         set name Xsteer_${side}$bit
         set sources $access($name,sources)
         set inner [lindex [lsort -real -command {apply {{a b} { expr {abs($a) < abs($b) ? -1 : 1} }}} $sources] 0]
@@ -717,8 +778,9 @@ foreach bit {5 4 3 2 1 0} {
 }
 
 # TRIM INVERTERS
-# Each inverter's pfet stands over its nfet. Both trim lines of a bit rise into the switches' channel, and the
-# inverters are placed left to right wherever their rises keep clear of the switches' gate drops.
+# Each inverter's pfet stands over its nfet. Each bit has an inverter from its port and a buffer from the inverter,
+# whose outputs rise into the switches' channel, and the inverters are placed left to right wherever their rises keep
+# clear of the switches' gate drops.
 set rail(CP) [expr {$rail(SW) - 1.0}]
 set yp [expr {$rail(CP) - 1.3}]
 set yn [expr {$yp - 3.0}]
@@ -747,26 +809,21 @@ proc inverter_plan {x input output} {
     lassign [dict get $points g] gx top_n
     lassign [dict get $points d] d
     lassign [dict get $points s] s
-    set plan [list [list $input $x $level(PIN,$input) $top_p] [list $output $d $yn $yp] [list vdd $s $yp $rail(CP)] [list vss $s $yn $rail(CN)]]
-    if {[info exists level(SW,$input)]} {
-        lappend plan [list $input $x $top_p $level(SW,$input)] [list $output $d $yp $level(SW,$output)]
-    } else {
-        lappend plan [list $output $d $yn $yp]
-    }
+    set plan [list [list $input $x $top_n $top_p] [list $output $d $yn $yp] [list vdd $s $yp $rail(CP)] [list vss $s $yn $rail(CN)]]
+    if {[info exists level(PIN,$input)]} { lappend plan [list $input $x $level(PIN,$input) $top_p] }
+    if {[info exists level(SW,$input)]} { lappend plan [list $input $x $top_p $level(SW,$input)] }
+    if {[info exists level(SW,$output)]} { lappend plan [list $output $d $yp $level(SW,$output)] }
     return $plan
 }
 set x [expr {-$edge + 2.2}]
-foreach bit {0 1 2 3 4 5 ai} {
-    if {$bit eq "ai"} {
-        lassign {ai_en ai_off Xai_off_p Xai_off_n} input output p n
-        lassign {Xai_off_p Xai_off_n} p_size n_size
-    } else {
-        set input trim$bit
-        set output trimb$bit
-        set p Xtrim_inv_p$bit
-        set n Xtrim_inv_n$bit
-        lassign {Xtrim_inv_p Xtrim_inv_n} p_size n_size
-    }
+set inverters {}
+foreach bit {0 1 2 3 4 5} {
+    lappend inverters [list trim$bit trimb$bit Xtrim_inv_p$bit Xtrim_inv_n$bit Xtrim_inv_p Xtrim_inv_n]
+    lappend inverters [list trimb$bit trimt$bit Xtrim_buf_p$bit Xtrim_buf_n$bit Xtrim_buf_p Xtrim_buf_n]
+}
+lappend inverters {ai_en ai_off Xai_off_p Xai_off_n Xai_off_p Xai_off_n}
+foreach inverter $inverters {
+    lassign $inverter input output p n p_size n_size
     while {![fits [list [inverter_plan $x $input $output]]]} { set x [expr {$x + 0.05}] }
     mosfet $p {*}[dims $p_size] $x $yp
     mosfet $n {*}[dims $n_size] $x $yn
@@ -776,26 +833,34 @@ foreach bit {0 1 2 3 4 5 ai} {
     lassign $access($n,g) gx top_n
     lassign $access($n,d) dx
     via2 $gx $top_p h
-    link $input $gx $top_n $level(PIN,$input)
+    via2 $gx $top_n h
     vwire m3 $gx $top_n $top_p
     record $input $gx $top_n $top_p
     via2 $dx $yp h
     via2 $dx $yn h
     vwire m3 $dx $yn $yp
     record $output $dx $yn $yp
-    lappend stubs(PIN,$input) $gx [expr {-$edge}]
-    if {$bit eq "ai"} {
+    if {[info exists level(PIN,$input)]} {
+        link $input $gx $top_n $level(PIN,$input)
+        lappend stubs(PIN,$input) $gx [expr {-$edge}]
+    }
+    if {[info exists level(SW,$input)]} {
+        link $input $gx $top_p $level(SW,$input)
+        lappend stubs(SW,$input) $gx
+    }
+    if {$output eq "ai_off"} {
         via2 $dx $ai_level h
         lappend stubs(AI,ai_off) $dx 0 $ai_riser
         set level(AI,ai_off) $ai_level
     } else {
-        link $input $gx $top_p $level(SW,$input)
         link $output $dx $yp $level(SW,$output)
-        lappend stubs(SW,$input) $gx
         lappend stubs(SW,$output) $dx
     }
     set x [expr {$x + 2.7}]
 }
+# the cell widens where the inverters reach beyond the switch row
+set edge [expr {max($edge, $x - 2.7 + 2.3)}]
+foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { lappend stubs(PIN,$net) [expr {-$edge}] }
 
 # CASCODES
 # One m4 line per steering node falls from its track to the top of its cascode column, which stands under the
@@ -809,7 +874,9 @@ set cascodes [list \
     5 p [expr {[copies Xcascode5] / 2}] 5 n [expr {[copies Xcascode5] / 2}] 4 n [copies Xcascode4] \
     3 p [copies Xcascode3] 2 n [copies Xcascode2] 1 p [copies Xcascode1] 0 n [copies Xcascode0]]
 set xA -10.0
-set joint_columns [list [expr {$xA - 4.145}] [expr {$xA + 8.92 + 4.145}] [expr {$xA + 19.18 + 4.145}]]
+lassign $size(Xunit0) gen unit_w unit_l
+set unit_reach [expr {$unit_l / 2.0 + 0.145}]
+set joint_columns [list [expr {$xA - $unit_reach}] [expr {$xA + 8.92 + $unit_reach}] [expr {$xA + 19.18 + $unit_reach}]]
 foreach {bit side count} $cascodes {
     set x $steer_at($side,$bit)
     set sign [expr {$side eq "n" ? 1 : -1}]
@@ -849,21 +916,19 @@ foreach name $cascode_gates { lappend stubs(CB,cascode_bias) [drop $name g casco
 # UNIT ARRAY
 # Three columns of long units. Bits 5, 3 and 1 are split between the outer columns, bits 4, 2 and 0 fill the
 # middle one, and the bias diodes end the outer columns.
-set pitch_unit 0.97
+set pitch_unit [expr {$unit_w + 0.55}]
 set array_top [expr {$rail(CB) - 1.0}]
 set diodes [copies Xsource_diode]
 set columns [list \
     A $xA -1 [list [list unit 5 [expr {[copies Xunit5] / 2}]] [list unit 3 [expr {[copies Xunit3] / 2}]] [list unit 1 [expr {[copies Xunit1] / 2}]] [list diode - [expr {$diodes / 2}]]] \
     B [expr {$xA + 8.92}] 1 [list [list unit 4 [copies Xunit4]] [list unit 2 [copies Xunit2]] [list unit 0 [copies Xunit0]]] \
     C [expr {$xA + 19.18}] 1 [list [list unit 5 [expr {[copies Xunit5] / 2}]] [list unit 3 [expr {[copies Xunit3] / 2}]] [list unit 1 [expr {[copies Xunit1] / 2}]] [list diode - [expr {$diodes / 2}]]]]
-# Depth of each bit's joint under the top of its segment. The m4 rows through the joints overlap across the array,
-# so the joints of different bits must lie at least 0.63 um apart.
-array set joint_depth {5 7.76 3 1.94 1 0.97 4 3.88 2 0.97 0 0.15}
-
-lassign $size(Xunit0) gen unit_w unit_l
+# Depth of each bit's joint under the top of its segment, in unit rows. The m4 rows through the joints overlap across
+# the array, so the joints of different bits must lie at least 0.63 um apart.
+array set joint_depth {5 8 3 2 1 1 4 4 2 1 0 0.155}
 foreach {column x side segments} $columns {
-    set drain [expr {$x + $side * 4.145}]
-    set source [expr {$x - $side * 4.145}]
+    set drain [expr {$x + $side * $unit_reach}]
+    set source [expr {$x - $side * $unit_reach}]
     set top $array_top
     set column_x($column) $x
     set count_all 0
@@ -881,14 +946,14 @@ foreach {column x side segments} $columns {
             set row [expr {$last - $i * $pitch_unit}]
             if {$kind eq "diode"} {
                 # diode units: each drain joins the gate strip above it on m1
-                rect m1 [expr {$x + $side * 3.9}] $row [expr {$x + $side * 4.26}] [expr {$row + 0.485}]
+                rect m1 [expr {$x + $side * ($unit_reach - 0.245)}] $row [expr {$x + $side * ($unit_reach + 0.115)}] [expr {$row + $pitch_unit / 2.0}]
             } else {
                 via1 $drain $row v v
             }
         }
         if {$kind eq "unit"} {
             vwire m2 $drain [expr {$first - 0.03}] [expr {$last + 0.03}] 0.26
-            set joint [expr {$top - $joint_depth($bit)}]
+            set joint [expr {$top - max(0.15, $joint_depth($bit) * $pitch_unit)}]
             vwire m2 $drain $joint [expr {$last + 0.03}] 0.26
             via2 $drain $joint v
             lappend unit_joint($bit) [list $drain $joint]
@@ -958,12 +1023,15 @@ set strips {
     }
     RB n {
         {Xbias_r resistor {vdd cascode_bias}}
+    }
+    RF n {
         {Xbias_fast_r resistor {vdd bias_fast}}
     }
 }
 array set strip_order {
     BI {cascode_bias source_bias}
-    RB {vdd cascode_bias bias_fast}
+    RB {vdd cascode_bias}
+    RF {vdd bias_fast}
 }
 
 set y $rail(FN)
@@ -981,7 +1049,12 @@ foreach {strip well devices} $strips {
     }
     set rail($strip) $y
     set y [expr {$y - 0.8 - $height / 2.0 - 0.6}]
+    # the resistor strips are centred, because the reference resistor is nearly as long as the cell is wide
     set cursor $strip_left
+    if {$strip ne "BI"} {
+        set cursor 0
+        foreach device $devices { set cursor [expr {$cursor - [lindex $size([lindex $device 0]) 2] / 2.0 - 3.0}] }
+    }
     set members($strip) {}
     foreach device $devices {
         lassign $device name kind nets
@@ -1007,9 +1080,9 @@ foreach {strip well devices} $strips {
 }
 set rail(bottom) $y
 set access(Xbias_fast_switch,d) $bias_fast_switch
-lappend stubs(RB,bias_fast) [drop Xbias_fast_switch d bias_fast $level(RB,bias_fast)]
+lappend stubs(RF,bias_fast) [drop Xbias_fast_switch d bias_fast $level(RF,bias_fast)]
 
-foreach strip {BI RB} {
+foreach strip {BI RB RF} {
     foreach member $members($strip) {
         lassign $member name nets
         set terms [expr {[llength $nets] == 2 ? {a b} : {d g s}}]
@@ -1057,6 +1130,33 @@ foreach channel {PF NF} {
     set stubs($channel,first_n) [list $inner $outer]
     set stubs($channel,first_p) [list [expr {-$inner}] [expr {-$outer}]]
 }
+# The input tracks span the same length, so that the tail couples alike into both
+set outer 0
+foreach net {inp inn} { foreach x $stubs(NF,$net) { set outer [expr {max($outer, abs($x))}] } }
+foreach net {inp inn} { lappend stubs(NF,$net) [expr {-$outer}] $outer }
+
+# OUTPUT CROSSING
+# outn changes tracks on m3 at the axis, and outp passes over it on m4 between its innermost landings
+set upper $level(PL,outp)
+set lower $level(PL,outn)
+if {![clear outn 0 $lower $upper]} { error "no room for the outn crossing on the axis" }
+link outn 0 $lower $upper
+set left [tcl::mathfunc::max {*}[lmap x $stubs(PL,outp) { expr {$x < 0 ? $x : -1e9} }]]
+set right [tcl::mathfunc::min {*}[lmap x $stubs(PL,outp) { expr {$x > 0 ? $x : 1e9} }]]
+via3 $left $upper 0.165
+hwire m4 $left $right $upper 0.33
+vwire m4 $right $upper $lower 0.33
+via3 $right $lower 0.165
+foreach net {outp outn} {
+    set xs [concat $stubs(PL,$net) 0]
+    set inner [expr {$net eq "outp" ? $left : 0}]
+    set outer [expr {$net eq "outp" ? $right : 0}]
+    track [track_level PL $net -1] [tcl::mathfunc::min {*}$xs] $inner
+    track [track_level PL $net 1] $outer [tcl::mathfunc::max {*}$xs]
+}
+foreach net {outp outn} { set port_stubs($net) $stubs(PL,$net) }
+unset stubs(PL,outp) stubs(PL,outn)
+
 foreach key [array names stubs] {
     lassign [split $key ,] channel net
     if {$net in {vdd vss}} { continue }
@@ -1067,10 +1167,15 @@ foreach key [array names stubs] {
 # TAPS AND WELLS
 # The first-stage and latch channels have no tap under them, which would load the tracks next to it. Each well
 # is tapped at its top.
-set ptaps {NL PF_below SW CN CB array BI RB bottom}
+set ptaps {NL PF_below SW CN CB array BI RB RF bottom}
 set ntaps {PL_top PF_top CP FP}
 foreach name $ptaps { tap p [expr {-$edge}] $edge $rail($name) }
 foreach name $ntaps { tap n [expr {-$edge}] $edge $rail($name) }
+
+# the unit array is taller than the latch-up distance, so p taps also run down the gaps between its columns
+foreach {left right} {A B B C} {
+    vtap [expr {($column_x($left) + $column_x($right)) / 2.0}] $rail(array) $rail(CB)
+}
 foreach row {PL PF} {
     set well_bottom [expr {$row_y($row) - [row_height $row] / 2.0 - 0.9}]
     rect nwell [expr {-$edge - 0.4}] [expr {$rail(${row}_top) + 0.6}] [expr {$edge + 0.4}] $well_bottom
@@ -1082,8 +1187,10 @@ rect nwell [expr {-$edge - 0.4}] [expr {$rail(FP) + 0.6}] [expr {$edge + 0.4}] [
 foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] taps [list $ntaps $ptaps] {
     set levels [lmap name $taps { set rail($name) }]
     if {$net eq "vdd"} {
-        lappend levels $level(RB,vdd)
-        track $level(RB,vdd) $x [tcl::mathfunc::max {*}$stubs(RB,vdd)]
+        foreach strip {RB RF} {
+            lappend levels $level($strip,vdd)
+            track $level($strip,vdd) $x [tcl::mathfunc::max {*}$stubs($strip,vdd)]
+        }
     }
     vwire m3 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]
     foreach at $levels { via2 $x $at h }
@@ -1091,10 +1198,12 @@ foreach net {vdd vss} x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] taps [
 
 # PORTS
 # Each port is labelled on its own track next to the devices it serves
+set stubs(PL,outp) $port_stubs(outp)
+set stubs(PL,outn) $port_stubs(outn)
 foreach {channel net} {NF inp NF inn PLT ckl PF cks PL outp PL outn} {
     set xs $stubs($channel,$net)
     set x [expr {$net eq "outn" ? [tcl::mathfunc::max {*}$xs] + 0.1 : [tcl::mathfunc::min {*}$xs] - 0.1}]
-    pin $net m2 $x [level $channel $net]
+    pin $net m2 $x [track_level $channel $net $x]
 }
 foreach net {trim0 trim1 trim2 trim3 trim4 trim5 ai_en} { pin $net m2 [expr {-$edge + 0.1}] $level(PIN,$net) }
 pin vdd m2 [expr {-$edge + 0.3}] $rail(PL_top)
