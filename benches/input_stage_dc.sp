@@ -14,6 +14,8 @@ Cloadp outp 0 48f
 Cloadn outn 0 48f
 
 .control
+* Waits for one of the machine's ngspice slots, which is held until this run exits
+shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 
 * LEVELS

@@ -66,10 +66,13 @@ Rboost1 boost1_src boost1 200
 
 * SEQUENCER
 * sample rises 1.56 ns after each CKS edge, when q has settled, and tick times the pad data at 1.6 Gb/s.
+* tick is a sine that crosses half supply where a pulse's edges would, because every corner of a pulse is a
+* breakpoint and tick's cost a sixth of the timepoints. Clocks made inside the co-simulation are avoided, because
+* Icarus runs ahead of the analog time whenever a step is rejected.
 * rst_n starts high so the sequencer sees a falling edge.
 * The co-simulation maps the most significant bit of each port to the first node of its list.
 Vsample sample_src 0 PULSE(0 {vdd} 2.0625n 10p 10p 1.24n 2.5n)
-Vtick tick_src 0 PULSE(0 {vdd} 0.8125n 10p 10p 0.3025n 0.625n)
+Vtick tick_src 0 SIN({vdd/2} {vdd/2} 1.6G 0 0 249.12)
 Vrst_n rst_n_src 0 PWL(0 {vdd} 0.2n {vdd} 0.21n 0 1n 0 1.01n {vdd})
 Asense [sample_src tick_src rst_n_src q] [sample_d tick_d rst_n_d q_d] to_logic
 Asequencer [sample_d tick_d rst_n_d q_d]
@@ -111,6 +114,8 @@ Bflags flags 0 V = (8*v(flag3) + 4*v(flag2) + 2*v(flag1) + v(flag0)) / {vdd}
 
 .option klu interp
 .control
+* Waits for one of the machine's ngspice slots, which is held until this run exits
+shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 shell iverilog -g2012 -o offset_bench.vvp $ROOT/benches/slicer_offset/offset_bench.sv $ROOT/rtl/offset_cal.sv
 save v(sp) v(sn) v(q) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)

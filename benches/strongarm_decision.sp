@@ -94,6 +94,8 @@ Vtrim_b5 trim_b5_src 0 0
 Rtrim_b5 trim_b5_src trim_b5 200
 
 .control
+* Waits for one of the machine's ngspice slots, which is held until this run exits
+shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 save v(cks0) v(ckl0) v(inp) v(inn) v(ap) v(an) v(bp) v(bn) v(vdd)
 tran 2p 15.5n 0 2p

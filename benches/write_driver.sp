@@ -8,6 +8,8 @@ Voe oe 0 {vdd}
 Xdriver pad din oe vdd vddq 0 write_driver
 
 .control
+* Waits for one of the machine's ngspice slots, which is held until this run exits
+shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 
 * PULL-DOWN, DIN LOW

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import slots
+
 FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|unknown subckt",
@@ -38,8 +40,10 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    # ngspice inherits the slot, so the slot stays taken while ngspice lives even if this process is killed
+    with slots.slot() as handle, open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              pass_fds=(handle,), env={**os.environ, slots.INSIDE: "1"})
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {path}; see {log}")

@@ -208,7 +208,7 @@ module offset_bench (
                   !side_b,       // force_sel: high selects side a
                   ai_en,
                   calibrate,     // cal_short, and PRBS data on the pad in place of the level
-                  prbs_q[6],
+                  calibrate && prbs_q[6],   // held low outside calibration, where the pad ignores it
                   preset_q ? {LevelBits{after_one}} : level_q};
 
   assign status = {searching ? slot : 4'd0, flags_q, state_q == StFinished};

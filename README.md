@@ -95,6 +95,8 @@ Extraction costs the comparator about 185 ps at ss, nearly all of it in wiring o
 
 ## Running
 
+The tools are installed apart from this repository: ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout and signoff. The Python packages are listed in requirements.txt, and the bench targets below and `make test` install them with pip the first time and again after the file changes (`make setup` does only that).
+
 One bench at a time, printing its figures:
 
     make lane-quiet      # quiet lane, tt
@@ -108,5 +110,9 @@ One bench at a time, printing its figures:
 The tests (pytest, then `signoff run` on every configuration in signoff/):
 
     make test
+
+CI runs .ci/run, which checks the tools, runs `make test` and prints signoff/pending, then its wall time, CPU minutes and the peak memory in use on the machine, whatever the result.
+
+Every ngspice run takes a slot from one pool for the whole machine, so two checkouts or two CI runs on one machine stay within its memory. Three quarters of MemTotal, less 4 GB for the other tools, is split into slots of 1.8 GB, the size of a whole-lane run (eight on 24 GB, and at least one), and a run waits until a slot is free. The slots are lock files in /tmp/chrono_slice_ngspice_slots, freed when a run ends or is killed.
 
 `signoff` is a tool this project needs: it is installed on the design machine and in CI, and it judges every figure against the locked limits. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row that is not met yet stands in signoff/pending with its reason, and CI prints that list.
