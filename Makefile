@@ -2,65 +2,73 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETUP := build/requirements.stamp
 
-.PHONY: test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
+.PHONY: setup test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
 	figures bathtub training-plot layout layout-plot strongarm-decision clean
+
+# PYTHON PACKAGES
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	mkdir -p build && touch $@
 
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: $(SETUP) layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-lane:
+lane: $(SETUP)
 	signoff sim signoff/chrono_slice.toml lane --corner ss,tt,ff
 
-lane-quiet:
+lane-quiet: $(SETUP)
 	signoff sim signoff/chrono_slice.toml lane_quiet --corner tt
 
-model:
+model: $(SETUP)
 	signoff sim signoff/chrono_slice.toml model --corner ss,tt,ff
 
-logic:
+logic: $(SETUP)
 	signoff sim signoff/chrono_slice.toml logic --corner tt
 
-slicer-offset:
+slicer-offset: $(SETUP)
 	signoff sim signoff/chrono_slice.toml slicer_offset --corner tt
 
 # The logic bench trains on these tt block figures; remake them after a change to the data path
-figures:
+figures: $(SETUP)
 	signoff sim signoff/chrono_slice.toml model --corner tt
 	$(PYTHON) -c "from chrono_slice import link; link.write_figures('tests/cases/block_figures_tt.json')"
 
-bathtub:
+bathtub: $(SETUP)
 	for corner in tt ss ff; do \
 		signoff sim signoff/chrono_slice.toml model --corner $$corner && \
 		$(PYTHON) doc/plot_bathtub.py build/signoff/chrono_slice.sim.model/spec/model/$$corner \
 			--title "Bathtub at $$corner, link model from schematic block runs (model)" --output doc/bathtub_$$corner.png || exit 1; \
 	done
 
-training-plot:
+training-plot: $(SETUP)
 	$(PYTHON) doc/plot_training.py
 
-eye:
+eye: $(SETUP)
 	$(PYTHON) doc/plot_eye.py build/signoff/chrono_slice.sim.lane_quiet/spec/lane_quiet/tt \
 		--title "Slicer input, quiet lane, tt, schematic (lane_quiet)" --output doc/eye_quiet_tt.png
 
-slicer-path:
+slicer-path: $(SETUP)
 	signoff sim signoff/chrono_slice.toml slicer_path --corner ss
 
-strongarm-decision: layout
+strongarm-decision: $(SETUP) layout
 	signoff sim signoff/strongarm.toml strongarm_decision --corner ss,tt,ff
 
-write-driver:
+write-driver: $(SETUP)
 	signoff sim signoff/chrono_slice.toml write_driver --corner tt
 
-input-dc:
+input-dc: $(SETUP)
 	signoff sim signoff/chrono_slice.toml input_stage_dc --corner ss,tt,ff
 
-channel:
+channel: $(SETUP)
 	$(PYTHON) channel/build_channel.py
 
 layout:
@@ -68,8 +76,13 @@ layout:
 	printf 'quit -noprompt\n' | magic -dnull -noconsole -rcfile $(MAGICRC) layout/strongarm.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s build/layout/strongarm.gds || (tail -20 build/layout.log; exit 1)
 
-layout-plot: layout
+layout-plot: $(SETUP) layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/strongarm.gds --output doc/strongarm_layout.png
 
 clean:
 	rm -rf build .pytest_cache
+
+# Read-protocol cases at every corner; the lane bench itself runs the idle-gap read at ss and tt and the flushed read at ss
+.PHONY: protocol
+protocol: $(SETUP)
+	CHRONO_PROTOCOL=every signoff sim signoff/chrono_slice.toml lane --corner ss,tt,ff

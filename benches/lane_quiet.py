@@ -14,6 +14,7 @@ UI = 1 / BIT_RATE
 PREAMBLE = 16
 PATTERN = 200          # PRBS7 bits after the preamble, so at least 127 are compared after the pipeline fills
 START = 4e-9
+STEP = 0.04            # UI, maximum step of the lane run
 
 
 def received_bits(table, vdd):
@@ -42,7 +43,7 @@ def main():
     stop = START + (len(sent) + 20) * UI + phase
     saves = ["v(dq)", "v(dqs)", "v(dqsb)", *characterise.SLICER_IN, *characterise.CKS, *characterise.CKL,
              *(f"v(q{b})" for b in range(8)), "v(clk200)", "i(vvdd)", "i(vsense_wd_core)", "i(vsense_rx)", "v(vddq_die)"]
-    text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist)
+    text = lane.deck("lane_quiet", corner, codes, stimulus, stop, saves, "lane.txt", header, netlist, STEP * UI)
     ngspice.run(text, folder, "lane")
     table = waveform.read_table(folder / "lane.txt")
     time = table["time"]

@@ -14,6 +14,7 @@ SOURCE_OHM = 500.0       # input stage output resistance
 WARM_UP = 8              # strobe edges before the data pattern
 PATTERN = 48
 START = 2e-9
+STEP = 10e-12            # within 1 ps of a 5 ps step at ss, tt and ff
 PHASES = lane.PHASES
 
 
@@ -63,7 +64,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
     lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "save " + " ".join(saves), f"tran 5p {stop:.6g} 0 5p", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
+              "save " + " ".join(saves), f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}", f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

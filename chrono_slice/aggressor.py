@@ -1,3 +1,4 @@
+import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,6 +17,7 @@ EDGES = 160            # strobe edges of the main read, so about 135 bits are co
 TAIL = 8               # DQ bits past the last strobe edge, so every bit that a wrapped CKS samples is known
 SETTLE = 10e-9         # last strobe launch to the end of a run: board trace, clock path and the last clk200 edge
 IDLE_LEAD = 8          # idle-high bits put ahead of the pattern when aligning, for the retimer's reset word
+STEP = 0.04            # UI, maximum step of the main read and the protocol case
 
 # READ PROTOCOL CASE
 # Read A ends on PRBS7's runs of seven ones and six zeros, so zeros sit in the latches when rst comes.
@@ -32,6 +34,12 @@ FLUSH_CYCLES = 7       # pipeline depth: 14 divider steps
 RST_GAP = 3e-9         # bus idle with rst held between the two reads
 RELEASE_LEAD = 0.5e-9  # rst release ahead of the first DQS edge at the pad
 CONTROL_EDGE = 100e-12
+
+# Corners at which the lane bench runs each case. The idle-gap read needs ss, where the preamble meets the
+# longest wrap, and tt, where read A leaves a 0 in a latch before rst and so tests the mux_sr preset (at ss every
+# latch already holds 1). Both cases come from one deck, so a corner that runs either prints both.
+PROTOCOL_CORNERS = {"idle_gap": ("ss", "tt"), "flush": ("ss",)}
+EVERY_CORNER = "CHRONO_PROTOCOL"   # set to "every" to run both cases at every corner
 
 
 # MEASUREMENTS
@@ -243,8 +251,16 @@ PROTOCOL_SAVES = ["v(dqs)", "v(dqsb)", "v(rst)", "v(flush_en)", "v(flush_ck)", "
                   *(f"v(xlane.d{k})" for k in lane.PHASES), *(f"v(q{b})" for b in range(8)), "v(clk200)"]
 
 
+def protocol_cases(corner_name, environment=os.environ):
+    """Protocol cases that the lane bench runs at a corner."""
+    choice = environment.get(EVERY_CORNER, "")
+    if choice not in ("", "every"):
+        raise ValueError(f"{EVERY_CORNER} must be 'every' or unset, not {choice!r}")
+    return [case for case, corners in PROTOCOL_CORNERS.items() if choice == "every" or corner_name in corners]
+
+
 def _run(name, corner, codes, stimulus, stop, saves, header, netlist, folder):
-    text = lane.deck(name, corner, codes, stimulus, stop, saves, f"{name}.txt", header, netlist)
+    text = lane.deck(name, corner, codes, stimulus, stop, saves, f"{name}.txt", header, netlist, STEP * UI)
     ngspice.run(text, folder, name)
     return waveform.read_table(folder / f"{name}.txt")
 
@@ -331,14 +347,16 @@ def lane_bench():
 
     # Main read and read-protocol case side by side, with the channel loss beside them
     main, stop = main_read(stage.segment)
+    cases = protocol_cases(corner.name)
     protocol = protocol_reads(stage.segment, corner.vdd, corner.vddq)
     with ThreadPoolExecutor(max_workers=3) as pool:
         loss = pool.submit(channel_loss_db, folder)
         lane_run = pool.submit(_run, "lane", corner, codes, main, stop, MAIN_SAVES, header, netlist, folder)
-        case_run = pool.submit(_run, "protocol", corner, codes, protocol.stimulus, protocol.stop, PROTOCOL_SAVES,
-                               header, netlist, folder)
+        if cases:
+            case_run = pool.submit(_run, "protocol", corner, codes, protocol.stimulus, protocol.stop, PROTOCOL_SAVES,
+                                   header, netlist, folder)
         figures = main_figures(lane_run.result(), main, corner, codes, model.lsb)
-        case = protocol_figures(case_run.result(), protocol, corner)
+        case = protocol_figures(case_run.result(), protocol, corner) if cases else None
         loss_db = loss.result()
 
     # MODEL REPLAY OF THE SAME BITS
@@ -360,15 +378,19 @@ def lane_bench():
     print(f"sampling_offset_ui = {figures['offset']:.4g}")
     print(f"dqs_crossing_v = {figures['crossing']:.4g}")
     print(f"cks_spread_ps = {figures['spread'] * 1e12:.4g}")
-    print(f"cks_shift_ps = {stage.figures['cks_shift_ps']:.4g}")
     print(f"supply_noise_pp_mv = {figures['ssn'] * 1e3:.4g}")
-    print(f"idle_gap_errors = {case['gap'].errors}")
-    print(f"idle_gap_bits = {case['gap'].bits}")
-    print(f"preset_errors = {case['preset']}")
-    print(f"preset_tested = {case['tested']}")
-    print(f"flush_errors = {case['flush'].errors}")
-    print(f"flush_bits = {case['flush'].bits}")
-    print(f"flush_cks_edges = {case['flush_cks']}")
+    if case is not None:
+        print(f"idle_gap_errors = {case['gap'].errors}")
+        print(f"idle_gap_bits = {case['gap'].bits}")
+        print(f"preset_errors = {case['preset']}")
+        print(f"preset_tested = {case['tested']}")
+        print(f"flush_errors = {case['flush'].errors}")
+        print(f"flush_bits = {case['flush'].bits}")
+        print(f"flush_cks_edges = {case['flush_cks']}")
+    else:
+        gap, flush = (" and ".join(PROTOCOL_CORNERS[case]) for case in ("idle_gap", "flush"))
+        print(f"Read-protocol cases not run at {corner.name}: the idle-gap read runs at {gap} and the flushed read "
+              f"at {flush}; make protocol runs both at every corner")
     print(f"aggressor_segment_start = {stage.segment_start}")
     print(f"delay_code = {codes.delay}")
     print(f"vref_code = {codes.vref}")

@@ -7,6 +7,7 @@ CKS = [f"v(xlane.cks{k})" for k in lane.PHASES]
 CKL = [f"v(xlane.ckl{k})" for k in lane.PHASES]
 VREF_LOW, VREF_SPAN = 0.50, 0.45
 FRONT_END_STEP = 0.1   # UI; with the strobe idle only the smooth front end moves
+DAC_STEP = 5e-12
 
 
 def level_at(table, name, t):
@@ -48,7 +49,7 @@ def dac_step(corner, common_mode, header, netlist, folder, low_code=16, high_cod
     lines += [f"Cwire_{name}_{end} {name}_{end} 0 {lane.ROUTE_TO_MUX}" for name in ("low", "high") for end in "pn"]
     saves = ["v(inp)", "v(inn)", "v(low_n)", "v(high_n)"]
     lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "save " + " ".join(saves), f"tran 5p {stop:.6g}", "wrdata dac.txt " + " ".join(saves), ".endc", ".end", ""]
+              "save " + " ".join(saves), f"tran {DAC_STEP:.4g} {stop:.6g}", "wrdata dac.txt " + " ".join(saves), ".endc", ".end", ""]
     ngspice.run("\n".join(lines), folder, "dac")
     table = waveform.read_table(folder / "dac.txt")
 

@@ -24,6 +24,80 @@ def lane_ports(path=LANE):
     return found.group(1).replace("\n+", " ").split()
 
 
+# TRIMMED LANE TOPS
+
+@dataclass(frozen=True)
+class Trim:
+    """The lane top without some of its instances; each net in `held` goes to vss_die through CONTROL_OHM."""
+    name: str
+    drop: tuple = ()
+    held: tuple = ()
+
+
+STROBE_PATH = ("Xstrobe", "Xdelay", "Xdivider")
+MUXES = tuple(f"Xmux{k}" for k in PHASES)
+# The retimer's clock buffers and first flops: every load on d0..d3 and on ph90 and ph270
+RETIMER_INPUT = ("Xretimer", "retimer", ("Xbuf90", "Xbuf270", "Cck90", "Cck270", "Xa0", "Xa1", "Xn2", "Xn3"))
+
+# With the strobe idle and rst held, every CKS and CKL sits low. phase_gen stays with its inputs held low, so the
+# comparators' clock pins keep their own driver. The idle DQS pads stay too: their terminations and traces carry
+# part of the aggressor current, and without them the SSN peak at the slicer input rose by about 1 mV at ss.
+FRONT_END = Trim("lane_front_end", drop=STROBE_PATH + MUXES + ("Xretimer",),
+                 held=("ck", "ckb", "ph0", "ph90", "ph180", "ph270"))
+
+
+def _statements(text):
+    """Lines of a netlist with continuation lines joined and blank and comment lines dropped."""
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            statements.append(line.strip())
+    return statements
+
+
+def subckt_body(text, cell):
+    """(ports, element statements) of a top-level .subckt in netlist text; nested subcircuits stay inside."""
+    statements = _statements(text)
+    for n, statement in enumerate(statements):
+        words = statement.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            depth, body = 0, []
+            for inner in statements[n + 1:]:
+                head = inner.split()[0].lower()
+                if head == ".ends" and depth == 0:
+                    return words[2:], body
+                depth += (head == ".subckt") - (head == ".ends")
+                body.append(inner)
+            raise ValueError(f".subckt {cell} has no .ends")
+    raise ValueError(f"no .subckt {cell}")
+
+
+def partial_cell(netlist_text, cell, name, keep):
+    """Subcircuit `name` with the ports of `cell` and only the elements named in keep."""
+    ports, body = subckt_body(netlist_text, cell)
+    wanted = {element.lower() for element in keep}
+    kept = [line for line in body if line.split()[0].lower() in wanted]
+    missing = wanted - {line.split()[0].lower() for line in kept}
+    if missing:
+        raise ValueError(f"{cell} has no element {sorted(missing)}")
+    return [f".subckt {name} " + " ".join(ports), *kept, ".ends"]
+
+
+def trimmed_lane(trim, path=LANE):
+    """Netlist lines of the lane top as subcircuit trim.name."""
+    ports, body = subckt_body(Path(path).read_text(), "lane")
+    dropped = {element.lower() for element in trim.drop}
+    missing = dropped - {line.split()[0].lower() for line in body}
+    if missing:
+        raise ValueError(f"the lane top has no instance {sorted(missing)}")
+    lines = [f".subckt {trim.name} " + " ".join(ports)]
+    lines += [line for line in body if line.split()[0].lower() not in dropped]
+    lines += [f"Rheld_{net} {net} vss_die {CONTROL_OHM:g}" for net in trim.held]
+    return lines + [".ends"]
+
+
 def code_bits(code, width=6):
     if not 0 <= code < 1 << width:
         raise ValueError(f"code {code} is outside 0..{(1 << width) - 1}")
@@ -134,17 +208,23 @@ class Stimulus:
         return self.start + (self.strobe_first + 0.5) * self.ui
 
 
-def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, max_step=None):
-    """A whole-lane transient: DRAM drivers, three board traces, the lane top and its codes."""
+def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, max_step=None, trim=None):
+    """A lane transient: DRAM drivers, the board traces, the lane top (whole, or trimmed) and its codes."""
     high = corner.vddq
     if stimulus.strobe:
         dqs, dqsb = stimulus.strobe
     else:
         dqs, dqsb = strobe_pwl(stimulus.first_edge, stimulus.strobe_edges, stimulus.ui, high)
+    if trim and "Xstrobe" in trim.drop and (stimulus.strobe or stimulus.strobe_edges):
+        raise ValueError(f"{trim.name} has no strobe path, but the stimulus toggles DQS")
     dq = nrz_pwl(stimulus.dq_bits, stimulus.start, stimulus.ui, high)
     step = max_step or stimulus.ui / 25
 
-    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{LANE}"', f'.include "{TRACE}"', ""]
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{TRACE}"', ""]
+    if trim is None:
+        lines.insert(3, f'.include "{LANE}"')
+    else:
+        lines += ["* TRIMMED LANE TOP", *trimmed_lane(trim), ""]
     lines += ["* BOARD SUPPLIES", "Vvddq vddq_board 0 {vddq}", "Vvdd vdd 0 {vdd}", ""]
     lines += ["* BRANCH SENSES",
               "Vsense_rx vddq_die vddq_rx 0", "Vsense_term vddq_die vddq_term 0", "Vsense_wd vddq_die vddq_wd 0",
@@ -178,7 +258,8 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
     lines.append("")
 
     nodes = {"vss_board": "0"}
-    lines += ["Xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + " lane", ""]
+    top = "lane" if trim is None else trim.name
+    lines += ["Xlane " + " ".join(nodes.get(port, port) for port in lane_ports()) + f" {top}", ""]
     # KLU factors the lane's twelve thousand equations several times faster than the default solver.
     # ngspice steps by under a femtosecond at some breakpoints, so seven printed digits would repeat a time.
     lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

@@ -26,8 +26,12 @@ class Stage:
     segment_start: int
 
 
-def model_stage(corner, header, netlist, folder):
-    """Block runs, the model, training on the model, the CKS-edge response at the trained code, then the margin."""
+def model_stage(corner, header, netlist, folder, shift=False):
+    """Block runs, the model and training; with shift, also the CKS-edge response at the trained code and the margin.
+
+    Training, the worst aggressor segment and the eye replay never read the CKS-edge response, so only the model
+    bench asks for it.
+    """
     folder = Path(folder)
 
     # BLOCKS AND TRAINING
@@ -38,6 +42,11 @@ def model_stage(corner, header, netlist, folder):
     if not trained.passed:
         raise RuntimeError(f"training on the model did not pass: {trained.status}")
     codes = lane.Codes(vref=trained.vref[0], delay=trained.delay, boost=figures.boost, trims=dict(trained.trims[0]))
+    summary = {"delay_code": trained.delay, "vref_code": trained.vref[0], "h1_code": trained.h1, "wrap": trained.wrap,
+               "dac_lsb_mv": figures.lsb * 1e3, "cursor_delay_ps": figures.cursor_delay * 1e12}
+    start, segment = model.worst_aggressor_segment(VICTIM, trained.delay)
+    if not shift:
+        return Stage(model=model, trained=trained, codes=codes, figures=summary, segment=segment, segment_start=start)
 
     # The package ring moves every clock stage alike, so the shift is taken on the trained path
     rise, fall = measure.cks_shift(corner, codes, UI, header, netlist, folder)
@@ -45,11 +54,8 @@ def model_stage(corner, header, netlist, folder):
     model = LinkModel.from_figures(figures, model.offsets, model.vote_noise)
     figures.to_json(folder / FIGURES_FILE)
 
-    # MARGIN AND WORST AGGRESSOR SEGMENT
-    summary = model.summary(trained.delay)
-    summary |= {"delay_code": trained.delay, "vref_code": trained.vref[0], "h1_code": trained.h1, "wrap": trained.wrap,
-                "dac_lsb_mv": figures.lsb * 1e3, "cursor_delay_ps": figures.cursor_delay * 1e12}
-    start, segment = model.worst_aggressor_segment(VICTIM, trained.delay)
+    # MARGIN
+    summary = model.summary(trained.delay) | summary
     instants, probability = model.bathtub(trained.delay)
     record = {"corner": corner.name, "instants_ui": instants.tolist(), "probability": probability.tolist(),
               "instant_ui": model.sampling_instant_ui(trained.delay) % 1.0, "target": BER_TARGET,
@@ -62,7 +68,7 @@ def model_bench():
     corner = lane.Corner.from_environment()
     header, netlist = ngspice.corner_files()
     folder = ngspice.run_folder()
-    stage = model_stage(corner, header, netlist, folder)
+    stage = model_stage(corner, header, netlist, folder, shift=True)
 
     figures = stage.figures
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,5 +1,6 @@
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -40,6 +41,7 @@ DECISION_INPUTS = (0.1, 0.03, 0.01, 0.005)
 DECISION_BLOCK = (0, 0, 0, 0, 1, 1, 1, 1)   # every bit moves its phase's q, each case of previous and current bit occurs
 DECISION_WARM_UP = 8
 DECISION_STEP = 10e-12  # within 2 ps of a 5 ps step
+LADDER_STEP = 40e-12
 DECISION_LADDER_EDGES = 28
 DECISION_LADDER_CHANGE = 16.5   # UI from the start to the second ladder
 SOURCE_OHM = 500.0     # input stage output resistance
@@ -47,6 +49,10 @@ SETTLE_UI = 4          # a phase decides again four UI later
 
 SHIFT_LEAD = 20        # UI of strobe before the aggressor edge
 SHIFT_SPAN = 12        # UI of CKS edges kept after each aggressor edge
+
+# MAXIMUM STEPS, IN UI
+CLOCK_STEP = 0.04
+SHIFT_STEP = 0.04
 
 
 # DECK EDITS
@@ -365,7 +371,7 @@ def front_end(corner, codes, ui, header, netlist, folder, start_high):
     stop = START + len(bits) * ui
     step = characterise.FRONT_END_STEP * ui
     stimulus = lane.Stimulus(bits, START, ui, strobe_first=0, strobe_edges=0, rst_release=1e-3, aggressor_bits=neighbours)
-    text = lane.deck(name, corner, codes, stimulus, stop, saves, f"{name}.txt", header, netlist, step)
+    text = lane.deck(name, corner, codes, stimulus, stop, saves, f"{name}.txt", header, netlist, step, lane.FRONT_END)
     other = codes.vref ^ (1 << VREF_BIT)
     if start_high:
         port = f"vvref_code{VREF_BIT}"
@@ -427,7 +433,10 @@ def clock_path(corner, ui, header, netlist, folder, codes=CLOCK_CODES):
         stimulus.controls |= code_controls(f"trim{k}{side}", schedule, corner.vdd)
     outputs = [f"v(xlane.{side}{k}{end})" for k in lane.PHASES for side in lane.SIDES for end in "pn"]
     saves = characterise.CKS + characterise.SLICER_IN + outputs
-    text = lane.deck("clock", corner, lane.Codes(delay=codes[0]), stimulus, stop, saves, "clock.txt", header, netlist)
+    # The whole lane stays. A comparator at the threshold code decides on microvolts of vss_die, and without the
+    # retimer's later ranks one vote there moved at ff.
+    text = lane.deck("clock", corner, lane.Codes(delay=codes[0]), stimulus, stop, saves, "clock.txt", header, netlist,
+                     CLOCK_STEP * ui)
     ngspice.run(text, folder, "clock")
     table = waveform.read_table(folder / "clock.txt")
     time = table["time"]
@@ -491,14 +500,16 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
               "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
               "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen"]
 
-    lines.append("* SLICERS, MUXES AND RETIMER AS IN THE LANE")
+    lines.append("* SLICERS, MUXES AND THE RETIMER'S INPUT RANK AS IN THE LANE")
     for k in lane.PHASES:
         for side in lane.SIDES:
             ports = " ".join(f"trim{k}{side}{b}" for b in range(6))
             lines.append(f"Xslicer{k}{side} inp inn ckl{k} cks{k} ai_en {ports} {side}{k}p {side}{k}n vdd 0 strongarm")
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
         lines += [f"Cwire_{side}{k}{end} {side}{k}{end} 0 {lane.ROUTE_TO_MUX}" for side in lane.SIDES for end in "pn"]
-    lines.append("Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer")
+    instance, cell, keep = lane.RETIMER_INPUT
+    lines += lane.partial_cell(Path(netlist).read_text(), cell, "retimer_input", keep)
+    lines.append(f"{instance} d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer_input")
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "save " + " ".join(saves), f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
@@ -536,7 +547,7 @@ def decision_time(corner, ui, lsb, crossing, common_mode, header, netlist, folde
     edges = DECISION_LADDER_EDGES
     stop = START + (edges + 4) * ui
     text = _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, [(0.0, 0.0)], stop, "ladder.txt",
-                          saves, 4 * DECISION_STEP)
+                          saves, LADDER_STEP)
     ngspice.run(text, folder, "ladder")
     table = waveform.read_table(folder / "ladder.txt")
     cks = rising_edges(table["time"], {k: table[name] for k, name in phases.items()}, corner.vdd / 2)
@@ -601,8 +612,8 @@ def cks_shift(corner, codes, ui, header, netlist, folder):
     def run(name, aggressor_bits):
         stimulus = lane.Stimulus(bits, START, ui, strobe_first=0, strobe_edges=edges, rst_release=START,
                                  aggressor_bits=aggressor_bits)
-        ngspice.run(lane.deck(name, corner, codes, stimulus, stop, characterise.CKS, f"{name}.txt", header, netlist),
-                    folder, name)
+        ngspice.run(lane.deck(name, corner, codes, stimulus, stop, characterise.CKS, f"{name}.txt", header, netlist,
+                              SHIFT_STEP * ui), folder, name)
         table = waveform.read_table(folder / f"{name}.txt")
         return rising_edges(table["time"], {k: table[cks] for k, cks in enumerate(characterise.CKS)}, corner.vdd / 2)
 
