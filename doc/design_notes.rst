@@ -35,6 +35,13 @@ Comparator
 - Symptom: with ai_en low the trim step was 8.6 to 9.2 mV at tt. Cause: without the active-inductor load the same trim current moves the threshold further. Fix: the trim reference is split into two xhigh_po legs, and ai_en low switches one off. The step is 4.6, 5.2 and 6.8 mV at ss, tt and ff with ai_en high, and 4.7, 5.5 and 7.5 mV with ai_en low. The ff step stays above the plan's 6 mV, as it already was in this bench setup, because the reference follows the resistor corner.
 - Symptom: slicer_offset read 13.2 mV on 16 mismatch samples at tt, nearly every residual was negative, and the worst sat at code 31 with ai_en low (-12.3 mV). Cause: the binary search floors, so it leaves up to one whole step, and under mismatch the step at the mid-code carry is 1.2 to 2.4 LSB. The calibration common mode was not the cause, because at fixed codes the threshold under cal_short matched the live one within 1 mV. Fix: under cal_short outp is clamped 13 mV above outn through a 12.4 ohm metal1 resistor in the replica branch, and the floating loads divide this to 2.8 mV between the slicer inputs (0.53 LSB at tt, 0.74 at ss, 0.35 at ff), so the search ends on the code nearest the offset. The replica loads went from 3.58 to 3.55 um to keep the live common mode. slicer_offset then read 2.6 to 7.7 mV on 16 samples (schematic), and the model's residual became half an LSB plus the distance of the calibration crossing from half an LSB above the live one.
 
+- Symptom: the two input signs took 291 and 255 ps at ss on the schematic, and at code 32 one sign reached release with 28 mV of first-stage difference and the other with 66 mV. Cause: each bit's p steering switch took its gate straight from the trim port, while its n partner was driven by the minimum trimb inverter, so the two sides saw a different gate drive and the offset followed which side had the port-driven gates. Fix: a second local inverter per bit (trimt) drives the p switch. The signs now differ by 2.7 ps at ss on the schematic, for 12 more devices.
+- Symptom: with the first stage and the precharge devices both doubled, the trim step fell to 2.4 mV at ss. Cause: the step is set mostly by the reset-level difference that the unit current leaves across the precharge devices, against the first stage's gm. Fix: the precharge stays at 0.84 um.
+- Symptom: with the unit current doubled, the step ran from 4.6 mV at ss to 8.2 mV at ff. Cause: the 0.42/8 units ran at about 0.45 V of overdrive, so the diode stack took all but 70 to 110 mV of the supply and the reference followed Vth and VDD (0.96 uA a unit at ss, 2.12 uA at ff). Fix: 0.84/4 units of the same area and longer reference resistors. The step is 5.56, 5.19 and 5.93 mV at ss, tt and ff with ai_en high (dac_step on the schematic with the drawn cell's wiring budget).
+- Symptom: with ai_en low the step was 13.6 mV at ss, and the step deck could not place code 42 on its ramp. Cause: without the active-inductor load the step grows steeply with the unit current. Fix: the ai_en-low leg went to 33 um and the fast leg to 12.5 um, which gives 4.47 mV at ss. At tt and ff it is 2.98 and 2.48 mV, because one resistor length cannot hold all three corners. The 0.8 Gb/s mode, which runs with ai_en low, is not built yet and must check its range against its own h1.
+- Symptom: with the resized comparators CKL rose 24 ps after CKS at the comparator, and 46 ps once only the CKL driver was widened. Cause: the larger CKL load, and then the AOI gate driving the wider driver. Fix: the CKL driver is 24/12 um and the AOI pull-downs 3.5 um. cks_to_ckl_ps is 6.4 ps at ss on the schematic.
+- Symptom: slicer_path on the schematic with the first drawing's wiring printed 20.1 mV for its 19.5 mV drive. Cause: that drawing coupled input_tail to inp by 2.57 fF and to inn by 1.16 fF, and the CKS edge swings input_tail by about 1 V, which adds about 0.3 mV to the input difference at every edge. Fix: the present drawing mirrors the input tracks about the tail track.
+
 Retimer
 -------
 
@@ -79,10 +86,20 @@ Offset calibration bench
 - Symptom: the sequencer never left reset. Cause: its inputs start at 0 and rst_n started low, so the asynchronous reset saw no edge. Fix: rst_n starts high, falls and is released.
 - Symptom: comparator a came out worse than b, and on one sample the first vote at code 32 went the wrong way. Cause: the trim DAC bias settles with a time constant of about 35 ns (70 mV after start, about 10 mV after an ai_en change), and the bench calibrates comparator a while it settles. Fix: none yet in the bench. It should wait about 160 ns after each change of ai_en before it calibrates, which costs about 35 % more CPU.
 
+Cost of verification
+--------------------
+
+- Symptom: a whole CI peaked near 22 GB of the machine's 24 GB, and two CI runs at once ran out of memory. Cause: each bench bounded only its own ngspice runs, while signoff runs max(2, cores) benches at once and a bench cannot see the others. Fix: one pool of ngspice slots for the whole machine (chrono_slice/slots.py), sized from MemTotal, with one lock file a slot under /tmp. chrono_slice.ngspice.run takes a slot around every run of a command bench, and each deck bench takes one through a holder that its control section starts with `shell` and that keeps the lock until the ngspice process above it exits.
+- Symptom: slicer_offset took about 8 CPU minutes a sample with 85,000 time points, half of them at pulse corners. Cause: every corner of a pulse source is a breakpoint, and the sequencer's tick alone had 16 corners a comparator cycle. Fix: tick is a 1.6 GHz sine that crosses half the supply where the pulse's edges did, and the pad data is held low outside calibration, where the pad ignores it. This saved 17 % of the iterations on the schematic with identical trim codes and printed offsets, and one residual moved by one step of the level search (0.62 mV), as it does when the step is halved. On the first drawing's extracted comparator the printed offset of one sample moved by 0.94 mV.
+- Symptom: with the sequencer's clocks made inside Icarus (Verilog delays or a d_source), the runs printed 67 to 413 "time reversal" errors of the Icarus shim. Cause: the co-simulation advances Icarus to the scheduled event time during a step that the analog solver then rejects. Fix: the clocks stay analog sources read through the adc_bridge.
+- Symptom: halving the slicer_offset step moved one residual by 0.62 mV. Cause: a trial that lands within about 0.1 mV of the threshold is decided by numerical noise, and one flipped decision moves the result by four level steps. Fix: the step stays at 20 ps, because a step study of this deck cannot resolve less than one step of its own search.
+- Symptom: on one mismatch sample with the first drawing's extracted comparator, slicer_offset read 28.6 mV with 52 mV of hysteresis with ai_en low, against 3.5 mV on the schematic. Cause: not found; the run used the first-cut sizes before the redraw. Fix: none yet. The lane's configuration still simulates the schematic comparator, so slicer_offset has not run on the present drawing.
+- Symptom: an extracted slicer_offset sample took about 21 CPU minutes against about 8 on the schematic. Cause: Magic writes every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 instances on the schematic, and the trim DAC with its bias holds 197 of them (63 units, 63 cascodes, 34 steering switches, 24 trim inverters and buffers, and the bias). Fix: none yet (signoff/pending, layout). One cascode and one pair of steering switches a bit, whose ratio does not matter, would take about 80 devices off, and units drawn in groups of four above bit 1 about 45 more.
+
 Drawn comparator
 ----------------
 
-The comparator is drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. The core stands at the top and is mirrored about x = 0. From the top, the latch p devices (equalisers, resets and pull-ups) share one row in a well of their own, the latch n devices and the release pull-downs follow, then the first-stage p devices in a second well, the active-inductor resistors and the input stage. The steering switches hang under the input stage with each bit's cascodes straight under its own switch pair. The unit array, the trim inverters and the bias stand below. The input pair is split ABBA around its tail. The pull-downs start the latch row so that their cross-coupled gates meet at the axis, each release pull-down stands beside its coupling device, and the latch tail is split into two halves at the ends of the row.
+The text up to the present drawing below describes the earlier drawings of the first-cut comparator. It was drawn by layout/strongarm.tcl from the kit's device generators, as one column of rows 34.8 um wide. The core stands at the top and is mirrored about x = 0. From the top, the latch p devices (equalisers, resets and pull-ups) share one row in a well of their own, the latch n devices and the release pull-downs follow, then the first-stage p devices in a second well, the active-inductor resistors and the input stage. The steering switches hang under the input stage with each bit's cascodes straight under its own switch pair. The unit array, the trim inverters and the bias stand below. The input pair is split ABBA around its tail. The pull-downs start the latch row so that their cross-coupled gates meet at the axis, each release pull-down stands beside its coupling device, and the latch tail is split into two halves at the ends of the row.
 
 Every terminal drops on metal3 to a metal2 track in a channel, and vdd and vss drop to the tap rows. The latch side needs no riser, because each of its nodes lives in one channel shared by the two rows next to it. The latch row rises into the channel under the p row, which holds outp, latch_p, ckl, latch_n and outn, while the p row's vdd goes up to the tap over the row. The release pull-ups rise into the latch row's channel, which holds latch_tail and the release nodes. Each release pull-down's gate stands over the gate of its release pull-up, so both share one drop to the first-stage track. The p row is placed by hand, so that each of its drops lands on the latch row's rise of the same net or stays 0.7 um clear of it. The latch equaliser takes the axis of that row, so the output equaliser is drawn as two halves of 0.5 um, which LVS merges. The first stage climbs from the channel under the first-stage p row to the input stage's channel on two metal4 risers at x = -13.54 and 13.54. The outputs leave on their tracks at the side edges, outp on the left and outn on the right.
 
@@ -187,3 +204,40 @@ first_p minus first_n, fF   Positive, ps      Negative, ps
 With the risers at x = -13.54 and 13.54 the cell carries 0.9 fF more on first_p, and the two signs take 464 and 475 ps. We do not yet know where the offset that this difference balances comes from.
 
 The core floor plan took the decision time at ss from 530 to 475 ps. It halved the wiring of the release nodes, which lost their 19 um and 12 um risers, and took 6 fF off ckl. The cell is still not fast enough for the lane, which needs about 430 ps here. The outputs, the latch nodes and latch_tail still carry 8 to 12 fF each, because the p row is placed for drop clearance rather than for short tracks, and the first stage still carries 22 to 23 fF in the input stage's channel and the switch columns. Local metal1 and metal2 straps between the pull-downs, the coupling devices and the p devices, and a first stage that does not run across the switches of every bit, are the next steps.
+
+Present drawing
+~~~~~~~~~~~~~~~
+
+The present drawing carries the resized comparator. Every device's size sits in one table at the top of layout/strongarm.tcl, and each row is placed from the sizes of its devices, so a resize is an edit of that table. The steering switches stand in one row under the input pair, p switches on the left and n switches on the right, with the drains of each side on one bar, and the steering nodes carry the long tracks down to the cascodes on metal4. The input pair stays ABBA around its tail, and the input stage's channel holds first_n, first_p, inn, input_tail and inp in that order, so the two input tracks have the same length and the tail track lies between them. The latch channel holds outp, latch and outn, and outp and outn swap tracks at the axis. Every transistor is generated with contacts only where a via lands, which took about 1.2 fF off each first-stage node and 1.1 fF off each output.
+
+The per-net wiring below is the sum of the C lines on each net of the extracted netlist (`signoff extract signoff/strongarm.toml`), and the decision time is strongarm_decision on the extracted cell at ss, the worse of the two input signs with the other in parentheses.
+
+=====================  =================  ==================  ==================  ==========
+Net or pair            Core floor plan,   Redrawn, first-cut  Resized (present),  Budget, fF
+                       first cut, fF      sizes, fF           fF
+=====================  =================  ==================  ==================  ==========
+first_p / first_n      23.3 / 22.4        17.4 / 17.5         18.4 / 18.3         12
+outp / outn            11.2 / 11.7        8.4 / 8.7           10.3 / 10.4         6
+latch_p / latch_n      8.0 / 7.9          5.8 / 5.8           7.1 / 7.1           6
+release_p / release_n  4.9 / 4.9          5.1 / 5.1           6.1 / 6.1           5
+cks / ckl              12.1 / 15.6        6.0 / 11.6          6.6 / 13.7
+first_p to first_n     2.9                1.3                 1.5
+outp to outn           2.2                2.9                 3.0
+ckl to outp / outn     2.2 / 2.0          0.5 / 0.5           0.6 / 0.6           equal
+cks to first_p / n     1.5 / 1.2          0.7 / 0.7           0.7 / 0.7           equal
+total                  533                466                 543
+area, um2              4,091              4,362               6,667
+decision at ss, ps     474.5              446.9 (436.9)       343.9 (341.2)
+=====================  =================  ==================  ==================  ==========
+
+The resized comparator decides in 343.9, 258.5 and 207.6 ps at ss, tt and ff extracted (the other sign 341.2, 251.2 and 196.5 ps), against 228.7 ps at ss on its schematic alone and 286.0 ps on the schematic with the budgeted wiring. The first-stage, output, latch and release nodes still miss their budgets. At the new sizes the devices on first_p hold about 10.6 fF before any track is drawn (switches 3.2, release pull-up 2.4, input halves 2.4, precharge and inductor 1.6, release pull-down 1.0 fF), because the generators' source and drain columns carry about 0.37 fF per um. A floor plan with the input pair and the switches in one row under the first-stage p row measured 19.0 fF, because its 34 um track in a busy channel cost 5.7 fF alone.
+
+- Symptom: the two input signs took 326.7 and 365.9 ps at ss extracted while the schematic kept them within 3 ps. Cause: the inn track ran beside the input_tail track over the outer input halves, so inn coupled 2.8 fF to the tail against 1.0 fF for inp, and the tail's fall at CKS kicked inn harder through the 500 ohm input source. Fix: input tracks of equal length with the tail track between them. Of the two track orders that this leaves, the one kept gives 343.9 and 341.2 ps, the other gave 332.8 and 353.9 ps.
+- Symptom: first_n coupled 1.09 fF to its inductor gate and first_p 0.72 fF. Cause: one input half's drain sits 0.7 um nearer the axis than its mirror, so the first_n spine ran 0.68 um from the inductor-gate drop against 1.38 um for first_p. Fix: the first_n spine takes the mirror position of the first_p spine above the input row.
+- Symptom: outn carried about 0.5 fF more than outp. Cause: the last track of the latch channel lay 0.26 um from the tap under it. Fix: no tap under the first-stage and latch channels; each well is tapped at its top.
+- Symptom: LVS shorted trim1 to steer1. Cause: the cascode column's flip was reversed, so its metal4 landed 0.79 um off the drain, on the trim1 gate drop. Fix: the flip is taken from the side the column stands on.
+- Symptom: ai_off merged first with unit0 and then with vdd. Cause: its riser crossed bit 0's metal4 row once that lane moved out, and its track at the fast bias switch lay on the n tap. Fix: the riser stands 0.7 um beyond the last switch's gate, and the track runs under the device.
+- Symptom: a trial at doubled sizes merged first_p with cks and the release nodes with latch_tail in LVS. Cause: the clearance check saw no vertical in the first rows, because verticals were recorded only once wired, and a metal3 bar joining the release pads crossed a latch_tail drop. Fix: each placed device records its verticals, and the bar is drawn only when the pads are under 0.65 um apart.
+- Symptom: via2 spacing errors on the ckl track, metal2 notches at the compacted latch p devices, via3 enclosure errors at the steering-node landings and metal3 spacing errors between bit 1's unit lane and the array's joints. Cause: same-net rises 0.2 um apart, 0.26 um stubs between via pads, a 0.33 um square metal3 pad, and a lane 0.5 um from the joint pads. Fix: same-net verticals coincide or keep their spacing, stubs are as tall as their pads, landing pads are 0.33 x 0.4 um, and a lane turns inward where it would pass within 0.7 um of a joint column.
+- Symptom: LU.2 errors (n diffusion more than 15 um from a p tap) in the unit array at the new unit size. Cause: with 0.84/4 units the array columns grew to about 32 um. Fix: vertical p taps down the gaps between the columns.
+- Symptom: LVS found ai_off open after the trim buffers were added. Cause: 13 inverters overflowed the cell edge, and the last source missed the tap. Fix: the cell widens to fit the inverter row.
