@@ -95,6 +95,83 @@ Cost of verification
 - Symptom: halving the slicer_offset step moved one residual by 0.62 mV. Cause: a trial that lands within about 0.1 mV of the threshold is decided by numerical noise, and one flipped decision moves the result by four level steps. Fix: the step stays at 20 ps, because a step study of this deck cannot resolve less than one step of its own search.
 - Symptom: on one mismatch sample with the first drawing's extracted comparator, slicer_offset read 28.6 mV with 52 mV of hysteresis with ai_en low, against 3.5 mV on the schematic. Cause: not found; the run used the first-cut sizes before the redraw. Fix: none yet. The lane's configuration still simulates the schematic comparator, so slicer_offset has not run on the present drawing.
 - Symptom: an extracted slicer_offset sample took about 21 CPU minutes against about 8 on the schematic. Cause: Magic writes every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 instances on the schematic, and the trim DAC with its bias holds 197 of them (63 units, 63 cascodes, 34 steering switches, 24 trim inverters and buffers, and the bias). Fix: none yet (signoff/pending, layout). One cascode and one pair of steering switches a bit, whose ratio does not matter, would take about 80 devices off, and units drawn in groups of four above bit 1 about 45 more.
+- Symptom: a front-end deck without the DQS pads gave an SSN peak 1.09 mV higher at ss and aggressor responses up to 1.8 mV off near the edge. Cause: the idle DQS terminations and traces carry part of the aggressor current from vddq_die to the board. Fix: the front-end decks keep the DQS pads, terminations and traces, which brings the difference down to 0.06 mV.
+- Symptom: a clock deck without the retimer's later ranks flipped one vote at code 32 at ff, which moved the crossing from 32.0 to 31.5 (3.2 mV of offset and residual). Cause: a comparator at its threshold decides on microvolts of vss_die, and the retimer's switching is part of that. Fix: the clock deck stays the whole lane, since the trim saved only about 18 %.
+- Symptom: at twice the maximum step the block decks saved almost no CPU time, and their figures moved 5 to 30 times past the study's tolerances. Cause: the step control, not the step limit, sets most of their time points. Fix: every step stays, except slicer_path's.
+- Symptom: 0.13 mV of change in the aggressor response, or a 1 % change of the front-end step, moved the trained delay code at tt by one. Cause: read centring sits on a window boundary at tt. Fix: none yet. The comparison of the trimmed decks below is quoted at fixed codes.
+
+Trimmed block-run decks
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The front-end decks leave out strobe_rx, strobe_delay, iq_divider, the muxes and the retimer, and hold phase_gen's inputs low through 200 ohm, so the comparators' clock pins keep their own driver. The ladder and decision decks carry the retimer's input rank only (its two clock buffers, their wire loads and the four first flops). The clock deck and the CKS-shift decks stay the whole lane. Each trimmed deck was compared once with the whole-lane deck of the second release's design at each corner, on the schematic comparator. The table gives the largest change of each figure.
+
+==============================================  ===========  ===========  ===========
+Figure                                          ss           tt           ff
+==============================================  ===========  ===========  ===========
+pulse responses                                 0.009 mV     0.021 mV     0.010 mV
+de Bruijn levels (64 histories)                 1.78 mV      2.46 mV      0.41 mV
+the same on the whole lane, step 1 % shorter    8.84 mV      9.53 mV      not run
+cursor delay                                    0.002 ps     0.014 ps     0.0004 ps
+decision delays                                 0.67 ps      0.07 ps      0.14 ps
+LSB, offset crossing, live crossing, residual   identical    identical    identical
+aggressor responses, slicer input and Vref      0.17 mV      0.13 mV      0.10 mV
+model timing margin at the same codes           0.00005 UI   0.0002 UI    0.0001 UI
+model eye height at the same codes              0.004 mV     0.08 mV      0.05 mV
+model SSN peak at the same codes                0.06 mV      0.04 mV      0.04 mV
+==============================================  ===========  ===========  ===========
+
+Retrained on the trimmed decks, the codes are identical at ss, the delay code moves from 25 to 26 at tt and the Vref code from 34 to 33 at ff. The whole-lane decks at a 1 % shorter step also retrain to delay code 26 at tt.
+
+Step study
+~~~~~~~~~~
+
+Each deck ran at twice its maximum step and was kept there only where the lane errors stayed identical, the eye height moved by under 1 mV, the eye width by under 0.01 UI, the model error by under 1 point and delays by under 2 ps. These runs used the schematic comparator of the second release at ss, and at tt and ff where ss passed.
+
+======================  ========  ==============================================================  =================  =========
+Deck                    Step      Largest change at twice the step                                CPU, s, 1x to 2x   Kept
+======================  ========  ==============================================================  =================  =========
+front_low, front_high   0.1 UI    ss: pulse 28.8 mV, levels 85 mV, cursor delay 37.6 ps           77 to 77 (ss)      0.1 UI
+clock                   25 ps     ss: clock delay 14.8 ps                                         178 to 215 (ss)    25 ps
+dac                     5 ps      LSB identical at ss and ff, 0.185 mV at tt                      170 to 86 (tt)     5 ps
+ladder                  40 ps     crossing identical at ss, tt and ff                             91 to 91 (tt)      40 ps
+decision                10 ps     ss: decision delay 13.6 ps                                      194 to 152 (ss)    10 ps
+shift_quiet, shift      25 ps     ss: CKS shift 7.3 ps                                            189 to 186 (ss)    25 ps
+lane main read          25 ps     ss: eye height 6.0 mV, model error 1.0 point, errors 0 and 0    786 to 728 (ss)    25 ps
+protocol                25 ps     ss: errors identical                                            431 to 387 (ss)    25 ps
+slicer_path             5 ps      delay 0.4, 0.6 and 1.0 ps at ss, tt and ff, input 0.01 mV       664 to 413 (ss)    10 ps
+======================  ========  ==============================================================  =================  =========
+
+The DAC step passed at ss and ff but not at tt, and the ladder saved nothing, so both keep their steps.
+
+Read-protocol cases
+~~~~~~~~~~~~~~~~~~~
+
+The lane bench runs the idle-gap read and the flushed read (one deck) at ss and tt, and `make protocol` runs them at every corner. One run of the lane bench with every case at every corner, on the trimmed decks and the schematic comparator of the second release, gave:
+
+======  ==================  =================  ===============  ================  =====================
+Corner  Idle-gap errors     Preset errors      Flushed errors   CKS edges during  Delay and Vref codes
+        in bits             in latches tested  in bits          the flushes
+======  ==================  =================  ===============  ================  =====================
+ss      0 in 16             0 in 0             0 in 24          14                26, 28
+tt      0 in 16             0 in 1             0 in 24          14                26, 32
+ff      0 in 16             0 in 1             0 in 24          14                12, 33
+======  ==================  =================  ===============  ================  =====================
+
+Bench CPU time
+~~~~~~~~~~~~~~
+
+ngspice CPU minutes of each bench, added up from its decks, before and after the trimmed decks and the CKS-shift change, on the schematic comparator of the second release. The machine was loaded, and the same deck measured from 121 to 198 s, so read these to about 30 %.
+
+===========  ================  ================  ================
+Bench        ss                tt                ff
+===========  ================  ================  ================
+model        23.0 to 15.7      23.4 to 20.2      26.4 to 23.6
+lane         43.2 to 30.6      45.1 to 35.8      52.9 to 32.6
+lane_quiet   38.7 to 26.0      41.8 to 32.4      not run
+slicer_path  11.1 to 6.9       13.5 to 8.0       13.8 to 8.3
+===========  ================  ================  ================
+
+With the first drawing's extracted comparator in all eight positions at ss, the front-end decks took 225 and 60 s, the clock deck 375 s, the DAC deck 636 s, the ladder 132 s, the decision deck 385 s, the two CKS-shift decks 306 and 323 s and slicer_path 1,320 s at its former 5 ps step, so the model bench would take about 42 CPU minutes a corner against 16 to 24 on the schematic. Scaled by the whole-lane ratio of 1.66 (an estimate, not a run), lane would take about 65 and lane_quiet about 57 CPU minutes.
 
 Drawn comparator
 ----------------

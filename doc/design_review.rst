@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C, a reading of the changes made in the second release (listed at the end) found seven, marked R4, and a reading of the third release's changes found eight, marked R5. Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, from the link model built from schematic block runs, or from the extracted layout of the drawn comparator, as each says.
+The plan was reviewed before any design work by readers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it and reported only faults they could show with numbers. A second reading of the plan added six cases, marked R2. The changes made for them, and the block interfaces fixed while designing, were reviewed again by a reader given only the specification and the changed plan, who worked cases by hand and ran no simulation; its findings are marked R3. A further reading of the changed plan before the logic and the link model found five more, marked C, a reading of the changes made in the second release (listed at the end) found seven, marked R4, a reading of the third release's changes found eight, marked R5, five readings of the third landing found nine, marked R6, and a reading of the plan changed for them found five more, marked R7. The table holds the R6 and R7 findings that the fourth release answers (R6.1, R6.2, R6.8, R7.2, R7.4 and R7.5). Every fix is carried by the architecture. The last column names the test or run that covers each finding and says whether it has been run. Its figures come from the schematic, from the link model built from schematic block runs, or from the extracted layout of the drawn comparator, as each says.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,36 @@ The plan was reviewed before any design work by readers who had no part in it an
      - low
      - Partly. The two halves are mirrored, and the decision time of both signs shows the imbalance (the design notes list how the two signs move with it). The trim DAC takes the systematic part.
      - ``slicer_offset`` on the extracted cell is not run, because the lane's configuration still simulates the schematic comparator.
+   * - R6.1
+     - The extracted comparator decided in 474.5 ps at ss against 291 ps on the schematic, and with the mux and S-R latch the path would take about 632 ps against 560 ps. The first stage and the release inverter took 305 ps of it, because 22 to 23 fF of wiring on each first-stage node doubled their slew, and doubling the first stage or the latch alone gained only about 20 ps.
+     - high
+     - The comparator was sized on a schematic carrying the drawn cell's wiring budget and coupling pairs: input pair 1.5 times and tail, latch and release pull-ups twice the first cut, resets and equalisers with the latch, the precharge unchanged (see R7.2). The cell was redrawn with the steering switches in one row under the input pair and every size in one table. The wiring budget of the plan is still missed (first_p and first_n 18.4 fF against 12, outputs 10.4 against 6), because the devices on each first-stage node hold about 10.6 fF before any track is drawn.
+     - ``strongarm_decision`` in signoff/strongarm.toml on the extracted cell: 343.9, 258.5 and 207.6 ps at ss, tt and ff (schematic 228.7 ps at ss, the schematic with the budgeted wiring 286.0 ps). ``slicer_path`` at ss on the extracted cell, run with ``signoff sim`` in a copy of the lane configuration that gives strongarm its layout: 481.1 ps, with a printed input of 20.42 mV against the 20 mV row, because the larger input pair kicks back more through the 500 ohm source. The lane's configuration still simulates the schematic comparator (signoff/pending, layout), where slicer_path gives 374.1 ps at 19.71 mV at ss. The design notes hold the per-net table of both drawings.
+   * - R6.2
+     - The schematic comparator had its own systematic offset: the two input signs took 291 and 255 ps at ss, so any redraw moved them apart by about 25 ps per fF of imbalance.
+     - medium
+     - Each bit's p steering switch took its gate straight from the trim port while its n partner was driven by a minimum inverter. A local buffer per bit now drives the p switch. In the drawing the input tracks have equal length with the tail track between them, and the first_n spine mirrors first_p's.
+     - ``strongarm_decision`` prints both signs: 228.7 and 226.0 ps at ss on the schematic, 343.9 and 341.2 ps extracted (258.5 and 251.2 at tt, 207.6 and 196.5 at ff).
+   * - R6.8
+     - A full CI took about 94 minutes on 8 cores, and a rerun beside other work took 158 minutes and 639 CPU minutes with a peak near 22 GB. Every model block run used the whole 2,298-FET lane, the model's block runs ran ten times per CI, and the extracted comparator would double every eight-comparator deck.
+     - high
+     - Block-run decks carry only the blocks that load what they measure (front end without the strobe path, muxes and retimer; decision and ladder decks with the retimer's input rank only), the CKS-shift decks run in the model bench only, a step study keeps each step except slicer_path's (5 to 10 ps), and every ngspice run takes a slot from one pool for the machine (R7.4). With the extracted comparator in all eight positions the CI would still take about 1,000 CPU minutes, so the lane keeps the schematic comparator (signoff/pending, layout and ci_time).
+     - .ci/run prints its cost: 74.6 minutes of wall time on 8 cores, 391 CPU minutes and a peak of 13.7 GB in one run of this design, against the plan's 45 minutes and 200 CPU minutes (signoff/pending, ci_time); a `make protocol` run shared the machine for its last 30 minutes. The design notes hold the comparison of the trimmed decks with the whole-lane decks at ss, tt and ff, the step study and the bench CPU table.
+   * - R7.2
+     - Doubling the first stage halves the trim step unless the reference scales: at ss the LSB would fall from 4.4 to about 2.2 mV, the DAC would reach only about 69 mV against h1 plus 4 sigma of about 113 mV, and the centring stress would halve.
+     - high
+     - The units are 0.84/4 instead of 0.42/8 (same area, half the overdrive, so the reference no longer follows Vth and VDD), both reference legs are longer, and the precharge devices keep their size, since they set the step with the first stage's gm.
+     - ``dac_step`` on the schematic with the drawn cell's wiring budget: 5.56, 5.19 and 5.93 mV at ss, tt and ff with ai_en high, so the range at ss is 175 mV, 119 mV after the 10-code stress, against h1 of about 100 mV plus 4 sigma of about 16 mV (a Pelgrom estimate). With ai_en low the step is 4.47, 2.98 and 2.48 mV, under 4.4 mV at tt and ff; the 0.8 Gb/s mode that uses it is not built yet. The model bench prints ``dac_lsb_mv``: 5.0, 4.8 and 5.4 mV at ss, tt and ff.
+   * - R7.4
+     - Bounding runs inside each bench cannot stop eight benches of 2.4 GB decks running at once (about 19 GB), and the lane decks, the rate benches and slicer_offset alone came to about 200 CPU minutes at the extracted cost.
+     - high
+     - One pool of ngspice slots for the machine, sized from MemTotal (three quarters of it less 4 GB, in slots of 1.8 GB, eight on 24 GB), taken by every run of a command bench in chrono_slice.ngspice and by every deck bench through a holder started from its control section. A slot holds no result.
+     - ``tests/test_slots.py`` (slot counts from meminfo, a second holder waits for the first, garbled meminfo fails). .ci/run prints the peak memory in use on the machine: 13.7 GB in one run of this design, with eight slots of 1.8 GB.
+   * - R7.5
+     - Running the idle-gap case at ss only would drop the only check of the mux_sr preset, because at ss every latch already holds 1 before rst.
+     - medium
+     - The idle-gap and flushed reads run in CI at ss and tt, and at every corner from ``make protocol``.
+     - ``lane`` prints ``idle_gap_errors`` and ``preset_errors`` at ss and tt, and a plain line at ff. This run: 0 errors in 16 idle-gap bits and 0 in 24 flushed bits at ss and tt, and 0 preset errors in the one latch that held a 0 at tt. A run of the lane bench with every case at every corner on the second release's schematic comparator (design notes): 0 errors in every case at ss, tt and ff. ``make protocol`` itself has not been run.
 
 Changes to the plan
 -------------------
@@ -240,3 +270,10 @@ The third release draws one comparator and changed the plan where the drawing an
 - phase_gen's CKS and CKL drivers are twice as wide, for the drawn comparators' clock load.
 - During cal_short the input stage clamps outp 13 mV above outn, which puts about half an LSB between the slicer inputs, so the floored search ends on the code nearest the offset. The model's residual is half an LSB plus the distance of the calibration crossing from half an LSB above the live crossing.
 
+
+The fourth release resized and redrew the comparator and cut the cost of verification.
+
+- The comparator is sized on a copy of its schematic that carries the drawn cell's wiring budget and coupling pairs. Its first stage and latch are about twice the first cut (the input pair 1.5 times), and the precharge keeps its size, since it sets the trim step with the first stage's gm. The DAC units are 0.84/4, and each bit's p steering switch has a buffer of its own.
+- The steering switches of the drawn cell stand in one row under the input pair, and every device size sits in one table at the top of the script. The wiring budget of the plan is not reached (18.4 fF on each first-stage node against 12 fF).
+- The lane keeps the schematic comparator, because the extracted cell simulates three times the devices, which would take the CI to about 1,000 CPU minutes.
+- The block runs use trimmed decks, the CKS-shift decks run in the model bench only, the read-protocol cases run at ss and tt in CI and at every corner from a make target, and every ngspice run takes a slot from one pool for the machine.

@@ -25,42 +25,42 @@ The comparator is drawn (see below), but the lane and its benches still simulate
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | schematic |
-| receive_energy | at most 22 pJ/bit | | 8.1 pJ/bit | | lane_quiet | schematic |
+| receive_energy | at most 22 pJ/bit | | 9.3 pJ/bit | | lane_quiet | schematic |
 | prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | schematic |
 | aggressors | at least 7 | 7 | 7 | 7 | lane | schematic |
 | channel_loss | at least 7 dB | 7.01 dB | 7.01 dB | 7.01 dB | lane | channel model |
-| slicer_eye_height | at least 50 mV, ss, extracted | 616 mV | 589 mV | 461 mV | lane | schematic |
-| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.90 UI | 0.89 UI | 0.89 UI | lane | schematic |
-| model_agreement | at most 20 % | 2.7 % | 4.3 % | 0.2 % | lane | model against schematic |
-| timing_margin | at least 0.3 UI | 0.355 UI | 0.321 UI | **0.160 UI, not met** | model | model |
+| slicer_eye_height | at least 50 mV, ss, extracted | 565 mV | 564 mV | 477 mV | lane | schematic |
+| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.89 UI | 0.89 UI | 0.89 UI | lane | schematic |
+| model_agreement | at most 20 % | 8.5 % | 9.1 % | 0.2 % | lane | model against schematic |
+| timing_margin | at least 0.3 UI | 0.358 UI | **0.295 UI, not met** | **0.160 UI, not met** | model | model |
 | model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | model | model |
-| slicer_path_delay | at most 560 ps, ss, extracted | 420 ps | | | slicer_path | schematic |
+| slicer_path_delay | at most 560 ps, ss, extracted | 374 ps | | | slicer_path | schematic |
 | slicer_path_input | at most 20 mV | 19.7 mV | | | slicer_path | schematic |
-| slicer_offset | at most 12 mV, 16 mismatch samples | | 7.7 mV (worst of 16 samples, 2.6 to 7.7 mV) | | slicer_offset | schematic |
+| slicer_offset | at most 12 mV, 16 mismatch samples | | 4.3 mV (worst of 16 samples, 2.2 to 4.3 mV) | | slicer_offset | schematic |
 | write_pulldown, write_pullup | 36 to 44 ohm | | 39.9 ohm, 39.9 ohm | | write_driver | schematic |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 480, 0 | | logic | RTL in Icarus |
 
-The slicer rows are met on the schematic, and they will be judged on the extracted slicer once the drawn comparator goes into the lane (see below). The one row that is not met, timing_margin at ff, stands in signoff/pending with its attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
+The slicer rows are met on the schematic, and they will be judged on the extracted slicer once the drawn comparator goes into the lane (see below). timing_margin is not met at tt and ff and stands in signoff/pending with its attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub, and at every corner the CKS shift from aggressor SSN takes 0.16 to 0.24 UI. At tt the margin fell from 0.321 UI in the third release to 0.295 UI with the resized comparator, whose trim step and trained codes moved. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
 
 The same runs print figures that no row judges:
 
 | Figure | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|
-| CKS instant against the slicer-input eye centre | -0.14 UI | -0.18 UI | -0.11 UI | lane | schematic |
-| CKS spread under the aggressors, peak to peak | 121 ps | 107 ps | 108 ps | lane | schematic |
-| CKS shift from SSN at the trained code | 63 ps | 93 ps | 78 ps | model | model |
-| SSN peak at the slicer input, ring Q | 60 mV, 0.76 | 67 mV, 0.98 | 76 mV, 1.14 | model | model |
-| die supply noise, peak to peak | 235 mV | 230 mV | 248 mV | lane | schematic |
+| CKS instant against the slicer-input eye centre | -0.13 UI | -0.15 UI | -0.10 UI | lane | schematic |
+| CKS spread under the aggressors, peak to peak | 113 ps | 108 ps | 105 ps | lane | schematic |
+| CKS shift from SSN at the trained code | 65 ps | 88 ps | 77 ps | model | model |
+| SSN peak at the slicer input, ring Q | 58 mV, 0.77 | 65 mV, 0.98 | 75 mV, 1.14 | model | model |
+| die supply noise, peak to peak | 233 mV | 230 mV | 248 mV | lane | schematic |
 | DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | schematic |
-| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | 16, 0 | lane | schematic |
-| flushed read, bits compared and errors | 24, 0 | 24, 0 | 24, 0 | lane | schematic |
-| trained strobe delay, Vref and h1 codes | 26, 28, 14 | 25, 32, 15 | 12, 34, 15 | model | RTL on the model |
-| trim DAC step | 4.4 mV | 5.2 mV | 6.5 mV | model | schematic |
-| h1 at the slicer input | 99 mV | 100 mV | 93 mV | model | model |
-| slicer-input eye, neighbours quiet | | 624 mV, 0.90 UI | | lane_quiet | schematic |
-| CKL against CKS at the comparator | 14 ps | | | slicer_path | schematic |
+| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | not run in CI (`make protocol`) | lane | schematic |
+| flushed read, bits compared and errors | 24, 0 | 24, 0 | not run in CI (`make protocol`) | lane | schematic |
+| trained strobe delay, Vref and h1 codes | 26, 30, 15 | 26, 32, 15 | 12, 33, 15 | model | RTL on the model |
+| trim DAC step | 5.0 mV | 4.8 mV | 5.4 mV | model | schematic |
+| h1 at the slicer input | 101 mV | 101 mV | 94 mV | model | model |
+| slicer-input eye, neighbours quiet | | 608 mV, 0.90 UI | | lane_quiet | schematic |
+| CKL against CKS at the comparator | 6.4 ps | | | slicer_path | schematic |
 
-The trained CKS instant sits 0.11 to 0.18 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
+The trained CKS instant sits 0.10 to 0.16 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
 
 ![Slicer-input eye, quiet lane at tt](doc/eye_quiet_tt.png)
 
@@ -78,18 +78,21 @@ Rows that are not met yet stand in signoff/pending with their reasons and figure
 
 ## Drawn comparator
 
-One strongarm with its trim DAC and active-inductor load is drawn by `layout/strongarm.tcl` from the PDK's device generators in Magic (`make layout` writes build/layout/strongarm.gds, and `make layout-plot` draws the picture below). It is judged alone in signoff/strongarm.toml: Magic's full rules and the PDK's KLayout deck, LVS against circuits/strongarm.sp, extraction of its wiring capacitance, and the decision-time bench strongarm_decision on the extracted netlist. That bench clocks the comparator through phase_gen, loads it with one mux_sr input and its 5 fF route, and drives 19.8 mV through 500 ohm at the input stage's common mode, with trim codes 31 and 32 on the two comparators. The extracted figures below come from a full `signoff run signoff/strongarm.toml` of this design, and the schematic ones from `signoff sim signoff/strongarm.toml strongarm_decision --schematic` on the same bench.
+One strongarm with its trim DAC and active-inductor load is drawn by `layout/strongarm.tcl` from the PDK's device generators in Magic (`make layout` writes build/layout/strongarm.gds, and `make layout-plot` draws the picture below). It is judged alone in signoff/strongarm.toml: Magic's full rules and the PDK's KLayout deck, LVS against circuits/strongarm.sp, extraction of its wiring capacitance, and the decision-time bench strongarm_decision on the extracted netlist. That bench clocks the comparator through phase_gen, loads it with one mux_sr input and its 5 fF route, and drives 19.8 mV through 500 ohm at the input stage's common mode, with trim codes 31 and 32 on the two comparators. The comparator was sized on a copy of its schematic that carried the drawn cell's wiring budget as explicit capacitors, and every device size of the drawing sits in one table at the top of the script. The extracted figures below come from a full `signoff run signoff/strongarm.toml` of this design, and the schematic ones from `signoff sim` of the same bench without the layout.
 
 | Figure | ss | tt | ff | Source |
 |---|---|---|---|---|
-| strongarm_decision (limit 560 ps) | 474.5 ps | 353.4 ps | 288.1 ps | extracted layout |
-| the same bench on the schematic | 291 ps | 216 ps | 172 ps | schematic |
-| strongarm_decision_input (limit 20 mV) | 19.99 mV | 19.87 mV | 19.80 mV | extracted layout |
-| area | 34.8 x 117.6 um, 4,091 um2 | | | layout |
-| wiring capacitance | 533 fF | | | extracted layout |
-| DRC (Magic and KLayout), LVS | 0 errors, 72 devices and 15 ports match | | | layout |
+| strongarm_decision (limit 560 ps, plan 350 ps at ss) | 343.9 ps | 258.5 ps | 207.6 ps | extracted layout |
+| the same bench on the schematic | 228.7 ps | 172.5 ps | 138.0 ps | schematic |
+| strongarm_decision_input (limit 20 mV) | 19.79 mV | 19.80 mV | 19.80 mV | extracted layout |
+| comparator, mux and S-R path, slicer_path (limit 560 ps, plan 500 ps) | 481.1 ps at 20.42 mV | | | extracted layout, not in CI |
+| area | 47.7 x 139.6 um, 6,667 um2 | | | layout |
+| wiring capacitance | 543 fF | | | extracted layout |
+| DRC (Magic and KLayout), LVS | 0 errors, 99 devices and 15 ports match | | | layout |
 
-Extraction costs the comparator about 185 ps at ss, nearly all of it in wiring on the first-stage, output and latch nodes (22 to 23 fF on each first-stage node and 8 to 12 fF on each output and latch node; doc/design_notes.rst lists every net and each drawing). The comparator, mux and S-R path measured 689 ps at ss in slicer_path on an earlier drawing whose comparator alone took 550 ps, so this one should need about 615 ps, still over the 560 ps row. The extracted comparator is therefore not yet put into the eight positions of the lane, and the slicer rows stay judged on the schematic (signoff/pending). An extracted lane deck also runs about twice as long as the schematic one, and the slicer_path run took 2.4 GB of memory against 1.4 GB on the schematic.
+The slicer_path figure comes from `signoff sim` of that bench at ss in a copy of the lane's configuration that gives strongarm its layout. The path meets the 560 ps row, but the bench printed an input of 20.42 mV against the row's 20 mV, because the larger input pair kicks back more through the 500 ohm source. The first-stage nodes still carry 18.4 fF of wiring each against the plan's 12 fF, and the outputs 10.4 fF against 6 fF (doc/design_notes.rst lists every net of each drawing).
+
+The extracted comparator is not yet put into the eight positions of the lane, so the slicer rows, slicer_offset and receive_energy stay judged on the schematic (signoff/pending, layout). Magic extracts every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 on the schematic, 197 of them in the trim DAC and its bias. With it in all eight positions the model bench took about 42 CPU minutes a corner at ss against 16 to 24 on the schematic, and one slicer_offset sample about 21 against about 8, so the whole CI would come to about 1,000 CPU minutes, beyond its 120-minute limit on 8 cores.
 
 ![Drawn comparator](doc/strongarm_layout.png)
 
