@@ -157,6 +157,8 @@ tt      0 in 16             0 in 1             0 in 24          14              
 ff      0 in 16             0 in 1             0 in 24          14                12, 33
 ======  ==================  =================  ===============  ================  =====================
 
+`make protocol` on the present design (resized comparator, schematic) gave the same: 0 errors in 16 idle-gap bits, 0 in 24 flushed bits and 0 preset errors at ss, tt and ff (one latch tested at tt and ff, none at ss), 14 CKS edges during the flushes, and delay and Vref codes 26 and 30 at ss, 26 and 32 at tt and 12 and 33 at ff.
+
 Bench CPU time
 ~~~~~~~~~~~~~~
 

@@ -246,7 +246,7 @@ The plan was reviewed before any design work by readers who had no part in it an
      - Running the idle-gap case at ss only would drop the only check of the mux_sr preset, because at ss every latch already holds 1 before rst.
      - medium
      - The idle-gap and flushed reads run in CI at ss and tt, and at every corner from ``make protocol``.
-     - ``lane`` prints ``idle_gap_errors`` and ``preset_errors`` at ss and tt, and a plain line at ff. This run: 0 errors in 16 idle-gap bits and 0 in 24 flushed bits at ss and tt, and 0 preset errors in the one latch that held a 0 at tt. A run of the lane bench with every case at every corner on the second release's schematic comparator (design notes): 0 errors in every case at ss, tt and ff. ``make protocol`` itself has not been run.
+     - ``lane`` prints ``idle_gap_errors`` and ``preset_errors`` at ss and tt, and a plain line at ff. This run: 0 errors in 16 idle-gap bits and 0 in 24 flushed bits at ss and tt, and 0 preset errors in the one latch that held a 0 at tt. ``make protocol`` on this design, every case at every corner: 0 errors in 16 idle-gap bits, 0 in 24 flushed bits and 0 preset errors at ss, tt and ff (design notes).
 
 Changes to the plan
 -------------------

@@ -52,8 +52,8 @@ The same runs print figures that no row judges:
 | SSN peak at the slicer input, ring Q | 58 mV, 0.77 | 65 mV, 0.98 | 75 mV, 1.14 | model | model |
 | die supply noise, peak to peak | 233 mV | 230 mV | 248 mV | lane | schematic |
 | DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | schematic |
-| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | not run in CI (`make protocol`) | lane | schematic |
-| flushed read, bits compared and errors | 24, 0 | 24, 0 | not run in CI (`make protocol`) | lane | schematic |
+| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | 16, 0 (`make protocol`, not in CI) | lane | schematic |
+| flushed read, bits compared and errors | 24, 0 | 24, 0 | 24, 0 (`make protocol`, not in CI) | lane | schematic |
 | trained strobe delay, Vref and h1 codes | 26, 30, 15 | 26, 32, 15 | 12, 33, 15 | model | RTL on the model |
 | trim DAC step | 5.0 mV | 4.8 mV | 5.4 mV | model | schematic |
 | h1 at the slicer input | 101 mV | 101 mV | 94 mV | model | model |
