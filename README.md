@@ -104,6 +104,7 @@ One bench at a time, printing its figures:
 
     make lane-quiet      # quiet lane, tt
     make lane            # aggressor lane, ss, tt and ff
+    make protocol        # aggressor lane with the idle-gap and flushed reads at every corner
     make model           # link model, ss, tt and ff
     make logic           # RTL bench in Icarus
     make slicer-offset   # 16 mismatch samples, tt
