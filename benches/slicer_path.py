@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from chrono_slice import lane, ngspice, prbs, slicer, waveform  # noqa: E402
 
 UI = 625e-12
-INPUT = 19.5e-3          # differential input at the comparator pins, under 20 mV with kickback
+INPUT = 19.0e-3          # differential input at the comparator pins, under 20 mV with the drawn cell's kickback
 COMMON_MODE = 1.2        # input stage output common mode
 SOURCE_OHM = 500.0       # input stage output resistance
 WARM_UP = 8              # strobe edges before the data pattern

@@ -94,7 +94,8 @@ Cost of verification
 - Symptom: with the sequencer's clocks made inside Icarus (Verilog delays or a d_source), the runs printed 67 to 413 "time reversal" errors of the Icarus shim. Cause: the co-simulation advances Icarus to the scheduled event time during a step that the analog solver then rejects. Fix: the clocks stay analog sources read through the adc_bridge.
 - Symptom: halving the slicer_offset step moved one residual by 0.62 mV. Cause: a trial that lands within about 0.1 mV of the threshold is decided by numerical noise, and one flipped decision moves the result by four level steps. Fix: the step stays at 20 ps, because a step study of this deck cannot resolve less than one step of its own search.
 - Symptom: on one mismatch sample with the first drawing's extracted comparator, slicer_offset read 28.6 mV with 52 mV of hysteresis with ai_en low, against 3.5 mV on the schematic. Cause: not found; the run used the first-cut sizes before the redraw. Fix: none yet. The lane's configuration still simulates the schematic comparator, so slicer_offset has not run on the present drawing.
-- Symptom: an extracted slicer_offset sample took about 21 CPU minutes against about 8 on the schematic. Cause: Magic writes every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 instances on the schematic, and the trim DAC with its bias holds 197 of them (63 units, 63 cascodes, 34 steering switches, 24 trim inverters and buffers, and the bias). Fix: none yet (signoff/pending, layout). One cascode and one pair of steering switches a bit, whose ratio does not matter, would take about 80 devices off, and units drawn in groups of four above bit 1 about 45 more.
+- Symptom: an extracted slicer_offset sample took about 21 CPU minutes against about 8 on the schematic. Cause: Magic writes every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 instances on the schematic, and the trim DAC with its bias holds 197 of them (63 units, 63 cascodes, 34 steering switches, 24 trim inverters and buffers, and the bias). Fix: `make pex` writes Magic's netlist again with every group of fingers that share gate, source, drain, bulk, width and length as one device of m copies with their mean junction areas (layout/merge_fingers.py), and the lane's configuration simulates that netlist. The 292 transistors become 80, slicer_path at ss took 6.9 CPU minutes against 6.3 on the schematic, and the merged netlist decided within 0.2 ps of Magic's own (481.3 against 481.1 ps). Written as one wide device with nf fingers instead, the same cell decided 7 ps faster (474.1 ps), so the m form stays.
+- Symptom: with the merged netlist the 16 slicer_offset samples at tt spread comparator a's calibrated code from 23 to 40 and its ai_en-high residual from -16.6 to 14.1 mV. Cause: the kit's mismatch scales with 1/sqrt(l*w*mult), and ngspice's m multiplies the device but leaves mult at 1, so a merged device drew the mismatch of one finger. Fix: merge_fingers.py sets mult to the count as well, after which every ai_en-high residual lay within 5.1 mV.
 - Symptom: a front-end deck without the DQS pads gave an SSN peak 1.09 mV higher at ss and aggressor responses up to 1.8 mV off near the edge. Cause: the idle DQS terminations and traces carry part of the aggressor current from vddq_die to the board. Fix: the front-end decks keep the DQS pads, terminations and traces, which brings the difference down to 0.06 mV.
 - Symptom: a clock deck without the retimer's later ranks flipped one vote at code 32 at ff, which moved the crossing from 32.0 to 31.5 (3.2 mV of offset and residual). Cause: a comparator at its threshold decides on microvolts of vss_die, and the retimer's switching is part of that. Fix: the clock deck stays the whole lane, since the trim saved only about 18 %.
 - Symptom: at twice the maximum step the block decks saved almost no CPU time, and their figures moved 5 to 30 times past the study's tolerances. Cause: the step control, not the step limit, sets most of their time points. Fix: every step stays, except slicer_path's.
