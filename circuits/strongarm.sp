@@ -4,16 +4,19 @@
 Xinp first_n inp input_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; 1.5 um2 per side, with the doubled tail it meets the decision budget at less input load than twice the first cut
 Xinn first_p inn input_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32 ; matches Xinp
 Xinput_tail input_tail cks vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; about twice the first cut's current, against the drawn first-stage wiring
-Xprecharge_p first_p cks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores vdd within the 1.9 ns cks low time
-Xprecharge_n first_n cks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches Xprecharge_p
+Xprecharge_p first_p cks vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; settles the drawn node against the trim current before cks rises, at ss too
+Xprecharge_n first_n cks vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches Xprecharge_p
 
 * ACTIVE INDUCTOR
 * The loads need no clock gate of their own. While cks is low the precharge holds both nodes at vdd, so the loads carry no current.
+* With ai_en low the park device holds the shared source at vss, where both inductors are off. Left floating, the
+* source sat between 0.5 and 0.76 V at a level that followed the previous decision.
 Xinductor_p first_p inductor_gate_p inductor_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; scaled with the tail current
 Xinductor_n first_n inductor_gate_n inductor_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; matches Xinductor_p
 Xinductor_r_p inductor_gate_p first_p vss sky130_fd_pr__res_high_po w=0.35 l=2 ; half the resistance against twice the gate keeps the zero where it was
 Xinductor_r_n inductor_gate_n first_n vss sky130_fd_pr__res_high_po w=0.35 l=2 ; matches Xinductor_r_p
 Xinductor_switch inductor_source ai_off vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; under 50 mV drop at the full tail current
+Xinductor_park inductor_source ai_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static control, minimum size
 Xai_off_p ai_off ai_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static control, minimum size
 Xai_off_n ai_off ai_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static control, minimum size
 

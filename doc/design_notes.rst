@@ -36,11 +36,14 @@ Comparator
 - Symptom: slicer_offset read 13.2 mV on 16 mismatch samples at tt, nearly every residual was negative, and the worst sat at code 31 with ai_en low (-12.3 mV). Cause: the binary search floors, so it leaves up to one whole step, and under mismatch the step at the mid-code carry is 1.2 to 2.4 LSB. The calibration common mode was not the cause, because at fixed codes the threshold under cal_short matched the live one within 1 mV. Fix: under cal_short outp is clamped 13 mV above outn through a 12.4 ohm metal1 resistor in the replica branch, and the floating loads divide this to 2.8 mV between the slicer inputs (0.53 LSB at tt, 0.74 at ss, 0.35 at ff), so the search ends on the code nearest the offset. The replica loads went from 3.58 to 3.55 um to keep the live common mode. slicer_offset then read 2.6 to 7.7 mV on 16 samples (schematic), and the model's residual became half an LSB plus the distance of the calibration crossing from half an LSB above the live one.
 
 - Symptom: the two input signs took 291 and 255 ps at ss on the schematic, and at code 32 one sign reached release with 28 mV of first-stage difference and the other with 66 mV. Cause: each bit's p steering switch took its gate straight from the trim port, while its n partner was driven by the minimum trimb inverter, so the two sides saw a different gate drive and the offset followed which side had the port-driven gates. Fix: a second local inverter per bit (trimt) drives the p switch. The signs now differ by 2.7 ps at ss on the schematic, for 12 more devices.
-- Symptom: with the first stage and the precharge devices both doubled, the trim step fell to 2.4 mV at ss. Cause: the step is set mostly by the reset-level difference that the unit current leaves across the precharge devices, against the first stage's gm. Fix: the precharge stays at 0.84 um.
+- Symptom: with the first stage and the precharge devices both doubled, the trim step fell to 2.4 mV at ss. Cause: the step is set mostly by the reset-level difference that the unit current leaves across the precharge devices, against the first stage's gm. Fix: the precharge stayed at 0.84 um, until the drawn wiring made it too slow with ai_en low (below).
 - Symptom: with the unit current doubled, the step ran from 4.6 mV at ss to 8.2 mV at ff. Cause: the 0.42/8 units ran at about 0.45 V of overdrive, so the diode stack took all but 70 to 110 mV of the supply and the reference followed Vth and VDD (0.96 uA a unit at ss, 2.12 uA at ff). Fix: 0.84/4 units of the same area and longer reference resistors. The step is 5.56, 5.19 and 5.93 mV at ss, tt and ff with ai_en high (dac_step on the schematic with the drawn cell's wiring budget).
 - Symptom: with ai_en low the step was 13.6 mV at ss, and the step deck could not place code 42 on its ramp. Cause: without the active-inductor load the step grows steeply with the unit current. Fix: the ai_en-low leg went to 33 um and the fast leg to 12.5 um, which gives 4.47 mV at ss. At tt and ff it is 2.98 and 2.48 mV, because one resistor length cannot hold all three corners. The 0.8 Gb/s mode, which runs with ai_en low, is not built yet and must check its range against its own h1.
 - Symptom: with the resized comparators CKL rose 24 ps after CKS at the comparator, and 46 ps once only the CKL driver was widened. Cause: the larger CKL load, and then the AOI gate driving the wider driver. Fix: the CKL driver is 24/12 um and the AOI pull-downs 3.5 um. cks_to_ckl_ps is 6.4 ps at ss on the schematic.
 - Symptom: slicer_path on the schematic with the first drawing's wiring printed 20.1 mV for its 19.5 mV drive. Cause: that drawing coupled input_tail to inp by 2.57 fF and to inn by 1.16 fF, and the CKS edge swings input_tail by about 1 V, which adds about 0.3 mV to the input difference at every edge. Fix: the present drawing mirrors the input tracks about the tail track.
+- Symptom: in slicer_path on the drawn comparator at ss, the 19.5 mV drive printed 20.42 mV at the comparator pins. Cause: the drawn cell's kickback through the 500 ohm source is larger than the schematic's. Fix: the bench drives 19.0 mV, which printed 19.92 mV.
+- Symptom: with ai_en low, slicer_offset on the drawn comparator at tt without mismatch read 22.6 mV with 27.4 mV of hysteresis (schematic 2.95 and 0.38 mV), and up to 48 mV over the 16 samples. Cause: the 0.84 um precharge devices could not restore first_p and first_n against the trim current that flows through every reset and about 18 fF of drawn wiring on each node, so the nodes were still rising 0.3 to 0.4 V/ns when cks rose, at a level that followed the previous decision (19 mV at tt, 31 mV at ss on a schematic copy carrying every extracted wire capacitance, which reproduced the drawn cell). Fix: the precharge is 1.68 um, which leaves under 0.4 mV of that dependence at ss. On the drawn cell at tt the hysteresis is 1.0 mV and the offset 2.0 mV without mismatch. The trim step fell by about a fifth (1.85 mV with ai_en low) and the decision at ss grew from 343.9 to 354.4 ps.
+- Symptom: with ai_en low, the active inductors' shared source floated between 0.5 and 0.76 V at a level that followed the previous decision by about 5 mV. Cause: both inductor pfets are diode connected onto it, and nothing drives it while the switch is off. Fix: a minimum nfet on ai_off parks it at vss, where both inductors are off. It did not move the hysteresis above, which came from the precharge.
 
 Retimer
 -------

@@ -8,10 +8,11 @@ set sizes {
     Xinp              nfet_01v8           6      0.25   6   1
     Xinn              nfet_01v8           6      0.25   6   1
     Xinput_tail       nfet_01v8           4      0.15   4   1
-    Xprecharge        pfet_01v8           0.84   0.15   1   1
+    Xprecharge        pfet_01v8           1.68   0.15   1   1
     Xinductor         pfet_01v8_lvt       4      0.35   4   1
     Xinductor_r       res_high_po_0p35    0.35   2      1   1
     Xinductor_switch  pfet_01v8           16     0.15   8   1
+    Xinductor_park    nfet_01v8           0.42   0.15   1   1
     Xai_off_p         pfet_01v8           0.42   0.15   1   1
     Xai_off_n         nfet_01v8           0.42   0.15   1   1
     Xrelease_up       pfet_01v8_lvt       8      0.35   4   1
@@ -726,6 +727,27 @@ foreach name {Xinductor_r_n Xinductor_r_p} nets {{inductor_gate_n first_n} {firs
     foreach term {a b} net $nets {
         lappend stubs(PF,$net) [drop $name $term $net [level PF $net]]
     }
+}
+
+# INDUCTOR PARK
+# An nfet cannot share the switch's well, so the park device stands in the resistor row under it. Its source lands
+# on the tail's riser to the tap and its drain on the line of the n inductor's source, which it continues down.
+lassign [dims Xinductor_park] gen wf l nf
+set half_pitch [expr {[pitch $l $nf] / 2.0}]
+set x [expr {[lindex $access(Xinput_tail,s) 0] + 0.7}]
+set reach [list [expr {[lindex $access(Xinductor_n,s) 0] - $x - $half_pitch}] [expr {0.7 - $half_pitch}]]
+set park_nets {inductor_source ai_off vss}
+set park_targets [list [level PF inductor_source] [level PF ai_off] $rail(PF_below)]
+set plan {}
+foreach {term point} [terminals $gen $wf $l $nf $x $resistor_y 1 $reach] {
+    set index [lsearch {d g s} $term]
+    lappend plan [list [lindex $park_nets $index] {*}$point [lindex $park_targets $index]]
+}
+if {![fits [list $plan]]} { error "no room for the inductor park device" }
+mosfet Xinductor_park $gen $wf $l $nf $x $resistor_y 1 $reach
+foreach term {d g s} net $park_nets target $park_targets {
+    set at [drop Xinductor_park $term $net $target]
+    if {$net ne "vss"} { lappend stubs(PF,$net) $at }
 }
 
 # STEERING SWITCHES
