@@ -180,13 +180,13 @@ The plan was reviewed before any design work by readers who had no part in it an
    * - R5.1
      - The extracted comparator alone takes 474.5 ps at ss against 291 ps on the schematic, so with the mux and latch the path needs about 615 ps against 560 ps. Extraction may cost only about 70 ps, which leaves about 7 fF on each first-stage node and about 3 fF on each output, latch and release node.
      - high
-     - Open. Draw the input pair, loads, release inverters and latch in adjacent central rows with local straps, keep the DAC and supply straps outside, or fold the column.
-     - ``strongarm_decision`` in signoff/strongarm.toml, on the extracted cell: 474.5, 353.4 and 288.1 ps at ss, tt and ff. ``slicer_path`` on the extracted cell measured 689 ps at ss on an earlier drawing and is not in CI yet (signoff/pending, layout).
+     - Fixed. The comparator was resized on a schematic carrying the drawn wiring and redrawn with the steering switches in one row under the input pair; its precharge is now 1.68 um, so the first stage settles with ai_en low under the drawn wiring.
+     - ``strongarm_decision`` in signoff/strongarm.toml on the extracted cell: 354.4, 265.3 and 210.4 ps at ss, tt and ff. ``slicer_path`` on the extracted comparator in the lane's configuration, full CI of this design: 497.4 ps at 19.87 mV at ss.
    * - R5.2
      - The lane keeps the schematic comparator, so the lane, the model and the energy figure never see the drawn cell's decision time, its clock load or about 0.8 pJ/bit of wiring energy.
      - high
-     - Open. The layout key goes into the lane's configuration once the path fits and the CI time allows an extracted lane.
-     - signoff/pending (layout). No lane has run on the extracted cell.
+     - Fixed. The lane's configuration simulates the extracted comparator in all eight positions, with its parallel fingers merged into m copies (``make pex``), so the extracted lane costs about what the schematic lane did.
+     - Full CI of this design: lane 0 errors at ss, tt and ff, slicer eye 552, 568 and 470 mV, lane_quiet 9.7 pJ/bit, slicer_offset 1.8 to 7.4 mV over 16 samples, all on the extracted comparator. The model bench at ff timed out in that run (signoff/pending, ci_time).
    * - R5.3
      - The model requires comparator, mux and latch to settle within 1 UI. With the extracted ss figures a 20 mV input misses this, and the smallest input that settles would be well above the eye's h1, so the ss eye would close in the model. The loop itself does not need this rule, because the next phase's select settles long before its own comparator decides. The deadlines that can fail are the CKS falling edge and the retimer's capture.
      - high

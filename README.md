@@ -20,47 +20,47 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-The comparator is drawn (see below), but the lane and its benches still simulate the schematic comparator, so every transistor figure in this table comes from the schematic. Model figures come from the NumPy link model, built at each corner from that corner's own schematic block runs (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate.
+The lane and its benches simulate the drawn comparator (see below) in all eight positions, extracted by Magic with its parallel fingers merged (`make pex`), and every other block on its schematic. Model figures come from the NumPy link model, built at each corner from that corner's own block runs on the same netlists (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate. In that run the model bench at ff ran past its 60-minute time-out, because the run shared the machine with other simulations that held ngspice slots, so its ff figures are missing; the bench took about 21 minutes at ff in the previous release's run, and its time-out is now 90 minutes, which has not been run in a full CI.
 
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | schematic |
-| receive_energy | at most 22 pJ/bit | | 9.3 pJ/bit | | lane_quiet | schematic |
-| prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | schematic |
-| aggressors | at least 7 | 7 | 7 | 7 | lane | schematic |
+| prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | drawn comparator extracted, other blocks schematic |
+| receive_energy | at most 22 pJ/bit | | 9.7 pJ/bit | | lane_quiet | drawn comparator extracted, other blocks schematic |
+| prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | drawn comparator extracted, other blocks schematic |
+| aggressors | at least 7 | 7 | 7 | 7 | lane | drawn comparator extracted, other blocks schematic |
 | channel_loss | at least 7 dB | 7.01 dB | 7.01 dB | 7.01 dB | lane | channel model |
-| slicer_eye_height | at least 50 mV, ss, extracted | 565 mV | 564 mV | 477 mV | lane | schematic |
-| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.89 UI | 0.89 UI | 0.89 UI | lane | schematic |
-| model_agreement | at most 20 % | 8.5 % | 9.1 % | 0.2 % | lane | model against schematic |
-| timing_margin | at least 0.3 UI | 0.358 UI | **0.295 UI, not met** | **0.160 UI, not met** | model | model |
-| model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | model | model |
-| slicer_path_delay | at most 560 ps, ss, extracted | 374 ps | | | slicer_path | schematic |
-| slicer_path_input | at most 20 mV | 19.7 mV | | | slicer_path | schematic |
-| slicer_offset | at most 12 mV, 16 mismatch samples | | 4.3 mV (worst of 16 samples, 2.2 to 4.3 mV) | | slicer_offset | schematic |
+| slicer_eye_height | at least 50 mV, ss, extracted | 552 mV | 568 mV | 470 mV | lane | drawn comparator extracted, other blocks schematic |
+| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.86 UI | 0.88 UI | 0.88 UI | lane | drawn comparator extracted, other blocks schematic |
+| model_agreement | at most 20 % | 7.9 % | 4.8 % | 3.5 % | lane | model against the lane |
+| timing_margin | at least 0.3 UI | **0.273 UI, not met** | **0.190 UI, not met** | not measured (time-out) | model | model |
+| model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | not measured (time-out) | model | model |
+| slicer_path_delay | at most 560 ps, ss, extracted | 497 ps | | | slicer_path | drawn comparator extracted, other blocks schematic |
+| slicer_path_input | at most 20 mV | 19.87 mV | | | slicer_path | drawn comparator extracted, other blocks schematic |
+| slicer_offset | at most 12 mV, 16 mismatch samples | | 7.4 mV (worst of 16 samples, 1.8 to 7.4 mV) | | slicer_offset | drawn comparator extracted, input stage and mux schematic |
 | write_pulldown, write_pullup | 36 to 44 ohm | | 39.9 ohm, 39.9 ohm | | write_driver | schematic |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 480, 0 | | logic | RTL in Icarus |
 
-The slicer rows are met on the schematic, and they will be judged on the extracted slicer once the drawn comparator goes into the lane (see below). timing_margin is not met at tt and ff and stands in signoff/pending with its attempts. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub, and at every corner the CKS shift from aggressor SSN takes 0.16 to 0.24 UI. At tt the margin fell from 0.321 UI in the third release to 0.295 UI with the resized comparator, whose trim step and trained codes moved. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
+The slicer rows are met on the drawn comparator. timing_margin is not met at any corner and stands in signoff/pending with its attempts. With the drawn comparator the trim step fell to about 3 mV (the wider precharge that settles the first stage with ai_en low), so read centring's stress of 10 codes moves the thresholds by about 30 mV instead of 50 mV, the trained delay codes moved, and the margin fell from 0.358 to 0.273 UI at ss and from 0.295 to 0.190 UI at tt. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub, and at every corner the CKS shift from aggressor SSN takes 0.15 to 0.2 UI. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
 
 The same runs print figures that no row judges:
 
 | Figure | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|
-| CKS instant against the slicer-input eye centre | -0.13 UI | -0.15 UI | -0.10 UI | lane | schematic |
-| CKS spread under the aggressors, peak to peak | 113 ps | 108 ps | 105 ps | lane | schematic |
-| CKS shift from SSN at the trained code | 65 ps | 88 ps | 77 ps | model | model |
-| SSN peak at the slicer input, ring Q | 58 mV, 0.77 | 65 mV, 0.98 | 75 mV, 1.14 | model | model |
-| die supply noise, peak to peak | 233 mV | 230 mV | 248 mV | lane | schematic |
-| DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | schematic |
-| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | 16, 0 (`make protocol`, not in CI) | lane | schematic |
-| flushed read, bits compared and errors | 24, 0 | 24, 0 | 24, 0 (`make protocol`, not in CI) | lane | schematic |
-| trained strobe delay, Vref and h1 codes | 26, 30, 15 | 26, 32, 15 | 12, 33, 15 | model | RTL on the model |
-| trim DAC step | 5.0 mV | 4.8 mV | 5.4 mV | model | schematic |
-| h1 at the slicer input | 101 mV | 101 mV | 94 mV | model | model |
-| slicer-input eye, neighbours quiet | | 608 mV, 0.90 UI | | lane_quiet | schematic |
-| CKL against CKS at the comparator | 6.4 ps | | | slicer_path | schematic |
+| CKS instant against the slicer-input eye centre | 0.00 UI | -0.00 UI | -0.11 UI | lane | drawn comparator extracted, other blocks schematic |
+| CKS spread under the aggressors, peak to peak | 122 ps | 131 ps | 104 ps | lane | drawn comparator extracted, other blocks schematic |
+| CKS shift from SSN at the trained code | 60 ps | 82 ps | not measured (time-out) | model | model |
+| SSN peak at the slicer input, ring Q | 51 mV, 0.79 | 60 mV, 1.00 | not measured (time-out) | model | model |
+| die supply noise, peak to peak | 237 mV | 234 mV | 248 mV | lane | drawn comparator extracted, other blocks schematic |
+| DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | drawn comparator extracted, other blocks schematic |
+| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
+| flushed read, bits compared and errors | 24, 0 | 24, 0 | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
+| trained strobe delay, Vref and h1 codes | 28, 30, 14 | 29, 31, 14 | not measured (time-out) | model | RTL on the model |
+| trim DAC step | 3.0 mV | 3.0 mV | not measured (time-out) | model | drawn comparator extracted |
+| h1 at the slicer input | 109 mV | 108 mV | not measured (time-out) | model | model |
+| slicer-input eye, neighbours quiet | | 582 mV, 0.88 UI | | lane_quiet | drawn comparator extracted, other blocks schematic |
+| CKL against CKS at the comparator | 3.2 ps | | | slicer_path | drawn comparator extracted, other blocks schematic |
 
-The trained CKS instant sits 0.10 to 0.16 UI ahead of the transistor eye's centre, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 50 mV each way, and this eye closes slowly on its trailing side.
+At ss and tt the trained CKS instant now sits at the transistor eye's centre (within 0.01 UI), and at ff 0.11 UI ahead of it, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 10 trim codes each way (about 30 mV with the present trim step), and at ff the delay range starts inside the eye's leading edge.
 
 ![Slicer-input eye, quiet lane at tt](doc/eye_quiet_tt.png)
 
@@ -74,7 +74,7 @@ The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error
 
 The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. Those figures were written by the model bench at tt before this release's changes to the comparator and the input stage (`make figures` remakes them; signoff/pending says why they have not been remade yet). The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
 
-Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the drawn comparator in the lane, the low-rate mode and the documents of the last release).
+Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the low-rate mode and the documents of the last release).
 
 ## Drawn comparator
 
@@ -82,17 +82,17 @@ One strongarm with its trim DAC and active-inductor load is drawn by `layout/str
 
 | Figure | ss | tt | ff | Source |
 |---|---|---|---|---|
-| strongarm_decision (limit 560 ps, plan 350 ps at ss) | 343.9 ps | 258.5 ps | 207.6 ps | extracted layout |
-| the same bench on the schematic | 228.7 ps | 172.5 ps | 138.0 ps | schematic |
-| strongarm_decision_input (limit 20 mV) | 19.79 mV | 19.80 mV | 19.80 mV | extracted layout |
-| comparator, mux and S-R path, slicer_path (limit 560 ps, plan 500 ps) | 481.1 ps at 20.42 mV | | | extracted layout, not in CI |
+| strongarm_decision (limit 560 ps, plan 350 ps at ss) | 354.4 ps | 265.3 ps | 210.4 ps | extracted layout |
+| the same bench on the schematic (previous precharge) | 228.7 ps | 172.5 ps | 138.0 ps | schematic |
+| strongarm_decision_input (limit 20 mV) | 19.83 mV | 19.81 mV | 19.80 mV | extracted layout |
+| comparator, mux and S-R path, slicer_path (limit 560 ps, plan 500 ps) | 497.4 ps at 19.87 mV | | | extracted comparator in the lane's configuration |
 | area | 47.7 x 139.6 um, 6,667 um2 | | | layout |
-| wiring capacitance | 543 fF | | | extracted layout |
-| DRC (Magic and KLayout), LVS | 0 errors, 99 devices and 15 ports match | | | layout |
+| wiring capacitance | 545 fF | | | extracted layout |
+| DRC (Magic and KLayout), LVS | 0 errors, 100 devices and 15 ports match | | | layout |
 
-The slicer_path figure comes from `signoff sim` of that bench at ss in a copy of the lane's configuration that gives strongarm its layout. The path meets the 560 ps row, but the bench printed an input of 20.42 mV against the row's 20 mV, because the larger input pair kicks back more through the 500 ohm source. The first-stage nodes still carry 18.4 fF of wiring each against the plan's 12 fF, and the outputs 10.4 fF against 6 fF (doc/design_notes.rst lists every net of each drawing).
+The slicer_path figure comes from the lane's configuration, which now simulates the extracted comparator. The bench drives 19.0 mV, because the drawn cell kicks back more through the 500 ohm source than the schematic (19.5 mV printed 20.42 mV). The first-stage nodes carry 18.4 fF of wiring each against the plan's 12 fF, and the outputs 10.4 fF against 6 fF (doc/design_notes.rst lists every net of each drawing). With ai_en low that wiring kept the first-stage nodes rising when cks rose, so the threshold followed the previous decision by 27 mV. The precharge is now 1.68 um, which settles them, at the cost of about 10 ps of decision time at ss and a trim step of about 3 mV.
 
-The extracted comparator is not yet put into the eight positions of the lane, so the slicer rows, slicer_offset and receive_energy stay judged on the schematic (signoff/pending, layout). Magic extracts every finger and every m copy as a device of its own, so the drawn comparator simulates 296 devices against 99 on the schematic, 197 of them in the trim DAC and its bias. With it in all eight positions the model bench took about 42 CPU minutes a corner at ss against 16 to 24 on the schematic, and one slicer_offset sample about 21 against about 8, so the whole CI would come to about 1,000 CPU minutes, beyond its 120-minute limit on 8 cores.
+Magic extracts every finger and every m copy as a device of its own, 293 transistors against 100 instances on the schematic. `make pex` writes the extraction again with each group of parallel fingers as one device of m copies (layout/merge_fingers.py), 81 devices, and sets the kit's mismatch parameter mult to the same count, because ngspice's m leaves the mismatch of a single finger. The merged netlist decided within 0.2 ps of Magic's own in slicer_path at ss, and the lane costs about what it did on the schematic. signoff refuses that netlist when it does not match the schematic (seen while the schematic and the drawing were being changed).
 
 ![Drawn comparator](doc/strongarm_layout.png)
 
