@@ -32,7 +32,7 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
 
     # CONTROLS
     controls = {"odt_en": 1, "ai_en": 1, "force_en": 0, "force_sel": 0, "flush_ck": 0, "flush_en": 0}
-    controls |= {f"delay_code{b}": 0 for b in range(6)}
+    controls |= {f"delay_code{b}": 0 for b in range(lane.DELAY_BITS)} | {"rate": 0}
     controls |= {f"trim_a{b}": v for b, v in enumerate(lane.code_bits(32))}
     controls |= {f"trim_b{b}": v for b, v in enumerate(lane.code_bits(31))}
     for port, bit in controls.items():
@@ -47,12 +47,13 @@ def deck(corner, header, netlist, edges, data_points, table, saves, stop):
     lines += [f"Vinp inp_set 0 {lane.pwl(inp)}", f"Rinp inp_set inp {SOURCE_OHM:g}",
               f"Vinn inn_set 0 {lane.pwl(inn)}", f"Rinn inn_set inn {SOURCE_OHM:g}", ""]
 
-    # CLOCK PATH
-    delay = " ".join(f"delay_code{b}" for b in range(6))
-    lines += ["Xstrobe dqs dqsb ck_rx ckb_rx vdd 0 strobe_rx",
-              f"Xdelay ck_rx ckb_rx {delay} ck ckb vdd 0 strobe_delay",
-              "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
-              "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen", ""]
+    # CLOCK PATH ON ITS OWN RAIL
+    delay = " ".join(f"delay_code{b}" for b in range(lane.DELAY_BITS))
+    lines += ["Xrail vdd vdd_clk 0 clock_rail",
+              "Xstrobe dqs dqsb ck_rx ckb_rx vdd_clk 0 strobe_rx",
+              f"Xdelay ck_rx ckb_rx {delay} rate ck ckb vdd_clk 0 strobe_delay",
+              "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd_clk 0 iq_divider",
+              "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd_clk 0 phase_gen", ""]
 
     # SLICERS WITH THEIR LOADS
     trims = {side: " ".join(f"trim_{side}{b}" for b in range(6)) for side in lane.SIDES}
@@ -78,7 +79,8 @@ def main():
     corner = lane.Corner.from_environment()
     header, netlist = ngspice.corner_files()
     folder = ngspice.run_folder()
-    saves = [*(f"v(cks{k})" for k in PHASES), *(f"v(ckl{k})" for k in PHASES), *(f"v(d{k})" for k in PHASES), "v(inp)", "v(inn)"]
+    saves = [*(f"v(cks{k})" for k in PHASES), *(f"v(ckl{k})" for k in PHASES), *(f"v(d{k})" for k in PHASES), "v(inp)", "v(inn)",
+             "v(ck)", "v(ckb)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)", "v(vdd_clk)"]
 
     # CLOCK PATH ALONE, TO PLACE THE DATA
     edges = WARM_UP + 8
@@ -114,9 +116,18 @@ def main():
     input_peak = slicer.largest_input(time, table["v(inp)"] - table["v(inn)"], clock, bits, WARM_UP)
     spread = slicer.cks_to_ckl(time, ckl_by_phase, clock, bits, corner.vdd, WARM_UP)
 
+    # GATING PHASE AHEAD OF THE STROBE AT PHASE_GEN
+    strobes = {k: table[f"v({strobe})"] for k, (strobe, _) in slicer.GATING.items()}
+    gates = {k: table[f"v({gate})"] for k, (_, gate) in slicer.GATING.items()}
+    level = float(np.mean(table["v(vdd_clk)"])) / 2
+    setups = slicer.gate_setups(time, strobes, gates, clock, level, WARM_UP, UI)
+
     print(f"delay_ps = {slicer.worst_delay(delays) * 1e12:.4g}")
     print(f"input_mv = {input_peak * 1e3:.4g}")
     print(f"cks_to_ckl_ps = {spread * 1e12:.4g}")
+    print(f"gate_setup_ps = {slicer.least_setup(setups) * 1e12:.4g}")
+    for k, value in setups.items():
+        print(f"gate_setup_ps_phase{k} = {value * 1e12:.4g}")
     for (previous, current), value in sorted(delays.items()):
         side = "plus" if previous else "minus"
         print(f"delay_{side}_h1_{'one' if current else 'zero'}_ps = {value * 1e12:.4g}")

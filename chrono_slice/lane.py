@@ -14,6 +14,7 @@ CONTROL_OHM = 200.0    # register output driving a static control
 ROUTE_TO_MUX = "5f"    # comparator output pins to the mux, outside the drawn comparator, as in lane.sp
 PHASES = range(4)
 SIDES = "ab"
+DELAY_BITS = 7
 
 
 def lane_ports(path=LANE):
@@ -124,15 +125,16 @@ class Codes:
     delay: int = 0
     boost: int = 0
     ai_en: int = 1
+    rate: int = 0          # high at 0.8 Gb/s, doubles the strobe_delay step
     trims: dict = field(default_factory=lambda: {(k, side): 32 - (side == "b") for k in PHASES for side in SIDES})
 
     def levels(self):
         """Logic level of every code and enable port of the lane."""
         levels = {"odt_en": 1, "oe": 0, "din": 0, "cal_short": 0, "force_en": 0, "force_sel": 0, "flush_ck": 0, "flush_en": 0,
-                  "ai_en": self.ai_en,
+                  "ai_en": self.ai_en, "rate": self.rate,
                   "boost0": self.boost & 1, "boost1": self.boost >> 1 & 1}
         levels |= {f"vref_code{b}": v for b, v in enumerate(code_bits(self.vref))}
-        levels |= {f"delay_code{b}": v for b, v in enumerate(code_bits(self.delay))}
+        levels |= {f"delay_code{b}": v for b, v in enumerate(code_bits(self.delay, DELAY_BITS))}
         for (k, side), code in self.trims.items():
             levels |= {f"trim{k}{side}{b}": v for b, v in enumerate(code_bits(code))}
         return levels
@@ -225,7 +227,7 @@ def deck(title, corner, codes, stimulus, stop, saves, table, header, netlist, ma
         lines.insert(3, f'.include "{LANE}"')
     else:
         lines += ["* TRIMMED LANE TOP", *trimmed_lane(trim), ""]
-    lines += ["* BOARD SUPPLIES", "Vvddq vddq_board 0 {vddq}", "Vvdd vdd 0 {vdd}", ""]
+    lines += ["* BOARD SUPPLIES", "Vvddq vddq_board 0 {vddq}", "Vvdd vdd_board 0 {vdd}", ""]
     lines += ["* BRANCH SENSES",
               "Vsense_rx vddq_die vddq_rx 0", "Vsense_term vddq_die vddq_term 0", "Vsense_wd vddq_die vddq_wd 0",
               "Vsense_agg vddq_die vddq_agg 0", "Vsense_wd_core vdd vdd_wd 0", ""]

@@ -84,6 +84,8 @@ def model_bench():
     print(f"wrap = {figures['wrap']}")
     print(f"dac_lsb_mv = {figures['dac_lsb_mv']:.4g}")
     print(f"min_input_mv = {figures['min_input_mv']:.4g}")
+    print(f"cks_width_ps = {figures['cks_width_ps']:.4g}")
+    print(f"capture_deadline_ps = {figures['capture_deadline_ps']:.4g}")
     print(f"cursor_delay_ps = {figures['cursor_delay_ps']:.4g}")
     print(f"eye_height_mv = {figures['eye_height_mv']:.4g}")
     print(f"eye_width_ui = {figures['eye_width_ui']:.4g}")

@@ -19,12 +19,37 @@ VREF_BIT = 2           # the Vref step toggles this code bit, four codes away
 # The idle pair already reads as DQS low, so the first launch (DQS falling alone) moves nothing, and the second
 # is the first edge after reset, which fires no CKS.
 LOST_LAUNCHES = 2
-CLOCK_CODES = (0, 32, 63)
-CLOCK_SEGMENT = 10     # UI per delay code on the CKS side
-CLOCK_SETTLE = 6       # UI after a code change, longer than the on-die clock path at ss (5.5 UI at code 63)
-CLOCK_LEAD = 24        # UI from the first strobe launch to the first code change
-CLOCK_SKIP = 6         # CKS edges dropped at the start, while the strobe trace leaves its idle level
-TRACE_ALLOWANCE = 16   # UI for the last strobe edges to cross the trace and the clock path
+DELAY_BITS = 7
+# The whole lane times the clock path at the ends of the code range, and the clock path alone times the
+# codes between them, which the model joins with a shape-preserving cubic. The curve bends, and its steps are
+# uneven at the 16-code boundaries, so the codes are 16 apart.
+ANCHOR_CODES = (0, 127)
+CLOCK_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+# The clock rail takes the strobe path's current through about 10 ohm into 400 pF, so its drop settles with a
+# 4 ns time constant, and at ss the path slows by up to 8 ps per mV. Every run therefore toggles the strobe for
+# three time constants before its first code is timed, and ends each code's timing before the strobe's end
+# reaches the die.
+CLOCK_LEAD = 32        # UI from the first strobe launch to the first code change
+CLOCK_SKIP = 12        # CKS edges dropped at the start, while the rail settles
+CLOCK_KEPT = 4         # fewest CKS edges timed at each code, one of each phase
+# UI from a code change to the first settled CKS edge: the on-die path at ss, which grows with the code, and
+# the rail's response to a step of 16 codes
+CLOCK_SETTLE = (6.0, 3.5)      # at code 0, added by code 127
+# The jump between the anchors moves the rail by about 9 mV, and at code 127 the path's delay follows it for
+# over 20 UI
+ANCHOR_SETTLE = 24
+# An edge caught in the delay line at a code change lands up to a code step (over 100 ps) off. In the whole lane
+# settled edges scatter by up to 7 ps, and the phases differ by up to 12 ps.
+CLOCK_SPREAD = 20e-12  # farthest a timed edge may lie from the mean of its code
+CURVE_SCALE = 0.03     # largest difference between the two runs' spans of the code range, as a share
+CURVE_GAP = 2.0        # UI, longest gap between CKS edges when the code moves by 16, about 1.6 UI at ss
+LADDER_SETTLE = 6      # UI after the ladder change before votes count
+CAL_SHORT_RISE = 1e-9  # s, well ahead of the strobe's first launch
+TRACE_ALLOWANCE = 8    # UI of the board trace, within which the strobe's end reaches the die
+FIRST_PHASE = 1        # the divider leaves reset so that the first CKS edge is phase 1
+
+# The clock path alone keeps the lane top's supply, package, pads and terminations of the strobe
+CLOCK_CELLS = ("strobe_rx", "strobe_delay", "iq_divider", "phase_gen", "clock_rail", "decap")
 
 # With cal_short set, the eight comparators sit at eight trim codes, so those below the systematic offset decide 1
 # and those above decide 0. The clock run holds one ladder per segment and covers codes 22 to 37.
@@ -32,8 +57,10 @@ LADDERS = ({(k, side): 26 + 2 * k + (side == "b") for k in lane.PHASES for side 
            {(k, side): (22 if side == "a" else 34) + k for k in lane.PHASES for side in lane.SIDES})
 DECIDE_WINDOW = 1.5    # UI after CKS in which an output must fall
 
-DAC_CYCLES = 80
-DAC_SPAN = 0.15        # V, the differential ramp runs from -span to +span, 3.8 mV a cycle
+# The thresholds at codes 22 and 42 lay within 56 mV of zero at every corner, so the ramp covers 0.1 V each side
+# at 3.7 mV a cycle
+DAC_CYCLES = 54
+DAC_SPAN = 0.1         # V, the differential ramp runs from -span to +span
 DAC_CODES = (22, 42)
 
 # The thresholds of the four phases scatter by a few mV with kickback, so no input below 5 mV is placed reliably
@@ -46,6 +73,12 @@ DECISION_LADDER_EDGES = 28
 DECISION_LADDER_CHANGE = 16.5   # UI from the start to the second ladder
 SOURCE_OHM = 500.0     # input stage output resistance
 SETTLE_UI = 4          # a phase decides again four UI later
+
+# The kit's Liberty gives dfxtp_1 a setup of 0.26 ns at ss, 100 C and 1.60 V with 10 ps edges, and 0.27 ns
+# with the 100 ps edges of mux_sr's q. The slowest library corner stands for every corner.
+CAPTURE_SETUP = 0.3e-9
+CAPTURE_FLOOR = 1.0    # UI after its CKS edge before which a capture edge still takes the phase's previous bit
+CAPTURE_REACH = 4.0    # UI after its CKS edge by which the capture must have come
 
 SHIFT_LEAD = 20        # UI of strobe before the aggressor edge
 SHIFT_SPAN = 12        # UI of CKS edges kept after each aggressor edge
@@ -146,36 +179,142 @@ def rising_edges(time, by_phase, level):
     return sorted(edges)
 
 
-def clock_delays(cks_times, first_launch, ui, changes, codes, settle, skip):
+def clock_settle(code):
+    """UI from a change to code until its CKS edges are settled (see CLOCK_SETTLE)."""
+    base, slope = CLOCK_SETTLE
+    return base + slope * code / 127
+
+
+def clock_schedule(settles, first_launch, ui):
+    """Code changes (s) and strobe edges of a clock run that times CLOCK_KEPT edges at each code.
+
+    The first code holds for CLOCK_LEAD, and every later one for its settle (UI), its kept edges and one UI to
+    spare. The strobe runs on through the last code's time.
+    """
+    if len(settles) < 1 or not ui > 0:
+        raise ValueError("a clock run needs at least one code and a positive ui")
+    changes = []
+    edges = CLOCK_LEAD
+    for settle in settles[1:]:
+        changes.append(first_launch + edges * ui)
+        edges += int(np.ceil(settle + CLOCK_KEPT + 1))
+    return changes, edges
+
+
+def anchored_delays(anchor_codes, anchors, codes, curve, tolerance=CURVE_SCALE):
+    """Whole-lane delays at the anchor codes, with the curve of the clock path alone between them.
+
+    The curve is scaled so that it meets both anchors; its span and the anchors' must agree within tolerance,
+    so that only the shape is taken from the clock path alone.
+    """
+    anchor_codes, codes = list(anchor_codes), list(codes)
+    anchors = np.asarray(anchors, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if len(anchor_codes) != 2 or anchors.shape != (2,) or curve.shape != (len(codes),):
+        raise ValueError("two anchors, and one curve delay a code, are needed")
+    if not (np.all(np.isfinite(anchors)) and np.all(np.isfinite(curve))):
+        raise ValueError("the delays hold NaN or inf")
+    missing = [code for code in anchor_codes if code not in codes]
+    if missing:
+        raise ValueError(f"the curve has no delay at anchor codes {missing}")
+    first, last = (curve[codes.index(code)] for code in anchor_codes)
+    if last == first or anchors[1] == anchors[0]:
+        raise ValueError("the anchors span no delay")
+    scale = (anchors[1] - anchors[0]) / (last - first)
+    if abs(scale - 1) > tolerance:
+        raise ValueError(f"the whole lane spans {scale:.3f} times the delay of the clock path alone between "
+                         f"codes {anchor_codes[0]} and {anchor_codes[1]}")
+    return anchors[0] + scale * (curve - first)
+
+
+def clock_trim(lane_text):
+    """The lane top with only the clock path: instances of CLOCK_CELLS and the strobe pads' terminations, and
+    the passives that touch only their nets or the top's ports."""
+    ports, body = lane.subckt_body(lane_text, "lane")
+    kept, dropped = [], []
+    for line in body:
+        words = line.split()
+        name = words[0]
+        if name[0].lower() == "x":
+            cell = words[-1]
+            strobe_pad = cell == "termination" and words[1] in ("dqs", "dqsb")
+            (kept if cell in CLOCK_CELLS or strobe_pad else dropped).append(line)
+    nets = set(ports) | {net for line in kept for net in line.split()[1:-1]}
+    names = [line.split()[0] for line in dropped]
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() in "rcl" and not set(words[1:3]) <= nets:
+            names.append(words[0])
+    return lane.Trim("lane_clock", drop=tuple(names))
+
+
+def clock_delays(cks_edges, first_launch, ui, changes, codes, settles, end, skip=CLOCK_SKIP, spread=CLOCK_SPREAD):
     """Mean delay from each strobe launch to the CKS edge it fires, for each code of a schedule.
 
-    The strobe launches edge j at first_launch + j * ui, and CKS edge i belongs to launch i + LOST_LAUNCHES.
-    Code n holds from changes[n - 1] (0 for the first) to changes[n]. Edges within settle seconds after a
-    change, and the first `skip` edges, are dropped.
+    The strobe launches edge j at first_launch + j * ui, and CKS edge i, a (time, phase) pair, belongs to launch
+    i + LOST_LAUNCHES. Code n holds from changes[n - 1] (0 for the first) to changes[n] (end for the last).
+    Edges within settles[n] (s) after a change, and the first `skip` edges, are dropped. Of the rest, the last
+    whole turns of the four phases are averaged, and every one of them must lie within spread of that mean.
     """
-    cks_times = np.asarray(cks_times, dtype=float)
-    if cks_times.ndim != 1 or cks_times.size == 0 or not np.all(np.isfinite(cks_times)):
+    times = np.array([t for t, _ in cks_edges], dtype=float)
+    phases = np.array([k for _, k in cks_edges], dtype=int)
+    if times.size == 0 or not np.all(np.isfinite(times)):
         raise ValueError("no CKS edges, or edges of NaN or inf")
-    if np.any(np.diff(cks_times) <= 0):
+    if np.any(np.diff(times) <= 0):
         raise ValueError("CKS edges are not in time order")
-    if len(changes) != len(codes) - 1:
-        raise ValueError(f"{len(changes)} code changes for {len(codes)} codes")
+    if len(changes) != len(codes) - 1 or len(settles) != len(codes):
+        raise ValueError(f"{len(changes)} code changes and {len(settles)} settles for {len(codes)} codes")
     if not ui > 0:
         raise ValueError(f"ui must be positive, not {ui}")
 
-    delays = cks_times - (first_launch + ui * (np.arange(cks_times.size) + LOST_LAUNCHES))
-    kept = np.arange(cks_times.size) >= skip
-    bounds = [-np.inf, *changes, np.inf]
+    delays = times - (first_launch + ui * (np.arange(times.size) + LOST_LAUNCHES))
+    if np.any(delays <= 0):
+        raise ValueError("a CKS edge comes before its strobe launch: edges were lost or added")
+    kept = np.arange(times.size) >= skip
+    bounds = [-np.inf, *changes, end]
     result = []
     for n, code in enumerate(codes):
-        begin = bounds[n] + (settle if n else 0.0)
-        inside = kept & (cks_times > begin) & (cks_times < bounds[n + 1])
-        if np.count_nonzero(inside) < 2:
-            raise ValueError(f"code {code}: {np.count_nonzero(inside)} CKS edges in its window, at least 2 are needed")
-        result.append(float(delays[inside].mean()))
-    if np.any(np.array(result) <= 0):
-        raise ValueError("a CKS edge comes before its strobe launch: edges were lost or added")
+        begin = bounds[n] + (settles[n] if n else 0.0)
+        inside = np.flatnonzero(kept & (times > begin) & (times < bounds[n + 1]))
+        if inside.size < CLOCK_KEPT:
+            raise ValueError(f"code {code}: {inside.size} CKS edges in its window, at least {CLOCK_KEPT} are needed")
+        timed = inside[-(inside.size // PHASE_COUNT) * PHASE_COUNT:]
+        if np.any(np.bincount(phases[timed], minlength=PHASE_COUNT) != timed.size // PHASE_COUNT):
+            raise ValueError(f"code {code}: the timed CKS edges do not take the four phases in turn")
+        mean = delays[timed].mean()
+        if np.abs(delays[timed] - mean).max() > spread:
+            raise ValueError(f"code {code}: a timed CKS edge lies {np.abs(delays[timed] - mean).max() * 1e12:.3g} ps "
+                             "from the mean, so the delay had not settled")
+        result.append(float(mean))
     return np.array(result)
+
+
+def check_spacing(cks_edges, ui, longest):
+    """Raise unless consecutive CKS edges lie at least half a UI and at most longest apart.
+
+    A code change moves the edges by the delay step, but a pulse that the strobe path cuts or loses while the
+    code changes shows as a short gap, or as a gap two UI longer, and slips the pairing of every later edge.
+    """
+    times = np.array([t for t, _ in cks_edges], dtype=float)
+    gaps = np.diff(times) / ui
+    short, long = np.flatnonzero(gaps < 0.5), np.flatnonzero(gaps > longest / ui)
+    if short.size or long.size:
+        n = int(min(np.concatenate((short, long))))
+        raise ValueError(f"CKS edges {n} and {n + 1} lie {gaps[n]:.2f} UI apart: the strobe path cut or lost a "
+                         f"pulse at {times[n] * 1e9:.3f} ns")
+
+
+def check_turns(cks_edges, first=FIRST_PHASE):
+    """Raise unless the CKS edges start at phase first and take the phases in turn, so none was lost or added."""
+    phases = [k for _, k in cks_edges]
+    if not phases:
+        raise ValueError("no CKS edges")
+    if phases[0] != first:
+        raise ValueError(f"the first CKS edge is phase {phases[0]}, not {first}: the divider left reset otherwise")
+    broken = [n for n in range(1, len(phases)) if phases[n] != (phases[n - 1] + 1) % PHASE_COUNT]
+    if broken:
+        raise ValueError(f"CKS edge {broken[0]} is phase {phases[broken[0]]} after phase {phases[broken[0] - 1]}: "
+                         "an edge was lost or added")
 
 
 def decision_delays(time, q_by_phase, cks_edges, bits, groups, vdd, ui, warm_up):
@@ -220,6 +359,110 @@ def decision_delays(time, q_by_phase, cks_edges, bits, groups, vdd, ui, warm_up)
                 delay = float(later[0] - t)
         worst[groups[n]] = max(worst.get(groups[n], 0.0), delay)
     return worst
+
+
+def _edges_past(cks_edges, count, warm_up):
+    """(index, time, phase) of CKS edges warm_up to count - 1."""
+    if len(cks_edges) < count:
+        raise ValueError(f"{len(cks_edges)} CKS edges for {count} bits")
+    if not (isinstance(warm_up, (int, np.integer)) and 1 <= warm_up < count):
+        raise ValueError(f"warm_up must be a whole number from 1 to below {count}, not {warm_up}")
+    times = np.array([t for t, _ in cks_edges], dtype=float)
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError("CKS edges are not finite and in time order")
+    return [(n, *cks_edges[n]) for n in range(warm_up, count)]
+
+
+def comparator_delays(time, outputs, cks_edges, bits, groups, vdd, ui, warm_up):
+    """Worst delay from a CKS edge to the selected comparator's falling output at vdd / 4, for each group of bits.
+
+    outputs maps (phase, side) to the (outp, outn) waveforms. The previous bit selects side a after a 1 and b
+    after a 0, and outn falls for a 1. A decision whose other output falls first, or that does not fall within
+    DECIDE_WINDOW, counts as infinite.
+    """
+    time, _ = _check_waveform(time, np.zeros(np.shape(time)))
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a 1-D array of 0 and 1")
+    if len(groups) != bits.size:
+        raise ValueError(f"{len(groups)} groups for {bits.size} bits")
+    if not (vdd > 0 and ui > 0):
+        raise ValueError("vdd and ui must be positive")
+    worst = {}
+    for n, t, k in _edges_past(cks_edges, bits.size, warm_up):
+        side = "a" if bits[n - 1] else "b"
+        if (k, side) not in outputs:
+            raise ValueError(f"no outputs of comparator {k}{side}")
+        outp, outn = (np.asarray(wave, dtype=float) for wave in outputs[(k, side)])
+        if outp.shape != time.shape or outn.shape != time.shape:
+            raise ValueError(f"the outputs of comparator {k}{side} differ in shape from time")
+        right, wrong = (outn, outp) if bits[n] else (outp, outn)
+        window = (t, t + DECIDE_WINDOW * ui)
+        falls = [waveform.crossings(time, wave, vdd / 4, "fall") for wave in (right, wrong)]
+        first = [edges[(edges > window[0]) & (edges < window[1])] for edges in falls]
+        delay = np.inf
+        if first[0].size and not (first[1].size and first[1][0] < first[0][0]):
+            delay = float(first[0][0] - t)
+        worst[groups[n]] = max(worst.get(groups[n], 0.0), delay)
+    return worst
+
+
+def cks_width(time, cks_by_phase, cks_edges, vdd, warm_up):
+    """Shortest CKS pulse, rising to falling crossing of vdd / 2, of the edges past the warm-up.
+
+    The strobe edge that ends a pulse fires the next CKS edge, so the last edge's pulse is left out.
+    """
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    widths = []
+    for _, t, k in _edges_past(cks_edges, len(cks_edges) - 1, warm_up):
+        if k not in cks_by_phase:
+            raise ValueError(f"no CKS waveform of phase {k}")
+        falls = waveform.crossings(time, cks_by_phase[k], vdd / 2, "fall")
+        falls = falls[falls > t]
+        if falls.size == 0:
+            raise ValueError(f"the CKS pulse of phase {k} at {t:.6g} s never falls")
+        widths.append(falls[0] - t)
+    return float(min(widths))
+
+
+def capture_time(cks_edges, capture_edges, ui, warm_up):
+    """Shortest time from a CKS edge to the retimer's capture of that phase's bit, past the warm-up.
+
+    capture_edges maps each phase to the rising edges of the clock of the flop that takes its q. The capture is
+    the first of them later than CAPTURE_FLOOR after the CKS edge, and must come within CAPTURE_REACH.
+    """
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    times = []
+    for _, t, k in _edges_past(cks_edges, len(cks_edges), warm_up):
+        if k not in capture_edges:
+            raise ValueError(f"no capture clock of phase {k}")
+        edges = np.asarray(capture_edges[k], dtype=float)
+        later = edges[edges > t + CAPTURE_FLOOR * ui]
+        if later.size == 0 or later[0] > t + CAPTURE_REACH * ui:
+            raise ValueError(f"no capture of phase {k} within {CAPTURE_REACH:g} UI of the CKS edge at {t:.6g} s")
+        times.append(later[0] - t)
+    if len({k for _, _, k in _edges_past(cks_edges, len(cks_edges), warm_up)}) < PHASE_COUNT:
+        raise ValueError("the timed CKS edges leave out a phase")
+    return float(min(times))
+
+
+def capture_clocks(netlist_text, cell="retimer"):
+    """Clock net of the flop that takes each phase's q (port d0..d3) in the retimer."""
+    _, body = lane.subckt_body(netlist_text, cell)
+    clocks = {}
+    for line in body:
+        words = line.split("$")[0].split(";")[0].split()
+        if words[0][0].lower() == "x" and "dfxtp" in words[-1] and len(words) > 3:
+            for k in lane.PHASES:
+                if words[2] == f"d{k}":
+                    if k in clocks:
+                        raise ValueError(f"two flops take d{k} in {cell}")
+                    clocks[k] = words[1]
+    if sorted(clocks) != list(lane.PHASES):
+        raise ValueError(f"{cell} has no capture flop for d{sorted(set(lane.PHASES) - set(clocks))}")
+    return clocks
 
 
 def edge_shift(quiet, disturbed, launch, span):
@@ -413,21 +656,47 @@ class ClockPath:
     common_mode: float         # slicer input with cal_short set
 
 
-def clock_path(corner, ui, header, netlist, folder, codes=CLOCK_CODES):
-    """Strobe launch to CKS edge at several delay codes, and the comparators' systematic offset, in one run.
+def clock_stimulus(corner, ui, codes, settles):
+    """Strobe and delay-code schedule of a clock run: (stimulus, changes, stop).
 
-    The delay code changes between segments. DQ idles and cal_short is set, so every comparator decides on
-    its own offset against the trim ladder of the segment.
+    The run stops when the strobe's end reaches the die, so every CKS edge it holds was timed under a loaded
+    clock rail.
     """
     first_launch = START + 1.5 * ui
-    changes = [first_launch + (CLOCK_LEAD + n * CLOCK_SEGMENT) * ui for n in range(len(codes) - 1)]
-    edges = CLOCK_LEAD + CLOCK_SEGMENT * (len(codes) - 1)
+    changes, edges = clock_schedule(settles, first_launch, ui)
     stimulus = lane.Stimulus([1] * (edges + 4), START, ui, strobe_first=1, strobe_edges=edges, rst_release=START)
+    stimulus.controls = code_controls("delay_code", [(0.0, codes[0])] + list(zip(changes, codes[1:])), corner.vdd,
+                                      width=DELAY_BITS)
     stop = stimulus.first_edge + (edges + TRACE_ALLOWANCE) * ui
+    return stimulus, changes, stop
 
+
+def clock_run(name, corner, ui, header, netlist, folder, codes, stimulus, stop, saves, trim=None):
+    """Run a clock deck; returns its table and its CKS edges, checked to take the phases in turn."""
+    text = lane.deck(name, corner, lane.Codes(delay=codes[0]), stimulus, stop, saves, f"{name}.txt", header, netlist,
+                     CLOCK_STEP * ui, trim)
+    ngspice.run(text, folder, name)
+    table = waveform.read_table(folder / f"{name}.txt")
+    cks = rising_edges(table["time"], {k: table[cks] for k, cks in enumerate(characterise.CKS)}, corner.vdd / 2)
+    try:
+        check_turns(cks)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from None
+    return table, cks
+
+
+def clock_path(corner, ui, header, netlist, folder, codes=ANCHOR_CODES):
+    """Strobe launch to CKS edge at the anchor codes, and the comparators' systematic offset, in one run.
+
+    The delay code changes with the trim ladder. DQ idles and cal_short is set, so every comparator decides on
+    its own offset against the ladder in force.
+    """
+    settles = [0.0] + [ANCHOR_SETTLE] * (len(codes) - 1)
+    stimulus, changes, stop = clock_stimulus(corner, ui, codes, settles)
     ladder_change = changes[0]
-    stimulus.controls = code_controls("delay_code", [(0.0, codes[0])] + list(zip(changes, codes[1:])), corner.vdd)
-    stimulus.controls["cal_short"] = [(0.0, corner.vdd)]
+    # ngspice found no operating point with every comparator's inputs shorted at its threshold code, so
+    # cal_short rises after it, long before the first vote
+    stimulus.controls["cal_short"] = [(0.0, 0.0), (CAL_SHORT_RISE, 0.0), (CAL_SHORT_RISE + 100e-12, corner.vdd)]
     for (k, side), code in LADDERS[0].items():
         schedule = [(0.0, code), (ladder_change, LADDERS[1][(k, side)])]
         stimulus.controls |= code_controls(f"trim{k}{side}", schedule, corner.vdd)
@@ -435,23 +704,14 @@ def clock_path(corner, ui, header, netlist, folder, codes=CLOCK_CODES):
     saves = characterise.CKS + characterise.SLICER_IN + outputs
     # The whole lane stays. A comparator at the threshold code decides on microvolts of vss_die, and without the
     # retimer's later ranks one vote there moved at ff.
-    text = lane.deck("clock", corner, lane.Codes(delay=codes[0]), stimulus, stop, saves, "clock.txt", header, netlist,
-                     CLOCK_STEP * ui)
-    ngspice.run(text, folder, "clock")
-    table = waveform.read_table(folder / "clock.txt")
+    table, cks = clock_run("clock", corner, ui, header, netlist, folder, codes, stimulus, stop, saves)
     time = table["time"]
-
-    # DELAYS
-    cks = rising_edges(time, {k: table[name] for k, name in enumerate(characterise.CKS)}, corner.vdd / 2)
-    if len(cks) != edges - LOST_LAUNCHES:
-        raise ngspice.SimulationError(f"clock: {len(cks)} CKS edges for {edges} strobe edges, "
-                                      f"{edges - LOST_LAUNCHES} expected")
-    delays = clock_delays([t for t, _ in cks], stimulus.first_edge, ui, changes, codes, CLOCK_SETTLE * ui, CLOCK_SKIP)
+    delays = clock_delays(cks, stimulus.first_edge, ui, changes, codes, [settle * ui for settle in settles], stop)
 
     # OFFSET LADDER
     votes = {}
     for n, (t, k) in enumerate(cks):
-        if n < CLOCK_SKIP or ladder_change <= t < ladder_change + CLOCK_SETTLE * ui:
+        if n < CLOCK_SKIP or ladder_change <= t < ladder_change + LADDER_SETTLE * ui:
             continue
         ladder = LADDERS[0] if t < ladder_change else LADDERS[1]
         for side in lane.SIDES:
@@ -461,6 +721,19 @@ def clock_path(corner, ui, header, netlist, folder, codes=CLOCK_CODES):
     held = time > stimulus.first_edge + CLOCK_LEAD * ui
     common = float(np.mean((table["v(xlane.sp)"][held] + table["v(xlane.sn)"][held]) / 2))
     return ClockPath(np.array(codes), delays, ladder_crossing(votes), common)
+
+
+def clock_curve(corner, ui, header, netlist, folder, codes=CLOCK_CODES):
+    """Strobe launch to CKS edge at every code, on the lane top trimmed to its clock path."""
+    settles = [clock_settle(code) for code in codes]
+    stimulus, changes, stop = clock_stimulus(corner, ui, codes, settles)
+    _, cks = clock_run("clock_curve", corner, ui, header, netlist, folder, codes, stimulus, stop, characterise.CKS,
+                       clock_trim(lane.LANE.read_text()))
+    try:
+        check_spacing(cks, ui, CURVE_GAP * ui)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"clock_curve: {error}") from None
+    return clock_delays(cks, stimulus.first_edge, ui, changes, codes, [settle * ui for settle in settles], stop)
 
 
 # DECISION TIME
@@ -477,8 +750,10 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
                   f"Cpad_{name} {name} 0 200f", f"Xterm_{name} {name} odt_en vddq 0 termination"]
 
     lines.append("* CONTROLS")
+    text = Path(netlist).read_text()
+    delay_ports = strobe_delay_nets(text)
     controls = {"odt_en": 1, "ai_en": 1, "force_en": 0, "force_sel": 0, "flush_ck": 0, "flush_en": 0}
-    controls |= {f"delay_code{b}": 0 for b in range(6)}
+    controls |= {net: 0 for net in delay_ports if net.startswith("delay_code") or net == "rate"}
     sources = {port: f"{corner.vdd * bit:g}" for port, bit in controls.items()}
     for (k, side), schedule in trims.items():
         bits = code_controls(f"trim{k}{side}", [(0.0, schedule)] if np.isscalar(schedule) else schedule, corner.vdd)
@@ -494,9 +769,8 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
         lines += [f"V{name} {name}_set 0 {lane.pwl(wave)}", f"R{name} {name}_set {name} {SOURCE_OHM:g}"]
 
     lines.append("* CLOCK PATH")
-    delay = " ".join(f"delay_code{b}" for b in range(6))
     lines += ["Xstrobe dqs dqsb ck_rx ckb_rx vdd 0 strobe_rx",
-              f"Xdelay ck_rx ckb_rx {delay} ck ckb vdd 0 strobe_delay",
+              "Xdelay " + " ".join(delay_ports) + " strobe_delay",
               "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
               "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen"]
 
@@ -508,13 +782,28 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
         lines.append(f"Xmux{k} a{k}p a{k}n b{k}p b{k}n d{(k - 1) % 4} force_en force_sel rst d{k} db{k} vdd 0 mux_sr")
         lines += [f"Cwire_{side}{k}{end} {side}{k}{end} 0 {lane.ROUTE_TO_MUX}" for side in lane.SIDES for end in "pn"]
     instance, cell, keep = lane.RETIMER_INPUT
-    lines += lane.partial_cell(Path(netlist).read_text(), cell, "retimer_input", keep)
+    lines += lane.partial_cell(text, cell, "retimer_input", keep)
     lines.append(f"{instance} d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd 0 retimer_input")
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "save " + " ".join(saves), f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
               f"wrdata {table} " + " ".join(saves), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def strobe_delay_nets(netlist_text):
+    """Nets of the strobe_delay instance in a block deck, in its port order: code bits and rate held at zero."""
+    ports, _ = lane.subckt_body(netlist_text, "strobe_delay")
+    fixed = {"ck_in": "ck_rx", "ckb_in": "ckb_rx", "ck": "ck", "ckb": "ckb", "vdd": "vdd", "vss": "0", "rate": "rate"}
+    nets = []
+    for port in ports:
+        if port in fixed:
+            nets.append(fixed[port])
+        elif port.startswith("code") and port[4:].isdigit():
+            nets.append(f"delay_{port}")
+        else:
+            raise ValueError(f"strobe_delay has a port {port!r} that the block decks cannot connect")
+    return nets
 
 
 def decision_pattern(inputs=DECISION_INPUTS, warm_up=DECISION_WARM_UP):
@@ -527,16 +816,29 @@ def decision_pattern(inputs=DECISION_INPUTS, warm_up=DECISION_WARM_UP):
     return np.array(bits, dtype=np.uint8), signed
 
 
+@dataclass
+class Decision:
+    inputs: np.ndarray         # signed input against the selected comparator's threshold
+    delays: np.ndarray         # worst CKS edge to q at each input
+    comparator: np.ndarray     # worst CKS edge to the selected comparator's output at each input
+    crossing: float            # trim code where a comparator stops deciding 1 at this common mode
+    cks_width: float
+    capture: float             # shortest CKS edge to the retimer's capture edge of the same bit
+
+
 def decision_time(corner, ui, lsb, crossing, common_mode, header, netlist, folder, inputs=DECISION_INPUTS):
-    """Worst CKS-to-q delay through comparator, mux and latch at each signed input against the selected comparator's threshold.
+    """Worst delays through comparator, mux and latch at each signed input against the selected comparator's
+    threshold, with the two deadlines they must meet: CKS falling and the retimer's capture.
 
     A short run first finds this deck's own offset with two trim ladders around the crossing code of
-    calibration, and places the data half a UI from each CKS edge. Returns the signed inputs, their delays and
-    the trim code where a comparator stops deciding 1 at this common mode.
+    calibration, and places the data half a UI from each CKS edge.
     """
     phases = {k: f"v(cks{k})" for k in lane.PHASES}
     outputs = [f"v({side}{k}{end})" for k in lane.PHASES for side in lane.SIDES for end in "pn"]
     saves = [*phases.values(), *(f"v(d{k})" for k in lane.PHASES), *outputs]
+    clocks = capture_clocks(Path(netlist).read_text(), lane.RETIMER_INPUT[1])
+    instance = lane.RETIMER_INPUT[0].lower()
+    capture_saves = sorted({f"v({instance}.{net})" for net in clocks.values()})
 
     # LADDERS AND LATENCY
     base = int(np.clip(round(crossing) - 8, 0, 48))
@@ -583,15 +885,29 @@ def decision_time(corner, ui, lsb, crossing, common_mode, header, netlist, folde
     edges = bits.size + LOST_LAUNCHES
     stop = instants[-1] + 2 * ui
     text = _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, points, stop, "decision.txt",
-                          saves[:2 * PHASE_COUNT], DECISION_STEP)
+                          saves + capture_saves, DECISION_STEP)
     ngspice.run(text, folder, "decision")
     table = waveform.read_table(folder / "decision.txt")
+    time = table["time"]
 
-    cks = rising_edges(table["time"], {k: table[name] for k, name in phases.items()}, corner.vdd / 2)
-    worst = decision_delays(table["time"], {k: table[f"v(d{k})"] for k in lane.PHASES}, cks, bits, signed,
-                            corner.vdd, ui, DECISION_WARM_UP)
+    cks = rising_edges(time, {k: table[name] for k, name in phases.items()}, corner.vdd / 2)
+    worst = decision_delays(time, {k: table[f"v(d{k})"] for k in lane.PHASES}, cks, bits, signed, corner.vdd, ui,
+                            DECISION_WARM_UP)
+    resolved = comparator_delays(time, {(k, side): (table[f"v({side}{k}p)"], table[f"v({side}{k}n)"])
+                                        for k in lane.PHASES for side in lane.SIDES},
+                                 cks, bits, signed, corner.vdd, ui, DECISION_WARM_UP)
+
+    # DEADLINES
+    # The retimer's clocks stop with the strobe, so the last bits are never captured and are not timed
+    decided = cks[:bits.size]
+    width = cks_width(time, {k: table[name] for k, name in phases.items()}, decided, corner.vdd, DECISION_WARM_UP)
+    captured = [edge for edge in decided if edge[0] + CAPTURE_REACH * ui <= cks[-1][0]]
+    capture = {k: waveform.crossings(time, table[f"v({instance}.{net})"], corner.vdd / 2, "rise")
+               for k, net in clocks.items()}
+    capture = capture_time(captured, capture, ui, DECISION_WARM_UP)
     values = sorted(worst)
-    return np.array(values), np.array([worst[value] for value in values]), own
+    return Decision(np.array(values), np.array([worst[value] for value in values]),
+                    np.array([resolved[value] for value in values]), own, width, capture)
 
 
 # CKS EDGE SHIFT FROM THE AGGRESSORS
@@ -634,6 +950,7 @@ def block_figures(corner, ui, header, netlist, folder, boost=0):
         clock = pool.submit(clock_path, corner, ui, header, netlist, folder)
         low = pool.submit(front_end, corner, codes, ui, header, netlist, folder, False)
         high = pool.submit(front_end, corner, codes, ui, header, netlist, folder, True)
+        curve = pool.submit(clock_curve, corner, ui, header, netlist, folder)
 
         # The DAC step and the decision runs sit at the common mode of live data, midway between the levels
         low, high = low.result(), high.result()
@@ -641,14 +958,15 @@ def block_figures(corner, ui, header, netlist, folder, boost=0):
         lsb, _ = pool.submit(characterise.dac_step, corner, common, header, netlist, folder, *DAC_CODES,
                              cycles=DAC_CYCLES, span=DAC_SPAN).result()
         clock = clock.result()
-        decision_input, decision_delay, live = pool.submit(decision_time, corner, ui, lsb, clock.crossing, common,
-                                                           header, netlist, folder).result()
+        clock_delay = anchored_delays(clock.codes, clock.delays, CLOCK_CODES, curve.result())
+        decision = pool.submit(decision_time, corner, ui, lsb, clock.crossing, common, header, netlist,
+                               folder).result()
 
     # The search floors at the calibration crossing, which the input stage sets about half an LSB above the
     # live one, so the trimmed code lies between crossing - 1 and crossing. The residual is the larger end
     # of that interval against the live crossing.
     offset = (trim.ZERO_CODE - clock.crossing) * lsb
-    residual = (0.5 + abs(clock.crossing - live - 0.5)) * lsb
+    residual = (0.5 + abs(clock.crossing - decision.crossing - 0.5)) * lsb
     aggressor = larger_response(low.aggressor, high.aggressor)
     return BlockFigures(
         corner=corner.name, ui=ui, vdd=corner.vdd, dt=dt, boost=boost, vref_code=codes.vref,
@@ -656,8 +974,9 @@ def block_figures(corner, ui, header, netlist, folder, boost=0):
         pulse_rise=low.pulse, pulse_fall=high.pulse, level_high=high.level, level_low=low.level,
         debruijn_bits=low.debruijn_bits, debruijn_wave=low.debruijn_wave,
         cursor_delay=cursor_delay(low.pulse, high.pulse, dt),
-        decision_input=decision_input, decision_delay=decision_delay,
+        decision_input=decision.inputs, decision_delay=decision.delays, comparator_delay=decision.comparator,
+        cks_width=decision.cks_width, capture_deadline=decision.capture - CAPTURE_SETUP,
         lsb=lsb, offset=offset, residual=residual,
-        clock_codes=clock.codes, clock_delay=clock.delays,
+        clock_codes=np.array(CLOCK_CODES), clock_delay=clock_delay,
         aggressor_dt=dt, aggressor_rise_slicer=aggressor[0], aggressor_fall_slicer=aggressor[1],
         aggressor_rise_vref=aggressor[2], aggressor_fall_vref=aggressor[3])

@@ -3,13 +3,15 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.special import ndtr
 
 from . import eye, prbs
 
 ORDER = 6                      # bits of history resolved by the de Bruijn run
 HISTORIES = 1 << ORDER
-CODES = 64                     # strobe delay, Vref and trim codes
+CODES = 64                     # Vref and trim codes
+DELAY_CODES = 128              # strobe delay codes
 PHASES = 4
 SIDES = 2                      # side 0 is the +h1 comparator, side 1 the -h1 comparator
 STROBE_LAUNCH_UI = 0.5         # the strobe leaves the DRAM a quarter period after its bit
@@ -59,9 +61,9 @@ def _bits(name, value, minimum=1):
     return array.astype(np.int64)
 
 
-def _code(name, code):
-    if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-        raise ValueError(f"{name} must be a whole number in 0..{CODES - 1}, not {code!r}")
+def _code(name, code, count=CODES):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < count:
+        raise ValueError(f"{name} must be a whole number in 0..{count - 1}, not {code!r}")
     return int(code)
 
 
@@ -132,6 +134,9 @@ class BlockFigures:
     cursor_delay: float            # bit launch to its main cursor at the slicer input
     decision_input: np.ndarray
     decision_delay: np.ndarray     # CKS edge to mux_sr output, inf where undecided
+    comparator_delay: np.ndarray   # CKS edge to the selected comparator's output at vdd / 4, inf where undecided
+    cks_width: float               # shortest CKS pulse at the comparator pins
+    capture_deadline: float        # shortest CKS edge to the retimer's capture of that bit, less the flop's setup
     lsb: float
     offset: float                  # systematic threshold at the DAC's zero
     residual: float                # worst offset left after calibration
@@ -149,12 +154,12 @@ class BlockFigures:
     vote_noise: float = ASSUMED_VOTE_NOISE
 
     ARRAYS = ("pulse_rise", "pulse_fall", "debruijn_bits", "debruijn_wave", "decision_input", "decision_delay",
-              "clock_codes", "clock_delay", "aggressor_rise_slicer", "aggressor_fall_slicer", "aggressor_rise_vref",
-              "aggressor_fall_vref", "cks_shift_rise", "cks_shift_fall")
+              "comparator_delay", "clock_codes", "clock_delay", "aggressor_rise_slicer", "aggressor_fall_slicer",
+              "aggressor_rise_vref", "aggressor_fall_vref", "cks_shift_rise", "cks_shift_fall")
 
     def check(self):
         """Raise ValueError on a missing, garbled or inconsistent figure."""
-        for name in ("ui", "vdd", "dt", "lsb", "vref_step", "aggressor_dt"):
+        for name in ("ui", "vdd", "dt", "lsb", "vref_step", "aggressor_dt", "cks_width", "capture_deadline"):
             _positive(name, getattr(self, name))
         for name in ("level_high", "level_low", "cursor_delay", "offset", "residual", "vref_gain", "aggressor_launch",
                      "vote_noise"):
@@ -183,19 +188,21 @@ class BlockFigures:
 
         # COMPARATOR
         inputs = _finite("decision_input", self.decision_input)
-        delays = _finite("decision_delay", self.decision_delay, allow_inf=True)
-        if inputs.shape != delays.shape or inputs.size < 2:
-            raise ValueError(f"decision_input and decision_delay differ in length ({inputs.size} and {delays.size})")
-        if np.any(delays <= 0):
-            raise ValueError("decision_delay holds a delay that is not positive")
+        for name in ("decision_delay", "comparator_delay"):
+            delays = _finite(name, getattr(self, name), allow_inf=True)
+            if inputs.shape != delays.shape or inputs.size < 2:
+                raise ValueError(f"decision_input and {name} differ in length ({inputs.size} and {delays.size})")
+            if np.any(delays <= 0):
+                raise ValueError(f"{name} holds a delay that is not positive")
 
         # CLOCK PATH
         codes = _finite("clock_codes", self.clock_codes)
         delays = _finite("clock_delay", self.clock_delay)
         if codes.shape != delays.shape:
             raise ValueError(f"clock_codes and clock_delay differ in length ({codes.size} and {delays.size})")
-        if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != CODES - 1:
-            raise ValueError("clock_codes must be whole codes, increasing, from 0 to 63")
+        last = DELAY_CODES - 1
+        if np.any(codes != np.round(codes)) or np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != last:
+            raise ValueError(f"clock_codes must be whole codes, increasing, from 0 to {DELAY_CODES - 1}")
 
         # AGGRESSORS
         for name in ("aggressor_rise_slicer", "aggressor_fall_slicer"):
@@ -210,7 +217,7 @@ class BlockFigures:
         if all(given):
             _pairs("cks_shift_rise", self.cks_shift_rise)
             _pairs("cks_shift_fall", self.cks_shift_fall)
-            _code("cks_shift_code", self.cks_shift_code)
+            _code("cks_shift_code", self.cks_shift_code, DELAY_CODES)
         return self
 
     def to_dict(self):
@@ -333,37 +340,52 @@ def thresholds(levels, tails, lags, position_index):
 
 # COMPARATOR
 
-def min_input(decision_input, decision_delay, ui):
-    """Smallest |input| from which the comparator, mux and latch settle within 1 UI, worse of the two signs."""
-    inputs = _finite("decision_input", decision_input)
-    delays = _finite("decision_delay", decision_delay, allow_inf=True)
+def settling_bound(inputs, delays, deadline, name="delay"):
+    """Smallest |input| whose delays meet deadline, worse of the two signs, interpolated between measured inputs.
+
+    Below the smallest measured input nothing is known, so when every measured input meets the deadline the
+    smallest of them is the bound.
+    """
+    inputs = _finite("decision_input", inputs)
+    delays = _finite(name, delays, allow_inf=True)
     if inputs.shape != delays.shape:
-        raise ValueError(f"decision_input and decision_delay differ in length ({inputs.size} and {delays.size})")
-    _positive("ui", ui)
+        raise ValueError(f"decision_input and {name} differ in length ({inputs.size} and {delays.size})")
+    deadline = _positive("deadline", deadline)
 
     worst = 0.0
     for sign in (1, -1):
         chosen = sign * inputs > 0
         if not chosen.any():
-            raise ValueError(f"no decision delay was measured for {'positive' if sign > 0 else 'negative'} inputs")
+            raise ValueError(f"no {name} was measured for {'positive' if sign > 0 else 'negative'} inputs")
         size = sign * inputs[chosen]
         late = delays[chosen]
         order = np.argsort(size)
         size, late = size[order], late[order]
-        slow = np.flatnonzero(late > ui)
+        slow = np.flatnonzero(late > deadline)
         if slow.size == 0:
-            # Nothing below the smallest input was measured, so that input is the bound
             worst = max(worst, size[0])
             continue
         if slow[-1] == size.size - 1:
-            raise ValueError(f"the largest input ({size[-1] * 1e3:.3g} mV) does not settle within 1 UI")
+            raise ValueError(f"the largest input ({size[-1] * 1e3:.3g} mV) misses the {deadline * 1e12:.4g} ps "
+                             f"deadline of {name}")
         below, above = slow[-1], slow[-1] + 1
         if np.isinf(late[below]):
             bound = size[above]
         else:
-            bound = size[below] + (size[above] - size[below]) * (late[below] - ui) / (late[below] - late[above])
+            bound = size[below] + (size[above] - size[below]) * (late[below] - deadline) / (late[below] - late[above])
         worst = max(worst, bound)
     return float(worst)
+
+
+def min_input(decision_input, comparator_delay, cks_width, decision_delay, capture_deadline):
+    """Smallest |input| that meets both deadlines a decision can miss, worse of the two signs.
+
+    The selected comparator must have resolved before CKS falls, because the first stage then resets, and the
+    mux_sr output must have settled before the retimer captures it. The next phase's select settles long before
+    its own comparator decides, so the DFE loop adds no deadline of its own.
+    """
+    return max(settling_bound(decision_input, comparator_delay, cks_width, "comparator_delay"),
+               settling_bound(decision_input, decision_delay, capture_deadline, "decision_delay"))
 
 
 # AGGRESSORS
@@ -625,33 +647,106 @@ def statistical_eye(positions, levels, tails, noise, threshold_plus, threshold_m
     return StatisticalEye(positions=positions, height=height, error=error, target=target)
 
 
+def joint_error(positions, levels, tails, noise, shifts, threshold_plus, threshold_minus, decision_loss=0.0,
+                vote_noise=0.0, resolution=None, step=VOLTAGE_STEP):
+    """Decision error probability in each cell for each CKS shift, with the supply noise of the same aggressor bits.
+
+    Row n of noise (V, at every position) and shifts[n] (UI) come from one aggressor history, so a victim bit whose
+    CKS moves by shifts[n] sees noise[n] wherever the edge lands. Histories, outside-bit ISI and vote noise are as
+    in statistical_eye. Shifts are grouped on a grid of resolution UI (none: every distinct shift its own group).
+    Returns (shift of each group, its weight, its mean error in every cell), the rows summing to the cell errors
+    of statistical_eye with the same noise.
+    """
+    positions = _finite("positions", positions)
+    levels = _finite("levels", levels, ndim=2)
+    tails = np.asarray(tails, dtype=float)
+    noise = _finite("noise", noise, ndim=2)
+    shifts = _finite("shifts", shifts)
+    if levels.shape != (HISTORIES, positions.size):
+        raise ValueError(f"levels must have shape ({HISTORIES}, {positions.size}), not {levels.shape}")
+    if tails.ndim != 2 or tails.shape[1] != positions.size or not np.all(np.isfinite(tails)):
+        raise ValueError(f"tails must be finite with shape (lags, {positions.size})")
+    if noise.shape != (shifts.size, positions.size):
+        raise ValueError(f"noise must have shape ({shifts.size}, {positions.size}), one row a shift, not {noise.shape}")
+    if decision_loss < 0 or vote_noise < 0:
+        raise ValueError("decision_loss and vote_noise must not be negative")
+    _positive("step", step)
+
+    if resolution is None:
+        values, group = np.unique(shifts, return_inverse=True)
+    else:
+        bins = np.round(shifts / _positive("resolution", resolution)).astype(np.int64)
+        unique, group = np.unique(bins, return_inverse=True)
+        values = unique * resolution
+    counts = np.bincount(group, minlength=values.size)
+
+    index = np.arange(HISTORIES)
+    previous, current = index >> 1 & 1, index & 1
+    threshold = np.where(previous == 1, threshold_plus, threshold_minus)
+    sign = 2.0 * current - 1
+    quantised = np.round(noise / step).astype(np.int64)
+    rows = np.empty((values.size, positions.size))
+    for i in range(positions.size):
+        _, probability = isi_distribution(tails[:, i], step)
+        first = -(probability.size - 1) / 2
+
+        # Error of every history against the total noise t = ISI + supply, on the grid that covers both
+        low, high = quantised[:, i].min(), quantised[:, i].max()
+        total = (first + low + np.arange(probability.size + high - low)) * step
+        base = sign * (levels[:, i] - threshold)
+        margins = base[:, None] + sign[:, None] * total[None, :]
+        if vote_noise > 0:
+            wrong = ndtr((decision_loss - margins) / vote_noise).mean(axis=0)
+        else:
+            wrong = (margins < decision_loss).mean(axis=0)
+
+        # Mean over the ISI at every supply-noise value, then over the aggressor histories of each shift group
+        given = np.correlate(wrong, probability, mode="valid")
+        rows[:, i] = np.bincount(group, weights=given[quantised[:, i] - low], minlength=values.size) / counts
+    return values, counts / shifts.size, rows
+
+
 # TIMING
 
-def bathtub(error, shifts, sigma, instants=None):
+def bathtub(error, shifts, sigma, instants=None, weights=None):
     """Error probability against the nominal sampling instant (UI) under jitter.
 
-    The sampling instant is the nominal one plus a deterministic shift (shifts, UI, equally likely) plus Gaussian
-    random jitter of sigma UI rms. error holds the decision error probability in equal cells across [0, 1), and
-    an instant outside the bit counts as an error. Returns (instants, probability).
+    The sampling instant is the nominal one plus a deterministic shift (shifts, UI) plus Gaussian random jitter of
+    sigma UI rms. error holds the decision error probability in equal cells across [0, 1), and an instant outside
+    the bit counts as an error. With error 1-D the shifts are equally likely and independent of it. With error 2-D,
+    row n is the error that goes with shifts[n], which has weight weights[n] (equal by default), so the voltage
+    noise and the shift are carried jointly. Returns (instants, probability).
     """
-    error = _finite("error", error)
+    error = np.asarray(error, dtype=float)
     shifts = _finite("shifts", shifts)
     _positive("sigma", sigma)
-    if np.any((error < 0) | (error > 1)):
-        raise ValueError("error must hold probabilities")
     if instants is None:
         instants = np.linspace(0.0, 1.0, 1001)
     instants = _finite("instants", instants)
+    if error.ndim == 1:
+        error = _finite("error", error)
+        if weights is not None:
+            raise ValueError("weights go with one error row a shift")
+        values, weights = _histogram(shifts, sigma / 20)
+        keep = weights > 0
+        values, weights = values[keep], weights[keep]
+        rows = np.broadcast_to(error, (values.size, error.size))
+    else:
+        error = _finite("error", error, ndim=2)
+        if error.shape[0] != shifts.size:
+            raise ValueError(f"error has {error.shape[0]} rows for {shifts.size} shifts")
+        weights = np.full(shifts.size, 1 / shifts.size) if weights is None else _finite("weights", weights)
+        if weights.shape != shifts.shape or np.any(weights < 0) or not np.isclose(weights.sum(), 1.0):
+            raise ValueError("weights must be one non-negative weight a shift, summing to 1")
+        values, rows = shifts, error
+    if np.any((error < 0) | (error > 1)):
+        raise ValueError("error must hold probabilities")
 
-    edges = np.linspace(0.0, 1.0, error.size + 1)
-    values, weights = _histogram(shifts, sigma / 20)
-    keep = weights > 0
-    values, weights = values[keep], weights[keep]
-
+    edges = np.linspace(0.0, 1.0, rows.shape[1] + 1)
     probability = np.zeros(instants.size)
-    for shift, weight in zip(values, weights):
+    for shift, weight, row in zip(values, weights, rows):
         where = (edges[None, :] - instants[:, None] - shift) / sigma
-        inside = np.diff(ndtr(where), axis=1) @ error
+        inside = np.diff(ndtr(where), axis=1) @ row
         early = ndtr(where[:, 0])
         late = ndtr(-where[:, -1])
         probability += weight * (inside + early + late)
@@ -717,7 +812,8 @@ class LinkModel:
         self.offsets = _finite("offsets", offsets, ndim=2)
         if self.offsets.shape != (PHASES, SIDES):
             raise ValueError(f"offsets must have shape ({PHASES}, {SIDES}), not {self.offsets.shape}")
-        self.min_input = min_input(figures.decision_input, figures.decision_delay, figures.ui)
+        self.min_input = min_input(figures.decision_input, figures.comparator_delay, figures.cks_width,
+                                   figures.decision_delay, figures.capture_deadline)
         self.cursor_delay = figures.cursor_delay
 
         # LEVELS
@@ -735,10 +831,17 @@ class LinkModel:
         self.ssn_fall = _response_pairs("aggressor_fall_slicer", figures.aggressor_fall_slicer, figures.aggressor_dt)
         self._supply = None
         self._eye = None
+        self._clock = None
 
     @property
     def h1(self):
         return (self.threshold_plus - self.threshold_minus) / 2
+
+    def clock_delay(self, delay_code):
+        """Strobe launch to CKS edge (s) at a code, shape-preserving cubic between the measured codes."""
+        if self._clock is None:
+            self._clock = PchipInterpolator(self.figures.clock_codes, self.figures.clock_delay)
+        return float(self._clock(delay_code))
 
     # LOGIC VIEW
 
@@ -746,11 +849,9 @@ class LinkModel:
         """CKS instant in UI from the start of the bit a strobe edge would sample with a matched clock path.
 
         The integer part is the wrap, the fraction the position in the bit at the slicer input (0.5 at the cursor).
-        Delays between measured codes are interpolated linearly.
         """
-        code = _code("delay_code", delay_code)
-        delay = np.interp(code, self.figures.clock_codes, self.figures.clock_delay)
-        return float(sampling_instant_ui(delay, self.cursor_delay, self.ui))
+        code = _code("delay_code", delay_code, DELAY_CODES)
+        return float(sampling_instant_ui(self.clock_delay(code), self.cursor_delay, self.ui))
 
     def slicer_input(self, history, position_ui, vref_code):
         """Differential slicer input (V) at position_ui in the UI of the last bit of history (oldest bit first).
@@ -797,7 +898,7 @@ class LinkModel:
         figures = self.figures
         if figures.cks_shift_code is None:
             raise ValueError("the figures hold no CKS-edge response (measure it at the trained delay code)")
-        code = figures.cks_shift_code if delay_code is None else _code("delay_code", delay_code)
+        code = figures.cks_shift_code if delay_code is None else _code("delay_code", delay_code, DELAY_CODES)
         if code != figures.cks_shift_code:
             raise ValueError(f"the CKS-edge response was measured at code {figures.cks_shift_code}, not {code}")
         position = self.sampling_instant_ui(code) % 1.0
@@ -817,26 +918,40 @@ class LinkModel:
     # EYE AND MARGIN
 
     def statistical_eye(self):
-        """Statistical eye with ISI, PRBS15 supply noise, residual offset, min_input and vote noise (see statistical_eye)."""
+        """Statistical eye with ISI, PRBS15 supply noise, residual offset, min_input and vote noise (see statistical_eye).
+
+        Its cell errors take the supply noise alone. The timing margin uses joint_error, which adds the CKS shift
+        of the same aggressor bits.
+        """
         if self._eye is None:
             self._eye = statistical_eye(self.positions, self.levels, self.tails, self.supply_noise(),
                                         self.threshold_plus, self.threshold_minus, self.residual + self.min_input,
                                         self.vote_noise)
         return self._eye
 
-    def bathtub(self, delay_code=None, random_jitter=RANDOM_JITTER):
-        """Bathtub from the statistical eye, the SSN-driven CKS shifts and Gaussian random jitter (s rms)."""
-        shifts = self.cks_shifts(delay_code) / self.ui
-        return bathtub(self.statistical_eye().error, shifts, random_jitter / self.ui)
+    def bathtub(self, delay_code=None, random_jitter=RANDOM_JITTER, joint=True):
+        """Bathtub from the eye, the SSN-driven CKS shifts over PRBS15 and Gaussian random jitter (s rms).
 
-    def timing_margin_ui(self, delay_code=None, random_jitter=RANDOM_JITTER, target=BER_TARGET):
+        Jointly, each aggressor history moves the CKS edge and the slicer input together. With joint false the
+        shift is taken as independent of the voltage noise, as the statistical eye's cell errors would give.
+        """
+        shifts = self.cks_shifts(delay_code) / self.ui
+        sigma = random_jitter / self.ui
+        if not joint:
+            return bathtub(self.statistical_eye().error, shifts, sigma)
+        values, weights, rows = joint_error(self.positions, self.levels, self.tails, self.supply_noise(), shifts,
+                                            self.threshold_plus, self.threshold_minus,
+                                            self.residual + self.min_input, self.vote_noise, sigma / 20)
+        return bathtub(rows, values, sigma, weights=weights)
+
+    def timing_margin_ui(self, delay_code=None, random_jitter=RANDOM_JITTER, target=BER_TARGET, joint=True):
         """Timing margin (UI) at an estimated BER of target around the CKS instant of the trained code.
 
-        Assumes random jitter of random_jitter rms, Gaussian, and the SSN-driven CKS shift over PRBS15 as
-        deterministic jitter independent of it and of the voltage noise.
+        Assumes random jitter of random_jitter rms, Gaussian and independent of the SSN-driven CKS shift, which
+        is carried with the slicer-input noise of the same aggressor bits (see bathtub).
         """
         code = self.figures.cks_shift_code if delay_code is None else delay_code
-        instants, probability = self.bathtub(code, random_jitter)
+        instants, probability = self.bathtub(code, random_jitter, joint)
         return timing_margin(instants, probability, self.sampling_instant_ui(code) % 1.0, target)
 
     def summary(self, delay_code=None):
@@ -854,6 +969,8 @@ class LinkModel:
             "eye_width_ui": statistical.eye_width_ui,
             "h1_mv": float(self.h1) * 1e3,
             "min_input_mv": self.min_input * 1e3,
+            "cks_width_ps": self.figures.cks_width * 1e12,
+            "capture_deadline_ps": self.figures.capture_deadline * 1e12,
         }
 
     # REPLAY
@@ -973,7 +1090,11 @@ def _ring(time, amplitude, frequency, q, phase=0.0):
 
 
 def synthetic_figures():
-    """Plausible tt block figures: h1 near 110 mV, clock path 0.55 UI late at code 0, 16 ps per delay code."""
+    """Plausible tt block figures: h1 near 110 mV, clock path 0.55 UI late at code 0, 16 ps per delay code.
+
+    The comparator resolves 20 mV in 230 ps and takes 40 ps more per e-fold below (never past 0.6 ns), and mux and
+    latch add 150 ps.
+    """
     ui, dt = 625e-12, 625e-12 / 64
     delay, gain = 1.2e-9, 1.25
     time = np.arange(int(40 * ui / dt)) * dt
@@ -999,12 +1120,13 @@ def synthetic_figures():
 
     # COMPARATOR
     sizes = np.logspace(-5, -0.7, 40)
-    settle = 380e-12 + 50e-12 * np.log(20e-3 / sizes)
-    settle = np.where(settle > 3e-9, np.inf, settle)
+    resolve = 230e-12 + 40e-12 * np.log(20e-3 / sizes)
+    resolve = np.where(resolve > 0.6e-9, np.inf, resolve)
+    settle = resolve + 150e-12
 
     # CLOCK PATH
     late = 0.55
-    codes = np.array([0, 63])
+    codes = np.array([0, DELAY_CODES - 1])
     clock = cursor_delay - (STROBE_LAUNCH_UI + 0.5) * ui + (0.5 + late) * ui + codes * 16e-12
 
     # AGGRESSORS
@@ -1019,6 +1141,7 @@ def synthetic_figures():
         pulse_rise=pulse_rise, pulse_fall=pulse_fall, level_high=level_high, level_low=level_low,
         debruijn_bits=played, debruijn_wave=wave, cursor_delay=cursor_delay,
         decision_input=np.concatenate((-sizes[::-1], sizes)), decision_delay=np.concatenate((settle[::-1], settle)),
+        comparator_delay=np.concatenate((resolve[::-1], resolve)), cks_width=0.55e-9, capture_deadline=1.0e-9,
         lsb=5e-3, offset=6e-3, residual=4e-3, clock_codes=codes, clock_delay=clock,
         aggressor_dt=aggressor_dt, aggressor_rise_slicer=ssn_rise, aggressor_fall_slicer=-1.15 * ssn_rise,
         cks_shift_rise=np.column_stack((edges, shift_rise)), cks_shift_fall=np.column_stack((edges, -1.1 * shift_rise)),
@@ -1026,6 +1149,6 @@ def synthetic_figures():
 
     # The CKS-edge response belongs to the code that puts the sampling edge on the cursor
     reach = sampling_instant_ui(clock, cursor_delay, ui)
-    step = (reach[1] - reach[0]) / 63
-    figures.cks_shift_code = int(np.clip(round(((0.5 - reach[0]) % 1.0) / step), 0, 63))
+    step = (reach[1] - reach[0]) / (DELAY_CODES - 1)
+    figures.cks_shift_code = int(np.clip(round(((0.5 - reach[0]) % 1.0) / step), 0, DELAY_CODES - 1))
     return figures

@@ -149,3 +149,60 @@ def cks_to_ckl(time, ckl_by_phase, cks_edges, bits, vdd, warm_up):
             raise ValueError(f"CKL of phase {k} never rises")
         spread.append(float(rising[k][np.argmin(np.abs(rising[k] - t))] - t))
     return max(spread, key=abs)
+
+
+# GATE SETUP AT PHASE_GEN
+
+# Strobe and gating phase that phase_gen combines into each CKS
+GATING = {0: ("ck", "ph270"), 1: ("ckb", "ph0"), 2: ("ck", "ph90"), 3: ("ckb", "ph180")}
+
+
+def gate_setups(time, strobe_by_phase, gate_by_phase, cks_edges, level, warm_up, ui):
+    """Least time by which the gating phase rises ahead of the strobe edge that starts a CKS pulse, per phase.
+
+    Each CKS edge past the first warm_up is paired with the last rising crossing of its strobe and of its gate
+    before it. The strobe edge must lie within one UI of the CKS edge and the gate edge within two, so a lost edge
+    fails instead of pairing with an older one. A gate that rose after the strobe gives a negative setup.
+    """
+    time = _check_time(time)
+    _check_positive("level", level)
+    _check_positive("ui", ui)
+    try:
+        edges = [(float(t), int(k)) for t, k in cks_edges]
+    except (TypeError, ValueError):
+        raise ValueError("cks_edges must be (time, phase) pairs") from None
+    if not (isinstance(warm_up, (int, np.integer)) and 0 <= warm_up < len(edges)):
+        raise ValueError(f"warm_up must be a whole number of edges below {len(edges)}, not {warm_up}")
+    if any(b[0] < a[0] for a, b in zip(edges, edges[1:])):
+        raise ValueError("cks_edges are not in time order")
+    edges = edges[warm_up:]
+    phases = sorted({k for _, k in edges})
+    missing = sorted(set(range(PHASE_COUNT)) - set(phases))
+    if missing:
+        raise ValueError(f"no CKS edge past the warm-up for phases {missing}")
+    strobes = _check_phases("strobe_by_phase", time, strobe_by_phase, phases)
+    gates = _check_phases("gate_by_phase", time, gate_by_phase, phases)
+    strobe_rises = {k: waveform.crossings(time, strobes[k], level, "rise") for k in phases}
+    gate_rises = {k: waveform.crossings(time, gates[k], level, "rise") for k in phases}
+
+    least = {}
+    for t, k in edges:
+        strobe = strobe_rises[k][(strobe_rises[k] < t) & (strobe_rises[k] > t - ui)]
+        gate = gate_rises[k][(gate_rises[k] < t) & (gate_rises[k] > t - 2 * ui)]
+        if not strobe.size:
+            raise ValueError(f"the strobe of phase {k} does not rise within one UI before the CKS edge at {t:.6g} s")
+        if not gate.size:
+            raise ValueError(f"the gate of phase {k} does not rise within two UI before the CKS edge at {t:.6g} s")
+        setup = float(strobe[-1] - gate[-1])
+        least[k] = min(least.get(k, setup), setup)
+    return {k: least[k] for k in range(PHASE_COUNT)}
+
+
+def least_setup(setups):
+    """Smallest of the per-phase gate setups."""
+    values = np.array(list(setups.values()), dtype=float)
+    if values.size == 0:
+        raise ValueError("no setups given")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("setups hold NaN or inf")
+    return float(values.min())

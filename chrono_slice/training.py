@@ -12,7 +12,8 @@ TOP = "lane_tb"
 @dataclass
 class Trained:
     delay: int            # strobe delay code, shared by the byte
-    wrap: int             # windows from code 0 up to the chosen one, from read centring (relative whole UI)
+    wrap: int             # whole UI from a strobe edge's bit to the bit its CKS samples, widest of the byte
+    preamble: int         # read preamble in strobe periods that training set from the wrap
     vref: list            # Vref code of each DQ bit
     calibration: list     # per DQ bit, {(k, side): code} from offset calibration
     trims: list           # per DQ bit, {(k, side): code} calibration plus or minus h1, saturated
@@ -66,22 +67,31 @@ def _codes(record):
     return {(int(key[0]), key[1]): code for key, code in record.items()}
 
 
-def train(model, folder, bits=8, boost=0, h1_start=None, seed=1, stress=None):
+def train(model, folder, bits=8, boost=0, h1_start=None, seed=1, stress=None, rate=0, ai_en=1, instants=None):
     """Train the RTL in Icarus against model; every DQ bit carries the model's comparators. stress is the
-    centring's threshold stress in trim codes, None for the register's reset value."""
+    centring's threshold stress in trim codes, None for the register's reset value. rate and ai_en go to the
+    mode register, and the model must be one of that bit rate. instants replaces the CKS instant of each of the
+    128 delay codes (UI) that the model's clock-delay table gives."""
     if not 1 <= bits <= 8:
         raise ValueError(f"bits must be 1 to 8, not {bits}")
     if not 0 <= boost <= 3:
         raise ValueError(f"boost must be 0 to 3, not {boost}")
     if stress is not None and not 0 <= stress <= 63:
         raise ValueError(f"stress must be 0 to 63 trim codes, not {stress}")
+    if rate not in (0, 1) or ai_en not in (0, 1):
+        raise ValueError(f"rate and ai_en must be 0 or 1, not {rate} and {ai_en}")
+    if instants is not None:
+        instants = [float(value) for value in instants]
+        if len(instants) != 128:
+            raise ValueError(f"instants must give all 128 delay codes, not {len(instants)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("result.json", "results.xml"):
         (folder / stale).unlink(missing_ok=True)
     model.to_json(folder / "model.json")
     (folder / "settings.json").write_text(json.dumps({"boost": boost, "h1_start": h1_start, "seed": seed,
-                                                         "stress": stress}))
+                                                         "stress": stress, "rate": rate, "ai_en": ai_en,
+                                                         "instants": instants}))
 
     failed = failed_tests(simulate(folder, "test_train"))
     if failed:
@@ -90,7 +100,7 @@ def train(model, folder, bits=8, boost=0, h1_start=None, seed=1, stress=None):
     trace = record["trace"]
     trace["centre"] = record["delay"]
     trace["vref_centre"] = record["vref"][:bits]
-    return Trained(delay=record["delay"], wrap=record["wrap"], vref=record["vref"][:bits],
+    return Trained(delay=record["delay"], wrap=record["wrap"], preamble=record["preamble"], vref=record["vref"][:bits],
                    calibration=[_codes(codes) for codes in record["calibration"][:bits]],
                    trims=[_codes(codes) for codes in record["trims"][:bits]], h1=record["h1"],
                    slip=record["slip"][:bits], passed=bool(record["status"]["passed"]), status=record["status"],

@@ -1,7 +1,7 @@
 .subckt lane dq dqs dqsb vddq_board vss_board vddq_die vss_die vddq_rx vddq_term vddq_wd vdd_wd vddq_agg vdd
-+ odt_en oe din boost0 boost1 cal_short ai_en rst force_en force_sel flush_ck flush_en vref_code0 vref_code1 vref_code2
-+ vref_code3 vref_code4 vref_code5 delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5
-+ trim0a0 trim0a1 trim0a2 trim0a3 trim0a4 trim0a5 trim0b0 trim0b1 trim0b2 trim0b3 trim0b4 trim0b5 trim1a0
++ vdd_board odt_en oe din boost0 boost1 cal_short ai_en rst force_en force_sel flush_ck flush_en vref_code0 vref_code1
++ vref_code2 vref_code3 vref_code4 vref_code5 delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5
++ delay_code6 rate trim0a0 trim0a1 trim0a2 trim0a3 trim0a4 trim0a5 trim0b0 trim0b1 trim0b2 trim0b3 trim0b4 trim0b5 trim1a0
 + trim1a1 trim1a2 trim1a3 trim1a4 trim1a5 trim1b0 trim1b1 trim1b2 trim1b3 trim1b4 trim1b5 trim2a0 trim2a1
 + trim2a2 trim2a3 trim2a4 trim2a5 trim2b0 trim2b1 trim2b2 trim2b3 trim2b4 trim2b5 trim3a0 trim3a1 trim3a2
 + trim3a3 trim3a4 trim3a5 trim3b0 trim3b1 trim3b2 trim3b3 trim3b4 trim3b5 agg1 agg2 agg3 agg4 agg5 agg6 agg7
@@ -9,6 +9,7 @@
 
 * PACKAGE
 Lpkg_vddq vddq_board vddq_die 0.3n
+Lpkg_vdd vdd_board vdd 0.3n
 Lpkg_vss vss_die vss_board 0.3n
 
 * PADS AND ESD
@@ -61,10 +62,14 @@ Cwire_b3n b3n vss_die 5f
 * DQS PAIR PATH
 Xterm_dqs dqs odt_en vddq_term vss_die termination
 Xterm_dqsb dqsb odt_en vddq_term vss_die termination
-Xstrobe dqs dqsb ck_rx ckb_rx vdd vss_die strobe_rx
-Xdelay ck_rx ckb_rx delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5 ck ckb vdd vss_die strobe_delay
-Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd vss_die iq_divider
-Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd vss_die phase_gen
+Xstrobe dqs dqsb ck_rx ckb_rx vdd_clk vss_die strobe_rx
+Xdelay ck_rx ckb_rx delay_code0 delay_code1 delay_code2 delay_code3 delay_code4 delay_code5 delay_code6 rate ck ckb
++ vdd_clk vss_die strobe_delay
+Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd_clk vss_die iq_divider
+Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd_clk vss_die phase_gen
+
+* STROBE PATH SUPPLY
+Xrail vdd vdd_clk vss_die clock_rail
 
 * RETIMER
 Xretimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 q1 q2 q3 q4 q5 q6 q7 clk200 vdd vss_die retimer

@@ -11,23 +11,26 @@ module prbs_gen #(
   output logic [Width-1:0] bits      // bits[0] is the earliest
 );
 
-  logic [14:0] state_q, start;
-  logic [14:0] history [Width+1];
+  logic [14:0] state_q, start, next;
 
-  assign start = load ? seed : state_q;
-
-  // b[n] = b[n - order] ^ b[n - tap], with history[i][0] holding b[n - 1] before bit i
-  always_comb begin
-    history[0] = start;
+  // b[n] = b[n - order] ^ b[n - tap], with history[0] holding b[n - 1] before each bit
+  function automatic logic [Width+14:0] run(logic [14:0] first, logic long);
+    logic [14:0]      history;
+    logic [Width-1:0] produced;
+    history = first;
     for (int i = 0; i < Width; i++) begin
-      bits[i]        = order15 ? history[i][14] ^ history[i][13] : history[i][6] ^ history[i][5];
-      history[i + 1] = {history[i][13:0], bits[i]};
+      produced[i] = long ? history[14] ^ history[13] : history[6] ^ history[5];
+      history     = {history[13:0], produced[i]};
     end
-  end
+    return {history, produced};
+  endfunction
+
+  assign start        = load ? seed : state_q;
+  assign {next, bits} = run(start, order15);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) state_q <= '1;
-    else if (advance) state_q <= history[Width];
+    else if (advance) state_q <= next;
   end
 
 endmodule

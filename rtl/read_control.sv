@@ -8,8 +8,10 @@ module read_control #(
   input  logic       read_active,   // from the controller: high from the read's start to after its last strobe edge
   input  logic [7:0] flush_cycles,
   input  logic [2:0] flush_wait,    // cycles from read_active seen low to flush_en
+  input  logic [2:0] preamble,      // strobe periods ahead of bit 0, from the register
   input  logic       result_valid,  // results of the read have crossed over
   output logic       read_request,
+  output logic [2:0] read_preamble, // preamble the controller plays, held through every read
   output logic       divider_rst,
   output logic       flush_en,
   output logic       flush_ck,
@@ -144,31 +146,33 @@ module read_control #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q      <= StIdle;
-      training_q   <= 1'b0;
-      seen_q       <= 1'b0;
-      periods_q    <= '0;
-      wait_q       <= '0;
-      timer_q      <= '0;
-      read_request <= 1'b0;
-      divider_rst  <= 1'b1;
-      flush_en     <= 1'b0;
-      flush_ck     <= 1'b0;
-      done         <= 1'b0;
-      timed_out    <= 1'b0;
+      state_q       <= StIdle;
+      training_q    <= 1'b0;
+      seen_q        <= 1'b0;
+      periods_q     <= '0;
+      wait_q        <= '0;
+      timer_q       <= '0;
+      read_request  <= 1'b0;
+      read_preamble <= 3'd4;
+      divider_rst   <= 1'b1;
+      flush_en      <= 1'b0;
+      flush_ck      <= 1'b0;
+      done          <= 1'b0;
+      timed_out     <= 1'b0;
     end else begin
-      state_q      <= state_d;
-      training_q   <= training_d;
-      seen_q       <= seen_d;
-      periods_q    <= periods_d;
-      wait_q       <= wait_d;
-      timer_q      <= timer_d;
-      read_request <= request_d;
-      divider_rst  <= divider_rst_d;
-      flush_en     <= flush_en_d;
-      flush_ck     <= flush_ck_d;
-      done         <= done_d;
-      timed_out    <= timed_out_d;
+      state_q       <= state_d;
+      training_q    <= training_d;
+      seen_q        <= seen_d;
+      periods_q     <= periods_d;
+      wait_q        <= wait_d;
+      timer_q       <= timer_d;
+      read_request  <= request_d;
+      if (state_q == StIdle) read_preamble <= preamble;
+      divider_rst   <= divider_rst_d;
+      flush_en      <= flush_en_d;
+      flush_ck      <= flush_ck_d;
+      done          <= done_d;
+      timed_out     <= timed_out_d;
     end
   end
 

@@ -27,27 +27,49 @@ module rx_capture #(
   logic              capture_q;
   logic [9:0]        index_q;      // retimer words captured in this read
   logic [8:0]        pushed_q;
+  logic              room_q;
   logic              reported_q;
-  logic              check, vote;
+  logic              check, vote, ended;
+  logic [9:0]        vote_last, check_last;   // counts one short of the hold-off and of the read's end
+  logic [9:0]        report_index;
   logic [Bits-1:0]   word_valid;
 
   // CAPTURE
   // Every per-read register is reset by the divider reset. It is released while clk200 is stopped,
   // because the divider that makes clk200 is held by the same reset, so no recovery check applies.
+  // The flags follow index_q as vote = index_q >= hold_off, ended = index_q >= 2 length and
+  // check = vote && !ended. They are kept in flops and moved by equality tests on the count before, so no
+  // magnitude comparison of the count sits in front of the checkers.
+  assign vote_last  = 10'(hold_off) - 10'd1;
+  assign check_last = {1'b0, length, 1'b0} - 10'd1;
+
+  // q_q has no reset, since nothing reads it before capture_q rises, and a set flop would slow the checker
+  always_ff @(posedge clk) q_q <= q;
+
   always_ff @(posedge clk or negedge read_rst_n) begin
     if (!read_rst_n) begin
-      q_q       <= '1;
       capture_q <= 1'b0;
       index_q   <= '0;
+      vote      <= 1'b0;
+      ended     <= 1'b0;
+      check     <= 1'b0;
     end else begin
-      q_q       <= q;
       capture_q <= 1'b1;
-      if (capture_q && index_q != '1) index_q <= index_q + 1'b1;
+      if (!capture_q) begin
+        vote  <= hold_off == '0;
+        ended <= length == '0;
+        check <= hold_off == '0 && length != '0;
+      end else if (index_q != '1) begin
+        index_q <= index_q + 1'b1;
+        if (index_q == vote_last) vote <= 1'b1;
+        if (index_q == vote_last && !ended) check <= 1'b1;
+        if (index_q == check_last) begin
+          ended <= 1'b1;
+          check <= 1'b0;
+        end
+      end
     end
   end
-
-  assign check = index_q >= 10'(hold_off) && index_q < {1'b0, length, 1'b0};
-  assign vote  = index_q >= 10'(hold_off);
 
   // PER DQ BIT
   for (genvar b = 0; b < Bits; b++) begin : g_bit
@@ -84,18 +106,26 @@ module rx_capture #(
   end
 
   // WORDS AND RESULTS
-  // Only the read's own words enter the FIFO, and the results leave once the last checked word is counted.
-  assign push = word_valid[0] && pushed_q < {1'b0, length};
+  // Only the read's own words enter the FIFO. The results leave one word after the last checked one, so the
+  // handshake takes them on the edge that lands that word's count.
+  assign push         = word_valid[0] && room_q;
+  assign report_index = {1'b0, length, 1'b0} + 10'd1;
 
+  // room_q follows pushed_q < length, kept in a flop like the flags above
   always_ff @(posedge clk or negedge read_rst_n) begin
     if (!read_rst_n) begin
       pushed_q     <= '0;
+      room_q       <= 1'b0;
       reported_q   <= 1'b0;
       result_valid <= 1'b0;
     end else begin
       result_valid <= 1'b0;
-      if (push) pushed_q <= pushed_q + 1'b1;
-      if (capture_q && !reported_q && index_q == {1'b0, length, 1'b0}) begin
+      if (!capture_q) room_q <= length != '0;
+      if (push) begin
+        pushed_q <= pushed_q + 1'b1;
+        if (pushed_q == {1'b0, length} - 9'd1) room_q <= 1'b0;
+      end
+      if (capture_q && !reported_q && index_q == report_index) begin
         reported_q   <= 1'b1;
         result_valid <= 1'b1;
       end

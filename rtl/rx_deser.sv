@@ -30,7 +30,7 @@ module rx_deser (
         odd_q    <= ~odd_q;
         if (captures_q != 2'd3) captures_q <= captures_q + 2'd1;
         if (captures_q == 2'd3 && odd_q) begin
-          word       <= buffer_d[slip +: 16];
+          word       <= 16'(buffer_d >> slip);
           word_valid <= 1'b1;
         end
       end

@@ -18,6 +18,7 @@ module rx_logic #(
   output logic               read_request,
   output logic [1:0]         read_pattern,       // 0 PRBS7, 1 PRBS15, 2 known word
   output logic [7:0]         read_length,        // 16-bit words
+  output logic [2:0]         read_preamble,      // strobe periods with DQ idle ahead of bit 0
   input  logic               read_active,
   output logic               word_valid,
   output logic [Bits*16-1:0] word,
@@ -26,7 +27,7 @@ module rx_logic #(
   // Analog lane
   input  logic               clk200,
   input  logic [Bits*8-1:0]  q,
-  output logic [5:0]         strobe_delay_code,
+  output logic [6:0]         strobe_delay_code,
   output logic [Bits*6-1:0]  vref_code,
   output logic [Bits*48-1:0] trim_code,          // (8b + 2k + side) * 6, side a first
   output logic [1:0]         boost,
@@ -43,9 +44,13 @@ module rx_logic #(
 
   localparam int ResultWidth = Bits * (ErrorBits + 5);
 
+  // Resets
+  logic                      ctrl_rst_n, clk200_rst_n;
+
   // Settings
   logic                      train, recentre, mode_written, skip_h1, order15, invert;
-  logic [5:0]                h1_code, half_ui_codes, stress;
+  logic [5:0]                h1_code, stress;
+  logic [2:0]                preamble;
   logic [3:0]                hold_off;
   logic [7:0]                flush_cycles;
   logic [2:0]                flush_wait;
@@ -56,14 +61,16 @@ module rx_logic #(
 
   // Training
   logic                      read_start, read_known, read_busy, read_done, read_timed_out;
-  logic                      load_delay, load_h1, load_trims, load_slip;
-  logic [5:0]                new_delay, new_h1;
+  logic                      load_delay, load_h1, load_trims, load_slip, load_preamble;
+  logic [6:0]                new_delay;
+  logic [5:0]                new_h1;
+  logic [2:0]                new_preamble;
   logic [Bits-1:0]           load_vref;
   logic [Bits*6-1:0]         new_vref;
   logic [Bits*48-1:0]        new_trims, cal_code;
   logic [Bits*4-1:0]         new_slip;
   logic [15:0]               train_status, status;
-  logic [1:0]                wrap;
+  logic [3:0]                wrap;
   logic [Bits*8-1:0]         flagged;
   logic                      calibrating, cal_side;
   logic                      stressing, stress_lowered;
@@ -90,10 +97,25 @@ module rx_logic #(
   logic [Bits-1:0]           lock;
   logic [Bits*4-1:0]         vote_one;
 
+  // RESET SYNCHRONISERS
+  // The per-read registers of the clk200 side take the divider reset instead, which is released while
+  // clk200 is stopped.
+  reset_sync u_ctrl_reset (
+    .clk      (clk_ctrl),
+    .rst_n    (rst_n),
+    .synced_n (ctrl_rst_n)
+  );
+
+  reset_sync u_clk200_reset (
+    .clk      (clk200),
+    .rst_n    (rst_n),
+    .synced_n (clk200_rst_n)
+  );
+
   // REGISTERS
   rx_regs #(.Bits(Bits), .ErrorBits(ErrorBits)) u_regs (
     .clk               (clk_ctrl),
-    .rst_n             (rst_n),
+    .rst_n             (ctrl_rst_n),
     .reg_write         (reg_write),
     .reg_address       (reg_address),
     .reg_write_data    (reg_write_data),
@@ -116,7 +138,7 @@ module rx_logic #(
     .flush_wait        (flush_wait),
     .run_timeout       (run_timeout),
     .known_word        (known_word),
-    .half_ui_codes     (half_ui_codes),
+    .preamble          (preamble),
     .stress            (stress),
     .vref_code         (vref_code),
     .slip              (slip),
@@ -131,6 +153,8 @@ module rx_logic #(
     .new_trims         (new_trims),
     .load_slip         (load_slip),
     .new_slip          (new_slip),
+    .load_preamble     (load_preamble),
+    .new_preamble      (new_preamble),
     .status            (status),
     .wrap              (wrap),
     .cal_code          (cal_code),
@@ -144,7 +168,7 @@ module rx_logic #(
   // TRAINING
   rx_train #(.Bits(Bits), .ErrorBits(ErrorBits)) u_train (
     .clk              (clk_ctrl),
-    .rst_n            (rst_n),
+    .rst_n            (ctrl_rst_n),
     .train            (train),
     .recentre         (recentre),
     .mode_written     (mode_written),
@@ -153,7 +177,7 @@ module rx_logic #(
     .run_timeout      (run_timeout),
     .known_word       (known_word),
     .read_length      (read_length),
-    .half_ui_codes    (half_ui_codes),
+    .preamble         (preamble),
     .stress           (stress),
     .slip_start       (slip),
     .read_start       (read_start),
@@ -191,6 +215,8 @@ module rx_logic #(
     .new_trims        (new_trims),
     .load_slip        (load_slip),
     .new_slip         (new_slip),
+    .load_preamble    (load_preamble),
+    .new_preamble     (new_preamble),
     .status           (train_status),
     .wrap             (wrap),
     .cal_code         (cal_code),
@@ -202,7 +228,7 @@ module rx_logic #(
   for (genvar b = 0; b < Bits; b++) begin : g_cal
     offset_cal #(.Phases(4), .Votes(Votes)) u_offset_cal (
       .clk          (clk_ctrl),
-      .rst_n        (rst_n),
+      .rst_n        (ctrl_rst_n),
       .start        (cal_start),
       .busy         (cal_busy[b]),
       .done         (cal_finished[b]),
@@ -234,10 +260,12 @@ module rx_logic #(
         trim_code[6*c +: 6] = stressed(trim_register[6*c +: 6], stress, stress_lowered);
       end
     end
-    if (calibrating) begin
-      for (int b = 0; b < Bits; b++) begin
-        for (int k = 0; k < 4; k++) begin
-          trim_code[6 * (8*b + 2*k + cal_side) +: 6] = cal_trial[24*b + 6*k +: 6];
+    for (int b = 0; b < Bits; b++) begin
+      for (int k = 0; k < 4; k++) begin
+        for (int side = 0; side < 2; side++) begin
+          if (calibrating && cal_side == 1'(side)) begin
+            trim_code[6 * (8*b + 2*k + side) +: 6] = cal_trial[24*b + 6*k +: 6];
+          end
         end
       end
     end
@@ -245,20 +273,22 @@ module rx_logic #(
 
   // READ PROTOCOL
   read_control #(.TimeoutBits(TimeoutBits)) u_read (
-    .clk          (clk_ctrl),
-    .rst_n        (rst_n),
-    .start        (read_start),
-    .read_active  (read_active),
-    .flush_cycles (flush_cycles),
-    .flush_wait   (flush_wait),
-    .result_valid (result_valid),
-    .read_request (read_request),
-    .divider_rst  (divider_rst),
-    .flush_en     (flush_en),
-    .flush_ck     (flush_ck),
-    .busy         (read_busy),
-    .done         (read_done),
-    .timed_out    (read_timed_out)
+    .clk           (clk_ctrl),
+    .rst_n         (ctrl_rst_n),
+    .start         (read_start),
+    .read_active   (read_active),
+    .flush_cycles  (flush_cycles),
+    .flush_wait    (flush_wait),
+    .preamble      (preamble),
+    .result_valid  (result_valid),
+    .read_request  (read_request),
+    .read_preamble (read_preamble),
+    .divider_rst   (divider_rst),
+    .flush_en      (flush_en),
+    .flush_ck      (flush_ck),
+    .busy          (read_busy),
+    .done          (read_done),
+    .timed_out     (read_timed_out)
   );
 
   assign read_pattern = read_known ? 2'd2 : {1'b0, order15};
@@ -295,11 +325,11 @@ module rx_logic #(
   // CLK200 TO CLK_CTRL
   sync_handshake #(.Width(ResultWidth)) u_results (
     .source_clk        (clk200),
-    .source_rst_n      (rst_n),
+    .source_rst_n      (clk200_rst_n),
     .source_valid      (result_200),
     .source_data       (result_data_200),
     .destination_clk   (clk_ctrl),
-    .destination_rst_n (rst_n),
+    .destination_rst_n (ctrl_rst_n),
     .destination_valid (result_valid),
     .destination_data  (result_data)
   );
@@ -308,21 +338,23 @@ module rx_logic #(
   assign lock        = result_data[Bits*4 +: Bits];
   assign vote_one    = result_data[0 +: Bits*4];
 
-  read_fifo #(.Width(Bits*16), .Depth(8)) u_fifo (
+  // Words are popped at the rate they are pushed at 1.6 Gb/s, and the write side never sees more than three
+  // in flight at any phase of the two clocks, so four entries carry a read of any length
+  read_fifo #(.Width(Bits*16), .Depth(4)) u_fifo (
     .write_clk   (clk200),
-    .write_rst_n (rst_n),
+    .write_rst_n (clk200_rst_n),
     .push        (push),
     .push_data   (push_data),
     .overflow    (overflow_200),
     .read_clk    (clk_ctrl),
-    .read_rst_n  (rst_n),
+    .read_rst_n  (ctrl_rst_n),
     .pop_valid   (word_valid),
     .pop_data    (word)
   );
 
   sync_level #(.Width(1)) u_overflow (
     .clk    (clk_ctrl),
-    .rst_n  (rst_n),
+    .rst_n  (ctrl_rst_n),
     .source (overflow_200),
     .synced (overflow)
   );

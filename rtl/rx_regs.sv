@@ -24,14 +24,14 @@ module rx_regs #(
   output logic                      odt_en,
   output logic                      ai_en,
   output logic                      rate,
-  output logic [5:0]                strobe_delay_code,
+  output logic [6:0]                strobe_delay_code,
   output logic [7:0]                read_length,
   output logic [3:0]                hold_off,
   output logic [7:0]                flush_cycles,
   output logic [2:0]                flush_wait,
   output logic [4:0]                run_timeout,
   output logic [15:0]               known_word,
-  output logic [5:0]                half_ui_codes,
+  output logic [2:0]                preamble,        // strobe periods ahead of bit 0 of a read
   output logic [5:0]                stress,
   output logic [Bits*6-1:0]         vref_code,
   output logic [Bits*4-1:0]         slip,
@@ -39,7 +39,7 @@ module rx_regs #(
 
   // Loads from training
   input  logic                      load_delay,
-  input  logic [5:0]                new_delay,
+  input  logic [6:0]                new_delay,
   input  logic [Bits-1:0]           load_vref,
   input  logic [Bits*6-1:0]         new_vref,
   input  logic                      load_h1,
@@ -48,10 +48,12 @@ module rx_regs #(
   input  logic [Bits*48-1:0]        new_trims,
   input  logic                      load_slip,
   input  logic [Bits*4-1:0]         new_slip,
+  input  logic                      load_preamble,
+  input  logic [2:0]                new_preamble,
 
   // Read-only
   input  logic [15:0]               status,
-  input  logic [1:0]                wrap,
+  input  logic [3:0]                wrap,
   input  logic [Bits*48-1:0]        cal_code,
   input  logic [Bits*8-1:0]         flagged,
   input  logic [Bits*ErrorBits-1:0] error_count,
@@ -68,7 +70,7 @@ module rx_regs #(
   localparam logic [7:0] AddrRead     = 8'h06;
   localparam logic [7:0] AddrFlush    = 8'h07;
   localparam logic [7:0] AddrKnown    = 8'h08;
-  localparam logic [7:0] AddrHalfUi   = 8'h09;
+  localparam logic [7:0] AddrPreamble = 8'h09;
   localparam logic [7:0] AddrStress   = 8'h0a;
   localparam logic [7:0] AddrVref     = 8'h10;   // + DQ bit
   localparam logic [7:0] AddrSlip     = 8'h18;
@@ -102,7 +104,7 @@ module rx_regs #(
       flush_wait        <= 3'd2;       // 20 ns, past the last strobe edge's transit to the divider
       run_timeout       <= 5'd20;
       known_word        <= 16'h11b7;   // its 16 rotations all differ
-      half_ui_codes     <= 6'd20;      // 0.5 UI at 16 ps a code
+      preamble          <= 3'd4;       // serves a wrap of up to 7 UI until training sets it
       stress            <= 6'd10;      // about 50 mV at 5 mV a trim code
       vref_code         <= {Bits{6'd32}};
       slip              <= '0;
@@ -118,11 +120,11 @@ module rx_regs #(
           AddrH1:       h1_code <= reg_write_data[5:0];
           AddrFrontEnd: {odt_en, boost} <= reg_write_data[2:0];
           AddrMode:     {rate, ai_en} <= reg_write_data[1:0];
-          AddrDelay:    strobe_delay_code <= reg_write_data[5:0];
+          AddrDelay:    strobe_delay_code <= reg_write_data[6:0];
           AddrRead:     {hold_off, read_length} <= reg_write_data[11:0];
           AddrFlush:    {flush_wait, run_timeout, flush_cycles} <= reg_write_data;
           AddrKnown:    known_word <= reg_write_data;
-          AddrHalfUi:   half_ui_codes <= reg_write_data[5:0];
+          AddrPreamble: preamble <= reg_write_data[2:0] == '0 ? 3'd1 : reg_write_data[2:0];
           AddrStress:   stress <= reg_write_data[5:0];
           default: begin
             for (int b = 0; b < Bits; b++) begin
@@ -141,6 +143,7 @@ module rx_regs #(
       if (load_h1) h1_code <= new_h1;
       if (load_trims) trim_code <= new_trims;
       if (load_slip) slip <= new_slip;
+      if (load_preamble) preamble <= new_preamble;
       for (int b = 0; b < Bits; b++) begin
         if (load_vref[b]) vref_code[6*b +: 6] <= new_vref[6*b +: 6];
       end
@@ -158,11 +161,11 @@ module rx_regs #(
       AddrH1:       reg_read_data = {10'd0, h1_code};
       AddrFrontEnd: reg_read_data = {13'd0, odt_en, boost};
       AddrMode:     reg_read_data = {14'd0, rate, ai_en};
-      AddrDelay:    reg_read_data = {6'd0, wrap, 2'b00, strobe_delay_code};
+      AddrDelay:    reg_read_data = {4'd0, wrap, 1'b0, strobe_delay_code};
       AddrRead:     reg_read_data = {4'd0, hold_off, read_length};
       AddrFlush:    reg_read_data = {flush_wait, run_timeout, flush_cycles};
       AddrKnown:    reg_read_data = known_word;
-      AddrHalfUi:   reg_read_data = {10'd0, half_ui_codes};
+      AddrPreamble: reg_read_data = {13'd0, preamble};
       AddrStress:   reg_read_data = {10'd0, stress};
       default: begin
         for (int b = 0; b < Bits; b++) begin

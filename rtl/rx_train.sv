@@ -1,7 +1,9 @@
 // Training sequencer: offset calibration, read centring, Vref training, h1 sweep, centring again and bit slip.
 module rx_train #(
-  parameter int Bits      = 8,
-  parameter int ErrorBits = 10
+  parameter int Bits          = 8,
+  parameter int ErrorBits     = 10,
+  parameter int LeadBits      = 8,    // captured stream bits ahead of the first strobe edge's bit, one retimer word
+  parameter int PreambleStart = 4     // strobe periods of preamble while training looks for the wrap
 ) (
   input  logic                      clk,             // clk_ctrl
   input  logic                      rst_n,
@@ -15,7 +17,7 @@ module rx_train #(
   input  logic [4:0]                run_timeout,     // the whole run ends after 2^run_timeout cycles
   input  logic [15:0]               known_word,
   input  logic [7:0]                read_length,
-  input  logic [5:0]                half_ui_codes,
+  input  logic [2:0]                preamble,        // strobe periods of the read preamble in force
   input  logic [5:0]                stress,          // trim codes added to and taken from every threshold in centring
   input  logic [Bits*4-1:0]         slip_start,      // the slip search starts from the register's slips
 
@@ -52,7 +54,7 @@ module rx_train #(
 
   // Register loads
   output logic                      load_delay,
-  output logic [5:0]                new_delay,
+  output logic [6:0]                new_delay,
   output logic [Bits-1:0]           load_vref,
   output logic [Bits*6-1:0]         new_vref,
   output logic                      load_h1,
@@ -61,10 +63,12 @@ module rx_train #(
   output logic [Bits*48-1:0]        new_trims,
   output logic                      load_slip,
   output logic [Bits*4-1:0]         new_slip,
+  output logic                      load_preamble,
+  output logic [2:0]                new_preamble,
 
   // Results
   output logic [15:0]               status,
-  output logic [1:0]                wrap,
+  output logic [3:0]                wrap,            // whole UI from a strobe edge's bit to the bit it samples
   output logic [Bits*48-1:0]        cal_code,        // (8b + 2k + side) * 6
   output logic [Bits*8-1:0]         flagged
 );
@@ -107,7 +111,7 @@ module rx_train #(
 
   state_e              state_q, state_d;
   stage_e              stage_q, stage_d;
-  logic [5:0]          code_q, code_d;
+  logic [6:0]          code_q, code_d;           // delay code, or Vref and h1 code in its low six bits
   logic                second_q, second_d;       // in the second centring, or a recentring
   logic                side_q, side_d;
   logic [Bits-1:0]     finished_q, finished_d;
@@ -120,11 +124,13 @@ module rx_train #(
   logic [8:0]          words_q, words_d;
   logic [3:0]          tries_q, tries_d;
   logic [2:0]          settle_q, settle_d;
-  logic [5:0]          delay_q, delay_d;
-  logic [1:0]          wrap_q, wrap_d;
+  logic [6:0]          delay_q, delay_d;
+  logic [3:0]          wrap_q, wrap_d;
+  logic                moved_q, moved_d;         // the preamble was moved in this slip search
   logic                lowered_q, lowered_d;     // second read of a delay code, thresholds lowered
   logic                raised_pass_q, raised_pass_d;
   logic [31:0]         run_timer_q;
+  logic                run_carry_q;
   logic                run_expired;
 
   // Status flags
@@ -133,9 +139,10 @@ module rx_train #(
   logic no_slip_q, no_slip_d, run_out_q, run_out_d;
 
   // Sweep engines
-  logic             centre_clear, centre_step, centre_found, centre_clipped;
-  logic [5:0]       centre_code;
-  logic [1:0]       centre_wrap;
+  localparam logic [2:0] Drain = 3'd4;   // cycles from a sweep's last step to its engine's result
+
+  logic             centre_clear, centre_step, centre_found;
+  logic [6:0]       centre_code;
   logic             vref_clear, vref_step;
   logic [Bits-1:0]  vref_found;
   logic [Bits*6-1:0] vref_centre;
@@ -157,17 +164,14 @@ module rx_train #(
   assign centre_pass = byte_pass && (!lowered_q || raised_pass_q);
 
   read_centre u_centre (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .clear   (centre_clear),
-    .step    (centre_step),
-    .code    (code_q),
-    .pass    (centre_pass),
-    .half_ui (half_ui_codes),
-    .found   (centre_found),
-    .clipped (centre_clipped),
-    .centre  (centre_code),
-    .wrap    (centre_wrap)
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .clear  (centre_clear),
+    .step   (centre_step),
+    .code   (code_q),
+    .pass   (centre_pass),
+    .found  (centre_found),
+    .centre (centre_code)
   );
 
   vref_train #(.Bits(Bits)) u_vref (
@@ -175,7 +179,7 @@ module rx_train #(
     .rst_n  (rst_n),
     .clear  (vref_clear),
     .step   (vref_step),
-    .code   (code_q),
+    .code   (code_q[5:0]),
     .pass   (bit_pass),
     .found  (vref_found),
     .centre (vref_centre)
@@ -186,7 +190,7 @@ module rx_train #(
     .rst_n  (rst_n),
     .clear  (h1_clear),
     .step   (h1_step),
-    .code   (code_q),
+    .code   (code_q[5:0]),
     .pass   (h1_pass),
     .found  (h1_found),
     .centre (h1_centre)
@@ -216,22 +220,80 @@ module rx_train #(
     return any;
   endfunction
 
-  // Trims follow the trial code during the h1 sweep and the kept h1 otherwise
-  logic [5:0]         h1_applied;
+  // Trims follow the trial code during the h1 sweep and the kept h1 otherwise. The code applied is held in
+  // a register of its own, taken from the next state, so the adders start from a flop.
+  logic [5:0]         h1_applied_q;
   logic [Bits*48-1:0] trims_applied;
   logic               saturated;
 
-  assign h1_applied    = state_q == StH1 || state_q == StH1Read ? code_q : h1_q;
-  assign trims_applied = trims_for(cal_q, h1_applied);
-  assign saturated     = saturates(cal_q, h1_applied);
+  assign trims_applied = trims_for(cal_q, h1_applied_q);
+  assign saturated     = saturates(cal_q, h1_applied_q);
 
   // RUN TIME-OUT
-  assign run_expired = run_timer_q[run_timeout];
+  // The timer's halves count apart, the high half taking the low half's carry a cycle later, and the
+  // expiry is registered a cycle after the timer's bit rises, so neither a 32-bit carry nor the selected
+  // bit sits in one cycle with the next-state logic
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_timer_q <= '0;
+      run_carry_q <= 1'b0;
+      run_expired <= 1'b0;
+    end else begin
+      if (!busy) begin
+        run_timer_q <= '0;
+        run_carry_q <= 1'b0;
+      end else if (!run_expired) begin
+        run_timer_q[15:0]  <= run_timer_q[15:0] + 1'b1;
+        run_carry_q        <= run_timer_q[15:0] == '1;
+        run_timer_q[31:16] <= run_timer_q[31:16] + 16'(run_carry_q);
+      end
+      run_expired <= 1'b0;
+      for (int k = 0; k < 32; k++) begin
+        if (run_timeout == 5'(k) && run_timer_q[k] && busy) run_expired <= 1'b1;
+      end
+    end
+  end
+
+  // WRAP FROM THE SLIPS
+  // Bit 0 of a burst lands at stream bit 2P + LeadBits - w, where the slip search has put it, so the
+  // slips give every bit's wrap. The preamble must give w + 1 sampling edges ahead of bit 0, because
+  // the first edge after the divider reset fires no CKS. Slips and preamble stay put through a whole
+  // known-word read, so the result is formed over three cycles and has long settled when it is judged.
+  function automatic logic signed [6:0] wider(logic signed [6:0] first, logic signed [6:0] second);
+    return second > first ? second : first;
+  endfunction
+
+  logic signed [6:0] bit_wrap_q [Bits];
+  logic signed [6:0] widest_wrap, widest_wrap_q;
+  logic [2:0]        needed_preamble_q;
+  logic [6:0]        halved;
+
+  always_comb begin
+    logic signed [6:0] level [Bits];
+    for (int b = 0; b < Bits; b++) level[b] = bit_wrap_q[b];
+    for (int k = 0; k < $clog2(Bits); k++) begin
+      for (int b = 0; b < Bits; b++) begin
+        if (b % (2 << k) == 0 && b + (1 << k) < Bits) level[b] = wider(level[b], level[b + (1 << k)]);
+      end
+    end
+    widest_wrap = level[0];
+    halved      = 7'(widest_wrap_q + 7'sd2) >> 1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) run_timer_q <= '0;
-    else if (!busy) run_timer_q <= '0;
-    else if (!run_expired) run_timer_q <= run_timer_q + 1'b1;
+    if (!rst_n) begin
+      for (int b = 0; b < Bits; b++) bit_wrap_q[b] <= '0;
+      widest_wrap_q     <= '0;
+      needed_preamble_q <= 3'd1;
+    end else begin
+      for (int b = 0; b < Bits; b++) begin
+        bit_wrap_q[b] <= 7'(2 * preamble) + 7'(LeadBits) - 7'(slip_q[4*b +: 4]);
+      end
+      widest_wrap_q <= widest_wrap;
+      if (widest_wrap_q < 7'sd1) needed_preamble_q <= 3'd1;
+      else if (halved > 7'd7) needed_preamble_q <= 3'd7;
+      else needed_preamble_q <= halved[2:0];
+    end
   end
 
   // NEXT STATE
@@ -256,6 +318,7 @@ module rx_train #(
     settle_d      = settle_q;
     delay_d       = delay_q;
     wrap_d        = wrap_q;
+    moved_d       = moved_q;
     lowered_d     = lowered_q;
     raised_pass_d = raised_pass_q;
     done_d        = done_q;
@@ -283,13 +346,15 @@ module rx_train #(
     load_delay    = 1'b0;
     new_delay     = code_q;
     load_vref     = '0;
-    new_vref      = {Bits{code_q}};
+    new_vref      = {Bits{code_q[5:0]}};
     load_h1       = 1'b0;
     new_h1        = h1_q;
     load_trims    = 1'b0;
     new_trims     = trims_applied;
     load_slip     = 1'b0;
     new_slip      = slip_q;
+    load_preamble = 1'b0;
+    new_preamble  = 3'(PreambleStart);
 
     ended = read_done || read_timed_out;
     keep  = 1'b0;
@@ -297,12 +362,13 @@ module rx_train #(
     case (state_q)
       StIdle: begin
         if (train) begin
-          state_d     = StCalStart;
-          stage_d     = StageCalibration;
-          side_d      = 1'b0;
-          second_d    = 1'b0;
-          h1_d        = h1_start;
-          cal_done_d  = 1'b0;
+          state_d       = StCalStart;
+          stage_d       = StageCalibration;
+          side_d        = 1'b0;
+          second_d      = 1'b0;
+          h1_d          = h1_start;
+          cal_done_d    = 1'b0;
+          load_preamble = 1'b1;
         end else if (recentre) begin
           state_d      = StCentre;
           stage_d      = StageRecentre;
@@ -335,8 +401,12 @@ module rx_train #(
           if (cal_finished[b]) begin
             finished_d[b] = 1'b1;
             for (int k = 0; k < 4; k++) begin
-              cal_d[6 * (8*b + 2*k + side_q) +: 6] = cal_trial[24*b + 6*k +: 6];
-              flagged_d[8*b + 2*k + side_q]        = cal_flagged[4*b + k];
+              for (int side = 0; side < 2; side++) begin
+                if (side_q == 1'(side)) begin
+                  cal_d[6 * (8*b + 2*k + side) +: 6] = cal_trial[24*b + 6*k +: 6];
+                  flagged_d[8*b + 2*k + side]        = cal_flagged[4*b + k];
+                end
+              end
             end
           end
         end
@@ -409,7 +479,8 @@ module rx_train #(
             if (code_q == delay_q) kept_pass_d = centre_pass;
             lowered_d   = 1'b0;
             code_d      = code_q + 1'b1;
-            if (code_q == 6'd63) state_d = StCentreEnd;
+            settle_d    = '0;
+            if (code_q == 7'd127) state_d = StCentreEnd;
             else state_d = StCentre;
           end
         end
@@ -418,16 +489,15 @@ module rx_train #(
       // With the DFE running, an eye can stay open through the crossings, so a later centring that finds no
       // unclipped window keeps the delay found before, as long as that code still passes
       StCentreEnd: begin
-        keep = second_q && kept_pass_q && (!centre_found || centre_clipped);
-        if (!centre_found && !keep) begin
+        keep = second_q && kept_pass_q && !centre_found;
+        if (settle_q != Drain) begin
+          settle_d = settle_q + 1'b1;
+        end else if (!centre_found && !keep) begin
           no_window_d = 1'b1;
           no_lock_d   = lock_seen_q != '1;
           state_d     = StFail;
         end else begin
-          if (!keep) begin
-            delay_d = centre_code;
-            wrap_d  = centre_wrap;
-          end
+          if (!keep) delay_d = centre_code;
           load_delay = 1'b1;
           new_delay  = delay_d;
           code_d     = '0;
@@ -437,8 +507,9 @@ module rx_train #(
             state_d    = StVref;
           end else begin
             // A drift of the clock path can move the sampled bit while the delay moves by less than half
-            // a UI and the wrap stays, so every later centring checks the slip with a known-word read
+            // a UI, so every later centring checks the slip with a known-word read
             stage_d = StageSlip;
+            moved_d = 1'b0;
             state_d = StSlip;
           end
         end
@@ -455,13 +526,14 @@ module rx_train #(
         if (ended) begin
           vref_step = read_done;
           code_d    = code_q + 1'b1;
+          settle_d  = '0;
           if (read_timed_out) begin
             no_strobe_d = 1'b1;
             state_d     = StFail;
           end else if (run_expired) begin
             run_out_d = 1'b1;
             state_d   = StFail;
-          end else if (code_q == 6'd63) begin
+          end else if (code_q == 7'd63) begin
             state_d = StVrefEnd;
           end else begin
             state_d = StVref;
@@ -471,7 +543,9 @@ module rx_train #(
 
       StVrefEnd: begin
         new_vref = vref_centre;
-        if (vref_found != '1) begin
+        if (settle_q != Drain) begin
+          settle_d = settle_q + 1'b1;
+        end else if (vref_found != '1) begin
           no_window_d = 1'b1;
           state_d     = StFail;
         end else begin
@@ -497,15 +571,16 @@ module rx_train #(
       StH1Read: begin
         if (ended) begin
           h1_step = read_done;
-          h1_pass = byte_pass && !saturated;
-          code_d  = code_q + 1'b1;
+          h1_pass  = byte_pass && !saturated;
+          code_d   = code_q + 1'b1;
+          settle_d = '0;
           if (read_timed_out) begin
             no_strobe_d = 1'b1;
             state_d     = StFail;
           end else if (run_expired) begin
             run_out_d = 1'b1;
             state_d   = StFail;
-          end else if (code_q == 6'd63) begin
+          end else if (code_q == 7'd63) begin
             state_d = StH1End;
           end else begin
             state_d = StH1;
@@ -514,7 +589,9 @@ module rx_train #(
       end
 
       StH1End: begin
-        if (!h1_found) begin
+        if (settle_q != Drain) begin
+          settle_d = settle_q + 1'b1;
+        end else if (!h1_found) begin
           no_window_d = 1'b1;
           state_d     = StFail;
         end else begin
@@ -565,10 +642,28 @@ module rx_train #(
         if (words_q >= 9'(read_length) || settle_q == '1) state_d = StSlipJudge;
       end
 
+      // A slip search that passes sets the preamble from the widest wrap, moves every slip with it and
+      // confirms them with one more read. A second move would mean the slips disagree with the first.
       StSlipJudge: begin
         if (words_q != 9'(read_length)) mismatch_d = '1;
         if (mismatch_d == '0) begin
-          state_d = StDone;
+          wrap_d = widest_wrap_q < 7'sd0 ? 4'd0 : (widest_wrap_q > 7'sd15 ? 4'd15 : widest_wrap_q[3:0]);
+          if (needed_preamble_q == preamble) begin
+            state_d = StDone;
+          end else if (moved_q) begin
+            no_slip_d = 1'b1;
+            state_d   = StFail;
+          end else begin
+            for (int b = 0; b < Bits; b++) begin
+              slip_d[4*b +: 4] = slip_q[4*b +: 4] + 4'(2 * (needed_preamble_q - preamble));
+            end
+            moved_d       = 1'b1;
+            load_preamble = 1'b1;
+            new_preamble  = needed_preamble_q;
+            load_slip     = 1'b1;
+            new_slip      = slip_d;
+            state_d       = StSlip;
+          end
         end else if (tries_q == 4'd15) begin
           no_slip_d = 1'b1;
           state_d   = StFail;
@@ -623,6 +718,7 @@ module rx_train #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q       <= StIdle;
+      h1_applied_q  <= '0;
       stage_q       <= StageIdle;
       code_q        <= '0;
       second_q      <= 1'b0;
@@ -640,6 +736,7 @@ module rx_train #(
       settle_q      <= '0;
       delay_q       <= '0;
       wrap_q        <= '0;
+      moved_q       <= 1'b0;
       lowered_q     <= 1'b0;
       raised_pass_q <= 1'b0;
       done_q        <= 1'b0;
@@ -653,6 +750,7 @@ module rx_train #(
       run_out_q     <= 1'b0;
     end else begin
       state_q       <= state_d;
+      h1_applied_q  <= state_d == StH1 || state_d == StH1Read ? code_d[5:0] : h1_d;
       stage_q       <= stage_d;
       code_q        <= code_d;
       second_q      <= second_d;
@@ -670,6 +768,7 @@ module rx_train #(
       settle_q      <= settle_d;
       delay_q       <= delay_d;
       wrap_q        <= wrap_d;
+      moved_q       <= moved_d;
       lowered_q     <= lowered_d;
       raised_pass_q <= raised_pass_d;
       done_q        <= done_d;

@@ -75,7 +75,7 @@ def test_front_end_top_keeps_every_load_on_the_slicer_input_and_supplies():
     cells = [line.split()[-1] for line in lines if line.startswith("X")]
     assert cells.count("strongarm") == 8
     assert cells.count("termination") == 10
-    for cell in ("input_stage", "vref_ladder", "write_driver", "phase_gen", "decap"):
+    for cell in ("input_stage", "vref_ladder", "write_driver", "phase_gen", "clock_rail", "decap"):
         assert cell in cells
     for cell in ("strobe_rx", "strobe_delay", "iq_divider", "mux_sr", "retimer"):
         assert cell not in cells
@@ -97,6 +97,35 @@ def test_deck_without_a_strobe_path_refuses_strobe_edges():
     with pytest.raises(ValueError, match="strobe"):
         lane.deck("x", lane.Corner("tt", 1.8, 1.2), lane.Codes(), stimulus, 5e-9, ["v(dq)"], "x.txt", "h", "n",
                   trim=lane.FRONT_END)
+
+
+# CODES
+
+def test_delay_code_takes_seven_bits_and_rate_defaults_low():
+    levels = lane.Codes(delay=64).levels()
+    assert [levels[f"delay_code{b}"] for b in range(7)] == [0, 0, 0, 0, 0, 0, 1]
+    assert levels["rate"] == 0
+    levels = lane.Codes(delay=127, rate=1).levels()
+    assert [levels[f"delay_code{b}"] for b in range(7)] == [1] * 7
+    assert levels["rate"] == 1
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_delay_code_outside_seven_bits_raises(code):
+    with pytest.raises(ValueError, match="0..127"):
+        lane.Codes(delay=code).levels()
+
+
+def test_every_code_drives_a_lane_port_and_vdd_comes_through_the_package():
+    ports = lane.lane_ports()
+    assert set(lane.Codes().levels()) <= set(ports)
+    assert {"delay_code6", "rate", "vdd_board", "vdd"} <= set(ports)
+    stimulus = lane.Stimulus([1, 0, 1], 1e-9, 625e-12, strobe_first=0, strobe_edges=3, rst_release=0.5e-9)
+    text = lane.deck("x", lane.Corner("tt", 1.8, 1.8), lane.Codes(delay=100, rate=1), stimulus, 5e-9, ["v(dq)"],
+                     "x.txt", "h", "n")
+    assert "Vvdd vdd_board 0 {vdd}" in text.splitlines()
+    assert "Vdelay_code6 delay_code6_set 0 1.8" in text.splitlines()
+    assert "Vrate rate_set 0 1.8" in text.splitlines()
 
 
 # PROTOCOL CASES BY CORNER

@@ -92,58 +92,178 @@ def test_larger_response_in_either_order(larger_first):
 # CLOCK DELAYS
 
 FIRST = 3e-9
-TRUE_DELAYS = {0: 6.76e-9, 32: 7.24e-9, 63: 7.79e-9}
+TRUE_DELAYS = {0: 6.76e-9, 32: 7.24e-9, 63: 7.79e-9, 127: 8.9e-9}
+SKEW = np.array([3e-12, -2e-12, 1e-12, -2e-12])   # each phase's own skew, mean zero
+CHANGES = [FIRST + 24 * UI, FIRST + 34 * UI]
+SETTLES = [5 * UI, 5 * UI, 5 * UI]
+END = FIRST + 56 * UI
 
 
-def cks_train(codes, changes, count=42, line=5.5e-9):
+def cks_train(codes, changes, count=46, line=5.5e-9, first_phase=1):
     """CKS edge n fired by launch n + 2, at the delay of the code in force when its edge reaches the delay line.
 
     Edges that reach the line within one UI of a change wander by 0.2 UI, as edges caught inside it do.
     """
-    times = []
+    edges = []
     bounds = [-np.inf, *changes, np.inf]
     for n in range(count):
         launch = FIRST + (n + measure.LOST_LAUNCHES) * UI
         arrival = launch + line
         code = next(codes[i] for i in range(len(codes)) if bounds[i] <= arrival < bounds[i + 1])
-        t = launch + TRUE_DELAYS[code]
+        phase = (n + first_phase) % 4
+        t = launch + TRUE_DELAYS[code] + SKEW[phase]
         if any(0 <= arrival - change < UI for change in changes):
             t += 0.2 * UI
-        times.append(t)
-    return np.array(times)
+        edges.append((t, phase))
+    return edges
 
 
 @pytest.mark.parametrize("codes", [(0, 32, 63), (63, 32, 0)])
 def test_clock_delays_per_code(codes):
-    changes = [FIRST + 24 * UI, FIRST + 34 * UI]
-    times = cks_train(codes, changes)
-    assert np.all(np.diff(times) > 0)
-    delays = measure.clock_delays(times, FIRST, UI, changes, codes, 5 * UI, 6)
+    changes = [FIRST + 26 * UI, FIRST + 36 * UI]
+    edges = cks_train(codes, changes)
+    assert np.all(np.diff([t for t, _ in edges]) > 0)
+    delays = measure.clock_delays(edges, FIRST, UI, changes, codes, SETTLES, END, 6)
     assert delays == pytest.approx([TRUE_DELAYS[code] for code in codes], abs=1e-15)
 
 
+@pytest.mark.parametrize("spare", [1, 3])
+def test_clock_delays_average_whole_turns_of_the_phases(spare):
+    # The last code's window holds one or three edges past two whole turns, so a skew would count twice
+    edges = cks_train((0, 32, 63), CHANGES)
+    settles = [5 * UI, 5 * UI, edges[-9 - spare][0] - CHANGES[1] + 0.01 * UI]
+    assert sum(t > CHANGES[1] + settles[2] for t, _ in edges) == 8 + spare
+    delays = measure.clock_delays(edges, FIRST, UI, CHANGES, (0, 32, 63), settles, END, 6)
+    assert delays == pytest.approx([TRUE_DELAYS[code] for code in (0, 32, 63)], abs=1e-15)
+
+
+def test_clock_delays_end_the_last_code_where_the_strobe_stops():
+    # Edges after the end, which a recovering rail moves, are not timed
+    edges = cks_train((0, 32, 63), CHANGES)
+    late = [(t - (5e-12 if t > END - 6 * UI else 0.0), k) for t, k in edges]
+    delays = measure.clock_delays(late, FIRST, UI, CHANGES, (0, 32, 63), SETTLES, END - 6 * UI, 6)
+    assert delays == pytest.approx([TRUE_DELAYS[code] for code in (0, 32, 63)], abs=1e-15)
+    with pytest.raises(ValueError, match="code 63: [0-3] CKS edges"):
+        measure.clock_delays(late, FIRST, UI, CHANGES, (0, 32, 63), SETTLES, CHANGES[1] + 7.5 * UI, 6)
+
+
 def test_clock_delays_pair_each_edge_with_its_own_launch():
-    changes = [FIRST + 24 * UI, FIRST + 34 * UI]
-    times = cks_train((0, 32, 63), changes)
+    edges = cks_train((0, 32, 63), CHANGES)
     # One edge lost at the start moves every pairing by a whole UI
-    delays = measure.clock_delays(times[1:], FIRST, UI, changes, (0, 32, 63), 5 * UI, 6)
+    delays = measure.clock_delays(edges[1:], FIRST, UI, CHANGES, (0, 32, 63), SETTLES, END, 6)
     assert delays[0] == pytest.approx(TRUE_DELAYS[0] + UI, abs=1e-15)
 
 
+def test_clock_delays_refuse_an_unsettled_code():
+    # A settle shorter than the path keeps an edge that wandered
+    changes = [FIRST + 24 * UI, FIRST + 30 * UI]
+    with pytest.raises(ValueError, match="code 32.*not settled"):
+        measure.clock_delays(cks_train((0, 32, 63), changes), FIRST, UI, changes, (0, 32, 63),
+                             [5 * UI, 0.2 * UI, 5 * UI], END, 6)
+
+
 def test_clock_delays_refuse_garbled_edges():
-    changes = [FIRST + 24 * UI, FIRST + 34 * UI]
-    times = cks_train((0, 32, 63), changes)
+    edges = cks_train((0, 32, 63), CHANGES)
     with pytest.raises(ValueError, match="time order"):
-        measure.clock_delays(times[::-1], FIRST, UI, changes, (0, 32, 63), 5 * UI, 6)
+        measure.clock_delays(edges[::-1], FIRST, UI, CHANGES, (0, 32, 63), SETTLES, END, 6)
     with pytest.raises(ValueError, match="changes"):
-        measure.clock_delays(times, FIRST, UI, changes[:1], (0, 32, 63), 5 * UI, 6)
+        measure.clock_delays(edges, FIRST, UI, CHANGES[:1], (0, 32, 63), SETTLES, END, 6)
+    with pytest.raises(ValueError, match="settles"):
+        measure.clock_delays(edges, FIRST, UI, CHANGES, (0, 32, 63), SETTLES[:2], END, 6)
     with pytest.raises(ValueError, match="code 63"):
-        measure.clock_delays(times[:26], FIRST, UI, changes, (0, 32, 63), 5 * UI, 6)
+        measure.clock_delays(edges[:26], FIRST, UI, CHANGES, (0, 32, 63), SETTLES, END, 6)
     with pytest.raises(ValueError, match="NaN"):
-        measure.clock_delays(np.where(np.arange(times.size) == 3, np.nan, times), FIRST, UI, changes, (0, 32, 63),
-                             5 * UI, 6)
+        measure.clock_delays([(np.nan if n == 3 else t, k) for n, (t, k) in enumerate(edges)], FIRST, UI, CHANGES,
+                             (0, 32, 63), SETTLES, END, 6)
     with pytest.raises(ValueError, match="before its strobe launch"):
-        measure.clock_delays(times - 7.5e-9, FIRST, UI, [], (0,), 5 * UI, 6)
+        measure.clock_delays([(t - 7.5e-9, k) for t, k in edges], FIRST, UI, [], (0,), SETTLES[:1], END, 6)
+    with pytest.raises(ValueError, match="four phases in turn"):
+        measure.clock_delays([(t, 0 if k == 3 else k) for t, k in edges], FIRST, UI, CHANGES, (0, 32, 63), SETTLES,
+                             END, 6)
+
+
+def test_check_turns_finds_a_lost_or_added_edge():
+    edges = cks_train((0, 32, 63), CHANGES)
+    measure.check_turns(edges)
+    with pytest.raises(ValueError, match="edge 20 is phase 2 after phase 0"):
+        measure.check_turns(edges[:20] + edges[21:])
+    with pytest.raises(ValueError, match="first CKS edge is phase 2"):
+        measure.check_turns(edges[1:])
+    with pytest.raises(ValueError, match="no CKS edges"):
+        measure.check_turns([])
+
+
+def test_check_spacing_finds_a_lost_or_cut_pulse():
+    edges = cks_train((0, 32, 63), CHANGES)
+    # A step of 32 codes here moves the edges by 0.8 UI, and one edge caught in the line by 0.2 UI more
+    measure.check_spacing(edges, UI, 2.5 * UI)
+    # Losing a pulse at a code change delays every later edge by two UI
+    lost = [(t + (2 * UI if n > 30 else 0.0), k) for n, (t, k) in enumerate(edges)]
+    with pytest.raises(ValueError, match="edges 30 and 31 lie 3.0. UI apart"):
+        measure.check_spacing(lost, UI, 2.5 * UI)
+    cut = edges[:30] + [(edges[29][0] + 0.3 * UI, 3)] + edges[30:]
+    with pytest.raises(ValueError, match="edges 29 and 30 lie 0.30 UI apart"):
+        measure.check_spacing(cut, UI, 2.5 * UI)
+
+
+def test_clock_schedule_gives_each_code_its_settle_and_edges():
+    settles = [measure.clock_settle(code) for code in (0, 64, 127)]
+    changes, edges = measure.clock_schedule(settles, FIRST, UI)
+    assert changes[0] == pytest.approx(FIRST + measure.CLOCK_LEAD * UI)
+    # Each later code holds for its settle rounded up to whole UI, its kept edges and one UI to spare
+    held = [np.ceil(settle + measure.CLOCK_KEPT + 1) for settle in settles[1:]]
+    assert changes[1] - changes[0] == pytest.approx(held[0] * UI)
+    assert edges == measure.CLOCK_LEAD + sum(held)
+    assert measure.clock_settle(127) > measure.clock_settle(0)
+
+
+def test_anchored_delays_take_the_shape_between_the_anchors():
+    codes = (0, 16, 64, 127)
+    curve = np.array([1.00, 1.10, 1.50, 2.00]) * 1e-9
+    delays = measure.anchored_delays((0, 127), [6.0e-9, 7.02e-9], codes, curve)
+    assert delays == pytest.approx([6.0e-9, 6.102e-9, 6.51e-9, 7.02e-9], abs=1e-15)
+    # Anchors given high code first still meet their own codes
+    delays = measure.anchored_delays((127, 0), [7.02e-9, 6.0e-9], codes, curve)
+    assert delays == pytest.approx([6.0e-9, 6.102e-9, 6.51e-9, 7.02e-9], abs=1e-15)
+
+
+def test_anchored_delays_refuse_a_curve_that_does_not_match():
+    codes = (0, 64, 127)
+    curve = np.array([1.0, 1.5, 2.0]) * 1e-9
+    with pytest.raises(ValueError, match="times the delay"):
+        measure.anchored_delays((0, 127), [6.0e-9, 7.05e-9], codes, curve)
+    with pytest.raises(ValueError, match="anchor codes"):
+        measure.anchored_delays((0, 127), [6.0e-9, 7.0e-9], (0, 64, 126), curve)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.anchored_delays((0, 127), [6.0e-9, np.nan], codes, curve)
+
+
+LANE_TOP = """.subckt lane dq dqs dqsb vdd vss_die vddq_die vddq_board rst
+Lpkg vddq_die vddq_board 0.3n
+Cpad_dq dq vss_die 200f
+Cpad_dqs dqs vss_die 200f
+Xterm_dq dq odt_en vddq_die vss_die termination
+Xterm_dqs dqs odt_en vddq_die vss_die termination
+Xinput dq vref sp sn vdd vss_die input_stage
+Xslicer0a sp sn ckl0 cks0 a0p a0n vdd vss_die strongarm
+Cwire_a0p a0p vss_die 5f
+Xrail vdd vdd_clk vss_die clock_rail
+Xstrobe dqs dqsb ck_rx ckb_rx vdd_clk vss_die strobe_rx
+Xphases ck ckb ckl0 cks0 vdd_clk vss_die phase_gen
+Rdrive_agg1 pin_agg1 agg1 34
+Cfilter vdd_clk vss_die 1p
+.ends
+"""
+
+
+def test_clock_trim_keeps_the_clock_path_and_its_supply():
+    trim = measure.clock_trim(LANE_TOP)
+    assert set(trim.drop) == {"Xterm_dq", "Xinput", "Xslicer0a", "Cwire_a0p", "Rdrive_agg1"}
+
+
+def test_clock_codes_cover_the_whole_range():
+    assert len(measure.CLOCK_CODES) >= 8
+    assert measure.CLOCK_CODES[0] == 0 and measure.CLOCK_CODES[-1] == (1 << measure.DELAY_BITS) - 1
 
 
 # DECISION DELAYS
@@ -222,6 +342,147 @@ def test_decision_delays_refuse_garbled_input():
         measure.decision_delays(time, q | {2: np.where(time > 5e-9, np.nan, q[2])}, edges, bits, groups, VDD, UI, 8)
     with pytest.raises(ValueError, match="groups"):
         measure.decision_delays(time, q, edges, bits, groups[:-1], VDD, UI, 8)
+
+
+# DEADLINES
+
+def comparator_case(delay_of, wrong=(), silent=()):
+    """Outputs of every comparator: the selected one's output for bit n falls delay_of(n) after CKS edge n."""
+    bits, groups = measure.decision_pattern((0.1, 0.01))
+    first = 2e-9
+    edges = [(first + n * UI, n % 4) for n in range(bits.size)]
+    time = np.arange(0, round((first + (bits.size + 6) * UI) / 1e-12)) * 1e-12
+    corners = {(k, side, end): [(0.0, VDD)] for k in range(4) for side in "ab" for end in "pn"}
+    for n in range(8, bits.size):
+        t, k = edges[n]
+        if n in silent:
+            continue
+        side = "a" if bits[n - 1] else "b"
+        end = "n" if bits[n] != (n in wrong) else "p"
+        fall = t + delay_of(n)
+        # Through vdd / 4 exactly at fall
+        corners[(k, side, end)] += [(fall - 15e-12, VDD), (fall + 5e-12, 0.0), (t + UI, 0.0), (t + 1.1 * UI, VDD)]
+    outputs = {(k, side): (ramps(time, corners[(k, side, "p")]), ramps(time, corners[(k, side, "n")]))
+               for k in range(4) for side in "ab"}
+    return time, outputs, edges, bits, groups
+
+
+def test_comparator_delays_per_signed_input():
+    delays = {0.1: 200e-12, -0.1: 210e-12, 0.01: 250e-12, -0.01: 270e-12}
+    time, outputs, edges, bits, signed = comparator_case(lambda n: delays[signed_input(n)])
+    worst = measure.comparator_delays(time, outputs, edges, bits, signed, VDD, UI, 8)
+    for value, delay in delays.items():
+        assert worst[value] == pytest.approx(delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("slow", [12, 15])
+def test_comparator_delays_worst_in_either_order(slow):
+    time, outputs, edges, bits, signed = comparator_case(lambda n: 400e-12 if n == slow else 200e-12)
+    worst = measure.comparator_delays(time, outputs, edges, bits, signed, VDD, UI, 8)
+    assert worst[0.1] == pytest.approx(400e-12, abs=1e-15)
+    assert worst[-0.1] == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_wrong_or_missing_comparator_decisions_are_infinite():
+    time, outputs, edges, bits, signed = comparator_case(lambda n: 200e-12, wrong={12}, silent={18})
+    worst = measure.comparator_delays(time, outputs, edges, bits, signed, VDD, UI, 8)
+    assert worst[0.1] == np.inf
+    assert worst[-0.01] == np.inf
+    assert worst[-0.1] == pytest.approx(200e-12, abs=1e-15)
+    # The other side's comparator holds the answer, so reading it would find no decision at all
+    swapped = {(k, side): outputs[(k, "b" if side == "a" else "a")] for k, side in outputs}
+    assert np.isinf(list(measure.comparator_delays(time, swapped, edges, bits, signed, VDD, UI, 8).values())).all()
+    with pytest.raises(ValueError, match="groups"):
+        measure.comparator_delays(time, outputs, edges, bits, signed[:-1], VDD, UI, 8)
+    with pytest.raises(ValueError, match="comparator 3a"):
+        measure.comparator_delays(time, {key: value for key, value in outputs.items() if key != (3, "a")}, edges,
+                                  bits, signed, VDD, UI, 8)
+
+
+def cks_pulses(edges, width_of, stop):
+    time = np.arange(0, round(stop / 1e-12)) * 1e-12
+    corners = {k: [(0.0, 0.0)] for k in range(4)}
+    for n, (t, k) in enumerate(edges):
+        corners[k] += [(t - 10e-12, 0.0), (t + 10e-12, VDD), (t + width_of(n) - 10e-12, VDD),
+                       (t + width_of(n) + 10e-12, 0.0)]
+    return time, {k: ramps(time, points) for k, points in corners.items()}
+
+
+@pytest.mark.parametrize("narrow", [9, 14])
+def test_cks_width_takes_the_shortest_pulse_in_either_order(narrow):
+    edges = [(2e-9 + n * UI, n % 4) for n in range(20)]
+    time, cks = cks_pulses(edges, lambda n: 0.55 * UI if n == narrow else 0.7 * UI, 2e-9 + 22 * UI)
+    assert measure.cks_width(time, cks, edges, VDD, 8) == pytest.approx(0.55 * UI, abs=1e-15)
+    # A narrow pulse in the warm-up does not count
+    time, cks = cks_pulses(edges, lambda n: 0.3 * UI if n == 2 else 0.7 * UI, 2e-9 + 22 * UI)
+    assert measure.cks_width(time, cks, edges, VDD, 8) == pytest.approx(0.7 * UI, abs=1e-15)
+    # The last pulse never ends, as when the strobe stops
+    cut = time < edges[-1][0] + 0.3 * UI
+    assert measure.cks_width(time[cut], {k: v[cut] for k, v in cks.items()}, edges, VDD, 8) == \
+        pytest.approx(0.7 * UI, abs=1e-15)
+    cut = time < edges[-2][0] + 0.3 * UI
+    with pytest.raises(ValueError, match="never falls"):
+        measure.cks_width(time[cut], {k: v[cut] for k, v in cks.items()}, edges, VDD, 8)
+
+
+def capture_case(late_of):
+    """CKS edge n at 2 ns + n UI; phases 0 and 1 captured on one clock, 2 and 3 on another, every 4 UI."""
+    edges = [(2e-9 + n * UI, n % 4) for n in range(20)]
+    late = 2e-9 + 0.3 * UI + 3 * UI + 4 * UI * np.arange(-1, 7)
+    early = late + 2 * UI
+    capture = {0: late, 1: late, 2: early, 3: early}
+    return edges, {k: np.array([t + late_of(t) for t in times]) for k, times in capture.items()}
+
+
+def test_capture_time_from_each_cks_edge():
+    edges, capture = capture_case(lambda t: 0.0)
+    # Phase 1 is captured 2.3 UI after its edge and phase 0 3.3 UI after; an edge 0.7 UI before CKS is no capture
+    assert measure.capture_time(edges, capture, UI, 8) == pytest.approx(2.3 * UI, abs=1e-15)
+
+
+@pytest.mark.parametrize("when", [2e-9 + 13.5 * UI, 2e-9 + 17.5 * UI])
+def test_capture_time_takes_the_earliest_in_either_order(when):
+    edges, capture = capture_case(lambda t: -0.2 * UI if abs(t - when) < 0.5 * UI else 0.0)
+    assert measure.capture_time(edges, capture, UI, 8) == pytest.approx(2.1 * UI, abs=1e-15)
+
+
+def test_capture_time_refuses_a_missing_capture():
+    edges, capture = capture_case(lambda t: 0.0)
+    with pytest.raises(ValueError, match="no capture"):
+        measure.capture_time(edges, capture | {2: capture[2][:3]}, UI, 8)
+    with pytest.raises(ValueError, match="capture clock"):
+        measure.capture_time(edges, {k: capture[k] for k in (0, 1, 2)}, UI, 8)
+    with pytest.raises(ValueError, match="leave out a phase"):
+        measure.capture_time(edges[:11], capture, UI, 8)
+
+
+RETIMER = """.subckt retimer d0 d1 d2 d3 ph0 ph90 ph180 ph270 rst q0 clk200 vdd vss
+Xbuf90 ph90 vss vss vdd vdd ck90 sky130_fd_sc_hd__clkbuf_2 $ buffer
+Xa0 ck270 d0 vss vss vdd vdd a0 sky130_fd_sc_hd__dfxtp_1 $ flop
+Xa1 ck270 d1 vss vss vdd vdd a1 sky130_fd_sc_hd__dfxtp_1
+Xn2 ck90 d2 vss vss vdd vdd n2 sky130_fd_sc_hd__dfxtp_1 $ flop
+Xn0 ck90 a0 vss vss vdd vdd n0 sky130_fd_sc_hd__dfxtp_1 $ second step
+Xn3 ck90 d3 vss vss vdd vdd n3 sky130_fd_sc_hd__dfxtp_1
+.ends
+"""
+
+
+def test_capture_clocks_of_the_retimer():
+    assert measure.capture_clocks(RETIMER) == {0: "ck270", 1: "ck270", 2: "ck90", 3: "ck90"}
+    with pytest.raises(ValueError, match="d\\[3\\]"):
+        measure.capture_clocks(RETIMER.replace("Xn3 ck90 d3", "Xn3 ck90 n2"))
+    with pytest.raises(ValueError, match="two flops"):
+        measure.capture_clocks(RETIMER.replace("Xn0 ck90 a0", "Xn0 ck90 d0"))
+
+
+def test_strobe_delay_nets_follow_the_ports():
+    six = ".subckt strobe_delay ck_in ckb_in code0 code1 code2 code3 code4 code5 ck ckb vdd vss\n.ends\n"
+    seven = ".subckt strobe_delay ck_in ckb_in code0 code1 code2 code3 code4 code5 code6 rate ck ckb vdd vss\n.ends\n"
+    assert measure.strobe_delay_nets(six) == ["ck_rx", "ckb_rx"] + [f"delay_code{b}" for b in range(6)] + \
+        ["ck", "ckb", "vdd", "0"]
+    assert measure.strobe_delay_nets(seven)[2:11] == [f"delay_code{b}" for b in range(7)] + ["rate", "ck"]
+    with pytest.raises(ValueError, match="trim"):
+        measure.strobe_delay_nets(six.replace("code5", "trim"))
 
 
 # CKS EDGE SHIFT

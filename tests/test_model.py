@@ -2,9 +2,9 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
-from scipy.special import ndtri
+from scipy.special import ndtr, ndtri
 
-from chrono_slice import eye, model
+from chrono_slice import eye, measure, model
 from chrono_slice.prbs import prbs
 
 UI = 625e-12
@@ -45,9 +45,10 @@ def linear_figures(cursors, late_ui=0.55, **changes):
         pulse_rise=pulse, pulse_fall=-pulse, level_high=sum(cursors) / 2, level_low=-sum(cursors) / 2,
         debruijn_bits=played, debruijn_wave=wave, cursor_delay=CURSOR,
         decision_input=np.array([-0.1, -1e-3, -1e-4, 1e-4, 1e-3, 0.1]),
-        decision_delay=np.array([0.2, 0.5, 2.0, 2.0, 0.5, 0.2]) * UI,
+        decision_delay=np.array([0.5, 0.8, 2.3, 2.3, 0.8, 0.5]) * UI,
+        comparator_delay=np.array([0.2, 0.5, 2.0, 2.0, 0.5, 0.2]) * UI, cks_width=UI, capture_deadline=2 * UI,
         lsb=5e-3, offset=6e-3, residual=0.0,
-        clock_codes=np.array([0, 63]), clock_delay=CURSOR - UI + (0.5 + late_ui) * UI + np.array([0, 63]) * 16e-12,
+        clock_codes=np.array([0, 127]), clock_delay=CURSOR - UI + (0.5 + late_ui) * UI + np.array([0, 127]) * 16e-12,
         aggressor_dt=10e-12, aggressor_rise_slicer=np.zeros(100), aggressor_fall_slicer=np.zeros(100),
         cks_shift_rise=np.array([[0.0, 0.0], [1e-9, 0.0]]), cks_shift_fall=np.array([[0.0, 0.0], [1e-9, 0.0]]),
         cks_shift_code=18)
@@ -236,11 +237,31 @@ def test_model_margin_with_gaussian_jitter_alone():
 
 def test_sampling_instant_from_known_delays():
     assert model.sampling_instant_ui(2.0e-9, 1.8e-9, UI) == pytest.approx(1 + 0.2 / 0.625)
-    figures = linear_figures([0.4, 0.1], clock_delay=np.array([2.0e-9, 3.008e-9]))
+    figures = linear_figures([0.4, 0.1], clock_delay=np.array([2.0e-9, 4.032e-9]))
     linked = model.LinkModel.from_figures(replace(figures, cursor_delay=1.8e-9))
     assert linked.sampling_instant_ui(0) == pytest.approx(1.32)
     assert linked.sampling_instant_ui(10) == pytest.approx(1 + 0.36 / 0.625)
-    assert linked.sampling_instant_ui(63) == pytest.approx(1 + 1.208 / 0.625)
+    assert linked.sampling_instant_ui(127) == pytest.approx(1 + 2.232 / 0.625)
+    with pytest.raises(ValueError):
+        linked.sampling_instant_ui(128)
+
+
+CONVEX = {"quadratic": lambda code: 2e-9 + 12e-12 * code + 0.04e-12 * code ** 2,
+          "exponential": lambda code: 2e-9 + 8e-12 * code + 40e-12 * np.expm1(code / 50)}
+
+
+@pytest.mark.parametrize("curve", CONVEX)
+def test_clock_delay_between_the_measured_codes_of_a_convex_curve(curve):
+    delay = CONVEX[curve]
+    codes = np.array(measure.CLOCK_CODES)
+    assert codes.size >= 8
+    figures = linear_figures([0.4, 0.1], clock_codes=codes, clock_delay=delay(codes))
+    linked = model.LinkModel.from_figures(figures)
+    every = np.arange(model.DELAY_CODES)
+    error = np.array([linked.clock_delay(code) for code in every]) - delay(every)
+    assert np.abs(error).max() < 1e-12
+    # Straight lines between the same codes would miss by more than the 2 ps allowed
+    assert np.abs(np.interp(every, codes, delay(codes)) - delay(every)).max() > 2e-12
 
 
 def test_synthetic_clock_path(synthetic):
@@ -250,20 +271,159 @@ def test_synthetic_clock_path(synthetic):
 
 # COMPARATOR
 
+SIZES = np.array([1e-4, 1e-3, 1e-2])
+
+
 @pytest.mark.parametrize("slow_sign", [1, -1])
-def test_min_input_takes_the_slower_sign(slow_sign):
-    sizes = np.array([1e-4, 1e-3, 1e-2])
+def test_settling_bound_takes_the_slower_sign(slow_sign):
     fast = np.array([2.0, 0.5, 0.2]) * UI
     slow = np.array([np.inf, 2.0, 0.2]) * UI
-    inputs = np.concatenate((slow_sign * sizes, -slow_sign * sizes))
+    inputs = np.concatenate((slow_sign * SIZES, -slow_sign * SIZES))
     delays = np.concatenate((slow, fast))
-    # Slow side crosses 1 UI two thirds of the way from 1 mV to 10 mV
-    assert model.min_input(inputs, delays, UI) == pytest.approx(1e-3 + 9e-3 / 1.8, rel=1e-9)
+    # Slow side crosses 1 UI five ninths of the way from 1 mV to 10 mV
+    assert model.settling_bound(inputs, delays, UI) == pytest.approx(1e-3 + 9e-3 / 1.8, rel=1e-9)
 
 
-def test_min_input_refuses_a_comparator_that_never_settles():
+def test_settling_bound_below_the_smallest_input_is_that_input():
+    inputs = np.concatenate((-SIZES, SIZES))
+    assert model.settling_bound(inputs, np.full(6, 0.3 * UI), UI) == pytest.approx(1e-4)
+
+
+def test_settling_bound_refuses_a_comparator_that_never_settles():
     with pytest.raises(ValueError):
-        model.min_input([-1e-3, 1e-3], [2 * UI, 2 * UI], UI)
+        model.settling_bound([-1e-3, 1e-3], [2 * UI, 2 * UI], UI)
+    with pytest.raises(ValueError):
+        model.settling_bound([1e-3, 2e-3], [0.2 * UI, 0.1 * UI], UI)
+
+
+def deadline_case():
+    inputs = np.concatenate((-SIZES[::-1], SIZES))
+    comparator = np.array([np.inf, 0.8, 0.3]) * UI
+    latch = np.array([np.inf, 1.5, 0.6]) * UI
+    return inputs, np.concatenate((comparator[::-1], comparator)), np.concatenate((latch[::-1], latch))
+
+
+def test_min_input_meets_the_cks_fall_and_the_retimer_capture():
+    inputs, comparator, latch = deadline_case()
+    # Comparator against CKS falling at 0.6 UI: 1 mV + 9 mV * 0.2 / 0.5; mux_sr against capture at 1.2 UI:
+    # 1 mV + 9 mV * 0.3 / 0.9
+    assert model.min_input(inputs, comparator, 0.6 * UI, latch, 1.2 * UI) == pytest.approx(4.6e-3, rel=1e-9)
+    assert model.min_input(inputs, comparator, 0.9 * UI, latch, 0.9 * UI) == pytest.approx(7e-3, rel=1e-9)
+    # Each delay meets its own deadline, not the other's
+    assert model.min_input(inputs, latch, 0.6 * UI, comparator, 1.2 * UI) == pytest.approx(1e-2, rel=1e-9)
+    # One UI of settling is no deadline: a path slower than 1 UI still resolves 1 mV
+    assert model.min_input(inputs, comparator, 0.9 * UI, latch, 1.6 * UI) == pytest.approx(1e-3, rel=1e-9)
+
+
+# JOINT SUPPLY NOISE AND CKS SHIFT
+
+CELLS = 100
+
+
+def open_between(begin, end):
+    """Error 1 outside [begin, end) UI and 0 inside, on CELLS equal cells."""
+    centres = (np.arange(CELLS) + 0.5) / CELLS
+    return np.where((centres >= begin) & (centres < end), 0.0, 1.0)
+
+
+def margin_of(error, shifts, weights=None):
+    instants, probability = model.bathtub(error, shifts, SIGMA, weights=weights)
+    return model.timing_margin(instants, probability, 0.5)
+
+
+def test_eye_moving_with_the_clock_cancels_the_shift():
+    # Each aggressor history moves the eye as far as the CKS edge, so every bit is sampled where it would be quiet
+    rows = np.array([open_between(0.35, 0.85), open_between(0.15, 0.65)])
+    joint = margin_of(rows, [0.1, -0.1])
+    assert joint == pytest.approx(margin_of(open_between(0.25, 0.75), [0.0]), abs=1e-3)
+    assert joint == pytest.approx(2 * (0.25 - Q * SIGMA), abs=1e-3)
+    # Taken apart, the shift meets the other history's eye as well
+    independent = margin_of(rows.mean(axis=0), [0.1, -0.1])
+    assert independent < joint - 0.3
+
+
+def test_eye_moving_against_the_clock_doubles_the_shift():
+    # One history: the eye moves 0.05 UI early and the CKS edge 0.05 UI late, which is the eye shifted by 0.1 UI
+    joint = margin_of(open_between(0.2, 0.7)[None, :], [0.05])
+    assert joint == pytest.approx(margin_of(open_between(0.25, 0.75), [0.1]), abs=1e-3)
+    assert joint == pytest.approx(2 * (0.15 - Q * SIGMA), abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_joint_weights_pick_the_worse_history_in_either_order(order):
+    rows = np.array([open_between(0.25, 0.75), open_between(0.1, 0.6)])[::order]
+    weights = np.array([0.5, 0.5])
+    assert margin_of(rows, [0.0, 0.0], weights) == pytest.approx(2 * (0.1 - ndtri(1 - 2e-12) * SIGMA), abs=1e-3)
+
+
+def test_joint_bathtub_refuses_garbled_rows():
+    rows = np.array([open_between(0.25, 0.75)] * 2)
+    with pytest.raises(ValueError):
+        model.bathtub(rows, [0.0, 0.1, 0.2], SIGMA)
+    with pytest.raises(ValueError):
+        model.bathtub(rows, [0.0, 0.1], SIGMA, weights=[0.5, 0.6])
+    with pytest.raises(ValueError):
+        model.bathtub(rows[0], [0.0], SIGMA, weights=[1.0])
+    rows[1, 3] = np.nan
+    with pytest.raises(ValueError):
+        model.bathtub(rows, [0.0, 0.1], SIGMA)
+
+
+def joint_case(samples=12, cells=6, seed=5):
+    rng = np.random.default_rng(seed)
+    step = 1e-4
+    positions = (np.arange(cells) + 0.5) / cells
+    index = np.arange(model.HISTORIES)
+    levels = np.where(index & 1, 0.02, -0.02)[:, None] + rng.uniform(-0.012, 0.012, (model.HISTORIES, cells))
+    levels += np.where(index >> 1 & 1, 0.004, -0.004)[:, None]
+    tails = 2 * step * rng.integers(-20, 21, (3, cells))
+    noise = step * rng.integers(-40, 41, (samples, cells))
+    shifts = rng.choice([-0.02, 0.0, 0.03], samples)
+    return positions, levels, tails, noise, shifts, step
+
+
+def test_joint_error_against_a_direct_sum():
+    positions, levels, tails, noise, shifts, step = joint_case()
+    loss, vote = 1e-3, 2e-3
+    values, weights, rows = model.joint_error(positions, levels, tails, noise, shifts, 0.004, -0.004, loss, vote,
+                                              step=step)
+    assert np.allclose(values, [-0.02, 0.0, 0.03])
+
+    index = np.arange(model.HISTORIES)
+    threshold = np.where(index >> 1 & 1, 0.004, -0.004)
+    sign = 2.0 * (index & 1) - 1
+    combos = np.array([[(n >> lag & 1) - 0.5 for lag in range(3)] for n in range(8)])
+    direct = np.zeros((shifts.size, positions.size))
+    for n in range(shifts.size):
+        for i in range(positions.size):
+            total = combos @ tails[:, i] + noise[n, i]
+            margins = sign[:, None] * (levels[:, i, None] - threshold[:, None] + total[None, :])
+            direct[n, i] = ndtr((loss - margins) / vote).mean()
+    for k, value in enumerate(values):
+        chosen = shifts == value
+        assert weights[k] == pytest.approx(chosen.mean())
+        assert np.allclose(rows[k], direct[chosen].mean(axis=0), atol=1e-12)
+
+
+def test_joint_error_adds_up_to_the_statistical_eye():
+    positions, levels, tails, noise, shifts, step = joint_case(samples=40)
+    statistical = model.statistical_eye(positions, levels, tails, noise, 0.004, -0.004, 1e-3, 2e-3, step=step)
+    _, weights, rows = model.joint_error(positions, levels, tails, noise, shifts, 0.004, -0.004, 1e-3, 2e-3,
+                                         resolution=0.01, step=step)
+    assert np.allclose(weights @ rows, statistical.error, atol=1e-12)
+
+
+def test_joint_error_refuses_noise_that_does_not_match_the_shifts():
+    positions, levels, tails, noise, shifts, step = joint_case()
+    with pytest.raises(ValueError):
+        model.joint_error(positions, levels, tails, noise[:-1], shifts, 0.004, -0.004, step=step)
+    noise[2, 1] = np.inf
+    with pytest.raises(ValueError):
+        model.joint_error(positions, levels, tails, noise, shifts, 0.004, -0.004, step=step)
+
+
+def test_model_margin_is_joint_and_equals_independent_without_supply_noise(linear):
+    assert linear.timing_margin_ui() == pytest.approx(linear.timing_margin_ui(joint=False), abs=1e-6)
 
 
 # SUPPLY NOISE
@@ -427,7 +587,7 @@ def test_model_round_trips_through_json(tmp_path, synthetic):
     assert np.array_equal(again.offsets, synthetic.offsets)
     assert (again.ui, again.lsb, again.vote_noise, again.min_input) == \
            (synthetic.ui, synthetic.lsb, synthetic.vote_noise, synthetic.min_input)
-    for code in (0, 17, 63):
+    for code in (0, 17, 63, 127):
         assert again.sampling_instant_ui(code) == synthetic.sampling_instant_ui(code)
     history = [1, 0, 0, 1, 1, 0, 1, 0]
     assert again.slicer_input(history, 0.37, 29) == synthetic.slicer_input(history, 0.37, 29)
@@ -502,3 +662,14 @@ def test_short_pulse_and_wrong_vref_sign_are_refused():
 def test_clock_codes_must_span_the_range():
     with pytest.raises(ValueError):
         garbled(clock_codes=np.array([0, 40]))
+    with pytest.raises(ValueError):
+        garbled(clock_codes=np.array([0, 63]))
+
+
+def test_deadlines_must_be_positive_and_delays_match_the_inputs():
+    with pytest.raises(ValueError):
+        garbled(cks_width=0.0)
+    with pytest.raises(ValueError):
+        garbled(capture_deadline=np.nan)
+    with pytest.raises(ValueError):
+        garbled(comparator_delay=np.array([0.2, 0.5, 2.0, 2.0, 0.5]) * UI)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from chrono_slice.prbs import prbs
-from chrono_slice.slicer import cks_to_ckl, decision_delays, largest_input, worst_delay
+from chrono_slice.slicer import cks_to_ckl, decision_delays, gate_setups, largest_input, least_setup, worst_delay
 
 UI = 625e-12
 VDD = 1.8
@@ -219,3 +219,111 @@ def test_cks_to_ckl_rejects():
         cks_to_ckl(TIME, {}, EDGES, BITS, VDD, WARM_UP)
     with pytest.raises(ValueError, match="CKS edges for"):
         cks_to_ckl(TIME, ckl, EDGES[:20], BITS, VDD, WARM_UP)
+
+
+# GATE SETUP
+
+PHASE_SETUPS = {0: 300e-12, 1: 420e-12, 2: 430e-12, 3: 310e-12}
+CKS_LAG = 150e-12
+LEVEL = VDD / 2
+
+
+def gating(setups=None, lost_strobe=(), lost_gate=()):
+    """Strobe and gate of each phase, and the CKS edges they make.
+
+    Strobe k rises at every edge n of its parity and stays high one UI; gate k rises setups[n] ahead of edge n of its
+    phase and stays high two UI. CKS follows the later of the two by CKS_LAG.
+    """
+    setups = setups or {}
+    strobe, gate, edges = {}, {}, []
+    for k in range(4):
+        strobe_corners, gate_corners = [(0.0, 0.0)], [(0.0, 0.0)]
+        for n in range(k % 2, BITS.size, 2):
+            if n in lost_strobe:
+                continue
+            t = FIRST + n * UI
+            strobe_corners += [(t - RAMP / 2, 0.0), (t + RAMP / 2, VDD), (t + UI - RAMP / 2, VDD), (t + UI + RAMP / 2, 0.0)]
+        for n in range(k, BITS.size, 4):
+            if n in lost_gate:
+                continue
+            rise = FIRST + n * UI - setups.get(n, PHASE_SETUPS[k])
+            gate_corners += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD), (rise + 2 * UI - RAMP / 2, VDD),
+                             (rise + 2 * UI + RAMP / 2, 0.0)]
+        strobe[k], gate[k] = ramps(strobe_corners), ramps(gate_corners)
+    for n in range(BITS.size):
+        setup = setups.get(n, PHASE_SETUPS[n % 4])
+        edges.append((FIRST + n * UI + max(0.0, -setup) + CKS_LAG, n % 4))
+    return strobe, gate, edges
+
+
+def test_known_gate_setup_per_phase():
+    strobe, gate, edges = gating()
+    setups = gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)
+    assert list(setups) == [0, 1, 2, 3]
+    for k, value in PHASE_SETUPS.items():
+        assert setups[k] == pytest.approx(value, abs=1e-14)
+    assert least_setup(setups) == pytest.approx(300e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_least_gate_setup_of_a_phase_in_either_order(short_first):
+    seen = [n for n in range(WARM_UP, BITS.size) if n % 4 == 1]
+    short = seen[0] if short_first else seen[-1]
+    strobe, gate, edges = gating({short: 120e-12})
+    setups = gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)
+    assert setups[1] == pytest.approx(120e-12, abs=1e-14)
+    assert setups[2] == pytest.approx(430e-12, abs=1e-14)
+
+
+def test_gate_rising_after_the_strobe_gives_a_negative_setup():
+    n = WARM_UP + 6
+    strobe, gate, edges = gating({n: -40e-12})
+    assert gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)[n % 4] == pytest.approx(-40e-12, abs=1e-14)
+
+
+def test_least_setup_in_either_order():
+    assert least_setup({0: 3e-10, 1: 2e-10}) == 2e-10
+    assert least_setup({0: 2e-10, 1: 3e-10}) == 2e-10
+    assert least_setup({0: 2e-10, 1: -1e-11}) == -1e-11
+    with pytest.raises(ValueError):
+        least_setup({})
+    with pytest.raises(ValueError):
+        least_setup({0: np.nan, 1: 3e-10})
+
+
+def test_warm_up_edges_do_not_count():
+    strobe, gate, edges = gating({WARM_UP - 2: 50e-12})
+    assert gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)[(WARM_UP - 2) % 4] == pytest.approx(
+        PHASE_SETUPS[(WARM_UP - 2) % 4], abs=1e-14)
+    assert gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP - 2, UI)[(WARM_UP - 2) % 4] == pytest.approx(
+        50e-12, abs=1e-14)
+
+
+def test_lost_strobe_or_gate_edge_raises():
+    n = WARM_UP + 9
+    strobe, gate, edges = gating(lost_strobe={n})
+    with pytest.raises(ValueError, match=f"strobe of phase {n % 4}"):
+        gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)
+    strobe, gate, edges = gating(lost_gate={n})
+    with pytest.raises(ValueError, match=f"gate of phase {n % 4}"):
+        gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, UI)
+
+
+def test_gate_setups_reject():
+    strobe, gate, edges = gating()
+    with pytest.raises(ValueError, match="phases \\[3\\]"):
+        gate_setups(TIME, strobe, gate, [e for e in edges if e[1] != 3], LEVEL, WARM_UP, UI)
+    with pytest.raises(ValueError, match="phases"):
+        gate_setups(TIME, {k: strobe[k] for k in range(3)}, gate, edges, LEVEL, WARM_UP, UI)
+    with pytest.raises(ValueError, match="NaN"):
+        gate_setups(TIME, strobe, gate | {2: np.where(TIME > 10e-9, np.nan, gate[2])}, edges, LEVEL, WARM_UP, UI)
+    with pytest.raises(ValueError, match="time order"):
+        gate_setups(TIME, strobe, gate, edges[::-1], LEVEL, WARM_UP, UI)
+    with pytest.raises(ValueError, match="pairs"):
+        gate_setups(TIME, strobe, gate, [t for t, _ in edges], LEVEL, WARM_UP, UI)
+    with pytest.raises(ValueError, match="warm_up"):
+        gate_setups(TIME, strobe, gate, edges, LEVEL, len(edges), UI)
+    with pytest.raises(ValueError, match="level"):
+        gate_setups(TIME, strobe, gate, edges, 0.0, WARM_UP, UI)
+    with pytest.raises(ValueError, match="ui"):
+        gate_setups(TIME, strobe, gate, edges, LEVEL, WARM_UP, np.nan)

@@ -11,7 +11,7 @@ from chrono_slice.model import ORDER
 BITS = 8
 PHASES = 4
 SIDES = "ab"
-PREAMBLE_PERIODS = 3      # strobe periods with DQ idle ahead of bit 0
+DELAY_CODES = 128
 RETIMER_LATENCY = 1       # clk200 words from a sampled bit to its word at q
 IDLE_BITS = 64            # idle-high bits ahead of every read, longer than the model's ISI reach
 CLOCK_PS = 10_000         # clk_ctrl
@@ -19,8 +19,8 @@ WORDS_FILE = Path(os.environ.get("LANE_WORDS", "lane_words.hex"))
 SURE_SIGMAS = 4           # a decision this many vote-noise sigmas past min_input is taken as certain
 
 # REGISTER MAP
-CONTROL, STATUS, H1, FRONT_END, MODE, DELAY, READ, FLUSH, KNOWN, HALF_UI, STRESS = range(11)
-HALF_UI_CODES = 20
+CONTROL, STATUS, H1, FRONT_END, MODE, DELAY, READ, FLUSH, KNOWN, PREAMBLE, STRESS = range(11)
+PREAMBLE_START = 4        # strobe periods of preamble after reset and while training looks for the wrap
 STRESS_CODES = 10         # trim codes that read centring adds to and takes from every threshold
 FLUSH_PERIODS, FLUSH_WAIT = 16, 2
 VREF, SLIP, ERRORS, FLAGS, TRIM, CAL = 0x10, 0x18, 0x20, 0x28, 0x40, 0x80
@@ -62,31 +62,55 @@ def runs(passes):
 
 
 def earliest_window(passes, min_width=2):
-    """Centre and wrap of the earliest window that neither end of the range clips, or None."""
+    """Centre of the earliest window that neither end of the range clips, ties to the lower code, or None."""
     windows = [run for run in runs(passes) if run[1] - run[0] + 1 >= min_width]
-    for index, (first, last) in enumerate(windows):
+    for first, last in windows:
         if first > 0 and last < len(passes) - 1:
-            return first + (last - first) // 2, index + 1
+            return first + (last - first) // 2
     return None
 
 
-def centring_window(passes, min_width=2, half_ui=HALF_UI_CODES):
-    """Centre, wrap and clipped flag that read centring gives: the earliest unclipped window, else the widest,
-    whose centre lies no further than half_ui codes from its unclipped edge."""
-    found = earliest_window(passes, min_width)
-    if found is not None:
-        return found[0], found[1], False
-    windows = [run for run in runs(passes) if run[1] - run[0] + 1 >= min_width]
-    if not windows:
-        return None
-    index = max(range(len(windows)), key=lambda i: (windows[i][1] - windows[i][0], -i))
-    first, last = windows[index]
-    centre = first + (last - first) // 2
-    if first > 0:
-        centre = min(centre, first + half_ui)
-    elif last < len(passes) - 1:
-        centre = max(centre, last - half_ui)
-    return centre, index + 1, True
+def checker_errors(stream, hold_off, length, order=7):
+    """Errors that prbs_check counts on a captured stream of one DQ bit, stream[0] the first bit of the first
+    retimer word: the generator is reseeded from the received bits of every word, and a bit counts once when it
+    misses the prediction or ends a run longer than the order."""
+    taps = (order - 1, order - 2)
+    history = [1] * 15                     # history[0] is the latest bit
+    run, errors = 0, 0
+    for index in range(2 * length):
+        word = [int(bit) for bit in stream[8 * index:8 * index + 8]]
+        enable = index >= hold_off
+        predicted, previous = list(history), history[0]
+        for i, bit in enumerate(word):
+            guess = predicted[taps[0]] ^ predicted[taps[1]]
+            predicted = [guess] + predicted[:14]
+            run = min(run + 1, 31) if run and bit == previous else 1
+            previous = bit
+            if enable:
+                errors += guess != bit or run > order
+        history = (word[::-1] + history)[:15]
+        if not enable:
+            run = 0
+    return errors
+
+
+def needed_preamble(wrap):
+    """Shortest preamble in strobe periods that gives wrap + 1 sampling edges ahead of bit 0."""
+    return max(1, -(-(wrap + 1) // 2))
+
+
+def clock_instants(model):
+    """CKS instant in UI of every strobe delay code, from the model's own clock-delay table."""
+    codes = np.asarray(model.figures.clock_codes)
+    if codes.size < 2 or codes[0] != 0 or codes[-1] != DELAY_CODES - 1:
+        raise ValueError(f"the model's clock-delay table covers codes {codes[0]:g} to {codes[-1]:g}, "
+                         f"not 0 to {DELAY_CODES - 1}")
+    return np.array([model.sampling_instant_ui(code) for code in range(DELAY_CODES)])
+
+
+def line_instants(start, span):
+    """CKS instants of a straight delay line, start UI at code 0 and start + span at the last code."""
+    return start + span * np.arange(DELAY_CODES) / (DELAY_CODES - 1)
 
 
 def widest_window(passes):
@@ -101,10 +125,24 @@ def widest_window(passes):
 # LANE
 
 class Lane:
-    """The analog lane as the logic sees it: strobe, slicer, comparators and retimer, from a LinkModel."""
+    """The analog lane as the logic sees it: strobe, slicer, comparators and retimer, from a LinkModel.
 
-    def __init__(self, model, seed=1, offset_spread=8e-3, skews=None, wraps=None, known_word=0x11B7, supply=False):
+    instants gives the CKS instant of every delay code in UI of the lane's bit, by default from the model's
+    clock-delay table. With stretch 2 every bit lasts two of the model's UI, which plays the 0.8 Gb/s mode
+    on a 1.6 Gb/s model: the front end sees each bit twice, and a CKS instant p in a bit samples the model's
+    bit 2n + floor(2p) at 2p - floor(2p).
+    """
+
+    def __init__(self, model, seed=1, offset_spread=8e-3, skews=None, wraps=None, known_word=0x11B7, supply=False,
+                 instants=None, stretch=1):
+        if stretch not in (1, 2):
+            raise ValueError(f"stretch must be 1 or 2 model UI a bit, not {stretch}")
         self.model = model
+        self.table = clock_instants(model) if instants is None else np.asarray(instants, dtype=float)
+        if self.table.shape != (DELAY_CODES,) or not np.all(np.isfinite(self.table)):
+            raise ValueError(f"instants must hold {DELAY_CODES} finite values, not shape {self.table.shape}")
+        self.stretch = stretch
+        self.ui_ps = int(round(model.ui * 1e12)) * stretch
         self.rng = np.random.default_rng(seed)
         self.skews = np.zeros(BITS) if skews is None else np.asarray(skews, dtype=float)
         self.wraps = np.zeros(BITS, dtype=int) if wraps is None else np.asarray(wraps, dtype=int)
@@ -124,6 +162,8 @@ class Lane:
         older = model.lags >= ORDER
         self.lags = model.lags[older]
         self.tails = model.tails[older]
+        self.later_lags = model.lags[model.lags < 0]
+        self.later_tails = model.tails[model.lags < 0]
         self.vref_slope = model.figures.vref_gain * model.figures.vref_step
         self.vref_zero = model.figures.vref_code
 
@@ -131,14 +171,14 @@ class Lane:
 
     def instants(self, delay):
         """CKS instant of every DQ bit in UI from the start of the bit its edge belongs to."""
-        return self.model.sampling_instant_ui(delay) + self.clock_shift + self.skews + self.wraps
+        return self.table[delay] + self.clock_shift + self.skews + self.wraps
 
     def wrap_of(self, delay):
         return np.floor(self.instants(delay)).astype(int)
 
-    def expected_slip(self, delay):
+    def expected_slip(self, delay, preamble):
         """Slip that starts the first 16-bit word at bit 0 of the burst."""
-        return 2 * PREAMBLE_PERIODS + 8 * RETIMER_LATENCY - self.wrap_of(delay)
+        return 2 * preamble + 8 * RETIMER_LATENCY - self.wrap_of(delay)
 
     @staticmethod
     def _at(table, positions, position):
@@ -151,8 +191,11 @@ class Lane:
         weight = (position - positions[i]) / (positions[i + 1] - positions[i])
         return table[..., i] * (1 - weight) + table[..., i + 1] * weight
 
-    def slicer_inputs(self, bits, indices, position, vref):
-        """Slicer input while bits[m] is current, for every m in indices (bits padded with idle bits ahead)."""
+    def slicer_inputs(self, bits, indices, position, vref, later=False):
+        """Slicer input while bits[m] is current, for every m in indices (bits padded with idle bits ahead).
+
+        Later bits count at their mean, as in the model's own slicer_input, unless later is set.
+        """
         levels = self._at(self.levels, self.positions, position)
         tails = self._at(self.tails, self.positions, position)
         indices = np.asarray(indices)
@@ -160,7 +203,11 @@ class Lane:
         for age in range(ORDER):
             history = history << 1 | bits[indices - (ORDER - 1 - age)]
         older = bits[indices[:, None] - self.lags[None, :]] - 0.5
-        return levels[history] + older @ tails + self.vref_slope * (vref - self.vref_zero)
+        value = levels[history] + older @ tails + self.vref_slope * (vref - self.vref_zero)
+        if later and self.later_lags.size:
+            ahead = bits[indices[:, None] - self.later_lags[None, :]] - 0.5
+            value = value + ahead @ self._at(self.later_tails, self.positions, position)
+        return value
 
     # ONE READ
 
@@ -174,18 +221,18 @@ class Lane:
         states = self.rng.integers(1, 1 << order, BITS)
         return np.array([prbs.prbs(order, count, int(state)) for state in states])
 
-    def read_words(self, codes, burst, check=None):
+    def read_words(self, codes, burst, preamble, check=None):
         """Retimer words of one read, and what the model says the PRBS check must give.
 
         codes holds delay, vref (per bit), trims (per bit, [k][side]), cal_short, force_en and force_sel.
-        check is (hold_off, length) for a PRBS read. The prediction per bit is "pass", "fail" or None where
-        a decision near its threshold leaves it open.
+        preamble is the read's preamble in strobe periods. check is (hold_off, length) for a PRBS read. The
+        prediction per bit is "pass", "fail" or None where a decision near its threshold leaves it open.
         """
         model = self.model
         lsb, noise, min_input = model.lsb, model.vote_noise, model.min_input
         noise = noise if self.noise else 0.0
         count = burst.shape[1]
-        edges = 2 * PREAMBLE_PERIODS + count
+        edges = 2 * preamble + count
         live = self.strobe_reads is None or self.reads < self.strobe_reads
         if self.strobe_reads is not None and self.reads == self.strobe_reads:
             edges = edges // 4 * 2
@@ -197,8 +244,8 @@ class Lane:
         slots = 8 * (edges // 8 + 24)
 
         # DRAM bits, idle high around the burst
-        lines = np.ones((BITS, IDLE_BITS + 2 * PREAMBLE_PERIODS + count + slots + 8), dtype=np.int64)
-        lines[:, IDLE_BITS + 2 * PREAMBLE_PERIODS:IDLE_BITS + 2 * PREAMBLE_PERIODS + count] = burst
+        lines = np.ones((BITS, IDLE_BITS + 2 * preamble + count + slots + 8), dtype=np.int64)
+        lines[:, IDLE_BITS + 2 * preamble:IDLE_BITS + 2 * preamble + count] = burst
         for b, kind in enumerate(self.line):
             if kind == "zero":
                 lines[b] = 0
@@ -212,16 +259,22 @@ class Lane:
         sampled = np.arange(1, max(last, 0) + 1)
         inputs = np.zeros((BITS, slots))
         truth = np.ones((BITS, slots), dtype=np.int64)
+        halves = np.floor(self.stretch * positions).astype(int)
+        fine = self.stretch * positions - halves
         for b in range(BITS):
             index = IDLE_BITS + sampled + wraps[b]
             truth[b, sampled] = lines[b, index]
             if not codes["cal_short"]:
-                inputs[b, sampled] = self.slicer_inputs(lines[b], index, positions[b], codes["vref"][b])
+                # A held bit has no edge at the model's UI boundary, so the next model bit is taken as played
+                # rather than at its mean, which would put half an edge into the middle of the bit
+                inputs[b, sampled] = self.slicer_inputs(np.repeat(lines[b], self.stretch),
+                                                        self.stretch * index + halves[b], fine[b], codes["vref"][b],
+                                                        later=self.stretch > 1)
         if self.supply is not None and not codes["cal_short"]:
             start = int(self.rng.integers(0, self.supply.shape[0]))
-            rows = (start + sampled) % self.supply.shape[0]
             for b in range(BITS):
-                inputs[b, sampled] += self._at(self.supply[rows], self.positions, positions[b])
+                rows = (start + self.stretch * sampled + halves[b]) % self.supply.shape[0]
+                inputs[b, sampled] += self._at(self.supply[rows], self.positions, fine[b])
 
         # THRESHOLDS
         thresholds = np.empty((BITS, PHASES, 2))
@@ -357,15 +410,16 @@ class Bench:
             await FallingEdge(dut.clk_ctrl)
             pattern = PATTERNS.get(int(dut.read_pattern.value), "prbs7")
             length = int(dut.read_length.value)
+            preamble = int(dut.read_preamble.value)
             hold_off = int(dut.dut.u_regs.hold_off.value)
             status = decode_status(int(dut.dut.status.value))
             codes = self.codes()
             burst = self.lane.burst(pattern, length)
             check = (hold_off, length) if pattern != "known" and not codes["cal_short"] else None
-            words, edges, prediction = self.lane.read_words(codes, burst, check)
+            words, edges, prediction = self.lane.read_words(codes, burst, preamble, check)
             self.current = {"stage": status["stage"], "pattern": pattern, "code": int(dut.dut.u_train.code_q.value),
                             "delay": codes["delay"], "vref": codes["vref"], "trims": codes["trims"],
-                            "prediction": prediction}
+                            "preamble": preamble, "rate": int(dut.rate.value), "prediction": prediction}
             await self.play(words, edges)
 
     async def play(self, words, edges):
@@ -373,6 +427,7 @@ class Bench:
         dut = self.dut
         WORDS_FILE.write_text("".join(f"{value:016x}\n" for value in words))
         dut.load.value = 1 - int(dut.load.value)
+        dut.ui_ps.value = self.lane.ui_ps
         await FallingEdge(dut.clk_ctrl)
         dut.read_active.value = 1
         if int(dut.divider_rst.value):
@@ -387,9 +442,9 @@ class Bench:
             await First(RisingEdge(dut.divider_rst), Timer(2000 * CLOCK_PS, "ps"))
 
     async def mission_read(self, burst):
-        """A read the controller issues on its own, outside training."""
+        """A read the controller issues on its own, outside training, with the preamble the logic asks for."""
         codes = self.codes()
-        words, edges, _ = self.lane.read_words(codes, burst)
+        words, edges, _ = self.lane.read_words(codes, burst, int(self.dut.read_preamble.value))
         await self.play(words, edges)
 
     async def _watch_results(self):
@@ -448,8 +503,9 @@ class Bench:
     async def readback(self):
         result = {"status": await self.status()}
         delay = await self.read(DELAY)
-        result["delay"] = delay & 63
-        result["wrap"] = (delay >> 8) & 3
+        result["delay"] = delay & 127
+        result["wrap"] = (delay >> 8) & 15
+        result["preamble"] = await self.read(PREAMBLE)
         result["h1"] = await self.read(H1)
         result["vref"] = [await self.read(VREF + b) for b in range(BITS)]
         result["slip"] = [await self.read(SLIP + b) for b in range(BITS)]

@@ -7,10 +7,11 @@ import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 from chrono_slice import link
-from chrono_slice.model import BlockFigures, LinkModel, synthetic_figures
-from harness import (BITS, CONTROL, FLUSH, FLUSH_PERIODS, FLUSH_WAIT, FRONT_END, INVERT, MODE, ORDER15, PHASES,
-                     READ, SIDES, SKIP_H1, STRESS, STRESS_CODES, TRIM, Bench, Lane, centring_window, comparator,
-                     merged, runs, sweep, widest_window, word_bits)
+from chrono_slice.model import LinkModel
+from harness import (BITS, CONTROL, DELAY_CODES, FLUSH, FLUSH_PERIODS, FLUSH_WAIT, FRONT_END, INVERT, MODE,
+                     ORDER15, PHASES, PREAMBLE, PREAMBLE_START, READ, RETIMER_LATENCY, SIDES, SKIP_H1, SLIP, STRESS,
+                     STRESS_CODES, TRIM, Bench, Lane, checker_errors, clock_instants, comparator, earliest_window,
+                     line_instants, merged, needed_preamble, runs, sweep, widest_window, word_bits)
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ROOT / "tests" / "cases" / "block_figures_tt.json"
@@ -18,9 +19,11 @@ CHECKS = Path(os.environ.get("LOGIC_CHECKS", "logic_checks.jsonl"))
 SEED = 7
 SKEWS = [0.0, 0.03, -0.02, 0.04, -0.04, 0.01, 0.02, -0.03]   # UI, bit to bit
 CODE_TOLERANCE = 2            # codes between a trained centre and the model's, for noise at the window edges
-OUTPUTS = ["reg_read_data", "read_request", "read_pattern", "read_length", "word_valid", "word", "training",
-           "strobe_delay_code", "vref_code", "trim_code", "boost", "ai_en", "odt_en", "cal_short", "force_en",
-           "force_sel", "rate", "divider_rst", "flush_en", "flush_ck"]
+FF_STEP_PS = 9.8              # shortest strobe delay step at 1.6 Gb/s, doubled at 0.8 Gb/s
+FF_ENTRY = 0.3                # share of the stressed window that lies before code 0 in the ff geometry
+OUTPUTS = ["reg_read_data", "read_request", "read_pattern", "read_length", "read_preamble", "word_valid", "word",
+           "training", "strobe_delay_code", "vref_code", "trim_code", "boost", "ai_en", "odt_en", "cal_short",
+           "force_en", "force_sel", "rate", "divider_rst", "flush_en", "flush_ck"]
 
 
 class Checks:
@@ -53,29 +56,24 @@ def tt_model():
     return _models["tt"]
 
 
-def stepped_model(step):
-    """The synthetic model with another strobe delay step, so that two whole windows fit in the range."""
-    figures = synthetic_figures()
-    figures.clock_delay = np.array([figures.clock_delay[0], figures.clock_delay[0] + 63 * step])
-    return LinkModel(figures, LinkModel.synthetic(seed=SEED).offsets)
-
-
-def ff_like_model(start=2.2, span=1.3):
-    """The tt model with a delay range of span UI from start, so that one crossing lies inside it and both
-    passing windows touch an end of the range."""
-    figures = BlockFigures.from_dict(tt_model().figures.to_dict())
-    instants = np.array([start, start + span])
-    figures.clock_codes = np.array([0, 63])
-    figures.clock_delay = figures.cursor_delay + (instants - 1.0) * figures.ui
-    figures.cks_shift_code = None
-    figures.cks_shift_rise = figures.cks_shift_fall = None
-    return LinkModel.from_figures(figures)
+def tt_instants():
+    """CKS instant of every delay code in the tt model. A figures file from the 6-bit line holds codes 0 to 63
+    only, and its table is carried on at its own mean step."""
+    model = tt_model()
+    codes = np.asarray(model.figures.clock_codes)
+    if codes[-1] == DELAY_CODES - 1:
+        return clock_instants(model)
+    first, last = (model.sampling_instant_ui(int(code)) for code in (codes[0], codes[-1]))
+    return line_instants(first, (last - first) / codes[-1] * (DELAY_CODES - 1))
 
 
 def lanes(model, **options):
     """The lane the logic trains on, and a noise-free copy with the same comparators for the expected codes."""
-    lane = Lane(model, seed=SEED, skews=SKEWS, **options)
-    quiet = Lane(model, seed=SEED, skews=SKEWS, **options)
+    options.setdefault("skews", SKEWS)
+    if "instants" not in options:
+        options["instants"] = tt_instants()
+    lane = Lane(model, seed=SEED, **options)
+    quiet = Lane(model, seed=SEED, **options)
     quiet.noise = False
     return lane, quiet
 
@@ -94,22 +92,42 @@ def codes_for(delay, vref, calibration, h1, stress=0):
     return {"delay": delay, "vref": vref, "trims": trims, "cal_short": 0, "force_en": 0, "force_sel": 0}
 
 
-def passes(quiet, codes_of_value, values, hold_off=4, length=8):
+def expected_calibration(lane):
+    """Code at which each comparator's search ends: it decides 1 with the inputs shorted while (code - 31.5) * lsb
+    lies below -offset, and the search floors."""
+    lsb = lane.model.lsb
+    return [{(k, side): int(np.clip(np.ceil(31.5 - lane.offsets[b, k, s] / lsb) - 1, 0, 63))
+             for k in range(PHASES) for s, side in enumerate(SIDES)} for b in range(BITS)]
+
+
+def passes(quiet, codes_of_value, values, hold_off=4, length=8, preamble=PREAMBLE_START):
     """Noise-free pass of every DQ bit at every value, shape (values, bits)."""
     table = []
     for value in values:
         codes = codes_of_value(value)
-        _, _, prediction = quiet.read_words(codes, quiet.burst("prbs7", length), (hold_off, length))
+        _, _, prediction = quiet.read_words(codes, quiet.burst("prbs7", length), preamble, (hold_off, length))
         table.append([state == "pass" for state in prediction])
     return np.array(table)
 
 
-def stressed_passes(quiet, codes_of_delay, delays=range(64), stress=STRESS_CODES):
+def stressed_passes(quiet, codes_of_delay, delays=range(DELAY_CODES), stress=STRESS_CODES):
     """Noise-free pass of the byte at every delay, with the thresholds raised by stress and then lowered."""
     table = np.ones(len(delays), dtype=bool)
     for shift in sorted({stress, -stress}):
         table &= passes(quiet, lambda d: codes_of_delay(d, shift), delays).all(axis=1)
     return table
+
+
+def eye_window(quiet, stress=STRESS_CODES, vref=32, h1=0):
+    """First and last passing position (UI) of the noise-free byte at the stress, scanned over one UI at the
+    calibration codes the search should find."""
+    table, shift = quiet.table, quiet.clock_shift
+    quiet.table, quiet.clock_shift = 2.0 + np.arange(DELAY_CODES) / DELAY_CODES, 0.0
+    cal = expected_calibration(quiet)
+    ok = stressed_passes(quiet, lambda d, s: codes_for(d, vref, cal, h1, s), stress=stress)
+    quiet.table, quiet.clock_shift = table, shift
+    first, last = max(runs(ok), key=lambda run: run[1] - run[0])
+    return first / DELAY_CODES, last / DELAY_CODES
 
 
 def agreement(check, reads, stages):
@@ -139,15 +157,13 @@ def status_flags(check, status, passed, **raised):
 
 def calibration_checks(check, lane, result, skip=()):
     """Each calibration code is the search's floor for the comparator's offset, give or take a vote."""
-    lsb = lane.model.lsb
+    wanted = expected_calibration(lane)
     for b in range(BITS):
         for k in range(PHASES):
-            for s, side in enumerate(SIDES):
-                if (b, k, side) in skip:
-                    continue
-                # Decides 1 with the inputs shorted while (code - 31.5) * lsb lies below -offset
-                wanted = int(np.clip(np.ceil(31.5 - lane.offsets[b, k, s] / lsb) - 1, 0, 63))
-                check.near(f"calibration bit {b} phase {k}{side}", result["calibration"][b][(k, side)], wanted, 1)
+            for side in SIDES:
+                if (b, k, side) not in skip:
+                    check.near(f"calibration bit {b} phase {k}{side}", result["calibration"][b][(k, side)],
+                               wanted[b][(k, side)], 1)
 
 
 def trim_checks(check, result):
@@ -159,34 +175,26 @@ def trim_checks(check, result):
         check.expect(f"trims of bit {b} are calibration plus and minus h1", ok, result["trims"][b])
 
 
-def slip_checks(check, lane, result):
-    wanted = lane.expected_slip(result["delay"])
+def wrap_checks(check, lane, result):
+    """The wrap is the byte's widest, the preamble the shortest that serves it, and every slip starts word 0 at
+    bit 0 of the burst with that preamble."""
+    wraps = lane.wrap_of(result["delay"])
+    wrap = int(wraps.max())
+    check.expect("wrap", result["wrap"] == wrap, f"{result['wrap']} against {wrap} at delay {result['delay']}")
+    check.expect("preamble from the wrap", result["preamble"] == needed_preamble(wrap),
+                 f"{result['preamble']} against {needed_preamble(wrap)} for w = {wrap}")
+    wanted = lane.expected_slip(result["delay"], result["preamble"])
     for b in range(BITS):
         check.expect(f"slip of bit {b}", result["slip"][b] == wanted[b], f"{result['slip'][b]} against {wanted[b]}")
 
 
-def bit_at(quiet, code):
-    """Whole UI of the byte's sampling instant at a delay code."""
-    return int(np.floor(quiet.model.sampling_instant_ui(code) + quiet.clock_shift))
-
-
-def wrap_of_window(quiet, table, delay):
-    """Wrap as read centring counts it: whole UI from the bit of the sweep's first window, which counts as 1."""
-    windows = [run for run in runs(table) if run[1] - run[0] + 1 >= 2]
-    if not windows:
-        return None
-    first, last = windows[0]
-    return bit_at(quiet, delay) - bit_at(quiet, first + (last - first) // 2) + 1
-
-
 def centring_checks(check, quiet, bench, result, h1_start, vref_start, stress=STRESS_CODES):
-    """Both centrings, the Vref and h1 sweeps and the wrap against the model's noise-free sweeps."""
+    """Both centrings and the Vref and h1 sweeps against the model's noise-free sweeps."""
     cal = result["calibration"]
     first_reads = sweep(bench.reads, "vref")
     first = first_reads[0]["delay"] if first_reads else None
     opening = stressed_passes(quiet, lambda d, s: codes_for(d, vref_start, cal, h1_start, s), stress=stress)
-    wanted_first = centring_window(opening)
-    check.near("first centring", first if first is not None else -99, wanted_first and wanted_first[0])
+    check.near("first centring", first if first is not None else -99, earliest_window(opening))
 
     vref = passes(quiet, lambda v: codes_for(first, v, cal, h1_start), range(64))
     for b in range(BITS):
@@ -199,14 +207,12 @@ def centring_checks(check, quiet, bench, result, h1_start, vref_start, stress=ST
         table &= np.array([not saturates(h) for h in range(64)])
         check.near("h1", result["h1"], widest_window(table))
 
-    # The second centring keeps the first delay unless it finds an unclipped window or that delay fails
+    # The second centring keeps the first delay only when it finds no unclipped window and that delay passes
     final = stressed_passes(quiet, lambda d, s: codes_for(d, result["vref"], cal, result["h1"], s), stress=stress)
-    wanted = centring_window(final)
-    kept = first is not None and final[first] and (wanted is None or wanted[2])
-    check.near("final delay", result["delay"], first if kept else wanted and wanted[0])
-    wrap = wrap_of_window(quiet, opening if kept else final, result["delay"])
-    check.expect("wrap", result["wrap"] == wrap, f"{result['wrap']} against {wrap} at delay {result['delay']}")
-    return first
+    wanted = earliest_window(final)
+    kept = first is not None and final[first] and wanted is None
+    check.near("final delay", result["delay"], first if kept else wanted)
+    return first, opening
 
 
 def stress_checks(check, reads, result, stress=STRESS_CODES):
@@ -214,7 +220,8 @@ def stress_checks(check, reads, result, stress=STRESS_CODES):
     the codes in force, and the trims read back unmoved."""
     for stage in ("centre", "recentre"):
         codes = merged(reads, stage)
-        check.expect(f"{stage} reads every code twice", len(codes) == 64 and all(c["reads"] == 2 for c in codes),
+        check.expect(f"{stage} reads every code twice",
+                     len(codes) == DELAY_CODES and all(c["reads"] == 2 for c in codes),
                      f"{len(codes)} codes, {sorted({c['reads'] for c in codes})} reads")
         both = sweep(reads, stage)
         if len(both) < 2:
@@ -238,19 +245,33 @@ def protocol_checks(check, dut):
 
 def eye_centre(quiet, codes_of_delay, delay, reach=24, stress=STRESS_CODES):
     """Centre, in delay codes, of the noise-free eye at the stress around delay, followed past both ends of
-    the range."""
-    model, shift = quiet.model, quiet.clock_shift
-    step = (model.sampling_instant_ui(63) - model.sampling_instant_ui(0)) / 63
+    the range at the range's mean step."""
+    shift, table = quiet.clock_shift, quiet.table
+    step = (table[-1] - table[0]) / (DELAY_CODES - 1)
     ok = []
-    for code in range(-reach, 64 + reach):
-        quiet.clock_shift = shift + (min(code, 0) + max(code - 63, 0)) * step
-        ok.append(stressed_passes(quiet, codes_of_delay, [min(max(code, 0), 63)], stress)[0])
+    for code in range(-reach, DELAY_CODES + reach):
+        quiet.clock_shift = shift + (min(code, 0) + max(code - DELAY_CODES + 1, 0)) * step
+        ok.append(stressed_passes(quiet, codes_of_delay, [min(max(code, 0), DELAY_CODES - 1)], stress)[0])
     quiet.clock_shift = shift
     for first, last in runs(ok):
         if first <= delay + reach <= last:
             return (first + last) / 2 - reach
     return None
 
+
+async def mission_words(bench, burst, length):
+    """Words of one read the controller issues, length 16-bit words of burst."""
+    bench.words.clear()
+    await bench.write(READ, 4 << 8 | length)
+    await bench.mission_read(burst)
+    await ClockCycles(bench.dut.clk_ctrl, 12)
+    await bench.write(READ, 4 << 8 | 8)
+    return [[word[b] for word in bench.words] for b in range(BITS)]
+
+
+def sent_words(burst, length):
+    return [[sum(int(bit) << i for i, bit in enumerate(burst[b, 16 * n:16 * n + 16])) for n in range(length)]
+            for b in range(BITS)]
 
 # CASES
 
@@ -286,6 +307,7 @@ async def reset_with_clk200_still(dut):
     check.expect("divider held in reset", int(dut.divider_rst.value) == 1)
     check.expect("flush off", int(dut.flush_en.value) == 0 and int(dut.flush_ck.value) == 0)
     check.expect("no read requested", int(dut.read_request.value) == 0)
+    check.expect("preamble by default", int(dut.read_preamble.value) == PREAMBLE_START, int(dut.read_preamble.value))
 
 
 @cocotb.test()
@@ -293,7 +315,7 @@ async def model_tables(dut):
     """The bench's vectorised slicer input is the model's own slicer_input."""
     check = Checks("model")
     model = tt_model()
-    lane = Lane(model)
+    lane = Lane(model, instants=tt_instants())
     rng = np.random.default_rng(SEED)
     for trial in range(12):
         bits = np.concatenate((np.ones(48, dtype=np.int64), rng.integers(0, 2, 40)))
@@ -318,9 +340,13 @@ async def normal_training(dut):
     calibration_checks(check, lane, result)
     trim_checks(check, result)
     centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
-    slip_checks(check, lane, result)
+    wrap_checks(check, lane, result)
     agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
     stress_checks(check, bench.reads, result)
+    check.expect("every read before the slip search at the preamble's reset value",
+                 {read["preamble"] for read in bench.reads if read["stage"] != "slip"} == {PREAMBLE_START})
+    check.expect("the controller is given the trained preamble",
+                 int(dut.read_preamble.value) == result["preamble"], int(dut.read_preamble.value))
 
     # CLEAN PRBS THROUGH THE TRAINED LOGIC
     for name, control, pattern, invert in (("PRBS7", 0, "prbs7", False), ("PRBS15", ORDER15, "prbs15", False),
@@ -338,25 +364,25 @@ async def normal_training(dut):
     await bench.mission_read(1 - lane.burst("prbs7", 8))
     await ClockCycles(dut.clk_ctrl, 8)
     check.expect("inverted PRBS7 fails without the invert bit", (await bench.read(0x20)) & 0x3FF > 0)
+    # The count for two planted errors comes from the checker's rules applied to the stream bit 2 delivers
     burst = lane.burst("prbs7", 8)
+    lead = np.ones(2 * int(dut.read_preamble.value) + 8 * RETIMER_LATENCY - int(lane.wrap_of(result["delay"])[2]))
+    clean = checker_errors(np.concatenate((lead, burst[2])), 4, 8)
     burst[2, [60, 90]] ^= 1
     await bench.mission_read(burst)
     await ClockCycles(dut.clk_ctrl, 8)
     errors = (await bench.read(0x20 + 2)) & 0x3FF
-    check.expect("two planted errors counted", 2 <= errors <= 6, errors)
+    wanted = checker_errors(np.concatenate((lead, burst[2])), 4, 8)
+    check.expect("two planted errors counted", errors == wanted and clean == 0 and wanted >= 2,
+                 f"{errors} against {wanted}, {clean} without them")
     check.expect("no error on the other bits", (await bench.read(0x20 + 3)) & 0x3FF == 0)
 
     # MISSION WORDS THROUGH THE FIFO
-    bench.words.clear()
     burst = lane.burst("prbs7", 4)
-    await bench.write(READ, 4 << 8 | 4)
-    await bench.mission_read(burst)
-    await ClockCycles(dut.clk_ctrl, 12)
+    received = await mission_words(bench, burst, 4)
     check.expect("four mission words", len(bench.words) == 4, len(bench.words))
-    for b in range(BITS):
-        received = [word[b] for word in bench.words]
-        sent = [sum(int(bit) << i for i, bit in enumerate(burst[b, 16 * n:16 * n + 16])) for n in range(4)]
-        check.expect(f"mission words of bit {b}", received == sent, f"{received} against {sent}")
+    for b, sent in enumerate(sent_words(burst, 4)):
+        check.expect(f"mission words of bit {b}", received[b] == sent, f"{received[b]} against {sent}")
 
     # ONE FINITE 8-BIT READ, THEN THE STROBE STOPS
     bench.words.clear()
@@ -392,6 +418,9 @@ async def normal_training(dut):
     check.expect("trim override read back", await bench.read(TRIM + 8 * 5 + comparator(1, "b")) == 7)
     value = int(dut.trim_code.value) >> 6 * (8 * 5 + comparator(1, "b")) & 63
     check.expect("trim override reaches the lane", value == 7, value)
+    await bench.write(PREAMBLE, 0)
+    check.expect("a preamble of 0 is taken as 1", await bench.read(PREAMBLE) == 1)
+    await bench.write(PREAMBLE, result["preamble"])
     await bench.write(FRONT_END, 1 << 2 | 2)
     check.expect("boost from its register", int(dut.boost.value) == 2)
     status = await bench.status()
@@ -418,18 +447,67 @@ class RiseCounter:
         return self.count
 
 
+def ff_lanes(stretch):
+    """The tt model with the ff delay range of the running rate (about 2 UI), code 0 inside the stressed
+    window; with stretch 2 each bit lasts two of the model's UI, as at 0.8 Gb/s."""
+    # The step doubles with the UI at 0.8 Gb/s, so the range is the same in UI at both rates, while the same
+    # clock path puts code 0 one bit earlier
+    model = tt_model()
+    _, probe = lanes(model, stretch=stretch)
+    first, last = eye_window(probe)
+    span = (DELAY_CODES - 1) * FF_STEP_PS * 1e-12 / model.ui
+    start = (3 - stretch) + first + FF_ENTRY * (last - first)
+    lane, quiet = lanes(model, stretch=stretch, instants=line_instants(start, span))
+    return lane, quiet, (first, last), span
+
+
+def ff_checks(check, bench, lane, quiet, result, window, span):
+    """Training at the ff geometry: an unclipped window exists though code 0 samples inside the stressed
+    window, and centring lands near the centre of its eye."""
+    status_flags(check, result["status"], passed=True)
+    check.expect("range of about 2 UI", 1.95 <= span <= 2.05, f"{span:.3f} UI")
+    cal = result["calibration"]
+    opening = stressed_passes(quiet, lambda d, s: codes_for(d, 32, cal, 0, s))
+    windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
+    check.expect("code 0 inside the stressed window", windows and windows[0][0] == 0,
+                 f"windows {windows}, stressed window {window[0]:.3f} to {window[1]:.3f} UI")
+    check.expect("an unclipped window in the range", earliest_window(opening) is not None, windows)
+    first, _ = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
+    centre = eye_centre(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), first if first is not None else 0)
+    check.near("first centring near the eye centre", first if first is not None else -99,
+               None if centre is None else round(centre), 4)
+    wrap_checks(check, lane, result)
+    agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
+
+
 @cocotb.test()
-async def rate_write_clears_calibration(dut):
-    check = Checks("rate")
-    lane, _ = lanes(tt_model())
+async def ff_geometry_and_rate(dut):
+    """The ff range geometry at 1.6 Gb/s, then a write to the rate that clears the calibration, and training
+    again at 0.8 Gb/s with the active inductors off, at the ff geometry of that rate."""
+    check = Checks("ff 1.6")
+    lane, quiet, window, span = ff_lanes(1)
     bench = await start(dut, lane)
-    result = await bench.train(control=SKIP_H1, h1_start=10)
-    check.expect("trained", result is not None and result["status"]["cal_done"] == 1, result and result["status"])
-    check.expect("h1 kept from its register with the sweep skipped", result is not None and result["h1"] == 10)
-    await bench.write(MODE, 1 << 1 | 1)
+    result = await bench.train()
+    if check.expect("training ended", result is not None):
+        ff_checks(check, bench, lane, quiet, result, window, span)
+        check.expect("reads at rate 0", {read["rate"] for read in bench.reads} == {0})
+    protocol_checks(check, dut)
+
+    check = Checks("rate")
+    await bench.write(MODE, 1 << 1)
     status = await bench.status()
-    check.expect("a rate write clears the calibration", status["cal_done"] == 0, status)
-    check.expect("rate reaches the lane", int(dut.rate.value) == 1 and int(dut.ai_en.value) == 1)
+    check.expect("a rate write clears the calibration", status["cal_done"] == 0 and status["passed"] == 0, status)
+    check.expect("rate and ai_en reach the lane", int(dut.rate.value) == 1 and int(dut.ai_en.value) == 0)
+
+    check = Checks("ff 0.8")
+    lane, quiet, window, span = ff_lanes(2)
+    bench.lane = lane
+    result = await bench.train()
+    if check.expect("training ended", result is not None):
+        ff_checks(check, bench, lane, quiet, result, window, span)
+        check.expect("calibration run again", result["status"]["cal_done"] == 1 and
+                     len(sweep(bench.reads, "calibration")) > 0)
+        check.expect("reads at rate 1", {read["rate"] for read in bench.reads} == {1})
     protocol_checks(check, dut)
     bench.stop()
 
@@ -439,19 +517,19 @@ async def eye_widens_between_centrings(dut):
     """A narrow first eye picks the window of the next bit; the trained eye is clipped there, so the second
     centring moves the delay by a whole UI, and the slip set afterwards must follow it."""
     check = Checks("widening")
-    model = stepped_model(24e-12)
-    lane, quiet = lanes(model)
+    model = LinkModel.synthetic(seed=SEED)
+    step = 24e-12 / model.ui
+    lane, quiet = lanes(model, instants=line_instants(model.sampling_instant_ui(0), (DELAY_CODES - 1) * step))
     lane.clock_shift = quiet.clock_shift = 0.3
     bench = await start(dut, lane)
     result = await bench.train(control=SKIP_H1, h1_start=0, vref_start=52)
     if not check.expect("training ended", result is not None):
         return
     status_flags(check, result["status"], passed=True)
-    first = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=52)
-    moved = abs(result["delay"] - first) * 24e-12 / model.ui if first is not None else 0.0
+    first, _ = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=52)
+    moved = abs(result["delay"] - first) * step if first is not None else 0.0
     check.expect("delay moved by more than half a UI", moved > 0.5, f"{moved:.2f} UI")
-    check.expect("wrap 2 after the second centring", result["wrap"] == 2, result["wrap"])
-    slip_checks(check, lane, result)
+    wrap_checks(check, lane, result)
     agreement(check, bench.reads, ("centre", "vref", "recentre"))
     protocol_checks(check, dut)
     bench.stop()
@@ -526,21 +604,23 @@ async def dead_lines(dut):
 
 @cocotb.test()
 async def wraps_and_recentring(dut):
-    """Bits wrap by 0 to 5 whole UI; the slip is found for each, and again after a clock-path drift."""
+    """Bits wrap by different whole UI; the slip is found for each, and again after a clock-path drift. The h1
+    sweep is skipped, so h1 stays at its register's value."""
     check = Checks("wraps")
-    wraps = [-3, -2, -1, 0, 1, 1, 0, -1]
+    wraps = [-2, -1, 0, 1, 1, 0, -1, -2]
     lane, quiet = lanes(tt_model(), wraps=wraps)
     bench = await start(dut, lane)
-    result = await bench.train()
+    result = await bench.train(control=SKIP_H1, h1_start=10)
     if not check.expect("training ended", result is not None):
         return
     status_flags(check, result["status"], passed=True)
-    slip_checks(check, lane, result)
+    check.expect("h1 kept from its register with the sweep skipped", result["h1"] == 10, result["h1"])
+    wrap_checks(check, lane, result)
     found = sorted(int(wrap) for wrap in set(lane.wrap_of(result["delay"])))
-    check.expect("wraps 0 to 4", found == [0, 1, 2, 3, 4], found)
+    check.expect("four wraps across the byte", len(found) == 4, found)
 
     # No drift: one known-word read confirms every slip
-    again = await bench.recentre()
+    again = await bench.recentre(control=SKIP_H1)
     check.expect("recentring ended", again is not None and again["status"]["passed"] == 1, again and again["status"])
     known = sum(read["pattern"] == "known" for read in bench.reads)
     check.expect("slip confirmed by one read when the delay stays", known == 1, known)
@@ -549,53 +629,82 @@ async def wraps_and_recentring(dut):
 
     # The clock path drifts by 0.6 UI, so the centre moves by more than half a UI
     lane.clock_shift = quiet.clock_shift = 0.6
-    again = await bench.recentre()
+    again = await bench.recentre(control=SKIP_H1)
     if check.expect("recentring after drift ended", again is not None):
         check.expect("recentring after drift passed", again["status"]["passed"] == 1, again["status"])
         known = sum(read["pattern"] == "known" for read in bench.reads)
         check.expect("slip searched again", known > 1, known)
-        slip_checks(check, lane, again)
-        found = sorted(int(wrap) for wrap in set(lane.wrap_of(again["delay"])))
-        check.expect("wraps 1 to 5 after drift", found == [1, 2, 3, 4, 5], found)
+        wrap_checks(check, lane, again)
     protocol_checks(check, dut)
     bench.stop()
 
 
 @cocotb.test()
-async def ff_geometry(dut):
-    """A delay range of 1.3 UI with one crossing inside: both windows touch an end, and centring takes the
-    widest, near the centre of its eye."""
-    check = Checks("ff")
-    model = ff_like_model()
-    lane, quiet = lanes(model)
+async def every_wrap(dut):
+    """The byte's wrap takes every value from 7 down to 1, the first found by training and each later one by a
+    recentring. The preamble follows it, a read after an idle gap delivers bit 0 with it, and a preamble one
+    period shorter loses bit 0. The stress is off, so every centring reads each code once."""
+    check = Checks("every wrap")
+    lane, quiet = lanes(tt_model())
+    cal = expected_calibration(quiet)
+    delay = earliest_window(stressed_passes(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), stress=0))
+    base = int(lane.wrap_of(delay).max())
+    lane.wraps = quiet.wraps = np.full(BITS, 7 - base)
     bench = await start(dut, lane)
-    result = await bench.train()
-    if not check.expect("training ended", result is not None):
-        return
-    status_flags(check, result["status"], passed=True)
-    cal = result["calibration"]
-    opening = passes(quiet, lambda d: codes_for(d, 32, cal, 0), range(64)).all(axis=1)
-    windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
-    check.expect("both windows touch an end", len(windows) == 2 and windows[0][0] == 0 and windows[-1][1] == 63,
-                 windows)
-    first = centring_checks(check, quiet, bench, result, h1_start=0, vref_start=32)
-    centre = eye_centre(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), first if first is not None else 0)
-    check.near("first centring near the eye centre", first if first is not None else -99,
-               None if centre is None else round(centre), 4)
-    slip_checks(check, lane, result)
-    agreement(check, bench.reads, ("centre", "vref", "h1", "recentre"))
+    await bench.write(STRESS, 0)
+    result = await bench.train(control=SKIP_H1)
+    seen = []
+    for wrap in range(7, 0, -1):
+        if wrap < 7:
+            lane.wraps = quiet.wraps = lane.wraps - 1
+            result = await bench.recentre(control=SKIP_H1)
+        if not check.expect(f"w = {wrap} trained", result is not None and result["status"]["passed"] == 1,
+                            result and result["status"]):
+            break
+        seen.append(result["wrap"])
+        wrap_checks(check, lane, result)
+
+        burst = lane.rng.integers(0, 2, (BITS, 32))
+        burst[:, :2] = [0, 1]
+        received = await mission_words(bench, burst, 2)
+        check.expect(f"read after an idle gap at w = {wrap} starts at bit 0", received == sent_words(burst, 2),
+                     f"{received[0]} against {sent_words(burst, 2)[0]}")
+        if result["preamble"] > 1:
+            await bench.write(PREAMBLE, result["preamble"] - 1)
+            for b in range(BITS):
+                await bench.write(SLIP + b, (result["slip"][b] - 2) % 16)
+            received = await mission_words(bench, burst, 2)
+            lost = all(len(words) == 2 and word_bits(words[0])[0] == 1 for words in received)
+            check.expect(f"a preamble one period short loses bit 0 at w = {wrap}", lost, received[0])
+            await bench.write(PREAMBLE, result["preamble"])
+            for b in range(BITS):
+                await bench.write(SLIP + b, result["slip"][b])
+    check.expect("every wrap from 7 to 1", seen == list(range(7, 0, -1)), seen)
     protocol_checks(check, dut)
     bench.stop()
+
+
+def stepped_instants(quiet, step=0.025, carry=32):
+    """A delay line of step UI a code whose step at the carry into code carry jumps over the byte's crossing,
+    with code 0 in the eye before it (a binary-weighted line's largest step error)."""
+    first, last = eye_window(quiet, stress=0)
+    before, after = 2.0 + last - 1.0 / DELAY_CODES, 2.0 + 1.0 + first + 1.0 / DELAY_CODES
+    table = np.empty(DELAY_CODES)
+    table[:carry] = before - step * np.arange(carry - 1, -1, -1)
+    table[carry:] = after + step * np.arange(DELAY_CODES - carry)
+    return table
 
 
 @cocotb.test()
 async def stepped_over_crossing(dut):
-    """Eight equal bits on the tt model with the stress off, whose crossing can fall between two delay codes;
-    the window that then runs past a UI to code 63 is centred half a UI from its start."""
+    """Eight equal bits on the synthetic model with the stress off, on a line whose step at one carry is wider
+    than the crossing there. The window that holds the stepped-over crossing is the widest but starts at code 0,
+    so centring takes the next one, near the centre of its eye."""
     check = Checks("stepped")
-    lane = Lane(tt_model(), seed=SEED, offset_spread=0.0)
-    quiet = Lane(tt_model(), seed=SEED, offset_spread=0.0)
-    quiet.noise = False
+    model = LinkModel.synthetic(seed=SEED)
+    _, probe = lanes(model, skews=None, offset_spread=0.0, instants=line_instants(2.0, 1.0))
+    table = stepped_instants(probe)
+    lane, quiet = lanes(model, skews=None, offset_spread=0.0, instants=table)
     bench = await start(dut, lane)
     await bench.write(STRESS, 0)
     result = await bench.train()
@@ -603,18 +712,20 @@ async def stepped_over_crossing(dut):
         return
     status_flags(check, result["status"], passed=True)
     opening = [all(read["passed"]) for read in merged(bench.reads, "centre")]
-    check.expect("one read a code with the stress off", len(sweep(bench.reads, "centre")) == 64,
+    check.expect("one read a code with the stress off", len(sweep(bench.reads, "centre")) == DELAY_CODES,
                  len(sweep(bench.reads, "centre")))
     windows = [run for run in runs(opening) if run[1] - run[0] >= 1]
-    check.expect("the crossing near code 49 was stepped over", len(windows) == 2 and windows[-1][1] == 63, windows)
+    check.expect("the crossing at the carry was stepped over", len(windows) >= 2 and windows[0][0] == 0 and
+                 table[windows[0][1]] - table[0] > 1.0, windows)
+    widest = max(windows, key=lambda run: run[1] - run[0]) if windows else None
+    check.expect("the widest window starts at code 0", widest is not None and widest[0] == 0, windows)
     first = sweep(bench.reads, "vref")[0]["delay"] if sweep(bench.reads, "vref") else -99
-    wanted = centring_window(opening)
-    check.expect("first centring by the half-UI bound", wanted is not None and first == wanted[0],
-                 f"{first} against {wanted}")
+    check.expect("first centring in the earliest unclipped window", first == earliest_window(opening),
+                 f"{first} against {earliest_window(opening)}")
     cal = result["calibration"]
     centre = eye_centre(quiet, lambda d, s: codes_for(d, 32, cal, 0, s), max(first, 0), stress=0)
     check.near("first centring near the eye centre", first, None if centre is None else round(centre), 4)
-    slip_checks(check, lane, result)
+    wrap_checks(check, lane, result)
     protocol_checks(check, dut)
     bench.stop()
 

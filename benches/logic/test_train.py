@@ -5,7 +5,7 @@ from pathlib import Path
 import cocotb
 
 from chrono_slice.model import LinkModel
-from harness import BITS, FRONT_END, STRESS, Bench, Lane, merged, sweep
+from harness import BITS, FRONT_END, MODE, STRESS, Bench, Lane, merged, sweep
 
 
 def keyed(codes):
@@ -19,14 +19,15 @@ async def train_on_model(dut):
     model = LinkModel.from_json(folder / "model.json")
 
     # Every DQ bit carries the model's own comparators, so bit 0 is the lane that the transistors run
-    bench = Bench(dut, Lane(model, seed=settings["seed"], offset_spread=0.0, supply=True))
+    bench = Bench(dut, Lane(model, seed=settings["seed"], offset_spread=0.0, supply=True,
+                            instants=settings["instants"]))
     await bench.reset()
     bench.start()
     await bench.write(FRONT_END, 1 << 2 | settings["boost"])
+    await bench.write(MODE, settings["rate"] << 1 | settings["ai_en"])
     if settings["stress"] is not None:
         await bench.write(STRESS, settings["stress"])
 
-    # The half-UI register keeps its reset value, the typical corner's, as a chip's firmware would
     result = await bench.train(h1_start=settings["h1_start"])
     bench.stop()
     if result is None:
@@ -38,8 +39,8 @@ async def train_on_model(dut):
              "h1": {read["code"]: sum(read["errors"]) for read in sweep(bench.reads, "h1")},
              "vref_delay": next((read["delay"] for read in sweep(bench.reads, "vref")), None)}
     record = {
-        "delay": result["delay"], "wrap": result["wrap"], "vref": result["vref"], "h1": result["h1"],
-        "slip": result["slip"], "status": result["status"],
+        "delay": result["delay"], "wrap": result["wrap"], "preamble": result["preamble"], "vref": result["vref"],
+        "h1": result["h1"], "slip": result["slip"], "status": result["status"],
         "calibration": [keyed(codes) for codes in result["calibration"]],
         "trims": [keyed(codes) for codes in result["trims"]],
         "trace": trace, "bits": BITS,
