@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/requirements.stamp
 
 .PHONY: setup test pytest signoff lane lane-quiet eye model logic slicer-offset slicer-path write-driver input-dc channel \
-	figures bathtub training-plot layout pex layout-plot strongarm-decision clean
+	figures bathtub training-plot layout pex layout-plot strongarm-decision synth-sta crossed clean
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -37,10 +37,21 @@ logic: $(SETUP) pex
 slicer-offset: $(SETUP) pex
 	signoff sim signoff/chrono_slice.toml slicer_offset --corner tt
 
-# The logic bench trains on these tt block figures; remake them after a change to the data path
+synth-sta:
+	$(PYTHON) flow/synth_sta.py --folder build/synth_sta
+
+crossed: $(SETUP) pex
+	$(PYTHON) -m pytest -q crossed
+	$(PYTHON) crossed/run.py --jobs 3
+
+# The logic bench trains on these tt block figures; remake them after a change to the data path or the clock path.
+# The run has its own folder, so a model bench run beside it cannot empty it. The figures are wanted whether or not
+# the model's rows are met, so signoff's verdict is ignored here, and write_figures refuses a run that stopped early.
+FIGURES_RUN ?= build/figures
+
 figures: $(SETUP) pex
-	signoff sim signoff/chrono_slice.toml model --corner tt
-	$(PYTHON) -c "from chrono_slice import link; link.write_figures('tests/cases/block_figures_tt.json')"
+	-signoff sim signoff/chrono_slice.toml model --corner tt --out $(FIGURES_RUN)
+	$(PYTHON) -c "from chrono_slice import link; link.write_figures('tests/cases/block_figures_tt.json', '$(FIGURES_RUN)/spec/model/tt')"
 
 bathtub: $(SETUP) pex
 	for corner in tt ss ff; do \

@@ -21,12 +21,12 @@ STEP = 0.04            # UI, maximum step of the main read and the protocol case
 
 # READ PROTOCOL CASE
 # Read A ends on PRBS7's runs of seven ones and six zeros, so zeros sit in the latches when rst comes.
-# Read B continues from the last of those zeros, so it starts 0, 1. At ss the trained CKS samples 4 UI after
-# its own strobe edge and the first edge after rst fires none, so two preamble periods lose bit 0 of read B.
-PREAMBLE = 7           # shortest read preamble: one UI of DQS driven low, then three strobe periods of toggling
+# Read B continues from the last of those zeros, so it starts 0, 1. Both reads carry the preamble that training
+# set from the wrap w it reported. The first edge after rst fires no CKS, so P periods serve w up to 2P - 1,
+# and one period less loses bit 0 of read B (seen at ss with w = 4 and two periods).
+PREAMBLE_LEAD = 1      # UI of DQS driven low ahead of the toggling preamble
+PREAMBLE_MAX = 7       # widest value of the logic's preamble register, in strobe periods
 _PRBS7 = prbs.prbs(7, 127)
-READ_A = np.roll(_PRBS7, 11)[:24]
-READ_B = _PRBS7[12:28]
 TRACE_DELAY = 5e-9     # board trace, DRAM pin to pad
 FLUSH_WAIT = 10e-9     # last strobe launch to flush_en; the strobe reaches the divider about 7 ns after launch
 FLUSH_LEAD = 0.5e-9    # flush_en to the first flush_ck edge and last flush_ck edge to rst
@@ -191,6 +191,9 @@ def main_read(segment):
 class Protocol:
     stimulus: lane.Stimulus
     stop: float
+    preamble: int       # strobe periods of toggling preamble ahead of each read
+    read_a: np.ndarray
+    read_b: np.ndarray
     first_b: int        # slot of read B's first strobe edge
     rst_a: float        # rst asserted after read A's flush
     release_b: float    # rst released for read B
@@ -210,10 +213,26 @@ def _flush(last_launch, vdd):
     return enable, disable, clock, rst
 
 
-def protocol_reads(segment, vdd, vddq):
-    """Read A, flushed, rst and an idle gap, then read B on the shortest preamble, also flushed."""
-    edges_a = PREAMBLE + READ_A.size
-    edges_b = PREAMBLE + READ_B.size
+def protocol_bits(preamble):
+    """Data of read A and read B behind a preamble of that many strobe periods.
+
+    Both reads end on the divider step that takes longest to reach the logic, so a preamble other than three
+    periods lengthens read A at its start and read B at its end. Read A still ends on its runs of ones and
+    zeros, and read B still starts 0, 1.
+    """
+    if isinstance(preamble, bool) or not isinstance(preamble, (int, np.integer)) or not 1 <= preamble <= PREAMBLE_MAX:
+        raise ValueError(f"the preamble must be 1 to {PREAMBLE_MAX} strobe periods, not {preamble!r}")
+    extra = (6 - 2 * int(preamble)) % 8
+    return np.roll(_PRBS7, 11 + extra)[:24 + extra], _PRBS7[12:28 + extra]
+
+
+def protocol_reads(segment, vdd, vddq, preamble):
+    """Read A, flushed, rst and an idle gap, then read B, also flushed, each behind a preamble of that many
+    strobe periods."""
+    read_a, read_b = protocol_bits(preamble)
+    lead = PREAMBLE_LEAD + 2 * int(preamble)
+    edges_a = lead + read_a.size
+    edges_b = lead + read_b.size
     enable_a, disable_a, clock_a, rst_a = _flush(START + (edges_a - 0.5) * UI, vdd)
     release_b = rst_a + RST_GAP
 
@@ -223,8 +242,8 @@ def protocol_reads(segment, vdd, vddq):
 
     slots = first_b + edges_b + TAIL
     dq = np.ones(slots, dtype=np.uint8)
-    dq[PREAMBLE:edges_a] = READ_A
-    dq[first_b + PREAMBLE:first_b + edges_b] = READ_B
+    dq[lead:edges_a] = read_a
+    dq[first_b + lead:first_b + edges_b] = read_b
     strobe = lane.strobe_bursts([(0, edges_a), (first_b, edges_b)], START, UI, vddq)
 
     edge = CONTROL_EDGE
@@ -236,9 +255,9 @@ def protocol_reads(segment, vdd, vddq):
     flush_ck = clock_a + [point for point in clock_b if point[0] > clock_a[-1][0]]
 
     stimulus = lane.Stimulus(list(dq), START, UI, strobe_first=0, strobe_edges=0, rst_release=START - 1e-9,
-                             aggressor_bits=list(neighbour_bits(segment, slots, PREAMBLE)), strobe=strobe,
+                             aggressor_bits=list(neighbour_bits(segment, slots, lead)), strobe=strobe,
                              controls={"rst": rst, "flush_en": flush_en, "flush_ck": flush_ck})
-    return Protocol(stimulus, rst_b + 1e-9, first_b, rst_a, release_b,
+    return Protocol(stimulus, rst_b + 1e-9, int(preamble), read_a, read_b, first_b, rst_a, release_b,
                     [enable_a + edge / 2, disable_a + edge / 2, enable_b + edge / 2, disable_b + edge / 2],
                     [(enable_a, rst_a), (enable_b, rst_b)])
 
@@ -329,8 +348,8 @@ def protocol_figures(table, protocol, corner):
     flush_cks = sum(int(np.count_nonzero((rising > begin) & (rising < end))) for begin, end in protocol.flushes)
 
     # READS
-    flushed = read_errors(received_bits(table, vdd, after=0, before=protocol.rst_a), READ_A)
-    gap = read_errors(received_bits(table, vdd, after=protocol.release_b), READ_B)
+    flushed = read_errors(received_bits(table, vdd, after=0, before=protocol.rst_a), protocol.read_a)
+    gap = read_errors(received_bits(table, vdd, after=protocol.release_b), protocol.read_b)
     return {"flush": flushed, "gap": gap, "preset": preset, "tested": tested, "flush_cks": flush_cks}
 
 
@@ -348,7 +367,7 @@ def lane_bench():
     # Main read and read-protocol case side by side, with the channel loss beside them
     main, stop = main_read(stage.segment)
     cases = protocol_cases(corner.name)
-    protocol = protocol_reads(stage.segment, corner.vdd, corner.vddq)
+    protocol = protocol_reads(stage.segment, corner.vdd, corner.vddq, stage.trained.preamble)
     with ThreadPoolExecutor(max_workers=3) as pool:
         loss = pool.submit(channel_loss_db, folder)
         lane_run = pool.submit(_run, "lane", corner, codes, main, stop, MAIN_SAVES, header, netlist, folder)
@@ -380,6 +399,7 @@ def lane_bench():
     print(f"cks_spread_ps = {figures['spread'] * 1e12:.4g}")
     print(f"supply_noise_pp_mv = {figures['ssn'] * 1e3:.4g}")
     if case is not None:
+        print(f"preamble_periods = {protocol.preamble}")
         print(f"idle_gap_errors = {case['gap'].errors}")
         print(f"idle_gap_bits = {case['gap'].bits}")
         print(f"preset_errors = {case['preset']}")

@@ -97,7 +97,13 @@ def model_bench():
 # BLOCK FIGURES FOR THE LOGIC BENCH
 
 def write_figures(path, run=MODEL_RUN):
-    """Copy the block figures of a model bench run (tt by default) to path, marked as generated, to 7 digits."""
+    """Copy the block figures of a model bench run (tt by default) to path, marked as generated, to 7 digits.
+
+    The bench writes its bathtub last, so a run without one stopped early, and its figures may lack the CKS-edge
+    response or come from a failed training.
+    """
+    if not (Path(run) / BATHTUB_FILE).is_file():
+        raise FileNotFoundError(f"{Path(run) / BATHTUB_FILE} is missing, so the model bench did not finish there")
     figures = BlockFigures.from_json(Path(run) / FIGURES_FILE)
     record = {}
     for name, value in figures.to_dict().items():

@@ -81,11 +81,15 @@ CAPTURE_FLOOR = 1.0    # UI after its CKS edge before which a capture edge still
 CAPTURE_REACH = 4.0    # UI after its CKS edge by which the capture must have come
 
 SHIFT_LEAD = 20        # UI of strobe before the aggressor edge
-SHIFT_SPAN = 12        # UI of CKS edges kept after each aggressor edge
+SHIFT_SPAN = 32        # UI of CKS edges kept after each aggressor edge
+# The model holds each response at its last value, so it must have settled by the end of its window
+SHIFT_FLAT = 1e-12     # largest spread of a response over the last tenth of its window
 
 # MAXIMUM STEPS, IN UI
+# At 0.04 UI the shift decks scatter each CKS edge by about 2 ps rms and drift by 5 to 10 ps for about 20 UI
+# after a large aggressor edge, and the superposition over PRBS15 adds that up to more than twice the shift.
 CLOCK_STEP = 0.04
-SHIFT_STEP = 0.04
+SHIFT_STEP = 0.02
 
 
 # DECK EDITS
@@ -506,6 +510,21 @@ def edge_shift(quiet, disturbed, launch, span):
     return np.array(pairs)
 
 
+def check_settled(rows, span, tolerance=SHIFT_FLAT, name="response"):
+    """Raise unless the shifts of the (time after the edge, shift) rows in the last tenth of span lie within
+    tolerance of each other."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise ValueError(f"the {name} must be finite (time, shift) rows")
+    late = rows[(rows[:, 0] >= 0.9 * span) & (rows[:, 0] < span)]
+    if late.shape[0] < 2:
+        raise ValueError(f"the {name} has {late.shape[0]} CKS edges in the last tenth of its window")
+    spread = float(np.ptp(late[:, 1]))
+    if spread > tolerance:
+        raise ValueError(f"the {name} still moves by {spread * 1e12:.2f} ps over the last tenth of its window "
+                         f"(at most {tolerance * 1e12:.2g} ps), so it has not settled")
+
+
 def comparator_decisions(time, outp, outn, instants, span, vdd):
     """1 where outn falls below vdd / 4 within span after an instant and outp does not, 0 for the reverse, -1 otherwise.
 
@@ -768,11 +787,12 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
         wave = [(t, common_mode + sign * v / 2) for t, v in points]
         lines += [f"V{name} {name}_set 0 {lane.pwl(wave)}", f"R{name} {name}_set {name} {SOURCE_OHM:g}"]
 
-    lines.append("* CLOCK PATH")
-    lines += ["Xstrobe dqs dqsb ck_rx ckb_rx vdd 0 strobe_rx",
+    lines.append("* CLOCK PATH ON ITS OWN RAIL, AS IN THE LANE")
+    lines += ["Xrail vdd vdd_clk 0 clock_rail",
+              "Xstrobe dqs dqsb ck_rx ckb_rx vdd_clk 0 strobe_rx",
               "Xdelay " + " ".join(delay_ports) + " strobe_delay",
-              "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd 0 iq_divider",
-              "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd 0 phase_gen"]
+              "Xdivider ck ckb flush_ck flush_en ph0 ph90 ph180 ph270 rst vdd_clk 0 iq_divider",
+              "Xphases ck ckb ph0 ph90 ph180 ph270 ckl0 ckl1 ckl2 ckl3 cks0 cks1 cks2 cks3 vdd_clk 0 phase_gen"]
 
     lines.append("* SLICERS, MUXES AND THE RETIMER'S INPUT RANK AS IN THE LANE")
     for k in lane.PHASES:
@@ -792,9 +812,10 @@ def _decision_deck(corner, header, netlist, ui, edges, trims, common_mode, point
 
 
 def strobe_delay_nets(netlist_text):
-    """Nets of the strobe_delay instance in a block deck, in its port order: code bits and rate held at zero."""
+    """Nets of the strobe_delay instance in a block deck, in its port order: code bits and rate held at zero, and
+    the supply from the clock rail."""
     ports, _ = lane.subckt_body(netlist_text, "strobe_delay")
-    fixed = {"ck_in": "ck_rx", "ckb_in": "ckb_rx", "ck": "ck", "ckb": "ckb", "vdd": "vdd", "vss": "0", "rate": "rate"}
+    fixed = {"ck_in": "ck_rx", "ckb_in": "ckb_rx", "ck": "ck", "ckb": "ckb", "vdd": "vdd_clk", "vss": "0", "rate": "rate"}
     nets = []
     for port in ports:
         if port in fixed:
@@ -937,7 +958,12 @@ def cks_shift(corner, codes, ui, header, netlist, folder):
         quiet = pool.submit(run, "shift_quiet", None)
         disturbed = pool.submit(run, "shift", neighbours)
         quiet, disturbed = quiet.result(), disturbed.result()
-    return edge_shift(quiet, disturbed, rise, SHIFT_SPAN * ui), edge_shift(quiet, disturbed, fall, SHIFT_SPAN * ui)
+    responses = []
+    for name, launch in (("rising-edge response", rise), ("falling-edge response", fall)):
+        rows = edge_shift(quiet, disturbed, launch, SHIFT_SPAN * ui)
+        check_settled(rows, SHIFT_SPAN * ui, name=name)
+        responses.append(rows)
+    return tuple(responses)
 
 
 # ALL BLOCK FIGURES

@@ -343,8 +343,9 @@ def thresholds(levels, tails, lags, position_index):
 def settling_bound(inputs, delays, deadline, name="delay"):
     """Smallest |input| whose delays meet deadline, worse of the two signs, interpolated between measured inputs.
 
-    Below the smallest measured input nothing is known, so when every measured input meets the deadline the
-    smallest of them is the bound.
+    When every measured input meets the deadline, the bound is extrapolated below the smallest of them with the
+    latch's regeneration law, delay = t0 + tau * ln(1 / input), with tau from the two smallest inputs. A sign whose
+    delay does not grow as the input shrinks keeps its smallest measured input as the bound.
     """
     inputs = _finite("decision_input", inputs)
     delays = _finite(name, delays, allow_inf=True)
@@ -363,7 +364,8 @@ def settling_bound(inputs, delays, deadline, name="delay"):
         size, late = size[order], late[order]
         slow = np.flatnonzero(late > deadline)
         if slow.size == 0:
-            worst = max(worst, size[0])
+            tau = (late[0] - late[1]) / np.log(size[1] / size[0]) if size.size > 1 else 0.0
+            worst = max(worst, size[0] * np.exp(-(deadline - late[0]) / tau) if tau > 0 else size[0])
             continue
         if slow[-1] == size.size - 1:
             raise ValueError(f"the largest input ({size[-1] * 1e3:.3g} mV) misses the {deadline * 1e12:.4g} ps "

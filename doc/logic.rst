@@ -177,7 +177,7 @@ Control bit 1 runs read centring alone and then the slip search, so an unchanged
 Verification
 ------------
 
-``benches/logic.py`` runs the cases of ``benches/logic/test_logic.py`` against the link model of the tt block figures, with per-bit offsets (8 mV rms, fixed seed) and skews. The stand-in for strobe, divider and retimer plays the preamble that ``read_preamble`` asks for, delays every strobe edge by 7 ns on its way to the divider and counts any edge that arrives under ``flush_en``, any change of ``flush_en`` while the strobe or ``flush_ck`` is high, and any ``flush_en`` that rises less than 20 ns after ``read_active`` falls. The CKS instant of each delay code comes from the model's clock-delay table. A figures file from the 6-bit line ends at code 63, and its table is then carried on to code 127 at its own mean step.
+``benches/logic.py`` runs the cases of ``benches/logic/test_logic.py`` against the link model of the tt block figures, with per-bit offsets (8 mV rms, fixed seed) and skews. The stand-in for strobe, divider and retimer plays the preamble that ``read_preamble`` asks for, delays every strobe edge by 7 ns on its way to the divider and counts any edge that arrives under ``flush_en``, any change of ``flush_en`` while the strobe or ``flush_ck`` is high, and any ``flush_en`` that rises less than 20 ns after ``read_active`` falls. The CKS instant of each delay code comes from the model's clock-delay table, which must cover codes 0 to 127.
 
 The bench checks the calibration codes against each comparator's offset within one code, the centring codes against the model's noise-free sweeps at both stresses and the Vref and h1 codes against its unstressed sweeps, all within two codes, the wrap, the preamble and every slip exactly, and that every read whose outcome the model is sure of comes out that way in the logic. It also checks that every centring reads each code twice with the trims 20 codes apart, that the trim registers keep the trained codes, and that the count of two planted errors equals that of a model of the checker's own rules.
 
@@ -189,12 +189,12 @@ It also covers clean PRBS7, PRBS15 and inverted PRBS7, one finite 8-bit read, a 
 - an eye that widens between the two centrings (the synthetic model with 24 ps codes), so that the second centring moves the delay by a whole UI,
 - eight equal bits on the synthetic model with the stress off and a delay line whose step at the carry into code 32 jumps over a crossing. The window that holds it starts at code 0 and is the widest, and centring must take the next one, within four codes of its eye centre.
 
-``tests/faults/logic_run_length.patch`` makes the run-length rule fire at the PRBS order, and the bench fails on it.
+``tests/faults/logic_run_length.patch`` makes the run-length rule fire when a run that reaches back into the word before reaches the PRBS order, instead of when it exceeds it, and the bench fails on it.
 
 Synthesis and timing
 --------------------
 
-``flow/synth_sta.py`` synthesises ``rx_logic`` with Yosys (``read_slang``) to the kit's sky130_fd_sc_hd cells, mapping with ABC toward 5 ns against the slow Liberty (ss_100C_1v60). Yosys leaves high-fanout nets unbuffered, so the OpenROAD resizer buffers and sizes the netlist before it is timed, with no placement and no wires. OpenSTA then times it at the slow and the fast Liberty (ff_n40C_1v95) with ``flow/rx_logic.sdc`` and a 5% derate. The clocks are ideal with 0.3 ns of setup and 0.1 ns of hold uncertainty, the bus and the lane outputs are given 2 ns of the clk_ctrl cycle, and ``q`` arrives at most 1.5 ns after the falling edge of clk200, a budget for the retimer's clock-to-output.
+``flow/synth_sta.py`` synthesises ``rx_logic`` with Yosys (``read_slang``) to the kit's sky130_fd_sc_hd cells, mapping with ABC toward 5 ns against the slow Liberty (ss_100C_1v60). Yosys leaves high-fanout nets unbuffered, so the OpenROAD resizer buffers and sizes the netlist before it is timed, with no placement and no wires. OpenSTA then times it at the slow and the fast Liberty (ff_n40C_1v95) with ``flow/rx_logic.sdc`` and a 5% derate. The clocks are ideal with 0.3 ns of setup and 0.1 ns of hold uncertainty, and the bus and the lane outputs are given 2 ns of the clk_ctrl cycle. ``q`` is given an input delay of 0.2 to 1.5 ns after the falling edge of clk200. That delay is an assumed budget, not a measurement, and it stands until the retimer's clock-to-output has been measured at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -203,14 +203,14 @@ Synthesis and timing
      - Slow
      - Fast
    * - setup slack, clk200 (ns)
-     - 0.356
+     - 0.046
      - 0.627
    * - hold slack, clk200 (ns)
      - 0.548
      - 0.095
    * - setup slack, clk_ctrl (ns)
-     - 1.007
-     - 4.354
+     - 1.048
+     - 4.314
    * - hold slack, clk_ctrl (ns)
      - 0.548
      - 0.095
@@ -224,16 +224,16 @@ Synthesis and timing
    * - Figure
      - Value
    * - cells after synthesis
-     - 23,815
+     - 23,900
    * - area after synthesis
-     - 217,700 um2
+     - 218,000 um2
    * - flip-flops
      - 3,833
    * - cells and area after buffering
-     - 26,132 and 250,900 um2
+     - 26,188 and 250,800 um2
    * - synthesis peak memory
-     - about 275 MB
+     - about 276 MB
    * - synthesis time
      - about a minute on one core
 
-The worst clk200 path is the checker's first stage, from the captured word to the run carried into the next word. The worst clk_ctrl path is the register read, from ``reg_address`` to ``reg_read_data`` within the 6 ns that the bus budgets leave.
+The worst clk200 path is the checker's first stage, from the captured word to the run carried into the next word. A synthesis of the same clk200 logic beside the earlier window search gave 0.356 ns there. ABC maps the whole design in one pass, so that slack can move by about 0.3 ns with a change elsewhere in the logic. The worst clk_ctrl path is the register read, from ``reg_address`` to ``reg_read_data`` within the 6 ns that the bus budgets leave.

@@ -16,6 +16,7 @@ from chrono_slice import link, training  # noqa: E402
 from chrono_slice.model import LinkModel  # noqa: E402
 
 FIGURES = ROOT / "tests" / "cases" / "block_figures_tt.json"
+DELAY_CODES = 128
 
 
 def by_code(record):
@@ -38,7 +39,9 @@ def main():
     codes, errors = by_code(trace["delay_first"])
     delay_axes.plot(codes, errors, color="tab:blue", marker=".", linewidth=0.8, label="first centring, both stresses")
     delay_axes.axvline(trace["vref_delay"], color="tab:blue", linestyle="--", linewidth=0.8)
-    delay_axes.axvline(trained.delay, color="tab:red", linestyle=":", linewidth=1.0, label=f"chosen {trained.delay}")
+    delay_axes.axvline(trained.delay, color="tab:red", linestyle=":", linewidth=1.0,
+                       label=f"chosen {trained.delay}, w = {trained.wrap}, preamble {trained.preamble}")
+    delay_axes.set_xlim(0, DELAY_CODES - 1)
     delay_axes.set_xlabel("strobe delay code")
     delay_axes.set_ylabel("errors of two reads, eight bits")
     delay_axes.legend(fontsize=8)
@@ -50,10 +53,12 @@ def main():
         vref_axes.plot(codes, errors[:, bit], linewidth=0.7, alpha=0.7)
     for centre in sorted(set(trained.vref)):
         vref_axes.axvline(centre, color="tab:red", linestyle=":", linewidth=1.0)
+    vref_axes.set_xlim(0, 63)
     vref_axes.set_xlabel("Vref code")
     vref_axes.set_ylabel("errors of one read, each bit")
 
-    figure.suptitle("Training on the tt link model from schematic block figures (RTL in Icarus)", fontsize=10)
+    figure.suptitle("RTL training in Icarus on the tt link model (drawn comparator extracted, other blocks "
+                    "schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output)
     plt.close(figure)

@@ -13,48 +13,40 @@ module read_centre #(
   output logic [CodeBits-1:0] centre
 );
 
-  logic                step_q, pass_q, inside_q, closed_q;
-  logic [CodeBits-1:0] code_q, start_q, first_q;
-  logic [CodeBits:0]   length_q, closed_length_q;
+  logic                taken, taken_pass, in_run, closed_q;
+  logic [CodeBits-1:0] start, first_q;
+  logic [CodeBits:0]   length, closed_length_q;
+
+  pass_run #(.CodeBits(CodeBits)) u_run (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .clear      (clear),
+    .step       (step),
+    .code       (code),
+    .pass       (pass),
+    .taken      (taken),
+    .taken_pass (taken_pass),
+    .in_run     (in_run),
+    .start      (start),
+    .length     (length)
+  );
 
   // A window counts once a failing code closes it. One that starts at code 0 or is still open at the last
   // code touches an end of the range, and the earliest window that closes clear of both ends is kept.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step_q          <= 1'b0;
-      pass_q          <= 1'b0;
-      code_q          <= '0;
-      inside_q        <= 1'b0;
-      start_q         <= '0;
-      length_q        <= '0;
       closed_q        <= 1'b0;
       first_q         <= '0;
       closed_length_q <= '0;
       found           <= 1'b0;
       centre          <= '0;
     end else begin
-      step_q   <= step && !clear;
-      pass_q   <= pass;
-      code_q   <= code;
+      // CLOSED WINDOW
       closed_q <= 1'b0;
-
-      // RUN
-      if (clear) begin
-        inside_q <= 1'b0;
-        length_q <= '0;
-      end else if (step_q) begin
-        inside_q <= pass_q;
-        if (pass_q && !inside_q) begin
-          start_q  <= code_q;
-          length_q <= (CodeBits+1)'(1);
-        end else if (pass_q) begin
-          length_q <= length_q + 1'b1;
-        end
-        if (!pass_q && inside_q && start_q != '0 && length_q >= (CodeBits+1)'(MinWidth)) begin
-          closed_q        <= 1'b1;
-          first_q         <= start_q;
-          closed_length_q <= length_q;
-        end
+      if (!clear && taken && !taken_pass && in_run && start != '0 && length >= (CodeBits+1)'(MinWidth)) begin
+        closed_q        <= 1'b1;
+        first_q         <= start;
+        closed_length_q <= length;
       end
 
       // EARLIEST

@@ -296,6 +296,14 @@ module rx_train #(
     end
   end
 
+  // SLIP MOVES
+  function automatic logic [Bits*4-1:0] moved_slips(logic [Bits*4-1:0] slips, logic [Bits-1:0] which,
+                                                    logic [3:0] step);
+    logic [Bits*4-1:0] moved;
+    for (int b = 0; b < Bits; b++) moved[4*b +: 4] = slips[4*b +: 4] + (which[b] ? step : 4'd0);
+    return moved;
+  endfunction
+
   // NEXT STATE
   always_comb begin
     logic       ended;        // the read in flight has ended, one way or the other
@@ -654,9 +662,7 @@ module rx_train #(
             no_slip_d = 1'b1;
             state_d   = StFail;
           end else begin
-            for (int b = 0; b < Bits; b++) begin
-              slip_d[4*b +: 4] = slip_q[4*b +: 4] + 4'(2 * (needed_preamble_q - preamble));
-            end
+            slip_d        = moved_slips(slip_q, '1, 4'(2 * (needed_preamble_q - preamble)));
             moved_d       = 1'b1;
             load_preamble = 1'b1;
             new_preamble  = needed_preamble_q;
@@ -671,9 +677,7 @@ module rx_train #(
           run_out_d = 1'b1;
           state_d   = StFail;
         end else begin
-          for (int b = 0; b < Bits; b++) begin
-            if (mismatch_d[b]) slip_d[4*b +: 4] = slip_q[4*b +: 4] + 1'b1;
-          end
+          slip_d     = moved_slips(slip_q, mismatch_d, 4'd1);
           tries_d    = tries_q + 1'b1;
           load_slip  = 1'b1;
           new_slip   = slip_d;

@@ -174,9 +174,11 @@ def level(points, t):
     return np.interp(t, time, value)
 
 
-def test_protocol_keeps_its_own_timing_rules():
-    case = aggressor.protocol_reads(prbs(15, 127), 1.8, 1.8)
+@pytest.mark.parametrize("preamble", [1, 2, 3, 4, 7])
+def test_protocol_keeps_its_own_timing_rules(preamble):
+    case = aggressor.protocol_reads(prbs(15, 127), 1.8, 1.8, preamble)
     controls = case.stimulus.controls
+    lead = aggressor.PREAMBLE_LEAD + 2 * preamble
     # flush_en moves only while flush_ck is low, and the flush ends before rst
     for t in case.flush_en:
         assert level(controls["flush_ck"], t) == 0
@@ -186,12 +188,61 @@ def test_protocol_keeps_its_own_timing_rules():
     first_edge = aggressor.START + (case.first_b + 0.5) * UI
     assert first_edge + aggressor.TRACE_DELAY >= case.release_b
     # Both reads end on the divider step that takes longest to reach the logic
-    for read in (aggressor.READ_A, aggressor.READ_B):
-        assert (aggressor.PREAMBLE + read.size - 1) % 8 == 6
-    # Read A ends in zeros and read B starts 0, 1 after the three-period preamble
+    for read in (case.read_a, case.read_b):
+        assert (lead + read.size - 1) % 8 == 6
+    # Read A ends in seven ones and six zeros, and read B starts 0, 1, each behind its own preamble
     dq = np.array(case.stimulus.dq_bits)
-    assert list(dq[aggressor.PREAMBLE + 18:aggressor.PREAMBLE + 24]) == [0] * 6
-    assert list(dq[case.first_b:case.first_b + aggressor.PREAMBLE + 2]) == [1] * aggressor.PREAMBLE + [0, 1]
+    end_a = lead + case.read_a.size
+    assert list(dq[:lead]) == [1] * lead
+    assert list(dq[end_a - 13:end_a]) == [1] * 7 + [0] * 6
+    assert list(dq[case.first_b:case.first_b + lead + 2]) == [1] * lead + [0, 1]
+    # DQS leaves idle, toggles for the preamble and the data, and returns to idle once after each read
+    dqs, _ = case.stimulus.strobe
+    edges = np.array([t for t, _ in edges_of(dqs)]) - aggressor.START / UI - 0.5
+    assert np.count_nonzero(edges < case.first_b) == end_a + 1
+    assert np.count_nonzero((edges >= case.first_b) & (edges < case.first_b + lead)) == lead
+
+
+def test_longer_preamble_lengthens_the_reads_at_their_far_ends():
+    three_a, three_b = aggressor.protocol_bits(3)
+    four_a, four_b = aggressor.protocol_bits(4)
+    assert (four_a.size, four_b.size) == (three_a.size + 6, three_b.size + 6)
+    assert list(four_a[6:]) == list(three_a)
+    assert list(four_b[:three_b.size]) == list(three_b)
+
+
+@pytest.mark.parametrize("preamble", [0, 8, -1, 2.5, True, None])
+def test_protocol_rejects_a_preamble_the_register_cannot_hold(preamble):
+    with pytest.raises(ValueError):
+        aggressor.protocol_reads(prbs(15, 127), 1.8, 1.8, preamble)
+
+
+class Stopped(Exception):
+    pass
+
+
+@pytest.mark.parametrize("trained", [2, 5])
+def test_lane_bench_plays_the_preamble_that_training_set(monkeypatch, tmp_path, trained):
+    from types import SimpleNamespace
+
+    from chrono_slice import link, ngspice
+
+    for name, value in (("SIGNOFF_CORNER", "ss"), ("SIGNOFF_VDD", "1.71"), ("SIGNOFF_VDDQ", "1.71")):
+        monkeypatch.setenv(name, value)
+    stage = SimpleNamespace(codes=None, model=None, segment=prbs(15, 127), trained=SimpleNamespace(preamble=trained))
+    monkeypatch.setattr(ngspice, "corner_files", lambda: (tmp_path / "header.sp", tmp_path / "netlist.sp"))
+    monkeypatch.setattr(ngspice, "run_folder", lambda: tmp_path)
+    monkeypatch.setattr(link, "model_stage", lambda *args, **options: stage)
+    played = []
+
+    def protocol_reads(segment, vdd, vddq, preamble):
+        played.append(preamble)
+        raise Stopped
+
+    monkeypatch.setattr(aggressor, "protocol_reads", protocol_reads)
+    with pytest.raises(Stopped):
+        aggressor.lane_bench()
+    assert played == [trained]
 
 
 def edges_of(points):

@@ -303,23 +303,6 @@ def test_decision_pattern_moves_every_q():
     assert cases == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
-def test_decision_delays_per_signed_input():
-    delays = {0.1: 300e-12, -0.1: 310e-12, 0.01: 350e-12, -0.01: 370e-12}
-    time, q, edges, bits, signed = decision_case(lambda n: delays[signed_input(n)])
-    worst = measure.decision_delays(time, q, edges, bits, signed, VDD, UI, 8)
-    assert sorted(worst) == [-0.1, -0.01, 0.01, 0.1]
-    for value, delay in delays.items():
-        assert worst[value] == pytest.approx(delay, abs=1e-15)
-
-
-@pytest.mark.parametrize("slow", [12, 15])
-def test_decision_delays_worst_in_either_order(slow):
-    time, q, edges, bits, signed = decision_case(lambda n: 400e-12 if n == slow else 300e-12)
-    worst = measure.decision_delays(time, q, edges, bits, signed, VDD, UI, 8)
-    assert worst[0.1] == pytest.approx(400e-12, abs=1e-15)
-    assert worst[-0.1] == pytest.approx(300e-12, abs=1e-15)
-
-
 def test_missed_decision_is_infinite():
     time, q, edges, bits, signed = decision_case(lambda n: 300e-12, skip={20})
     worst = measure.decision_delays(time, q, edges, bits, signed, VDD, UI, 8)
@@ -367,18 +350,28 @@ def comparator_case(delay_of, wrong=(), silent=()):
     return time, outputs, edges, bits, groups
 
 
-def test_comparator_delays_per_signed_input():
+# Both delay measurements with the waveforms of their own case
+DELAYS = {"decision": (measure.decision_delays, decision_case),
+          "comparator": (measure.comparator_delays, comparator_case)}
+
+
+@pytest.mark.parametrize("kind", DELAYS)
+def test_delays_per_signed_input(kind):
+    measured, case = DELAYS[kind]
     delays = {0.1: 200e-12, -0.1: 210e-12, 0.01: 250e-12, -0.01: 270e-12}
-    time, outputs, edges, bits, signed = comparator_case(lambda n: delays[signed_input(n)])
-    worst = measure.comparator_delays(time, outputs, edges, bits, signed, VDD, UI, 8)
+    time, outputs, edges, bits, signed = case(lambda n: delays[signed_input(n)])
+    worst = measured(time, outputs, edges, bits, signed, VDD, UI, 8)
+    assert sorted(worst) == [-0.1, -0.01, 0.01, 0.1]
     for value, delay in delays.items():
         assert worst[value] == pytest.approx(delay, abs=1e-15)
 
 
+@pytest.mark.parametrize("kind", DELAYS)
 @pytest.mark.parametrize("slow", [12, 15])
-def test_comparator_delays_worst_in_either_order(slow):
-    time, outputs, edges, bits, signed = comparator_case(lambda n: 400e-12 if n == slow else 200e-12)
-    worst = measure.comparator_delays(time, outputs, edges, bits, signed, VDD, UI, 8)
+def test_delays_worst_in_either_order(kind, slow):
+    measured, case = DELAYS[kind]
+    time, outputs, edges, bits, signed = case(lambda n: 400e-12 if n == slow else 200e-12)
+    worst = measured(time, outputs, edges, bits, signed, VDD, UI, 8)
     assert worst[0.1] == pytest.approx(400e-12, abs=1e-15)
     assert worst[-0.1] == pytest.approx(200e-12, abs=1e-15)
 
@@ -479,7 +472,7 @@ def test_strobe_delay_nets_follow_the_ports():
     six = ".subckt strobe_delay ck_in ckb_in code0 code1 code2 code3 code4 code5 ck ckb vdd vss\n.ends\n"
     seven = ".subckt strobe_delay ck_in ckb_in code0 code1 code2 code3 code4 code5 code6 rate ck ckb vdd vss\n.ends\n"
     assert measure.strobe_delay_nets(six) == ["ck_rx", "ckb_rx"] + [f"delay_code{b}" for b in range(6)] + \
-        ["ck", "ckb", "vdd", "0"]
+        ["ck", "ckb", "vdd_clk", "0"]
     assert measure.strobe_delay_nets(seven)[2:11] == [f"delay_code{b}" for b in range(7)] + ["rate", "ck"]
     with pytest.raises(ValueError, match="trim"):
         measure.strobe_delay_nets(six.replace("code5", "trim"))
@@ -528,6 +521,37 @@ def test_edge_shift_refuses_garbled_runs():
         measure.edge_shift(quiet, quiet[::-1], launch, 12 * UI)
     with pytest.raises(ValueError, match="window"):
         measure.edge_shift(quiet, quiet, FIRST + 60 * UI, 12 * UI)
+
+
+def settling_rows(tau, span=32, amplitude=100e-12):
+    """Rows of a response that decays with time constant tau (UI), one CKS edge a UI."""
+    after = np.arange(span) + 0.3
+    return np.column_stack((after * UI, amplitude * np.exp(-after / tau)))
+
+
+def test_settled_response_passes_and_a_slow_one_fails():
+    # Over the last tenth of 32 UI the 4 UI decay moves by 0.03 ps and the 12 UI decay by 1.3 ps
+    measure.check_settled(settling_rows(4), 32 * UI)
+    with pytest.raises(ValueError, match="1.3"):
+        measure.check_settled(settling_rows(12), 32 * UI)
+
+
+@pytest.mark.parametrize("where", [29, 31])
+def test_one_late_step_of_a_picosecond_and_a_half_fails_in_either_place(where):
+    rows = settling_rows(4)
+    rows[where, 1] += 1.5e-12
+    with pytest.raises(ValueError, match="1.5"):
+        measure.check_settled(rows, 32 * UI)
+
+
+def test_settled_check_refuses_garbled_rows():
+    rows = settling_rows(4)
+    with pytest.raises(ValueError, match="last tenth"):
+        measure.check_settled(rows[:28], 32 * UI)
+    with pytest.raises(ValueError, match="finite"):
+        measure.check_settled(np.where(np.arange(32)[:, None] == 30, np.nan, rows), 32 * UI)
+    with pytest.raises(ValueError, match="rows"):
+        measure.check_settled(rows[:, 1], 32 * UI)
 
 
 # OFFSET LADDER
@@ -609,6 +633,9 @@ def test_written_figures_read_back(tmp_path):
 
     figures = synthetic_figures()
     figures.to_json(tmp_path / link.FIGURES_FILE)
+    with pytest.raises(FileNotFoundError, match="did not finish"):
+        link.write_figures(tmp_path / "cases" / "figures.json", tmp_path)
+    (tmp_path / link.BATHTUB_FILE).write_text("{}")
     link.write_figures(tmp_path / "cases" / "figures.json", tmp_path)
     text = (tmp_path / "cases" / "figures.json").read_text()
     assert text.startswith('{"generated": "by chrono_slice.link.write_figures')

@@ -289,6 +289,13 @@ def test_settling_bound_below_the_smallest_input_is_that_input():
     assert model.settling_bound(inputs, np.full(6, 0.3 * UI), UI) == pytest.approx(1e-4)
 
 
+def test_settling_bound_extrapolates_the_regeneration_law():
+    # 0.2 UI at 10 mV and 0.1 UI more for each factor e, so 1 UI is reached at 10 mV * exp(-8)
+    inputs = np.concatenate((-SIZES, SIZES))
+    delays = np.tile((0.2 + 0.1 * np.log(1e-2 / SIZES)) * UI, 2)
+    assert model.settling_bound(inputs, delays, UI) == pytest.approx(1e-2 * np.exp(-8), rel=1e-9)
+
+
 def test_settling_bound_refuses_a_comparator_that_never_settles():
     with pytest.raises(ValueError):
         model.settling_bound([-1e-3, 1e-3], [2 * UI, 2 * UI], UI)

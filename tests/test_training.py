@@ -21,12 +21,8 @@ def line(start, span):
 
 
 def tt_instants(model):
-    """The tt model's own clock-delay table, or a 6-bit table carried on at its mean step."""
-    codes = model.figures.clock_codes
-    first, last = model.sampling_instant_ui(0), model.sampling_instant_ui(int(codes[-1]))
-    if codes[-1] == 127:
-        return np.array([model.sampling_instant_ui(code) for code in range(128)])
-    return line(first, (last - first) / codes[-1] * 127)
+    """CKS instant of every delay code in the tt model, from its own clock-delay table."""
+    return harness.clock_instants(model)
 
 
 @pytest.fixture(scope="module")
@@ -66,6 +62,12 @@ def test_trims_are_calibration_plus_and_minus_h1(tt):
         for k in range(4):
             assert trims[(k, "a")] == min(calibration[(k, "a")] + trained.h1, 63)
             assert trims[(k, "b")] == max(calibration[(k, "b")] - trained.h1, 0)
+
+
+def test_calibration_ends_within_a_vote_of_31(tt):
+    trained, _ = tt
+    for calibration in trained.calibration:
+        for k in range(4):
             # The tt comparators carry no offset, so the search ends within a vote of 31
             assert 29 <= calibration[(k, "a")] <= 33
 

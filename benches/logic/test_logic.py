@@ -57,14 +57,8 @@ def tt_model():
 
 
 def tt_instants():
-    """CKS instant of every delay code in the tt model. A figures file from the 6-bit line holds codes 0 to 63
-    only, and its table is carried on at its own mean step."""
-    model = tt_model()
-    codes = np.asarray(model.figures.clock_codes)
-    if codes[-1] == DELAY_CODES - 1:
-        return clock_instants(model)
-    first, last = (model.sampling_instant_ui(int(code)) for code in (codes[0], codes[-1]))
-    return line_instants(first, (last - first) / codes[-1] * (DELAY_CODES - 1))
+    """CKS instant of every delay code in the tt model, from its own clock-delay table."""
+    return clock_instants(tt_model())
 
 
 def lanes(model, **options):

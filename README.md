@@ -72,7 +72,7 @@ The bathtubs (`make bathtub`, one PNG per corner in doc/) show the model's error
 
 ![Training trace, RTL on the tt model](doc/training_trace.png)
 
-The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. Those figures were written by the model bench at tt before this release's changes to the comparator and the input stage (`make figures` remakes them; signoff/pending says why they have not been remade yet). The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry three strobe periods of toggling preamble with DQ idle high, and the logic flushes the retimer with flush_ck after every read.
+The training trace (`make training-plot`) shows the errors of each read against the strobe delay and Vref codes as the RTL trains on the model of the tt block figures in tests/cases/, with the chosen codes marked. Those figures were written by the model bench at tt with the drawn comparator in the lane, and `make figures` remakes them after a change to the data path or the clock path. The logic, its registers and the read protocol are described in doc/logic.rst. A read must carry a toggling preamble with DQ idle high, of the length that training sets in the preamble register from the wrap w it finds (at least (w + 1)/2 strobe periods), and the logic flushes the retimer with flush_ck after every read.
 
 Rows that are not met yet stand in signoff/pending with their reasons and figures, together with the parts not built yet (the logic's flow, the low-rate mode and the documents of the last release).
 
@@ -107,9 +107,11 @@ One bench at a time, printing its figures:
     make protocol        # aggressor lane with the idle-gap and flushed reads at every corner
     make model           # link model, ss, tt and ff
     make logic           # RTL bench in Icarus
+    make synth-sta       # logic synthesis with Yosys and OpenSTA at the slow and fast Liberty
     make slicer-offset   # 16 mismatch samples, tt
     make layout          # the drawn comparator, build/layout/strongarm.gds
     make strongarm-decision  # its decision time, extracted, ss, tt and ff
+    make crossed         # each block's shortest bench at the crossed corners, after its own tests
 
 The tests (pytest, then `signoff run` on every configuration in signoff/):
 
