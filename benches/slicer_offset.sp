@@ -66,25 +66,27 @@ Rboost1 boost1_src boost1 200
 
 * SEQUENCER
 * sample rises 1.56 ns after each CKS edge, when q has settled, and tick times the pad data at 1.6 Gb/s.
-* tick is a sine that crosses half supply where a pulse's edges would, because every corner of a pulse is a
-* breakpoint and tick's cost a sixth of the timepoints. Clocks made inside the co-simulation are avoided, because
-* Icarus runs ahead of the analog time whenever a step is rejected.
+* Both are sines that cross half supply where a pulse's edges would, because every corner of a pulse is a
+* breakpoint. tick runs only while cal_short is on, because its edges cost time points even where the sequencer
+* ignores them. Clocks made inside the co-simulation are avoided, because Icarus runs ahead of the analog time
+* whenever a step is rejected.
 * rst_n starts high so the sequencer sees a falling edge.
 * The co-simulation maps the most significant bit of each port to the first node of its list.
-Vsample sample_src 0 PULSE(0 {vdd} 2.0625n 10p 10p 1.24n 2.5n)
-Vtick tick_src 0 SIN({vdd/2} {vdd/2} 1.6G 0 0 249.12)
+Vsample sample_src 0 SIN({vdd/2} {vdd/2} 400MEG 0 0 62.28)
+Vtick tick_sine 0 SIN({vdd/2} {vdd/2} 1.6G 0 0 249.12)
+Btick tick_src 0 V = v(tick_sine) * v(cal_short_src) / {vdd}
 Vrst_n rst_n_src 0 PWL(0 {vdd} 0.2n {vdd} 0.21n 0 1n 0 1.01n {vdd})
 Asense [sample_src tick_src rst_n_src q] [sample_d tick_d rst_n_d q_d] to_logic
 Asequencer [sample_d tick_d rst_n_d q_d]
 + [ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 fsel ai cal dat l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0
-+ s3 s2 s1 s0 f3 f2 f1 f0 fin] sequencer
++ s3 s2 s1 s0 f3 f2 f1 f0 dec fin] sequencer
 Adrive [ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0 fsel ai cal dat l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0
-+ s3 s2 s1 s0 f3 f2 f1 f0 fin]
++ s3 s2 s1 s0 f3 f2 f1 f0 dec fin]
 + [trim_a5_src trim_a4_src trim_a3_src trim_a2_src trim_a1_src trim_a0_src
 + trim_b5_src trim_b4_src trim_b3_src trim_b2_src trim_b1_src trim_b0_src
 + force_sel_src ai_en_src cal_short_src data
 + level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ slot3 slot2 slot1 slot0 flag3 flag2 flag1 flag0 finished] to_level
++ slot3 slot2 slot1 slot0 flag3 flag2 flag1 flag0 decision finished] to_level
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_level dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 .model sequencer d_cosim simulation="ivlng" sim_args=["offset_bench.vvp"] delay=10p
@@ -118,13 +120,16 @@ Bflags flags 0 V = (8*v(flag3) + 4*v(flag2) + 2*v(flag1) + v(flag0)) / {vdd}
 shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 shell iverilog -g2012 -o offset_bench.vvp $ROOT/benches/slicer_offset/offset_bench.sv $ROOT/rtl/offset_cal.sv
-save v(sp) v(sn) v(q) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)
-* The sequence ends after 356 comparator cycles. Output is interpolated to 100 ps, and the step is held to 20 ps.
-tran 100p 895n 0 20p
+save v(sp) v(sn) v(q) v(decision) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)
+* The run stops when the sequence has finished, after about 185 comparator cycles. The longest sequence, with
+* three votes at every trial code and every search run again over the whole range, finishes before 1000 ns.
+* Output is interpolated to 100 ps, and the step is held to 20 ps.
+stop when v(finished) > 0.9
+tran 100p 1030n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt v(sp) v(sn) v(q) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)
+wrdata offset.txt v(sp) v(sn) v(q) v(decision) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)
 .endc
 
 .end

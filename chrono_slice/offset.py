@@ -5,7 +5,10 @@ import numpy as np
 from . import waveform
 
 INPUT_LEAD = 0.1e-9      # slicer input read this long before CKS crosses half supply, ahead of any kickback
-DECISION_DELAY = 1.2e-9  # q read this long after the CKS edge, settled and before the next edge
+# The sequencer's copy of q is read rather than q, so the figures come from the decisions that the searches ran on.
+# Near the threshold q can still change 1.2 ns after the CKS edge, and a search read otherwise can look as if it never
+# crossed. The copy changes about 1.6 ns after the edge and holds for a whole cycle.
+DECISION_DELAY = 2.0e-9
 CAL_SETTLE = 3           # decisions skipped after cal_short rises
 # Every trial of a residual search follows a preset decision of 0 or 1, so any memory of it shows as hysteresis
 RESIDUAL_SLOTS = {1: ("a", "high", 0), 2: ("b", "high", 0), 3: ("a", "low", 0), 4: ("b", "low", 0),
@@ -36,7 +39,7 @@ class Decisions:
 
     time: np.ndarray
     inputs: np.ndarray     # differential slicer input before the edge (V)
-    ones: np.ndarray       # mux output after the edge
+    ones: np.ndarray       # mux output after the edge, as the sequencer read it
     slot: np.ndarray
     cal_short: np.ndarray
     ai_en: np.ndarray
@@ -46,7 +49,7 @@ class Decisions:
 
 
 def decisions(table, vdd):
-    for name in ("v(sp)", "v(sn)", "v(q)", "v(cks)", "v(cal_short)", "v(force_sel)", "v(ai_en)", "v(code_a)", "v(code_b)", "v(slot)"):
+    for name in ("v(sp)", "v(sn)", "v(decision)", "v(cks)", "v(cal_short)", "v(force_sel)", "v(ai_en)", "v(code_a)", "v(code_b)", "v(slot)"):
         if name not in table:
             raise ValueError(f"the table has no {name}")
     time = table["time"]
@@ -60,7 +63,7 @@ def decisions(table, vdd):
 
     return Decisions(time=edges,
                      inputs=at("v(sp)", edges - INPUT_LEAD) - at("v(sn)", edges - INPUT_LEAD),
-                     ones=at("v(q)", edges + DECISION_DELAY) > vdd / 2,
+                     ones=at("v(decision)", edges + DECISION_DELAY) > vdd / 2,
                      slot=np.rint(at("v(slot)", edges)).astype(int),
                      cal_short=at("v(cal_short)", edges) > vdd / 2,
                      ai_en=at("v(ai_en)", edges) > vdd / 2,

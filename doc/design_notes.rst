@@ -103,6 +103,8 @@ Cost of verification
 - Symptom: a clock deck without the retimer's later ranks flipped one vote at code 32 at ff, which moved the crossing from 32.0 to 31.5 (3.2 mV of offset and residual). Cause: a comparator at its threshold decides on microvolts of vss_die, and the retimer's switching is part of that. Fix: the clock deck stays the whole lane, since the trim saved only about 18 %.
 - Symptom: at twice the maximum step the block decks saved almost no CPU time, and their figures moved 5 to 30 times past the study's tolerances. Cause: the step control, not the step limit, sets most of their time points. Fix: every step stays, except slicer_path's.
 - Symptom: 0.13 mV of change in the aggressor response, or a 1 % change of the front-end step, moved the trained delay code at tt by one. Cause: read centring sits on a window boundary at tt. Fix: none yet. The comparison of the trimmed decks below is quoted at fixed codes.
+- Symptom: the model, lane and lane_quiet benches each ran the same six block-run decks at a corner, so CI simulated them twice at ss and ff and three times at tt. Cause: each bench makes its own figures from its own netlist, and the netlists that signoff writes differ only in a first comment line that names the bench. Fix: chrono_slice.ngspice.run keeps every run in build/ngspice_runs under the SHA-256 of its inputs, and a deck whose key is stored gets a copy of that run's outputs and log. At tt, lane_quiet after model took 14.6 CPU minutes against 23.0 (wall 14.6 against 20.1 minutes on a loaded machine), with every printed figure and every output file identical, and model itself took 16.6 against 16.1 CPU minutes with an empty store.
+- Symptom: a slicer_offset sample took about 233,000 transient iterations and 357 comparator cycles, the largest item of CI after the lanes. Cause: every residual search started at mid-scale with a first step of 512 level steps, each calibration vote took all three decisions, and ai_en switched three times. Fix: the sequence below, 182 cycles and about 112,000 iterations a sample (0.48 of the old count on samples 1 to 3), with the same 16 samples and the 20 ps step.
 
 Trimmed block-run decks
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -146,6 +148,35 @@ slicer_path             5 ps      delay 0.4, 0.6 and 1.0 ps at ss, tt and ff, in
 ======================  ========  ==============================================================  =================  =========
 
 The DAC step passed at ss and ff but not at tt, and the ladder saved nothing, so both keep their steps.
+
+slicer_offset sequence
+~~~~~~~~~~~~~~~~~~~~~~
+
+- Each residual search after the first starts at the last bracket and moves by 8 to 32 level steps first, and the trim-step searches start where comparator a's bracket and the trim step put them. Every start lies on the grid of the whole-range search, so a search ends on the same bracket, and a search whose decisions all agree runs again over the whole range. The eight residual searches take 32 trials against 72.
+- A calibration vote ends as soon as two of its three decisions agree, and offset_cal takes it at the same edge. It stays a majority of three, because the PRBS data on the pad moves the shorted inputs between about 2.4 and 3.4 mV, and in 5 of 312 votes the decisions split with the first on the losing side.
+- The first trial's preset is the last idle cycle, and a task idles for two cycles only after a change of cal_short or ai_en. sample is a sine as tick is, and tick runs only while cal_short is on (7 % and 5 % of the iterations).
+- The run stops when the sequencer has finished. Its stop time covers the longest sequence, 398 cycles with three decisions in every vote and every search run twice.
+- ai_en changes once. The trim steps with ai_en high are searched before it falls, and those with ai_en low right after, ahead of that mode's calibration.
+
+Two figures moved for other reasons. The post-processing now reads the decision that the sequencer used, because near the threshold q can still change after 1.2 ns, where it was read before, and 2 to 8 decisions a run had been taken otherwise than the search took them. This moved residuals by up to 2.2 mV and the nominal offset from 2.0 to 3.0 mV. The trim step with ai_en high is now measured with the trim DAC bias settled and reads 3.0 to 3.2 mV, against 2.2 to 2.4 mV when code 16 was searched right after ai_en rose.
+
+The 20 ps step stays. At 40 ps sample 1 saved 14 % of the iterations but failed the study (every offset within 0.2 mV and the same decisions), and an XSPICE trtol of 7 in place of 1 moved code_a_low from 32 to 33.
+
+========================  =========  =========
+Sample 1, old sequence    20 ps      40 ps
+========================  =========  =========
+code_b_low                32         30
+residual_a_low_after0     1.620 mV   2.224 mV
+residual_b_low_after0     3.473 mV   2.842 mV
+residual_a_low_after1     1.244 mV   1.854 mV
+residual_b_low_after1     3.098 mV   2.472 mV
+offset_mv                 3.473 mV   3.445 mV
+dnl_mv                    0.698 mV   1.323 mV
+ai_en-high residuals      unchanged  unchanged
+decisions that differ                47 of 357
+========================  =========  =========
+
+On samples 0 to 3 the worst offsets read 3.02, 3.48, 2.82 and 3.24 mV against 3.00 (re-read at the sequencer's instant), 3.47, 2.86 and 2.60 mV with the old sequence. Every ai_en-high calibration code is the same, and two marginal ai_en-low codes moved to the neighbouring code.
 
 Read-protocol cases
 ~~~~~~~~~~~~~~~~~~~

@@ -14,7 +14,8 @@ def comparator(code, offset_v, lsb=LSB, carry=0.0):
     return (code - 31.5) * lsb + offset_v + carry * (code >= 32)
 
 
-# First and last level steps of each search, as the sequencer runs them
+# First and last level steps of each search over the whole range from mid-scale. The sequencer starts most
+# searches nearer their threshold and ends them on the same brackets.
 STEPS = {**{slot: (512, 2) for slot in offset.RESIDUAL_SLOTS}, 5: (512, 8), 6: (512, 1), 7: (512, 1), 8: (512, 8),
          13: (512, 8), 14: (512, 8)}
 
@@ -68,12 +69,14 @@ def table_of(cycles, flags=0, finished=True):
     ahead = np.clip(np.floor((time + 0.5e-9) / PERIOD).astype(int), 0, len(cycles) - 1)
     field = lambda key: np.array([float(cycles[i][key]) for i in ahead])
     cks = np.where((phase > 0) & (phase < 0.6e-9) & (time >= 0.5e-9), VDD, 0.0)
-    # q follows the decision half a nanosecond after the edge and holds until the next one
+    # q follows the decision half a nanosecond after the edge and holds until the next one, and the sequencer's copy
+    # follows q 1.6 ns after the edge
     decided = np.array([float(cycles[max(i - 1, 0)]["q"]) if p < 0.5e-9 else float(cycles[i]["q"]) for i, p in zip(n, phase)])
+    copied = np.array([float(cycles[max(i - 1, 0)]["q"]) if p < 1.6e-9 else float(cycles[i]["q"]) for i, p in zip(n, phase)])
     # Each decision kicks the inputs for half a nanosecond once CKS has crossed
     kick = np.where((phase > 0.1e-9) & (phase < 0.6e-9), 5e-3 * (2 * np.array([cycles[i]["q"] for i in n]) - 1), 0.0)
     x = field("x") + kick
-    return {"time": time, "v(sp)": 1.2 + x / 2, "v(sn)": 1.2 - x / 2, "v(q)": decided * VDD, "v(cks)": cks,
+    return {"time": time, "v(sp)": 1.2 + x / 2, "v(sn)": 1.2 - x / 2, "v(q)": decided * VDD, "v(decision)": copied * VDD, "v(cks)": cks,
             "v(cal_short)": field("cal") * VDD, "v(force_sel)": field("a") * VDD, "v(ai_en)": field("ai") * VDD,
             "v(code_a)": field("ca"), "v(code_b)": field("cb"), "v(slot)": field("slot"),
             "v(flags)": np.full_like(time, flags), "v(finished)": np.full_like(time, VDD * finished)}
@@ -212,6 +215,15 @@ def test_a_dac_slot_at_the_wrong_code_fails():
 def test_a_missing_vector_fails():
     cycles, _ = run_cycles()
     table = table_of(cycles)
-    del table["v(q)"]
-    with pytest.raises(ValueError, match="v\\(q\\)"):
+    del table["v(decision)"]
+    with pytest.raises(ValueError, match="v\\(decision\\)"):
         offset.figures(table, VDD)
+
+
+def test_decisions_are_the_sequencers_own():
+    # Near the threshold q can still change after the sequencer has read it, so only the copy counts
+    cycles, _ = run_cycles(carry=1e-3)
+    table = table_of(cycles)
+    expected = offset.figures(table, VDD)
+    table["v(q)"] = VDD - table["v(q)"]
+    assert offset.figures(table, VDD) == expected

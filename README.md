@@ -119,4 +119,6 @@ CI runs .ci/run, which checks the tools, runs `make test` and prints signoff/pen
 
 Every ngspice run takes a slot from one pool for the whole machine, so two checkouts or two CI runs on one machine stay within its memory. Three quarters of MemTotal, less 4 GB for the other tools, is split into slots of 1.8 GB, the size of a whole-lane run (eight on 24 GB, and at least one), and a run waits until a slot is free. The slots are lock files in /tmp/chrono_slice_ngspice_slots, freed when a run ends or is killed.
 
+The Python benches keep every ngspice run in build/ngspice_runs, under the SHA-256 of all of its inputs. The key covers the deck with each file it names replaced by the hash of that file's content, the .spiceinit that ngspice reads and the ngspice version. Kit files under $PDK_ROOT count by their path, and whole-line comments of the named files are left out, because signoff heads each bench's netlist with one that names the bench. A later deck with the same key gets copies of the stored log and output files instead of a simulation, and its own log begins with a line that names the key. This is how the model, lane and lane_quiet benches share the block runs of one corner. A run locks its key before it waits for a slot, so a second run of the same deck waits for the first and then copies its results. A failed run stores nothing, and `make clean` empties the store.
+
 `signoff` is a tool this project needs: it is installed on the design machine and in CI, and it judges every figure against the locked limits. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row that is not met yet stands in signoff/pending with its reason, and CI prints that list.
