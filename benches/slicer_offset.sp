@@ -121,11 +121,11 @@ shell python3 $ROOT/chrono_slice/slots.py
 set num_threads=1
 shell iverilog -g2012 -o offset_bench.vvp $ROOT/benches/slicer_offset/offset_bench.sv $ROOT/rtl/offset_cal.sv
 save v(sp) v(sn) v(q) v(decision) v(cks) v(cal_short) v(force_sel) v(ai_en) v(code_a) v(code_b) v(slot) v(flags) v(finished)
-* The run stops when the sequence has finished, after about 185 comparator cycles. The longest sequence, with
-* three votes at every trial code and every search run again over the whole range, finishes before 1000 ns.
+* The run stops when the sequence has finished, after about 250 comparator cycles. The longest sequence, with
+* three votes at every trial code and every search run again over the whole range, finishes before 1160 ns.
 * Output is interpolated to 100 ps, and the step is held to 20 ps.
 stop when v(finished) > 0.9
-tran 100p 1030n 0 20p
+tran 100p 1200n 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

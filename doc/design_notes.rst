@@ -87,7 +87,7 @@ Offset calibration bench
 - Symptom: d_cosim garbled the sequencer's outputs and then hung. Cause: a port wider than 32 bits. Fix: the outputs are split into two ports, each mapped MSB first to its node list.
 - Symptom: a second transient in the same deck failed with "This VVP simulation has already run and can not be reused". Cause: an Icarus simulation under d_cosim runs once. Fix: calibration and the residual measurement (a level search of the pad) run in one transient.
 - Symptom: the sequencer never left reset. Cause: its inputs start at 0 and rst_n started low, so the asynchronous reset saw no edge. Fix: rst_n starts high, falls and is released.
-- Symptom: comparator a came out worse than b, and on one sample the first vote at code 32 went the wrong way. Cause: the trim DAC bias settles with a time constant of about 35 ns (70 mV after start, about 10 mV after an ai_en change), and the bench calibrates comparator a while it settles. Fix: none yet in the bench. It should wait about 160 ns after each change of ai_en before it calibrates, which costs about 35 % more CPU.
+- Symptom: comparator a came out worse than b, and on one sample the first vote at code 32 went the wrong way. Cause: the trim DAC bias settles with a time constant of about 35 ns (70 mV after start, about 10 mV after an ai_en change), and the bench calibrates comparator a while it settles. Fix: the sequence waits 160 ns (64 comparator cycles) after start-up before it counts anything. After the change of ai_en it first searches the two ai_en-low trim steps, which leaves the bias about 35 ns more before that mode's calibration.
 
 Cost of verification
 --------------------
@@ -104,7 +104,7 @@ Cost of verification
 - Symptom: at twice the maximum step the block decks saved almost no CPU time, and their figures moved 5 to 30 times past the study's tolerances. Cause: the step control, not the step limit, sets most of their time points. Fix: every step stays, except slicer_path's.
 - Symptom: 0.13 mV of change in the aggressor response, or a 1 % change of the front-end step, moved the trained delay code at tt by one. Cause: read centring sits on a window boundary at tt. Fix: none yet. The comparison of the trimmed decks below is quoted at fixed codes.
 - Symptom: the model, lane and lane_quiet benches each ran the same six block-run decks at a corner, so CI simulated them twice at ss and ff and three times at tt. Cause: each bench makes its own figures from its own netlist, and the netlists that signoff writes differ only in a first comment line that names the bench. Fix: chrono_slice.ngspice.run keeps every run in build/ngspice_runs under the SHA-256 of its inputs, and a deck whose key is stored gets a copy of that run's outputs and log. At tt, lane_quiet after model took 14.6 CPU minutes against 23.0 (wall 14.6 against 20.1 minutes on a loaded machine), with every printed figure and every output file identical, and model itself took 16.6 against 16.1 CPU minutes with an empty store.
-- Symptom: a slicer_offset sample took about 233,000 transient iterations and 357 comparator cycles, the largest item of CI after the lanes. Cause: every residual search started at mid-scale with a first step of 512 level steps, each calibration vote took all three decisions, and ai_en switched three times. Fix: the sequence below, 182 cycles and about 112,000 iterations a sample (0.48 of the old count on samples 1 to 3), with the same 16 samples and the 20 ps step.
+- Symptom: a slicer_offset sample took about 233,000 transient iterations and 357 comparator cycles, the largest item of CI after the lanes. Cause: every residual search started at mid-scale with a first step of 512 level steps, each calibration vote took all three decisions, and ai_en switched three times. Fix: the sequence below, 246 cycles a sample against 357, with the same 16 samples and the 20 ps step.
 
 Trimmed block-run decks
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -155,7 +155,8 @@ slicer_offset sequence
 - Each residual search after the first starts at the last bracket and moves by 8 to 32 level steps first, and the trim-step searches start where comparator a's bracket and the trim step put them. Every start lies on the grid of the whole-range search, so a search ends on the same bracket, and a search whose decisions all agree runs again over the whole range. The eight residual searches take 32 trials against 72.
 - A calibration vote ends as soon as two of its three decisions agree, and offset_cal takes it at the same edge. It stays a majority of three, because the PRBS data on the pad moves the shorted inputs between about 2.4 and 3.4 mV, and in 5 of 312 votes the decisions split with the first on the losing side.
 - The first trial's preset is the last idle cycle, and a task idles for two cycles only after a change of cal_short or ai_en. sample is a sine as tick is, and tick runs only while cal_short is on (7 % and 5 % of the iterations).
-- The run stops when the sequencer has finished. Its stop time covers the longest sequence, 398 cycles with three decisions in every vote and every search run twice.
+- The run stops when the sequencer has finished. Its stop time covers the longest sequence, 462 cycles with three decisions in every vote and every search run twice.
+- Nothing is counted for the first 64 cycles, while the trim DAC bias settles. Without that wait the faster votes calibrated comparator a while the bias was still moving, and samples 7 and 9 read 10.8 and 11.8 mV with comparator a three and four codes off.
 - ai_en changes once. The trim steps with ai_en high are searched before it falls, and those with ai_en low right after, ahead of that mode's calibration.
 
 Two figures moved for other reasons. The post-processing now reads the decision that the sequencer used, because near the threshold q can still change after 1.2 ns, where it was read before, and 2 to 8 decisions a run had been taken otherwise than the search took them. This moved residuals by up to 2.2 mV and the nominal offset from 2.0 to 3.0 mV. The trim step with ai_en high is now measured with the trim DAC bias settled and reads 3.0 to 3.2 mV, against 2.2 to 2.4 mV when code 16 was searched right after ai_en rose.
@@ -176,7 +177,7 @@ ai_en-high residuals      unchanged  unchanged
 decisions that differ                47 of 357
 ========================  =========  =========
 
-On samples 0 to 3 the worst offsets read 3.02, 3.48, 2.82 and 3.24 mV against 3.00 (re-read at the sequencer's instant), 3.47, 2.86 and 2.60 mV with the old sequence. Every ai_en-high calibration code is the same, and two marginal ai_en-low codes moved to the neighbouring code.
+Before the start-up wait was added, samples 0 to 3 read 3.02, 3.48, 2.82 and 3.24 mV against 3.00 (re-read at the sequencer's instant), 3.47, 2.86 and 2.60 mV with the old sequence, with 0.48 of its transient iterations. With the wait, the 16 samples at tt read 1.42 to 4.95 mV on the extracted cell (`signoff sim signoff/chrono_slice.toml slicer_offset --corner tt --samples 16`), against 1.76 to 7.43 mV with the old sequence.
 
 Read-protocol cases
 ~~~~~~~~~~~~~~~~~~~

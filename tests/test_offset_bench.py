@@ -144,7 +144,7 @@ def test_residual_searches_end_on_the_whole_range_bracket(simulator, case):
 
 def test_the_usual_sequence_is_short(simulator):
     _, _, cycles = simulator(**CASES[0])
-    assert cycles <= 200
+    assert cycles <= 264
 
 
 def test_the_longest_sequence_ends_inside_the_run(simulator):

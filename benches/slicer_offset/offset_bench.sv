@@ -11,6 +11,9 @@ module offset_bench (
   localparam int Votes     = 3;    // decisions in each majority vote
   localparam int LevelBits = 11;
   localparam int Tasks     = 18;
+  // The trim DAC bias settles with a time constant of about 35 ns after start-up, so nothing is counted for the
+  // first 160 ns. Calibrating during the settling left comparator a up to 4 codes off on mismatch samples.
+  localparam int StartCycles = 64;
 
   localparam logic [5:0]           MidCode  = 6'd32;
   localparam logic [LevelBits-1:0] MidLevel = LevelBits'(1) << (LevelBits - 1);
@@ -35,6 +38,8 @@ module offset_bench (
   state_e                    state_q;
   logic [4:0]                task_q;
   logic [1:0]                count_q;
+  logic [6:0]                start_q;
+  logic                      started;
   logic [1:0]                ones_q;
   logic [3:0][5:0]           codes_q;          // by {ai_en, side_b}
   logic [3:0]                flags_q;          // a and b with ai_en high, then a and b with ai_en low
@@ -148,7 +153,8 @@ module offset_bench (
   assign vote_done = state_q == StCalibrate && vote_request
                      && (ones_now > 2'(Votes / 2) || zeros_now > 2'(Votes / 2));
   assign vote_one  = ones_now > 2'(Votes / 2);
-  assign cal_start = state_q == StIdle && calibrate && count_q == idle - 2'd1;
+  assign started   = start_q == 7'(StartCycles);
+  assign cal_start = state_q == StIdle && started && calibrate && count_q == idle - 2'd1;
 
   // SEQUENCER
   logic [LevelBits-1:0] level_next;
@@ -162,6 +168,7 @@ module offset_bench (
       state_q      <= StIdle;
       task_q       <= '0;
       count_q      <= '0;
+      start_q      <= '0;
       ones_q       <= '0;
       codes_q      <= {4{MidCode}};
       flags_q      <= '0;
@@ -187,7 +194,10 @@ module offset_bench (
           seen_one_q  <= 1'b0;
           seen_zero_q <= 1'b0;
           count_q     <= count_q + 2'd1;
-          if (count_q == idle - 2'd1) begin
+          if (!started) begin
+            start_q <= start_q + 7'd1;
+            count_q <= '0;
+          end else if (count_q == idle - 2'd1) begin
             count_q <= '0;
             state_q <= StSearch;
             if (calibrate) state_q <= StCalibrate;
@@ -269,7 +279,7 @@ module offset_bench (
 
   logic presetting;          // the pad is at full scale, so the comparator's next previous decision is after_one
   logic searching;           // a trial level is on the pad
-  assign presetting = preset && (preset_q || state_q == StIdle && count_q == idle - 2'd1);
+  assign presetting = preset && (preset_q || state_q == StIdle && started && count_q == idle - 2'd1);
   assign searching  = state_q == StSearch && !preset_q;
 
   // decision is the mux output as this sequencer read it, so the post-processing reads the same decisions. It
