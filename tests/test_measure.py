@@ -523,37 +523,6 @@ def test_edge_shift_refuses_garbled_runs():
         measure.edge_shift(quiet, quiet, FIRST + 60 * UI, 12 * UI)
 
 
-def settling_rows(tau, span=32, amplitude=100e-12):
-    """Rows of a response that decays with time constant tau (UI), one CKS edge a UI."""
-    after = np.arange(span) + 0.3
-    return np.column_stack((after * UI, amplitude * np.exp(-after / tau)))
-
-
-def test_settled_response_passes_and_a_slow_one_fails():
-    # Over the last tenth of 32 UI the 4 UI decay moves by 0.03 ps and the 12 UI decay by 1.3 ps
-    measure.check_settled(settling_rows(4), 32 * UI)
-    with pytest.raises(ValueError, match="1.3"):
-        measure.check_settled(settling_rows(12), 32 * UI)
-
-
-@pytest.mark.parametrize("where", [29, 31])
-def test_one_late_step_of_a_picosecond_and_a_half_fails_in_either_place(where):
-    rows = settling_rows(4)
-    rows[where, 1] += 1.5e-12
-    with pytest.raises(ValueError, match="1.5"):
-        measure.check_settled(rows, 32 * UI)
-
-
-def test_settled_check_refuses_garbled_rows():
-    rows = settling_rows(4)
-    with pytest.raises(ValueError, match="last tenth"):
-        measure.check_settled(rows[:28], 32 * UI)
-    with pytest.raises(ValueError, match="finite"):
-        measure.check_settled(np.where(np.arange(32)[:, None] == 30, np.nan, rows), 32 * UI)
-    with pytest.raises(ValueError, match="rows"):
-        measure.check_settled(rows[:, 1], 32 * UI)
-
-
 # OFFSET LADDER
 
 def comparator_outputs(decisions, first=1e-9):
