@@ -82,6 +82,7 @@ CAPTURE_REACH = 4.0    # UI after its CKS edge by which the capture must have co
 
 SHIFT_LEAD = 20        # UI of strobe before the aggressor edge
 SHIFT_SPAN = 12        # UI of CKS edges kept after each aggressor edge
+SHIFT_TAIL = 1         # UI simulated past the last window, so an edge delayed past its end keeps its partner
 
 # MAXIMUM STEPS, IN UI
 CLOCK_STEP = 0.04
@@ -930,8 +931,8 @@ def cks_shift(corner, codes, ui, header, netlist, folder):
     def run(name, aggressor_bits):
         stimulus = lane.Stimulus(bits, START, ui, strobe_first=0, strobe_edges=edges, rst_release=START,
                                  aggressor_bits=aggressor_bits)
-        ngspice.run(lane.deck(name, corner, codes, stimulus, stop, characterise.CKS, f"{name}.txt", header, netlist,
-                              SHIFT_STEP * ui), folder, name)
+        ngspice.run(lane.deck(name, corner, codes, stimulus, stop + SHIFT_TAIL * ui, characterise.CKS, f"{name}.txt",
+                              header, netlist, SHIFT_STEP * ui), folder, name)
         table = waveform.read_table(folder / f"{name}.txt")
         return rising_edges(table["time"], {k: table[cks] for k, cks in enumerate(characterise.CKS)}, corner.vdd / 2)
 

@@ -68,6 +68,9 @@ Logic
 - Symptom: on the tt model the first centring chose code 37, about 0.18 UI from the eye centre. Cause: the second crossing was narrower than one 16 ps step and fell between two codes, so one clipped window looked wider than a UI. Fix: the centre of a clipped window lies no further than the half-UI register (20 codes, the tt value) from its unclipped edge.
 - Symptom: after 0.6 UI of clock drift every slip was one bit off. Cause: the new window belonged to the next bit while the delay moved by less than half a UI, so the slip search was skipped. Fix: every centring after the first runs the slip search.
 - Symptom: the model's timing margin was 0.28 UI at tt and 0.05 UI at ff with codes from read centring. Cause: the eye rises steeply and closes slowly, so under supply noise, offset and jitter its usable part sits well ahead of the centre of the unstressed PRBS window. Fix: each centring reads every code with the comparator thresholds moved up and down by a stress of 10 codes and passes only where both pass, and the training decisions carry the supply noise of the other bits. On the model this gives 0.42 UI at tt and 0.37 UI at ss. At ff the range starts inside the eye's leading edge and the margin stays near 0.24 UI (open, see the review table).
+- Symptom: at ff the 6-bit delay range of about 1.3 UI started inside the stressed window, so both windows were clipped and centring landed about 0.085 UI late, and the half-UI rule for clipped windows needs a UI that a sweep holding one crossing cannot measure. Cause: too short a range. Fix: strobe_delay takes seven code bits and a rate input and spans 2.43 UI at ff at 1.6 Gb/s (the lane bench's block runs on this design), read centring takes the earliest unclipped window, and the widest-window and half-UI rules are gone. The lane at ff trained to delay code 69 and read 0 errors in 136 bits.
+- Symptom: with the longer line the trained wrap grows, and a fixed preamble of three strobe periods serves a wrap of at most 5 UI, because the first edge after rst fires no CKS. Fix: training sets a preamble register from the wrap w it reports, at least (w + 1)/2 periods, and the lane's idle-gap read carries that preamble. On this design it is 3 periods at ss and 2 at tt, with 0 errors in 16 and 18 idle-gap bits (lane bench).
+- Symptom: a trial synthesis gave a clk200 path of about 19 ns at the slow corner against 5 ns, a clk_ctrl path of 15.8 ns against 10 ns, one synthesis step at 2 GB and an asynchronous reset on about 3,000 pins with no synchroniser. Cause: the PRBS checker's run-length chain, 16-input sum and saturating add in one cycle, window search and read centring in one cycle, part selects indexed by a runtime side bit, and rst_n wired straight to every flop. Fix: the checker and the window search are pipelined, the trim vectors are indexed with constants, each clock has a reset synchroniser, and the read FIFO holds the longest read the logic serves. `make synth-sta` now gives positive setup and hold slack on both clocks at the slow and fast Liberty with a 5 % derate (doc/logic.rst).
 
 Link model and aggressor lane
 -----------------------------
@@ -80,6 +83,8 @@ Link model and aggressor lane
 - Symptom: CKS1 and CKS3 fired during every flush (14 edges over two flushes). Cause: phase_gen gates CKS with ckb, which idles high while the divider runs from flush_ck. Fix: none needed, because the comparators then sample the idle bus and no read bit changes (0 errors in 26 flushed bits). The review table records it under C5.
 - Symptom: the flush check fired because flush_en rose while the last strobe edge was still on its way. Cause: that edge reaches the divider about 7 ns after its launch at the DRAM. Fix: the flush starts at least 20 ns after the controller ends the read, and lasts at least 7 flush_ck periods, the retimer's depth for a burst that ends with DQS low.
 - Symptom: the lane, lane_quiet and model benches stopped at tt with "decisions do not fall as the code rises" (code 32 decided 0 and code 33 split its votes). Cause: with the half-LSB shift under cal_short the clock run's crossing lies on a code boundary, and a comparator inside its own hysteresis there splits its decisions one code past its first 0. Fix: a ladder of whole codes may hold one split vote one code past the first 0, and its crossing is then counted from the number of 1s (32.0 here). Any other rise still stops the run.
+- Symptom: on the tt figures of the drawn comparator the logic bench failed 42 of its 630 checks, every one a calibration code two codes from the search's floor. Cause: the model left every decision under 5 mV undecided (a coin toss), because 5 mV is the smallest input the decision deck places, and with a trim step of 3.1 mV that band is 1.6 steps wide. Fix: below the smallest measured input the bound follows the latch's regeneration law, delay = t0 + tau ln(1/input), with tau from the two smallest inputs of each sign, which gives 26 uV at tt. A sign whose delay does not grow as its input shrinks keeps its smallest input as the bound. The logic bench then passed all 630 checks.
+- Symptom: the CKS shift from aggressor SSN stayed at 76 ps at tt (model bench, 12-UI response window) with the strobe path on clock_rail, against 82 ps without it and a budget of 30 ps. Cause: not traced yet. The rail filters VDD against vss_die, and the strobe path still shares vss_die and the DQS terminations with the aggressors' return. Fix: none yet (signoff/pending, timing_margin).
 
 Offset calibration bench
 ------------------------

@@ -13,9 +13,10 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
                      |     +-------------+--------------+   x4 phases
                      |     strongarm(+h1)   strongarm(-h1)   trim[5:0] each, ai_en
                      |            +--- mux_sr (previous bit selects) --- d[k]
- DQS/DQS# --[2 traces, 48R each]-- strobe_rx -- strobe_delay[5:0] -- iq_divider -- phase_gen (CKL, CKS)
+ DQS/DQS# --[2 traces, 48R each]-- strobe_rx -- strobe_delay[6:0], rate -- iq_divider -- phase_gen (CKL, CKS)
+                                         (strobe path on clock_rail: 10R from VDD, 400 pF)
                                          d[3:0] -- retimer -- q[7:0] at 200 MHz, clk200 -- logic
- 7 neighbour drivers -- package 0.3 nH in VDDQ and 0.3 nH in VSS -- damped on-die decap
+ 7 neighbour drivers -- package 0.3 nH in VDDQ, 0.3 nH in VDD and 0.3 nH in VSS -- damped on-die decap
 ```
 
 ## Results
