@@ -84,7 +84,29 @@ Link model and aggressor lane
 - Symptom: the flush check fired because flush_en rose while the last strobe edge was still on its way. Cause: that edge reaches the divider about 7 ns after its launch at the DRAM. Fix: the flush starts at least 20 ns after the controller ends the read, and lasts at least 7 flush_ck periods, the retimer's depth for a burst that ends with DQS low.
 - Symptom: the lane, lane_quiet and model benches stopped at tt with "decisions do not fall as the code rises" (code 32 decided 0 and code 33 split its votes). Cause: with the half-LSB shift under cal_short the clock run's crossing lies on a code boundary, and a comparator inside its own hysteresis there splits its decisions one code past its first 0. Fix: a ladder of whole codes may hold one split vote one code past the first 0, and its crossing is then counted from the number of 1s (32.0 here). Any other rise still stops the run.
 - Symptom: on the tt figures of the drawn comparator the logic bench failed 42 of its 630 checks, every one a calibration code two codes from the search's floor. Cause: the model left every decision under 5 mV undecided (a coin toss), because 5 mV is the smallest input the decision deck places, and with a trim step of 3.1 mV that band is 1.6 steps wide. Fix: below the smallest measured input the bound follows the latch's regeneration law, delay = t0 + tau ln(1/input), with tau from the two smallest inputs of each sign, which gives 26 uV at tt. A sign whose delay does not grow as its input shrinks keeps its smallest input as the bound. The logic bench then passed all 630 checks.
-- Symptom: the CKS shift from aggressor SSN stayed at 76 ps at tt (model bench, 12-UI response window) with the strobe path on clock_rail, against 82 ps without it and a budget of 30 ps. Cause: not traced yet. The rail filters VDD against vss_die, and the strobe path still shares vss_die and the DQS terminations with the aggressors' return. Fix: none yet (signoff/pending, timing_margin).
+- Symptom: the CKS shift from aggressor SSN read 76 ps at tt in one model run with the strobe path on clock_rail, against 82 ps without it and a budget of 30 ps, and 35.8, 42.4 and 89.6 ps at ss, tt and ff in the full CI of the same circuits. Cause: the CKS-edge responses ring by about 25 ps and have not settled at the end of their 12-UI window, and the model holds each at its last value, so a few ps at the window's end add up over PRBS15. Where the shift itself comes from has not been traced. The rail filters VDD against vss_die, and the strobe path still shares vss_die and the DQS terminations with the aggressors' return. Fix: none yet (signoff/pending, timing_margin).
+- Symptom: the model bench at ff stopped with "the quiet CKS edge at 29.5 ns has no disturbed partner". Cause: at delay code 69 the last CKS edge of the window fell on the last time point of the quiet run, and the aggressors delayed its partner past the end of the other. Fix: both CKS-shift decks run one UI past their last window.
+
+Crossed corners
+---------------
+
+`make crossed` runs each block's shortest bench once, outside CI, at ss, 1.71 V and -20 C (ss_cold), ff, 1.71 V and 105 C (ff_hot), ss at 1.71 V and 105 C with low resistance and capacitance (ss_rc_low), and ff at 1.89 V and -20 C with high resistance and capacitance (ff_rc_high), with slicer_offset on two mismatch samples. One run on this design was stopped after the first three crossings and write_driver at the fourth, so slicer_path, slicer_offset, strongarm_decision, strobe_rx and input_stage_dc have not run at ff_rc_high.
+
+===================================  ==================  ==================  ==================  ==============
+Figure                               ss_cold             ff_hot              ss_rc_low           ff_rc_high
+===================================  ==================  ==================  ==================  ==============
+slicer_path delay, input             479.8 ps, 20.59 mV  348.4 ps, 19.59 mV  496.3 ps, 19.89 mV  not run
+phase-gating setup, least            290.9 ps            382.5 ps            302.0 ps            not run
+strongarm_decision                   312.2 ps            269.6 ps            353.3 ps            not run
+slicer_offset, worst of 2 samples    2.94 mV             3.01 mV             2.52 mV             not run
+strobe_rx idle ck, ckb drop          0.0 V, 5.3 mV       0.1 mV, 6.8 mV      0.0 V, 5.8 mV       not run
+strobe_rx even-odd skew              1.3 ps              8.4 ps              7.8 ps              not run
+write driver pull-down, pull-up      43.0, 48.9 ohm      43.7, 38.0 ohm      48.8, 43.2 ohm      31.1, 37.1 ohm
+===================================  ==================  ==================  ==================  ==============
+
+- Symptom: at ss_cold slicer_path printed an input of 20.59 mV against the 20 mV row (its delay, 479.8 ps, met). Cause: not traced. The bench drives a fixed 19.0 mV through its source resistance, and the printed input is what reaches the comparators, after their kickback. Fix: none yet (signoff/pending).
+- Symptom: the write driver left 36 to 44 ohm at ss_cold (pull-up 48.9 ohm), ss_rc_low (pull-down 48.8 ohm) and ff_rc_high (pull-down 31.1 ohm). Cause: its legs are not calibrated, and its rows are specified at tt. Fix: none in this design, which has no ZQ calibration (signoff/pending).
+- strobe_rx kept its idle levels within 7 mV of the rails and its even-odd skew within 8.4 ps at every crossing that ran, so the idle device's threshold at ff and 105 C did not skew the phases.
 
 Offset calibration bench
 ------------------------

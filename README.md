@@ -21,44 +21,44 @@ chrono-slice is the read-path data slice of a DRAM interface on SKY130 at 1.8 V.
 
 ## Results
 
-The lane and its benches simulate the drawn comparator (see below) in all eight positions, extracted by Magic with its parallel fingers merged (`make pex`), and every other block on its schematic. Model figures come from the NumPy link model, built at each corner from that corner's own block runs on the same netlists (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate. In that run the model bench at ff ran past its 60-minute time-out, because the run shared the machine with other simulations that held ngspice slots, so its ff figures are missing; the bench took about 21 minutes at ff in the previous release's run, and its time-out is now 90 minutes, which has not been run in a full CI.
+The lane and its benches simulate the drawn comparator (see below) in all eight positions, extracted by Magic with its parallel fingers merged (`make pex`), and every other block on its schematic. Model figures come from the NumPy link model, built at each corner from that corner's own block runs on the same netlists (pulse and de Bruijn responses at the slicer input, decision time, trim step, clock-path delay, and the slicer-input and CKS-edge responses to one edge of the seven aggressors), and they are estimates that assume 5 ps rms random jitter and the supply noise of the aggressors superposed over their whole PRBS15. Every lane bench runs on the codes that the RTL training sequencer found on the corner's model in Icarus (offset calibration, read centring, Vref training, the h1 sweep, read centring again and the bit slip), with boost at its register value of 0 at every corner. Each figure was printed by the bench named in the table in a full `signoff run signoff/chrono_slice.toml` of this design, as CI makes it. A lane run compares a few hundred bits, so it shows error-free transfer over those bits and no error rate. The strobe path runs from clock_rail (a 10 ohm poly resistor and 400 pF of nfet gate, 50,000 um2 of gate, beside the 252,000 um2 of the damped VDD and VDDQ decap), and the strobe delay takes seven code bits and a rate input.
 
 | Row of the specification | Limit | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|---|
 | prbs7_quiet_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | | 0 in 184 bits at 1.6 Gb/s | | lane_quiet | drawn comparator extracted, other blocks schematic |
-| receive_energy | at most 22 pJ/bit | | 9.7 pJ/bit | | lane_quiet | drawn comparator extracted, other blocks schematic |
-| prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 135 bits | lane | drawn comparator extracted, other blocks schematic |
+| receive_energy | at most 22 pJ/bit | | 9.6 pJ/bit | | lane_quiet | drawn comparator extracted, other blocks schematic |
+| prbs7_errors, bits, rate | 0 errors, at least 127 bits, 1.6 Gb/s | 0 in 137 bits | 0 in 136 bits | 0 in 136 bits | lane | drawn comparator extracted, other blocks schematic |
 | aggressors | at least 7 | 7 | 7 | 7 | lane | drawn comparator extracted, other blocks schematic |
 | channel_loss | at least 7 dB | 7.01 dB | 7.01 dB | 7.01 dB | lane | channel model |
-| slicer_eye_height | at least 50 mV, ss, extracted | 552 mV | 568 mV | 470 mV | lane | drawn comparator extracted, other blocks schematic |
-| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.86 UI | 0.88 UI | 0.88 UI | lane | drawn comparator extracted, other blocks schematic |
-| model_agreement | at most 20 % | 7.9 % | 4.8 % | 3.5 % | lane | model against the lane |
-| timing_margin | at least 0.3 UI | **0.273 UI, not met** | **0.190 UI, not met** | not measured (time-out) | model | model |
-| model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | not measured (time-out) | model | model |
-| slicer_path_delay | at most 560 ps, ss, extracted | 497 ps | | | slicer_path | drawn comparator extracted, other blocks schematic |
-| slicer_path_input | at most 20 mV | 19.87 mV | | | slicer_path | drawn comparator extracted, other blocks schematic |
-| slicer_offset | at most 12 mV, 16 mismatch samples | | 7.4 mV (worst of 16 samples, 1.8 to 7.4 mV) | | slicer_offset | drawn comparator extracted, input stage and mux schematic |
+| slicer_eye_height | at least 50 mV, ss, extracted | 596 mV | 571 mV | 475 mV | lane | drawn comparator extracted, other blocks schematic |
+| slicer_eye_width | at least 0.5 UI, ss, extracted | 0.87 UI | 0.88 UI | 0.89 UI | lane | drawn comparator extracted, other blocks schematic |
+| model_agreement | at most 20 % | 1.2 % | 1.1 % | 5.3 % | lane | model against the lane |
+| timing_margin | at least 0.3 UI | 0.314 UI | 0.330 UI | **0.210 UI, not met** | model | model |
+| model_jitter, model_ber | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | 5 ps, 1e-12 | model | model |
+| slicer_path_delay | at most 560 ps, ss, extracted | 499 ps | | | slicer_path | drawn comparator extracted, other blocks schematic |
+| slicer_path_input | at most 20 mV | 19.88 mV | | | slicer_path | drawn comparator extracted, other blocks schematic |
+| slicer_offset | at most 12 mV, 16 mismatch samples | | 4.9 mV (worst of 16 samples, 1.4 to 4.9 mV) | | slicer_offset | drawn comparator extracted, input stage and mux schematic |
 | write_pulldown, write_pullup | 36 to 44 ohm | | 39.9 ohm, 39.9 ohm | | write_driver | schematic |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 480, 0 | | logic | RTL in Icarus |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 200, 0 | | 0, 630, 0 | | logic | RTL in Icarus |
 
-The slicer rows are met on the drawn comparator. timing_margin is not met at any corner and stands in signoff/pending with its attempts. With the drawn comparator the trim step fell to about 3 mV (the wider precharge that settles the first stage with ai_en low), so read centring's stress of 10 codes moves the thresholds by about 30 mV instead of 50 mV, the trained delay codes moved, and the margin fell from 0.358 to 0.273 UI at ss and from 0.295 to 0.190 UI at tt. At ff the strobe delay range starts inside the eye's leading edge, so read centring cannot place the CKS instant near the centre of the model's bathtub, and at every corner the CKS shift from aggressor SSN takes 0.15 to 0.2 UI. The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
+The slicer rows are met on the drawn comparator. timing_margin is met at ss and tt and missed at ff (0.210 UI), and stands in signoff/pending with its attempts. The CKS shift from aggressor SSN is still above its 30 ps budget at every corner, and its CKS-edge responses have not settled at the end of their 12-UI window, so the ss and tt margins move between runs (a model run at tt earlier on the same circuits read a shift of 76 ps and a margin of 0.188 UI). The offset row is met since the input stage puts half an LSB between the slicer inputs during calibration, so the floored trim search ends on the code nearest the offset.
 
 The same runs print figures that no row judges:
 
 | Figure | ss | tt | ff | Bench | Source |
 |---|---|---|---|---|---|
-| CKS instant against the slicer-input eye centre | 0.00 UI | -0.00 UI | -0.11 UI | lane | drawn comparator extracted, other blocks schematic |
-| CKS spread under the aggressors, peak to peak | 122 ps | 131 ps | 104 ps | lane | drawn comparator extracted, other blocks schematic |
-| CKS shift from SSN at the trained code | 60 ps | 82 ps | not measured (time-out) | model | model |
-| SSN peak at the slicer input, ring Q | 51 mV, 0.79 | 60 mV, 1.00 | not measured (time-out) | model | model |
-| die supply noise, peak to peak | 237 mV | 234 mV | 248 mV | lane | drawn comparator extracted, other blocks schematic |
+| CKS instant against the slicer-input eye centre | 0.00 UI | -0.01 UI | -0.12 UI | lane | drawn comparator extracted, other blocks schematic |
+| CKS spread under the aggressors, peak to peak | 71 ps | 67 ps | 74 ps | lane | drawn comparator extracted, other blocks schematic |
+| CKS shift from SSN at the trained code (budget 30 ps) | 36 ps | 42 ps | 90 ps | model | model |
+| SSN peak at the slicer input, ring Q | 63 mV, 0.86 | 69 mV, 0.82 | 77 mV, 0.81 | model | model |
+| die supply noise, peak to peak | 233 mV | 241 mV | 220 mV | lane | drawn comparator extracted, other blocks schematic |
 | DQS crossing at the pad | 1.22 V | 1.32 V | 1.43 V | lane | drawn comparator extracted, other blocks schematic |
-| read after an idle gap, bits compared and errors | 16, 0 | 16, 0 | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
-| flushed read, bits compared and errors | 24, 0 | 24, 0 | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
-| trained strobe delay, Vref and h1 codes | 28, 30, 14 | 29, 31, 14 | not measured (time-out) | model | RTL on the model |
-| trim DAC step | 3.0 mV | 3.0 mV | not measured (time-out) | model | drawn comparator extracted |
-| h1 at the slicer input | 109 mV | 108 mV | not measured (time-out) | model | model |
-| slicer-input eye, neighbours quiet | | 582 mV, 0.88 UI | | lane_quiet | drawn comparator extracted, other blocks schematic |
+| read after an idle gap with the trained preamble, bits compared and errors | 16, 0 (3 periods) | 18, 0 (2 periods) | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
+| flushed read, bits compared and errors | 24, 0 | 26, 0 | not run in CI (`make protocol`) | lane | drawn comparator extracted, other blocks schematic |
+| trained strobe delay (7 bits), Vref and h1 codes | 30, 29, 15 | 31, 31, 15 | 69, 34, 15 | model | RTL on the model |
+| trim DAC step | 2.9 mV | 3.1 mV | 3.3 mV | model | drawn comparator extracted |
+| h1 at the slicer input | 109 mV | 107 mV | 98 mV | model | model |
+| slicer-input eye, neighbours quiet | | 595 mV, 0.88 UI | | lane_quiet | drawn comparator extracted, other blocks schematic |
 | CKL against CKS at the comparator | 3.2 ps | | | slicer_path | drawn comparator extracted, other blocks schematic |
 
 At ss and tt the trained CKS instant now sits at the transistor eye's centre (within 0.01 UI), and at ff 0.11 UI ahead of it, because read centring passes a delay code only where the eye stays open with the comparator thresholds moved by 10 trim codes each way (about 30 mV with the present trim step), and at ff the delay range starts inside the eye's leading edge.
