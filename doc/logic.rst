@@ -170,7 +170,7 @@ A write of 1 to control bit 0 runs, in order:
 
 Each sweep engine registers its step, tracks the run of passing codes, keeps its window and forms the centre in successive cycles, and the sequencer waits four cycles after a sweep's last read before it takes the result. The slips, P and their wrap are likewise formed over three cycles during the known-word read.
 
-The stress moves the thresholds around the trims in force at that stage (calibration plus and minus the h1 register in the first centring, the trained trims in the second, the trim registers in a recentring), while the trim registers keep their codes. It centres the strobe on the eye at a voltage margin rather than on the unstressed PRBS window. The eye of this design rises steeply on its leading side and settles slowly on its trailing side, so under supply noise, residual offset and jitter the usable eye lies ahead of the centre of the unstressed window, and the stressed window is narrower and earlier. The reset value of 10 codes is about 50 mV at the slicer input with the trim DAC step of 5.0 mV at tt (46 mV at ss, 57 mV at ff). A stress of 0 reads every code once with the trims unmoved, and the Vref and h1 sweeps are never stressed. Note that without the stress a crossing narrower than one delay step can fall between two codes and join two windows into one wider than a UI. When both ends of that window are seen, centring lands on the hidden crossing, which is why centring runs with the stress.
+The stress moves the thresholds around the trims in force at that stage (calibration plus and minus the h1 register in the first centring, the trained trims in the second, the trim registers in a recentring), while the trim registers keep their codes. It centres the strobe on the eye at a voltage margin rather than on the unstressed PRBS window. The eye of this design rises steeply on its leading side and settles slowly on its trailing side, so under supply noise, residual offset and jitter the usable eye lies ahead of the centre of the unstressed window, and the stressed window is narrower and earlier. The reset value of 10 codes is about 31 mV at the slicer input with the trim DAC step of 3.1 mV at tt (29 mV at ss, 33 mV at ff), the step that the ``model`` bench measured on the extracted comparator in a full sign-off run of this design. A stress of 0 reads every code once with the trims unmoved, and the Vref and h1 sweeps are never stressed. Note that without the stress a crossing narrower than one delay step can fall between two codes and join two windows into one wider than a UI. When both ends of that window are seen, centring lands on the hidden crossing, which is why centring runs with the stress.
 
 Control bit 1 runs read centring alone and then the slip search, so an unchanged slip costs one known-word read. A drift of the clock path by more than half a UI can move the sampled bit while the delay moves by less than half a UI, which is why the slip is always checked. The preamble follows the wrap in a recentring too. A write to the mode register (ai_en or the rate) clears cal_done and passed, and the firmware then runs training again. The whole run ends after the run time-out, and a sequencer never waits on clk200 without the read time-out behind it.
 

@@ -105,7 +105,7 @@ module rx_regs #(
       run_timeout       <= 5'd20;
       known_word        <= 16'h11b7;   // its 16 rotations all differ
       preamble          <= 3'd4;       // serves a wrap of up to 7 UI until training sets it
-      stress            <= 6'd10;      // about 50 mV at 5 mV a trim code
+      stress            <= 6'd10;      // in trim codes; Training in the logic document gives it in mV
       vref_code         <= {Bits{6'd32}};
       slip              <= '0;
       trim_code         <= {(Bits * 4){6'd31, 6'd32}};
